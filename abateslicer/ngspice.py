@@ -1,0 +1,108 @@
+"""Running ngspice on the kit, inside signoff's bench folders or on its own."""
+
+import os
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "abateslicer.limits.toml"
+KIT = "ihp-sg13g2"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    """The locked corners, by name."""
+    table = tomllib.loads(LIMITS.read_text())
+    return {corner["name"]: corner for corner in table["corner"]}
+
+
+def kit_root():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SimulationError("PDK_ROOT is not set")
+    kit = Path(pdk_root) / KIT
+    if not kit.is_dir():
+        raise SimulationError(f"no kit at {kit}")
+    return kit
+
+
+def header_text(name):
+    """Model libraries, temperature and supply of one corner, for runs outside signoff."""
+    corner = corners()[name]
+    models = kit_root() / "libs.tech" / "ngspice" / "models"
+    process = corner["process"]
+    res, cap, hbt = (corner.get(key, "typ") for key in ("res", "cap", "hbt"))
+    lines = [
+        f"* {name}",
+        f".lib {models}/cornerMOSlv.lib mos_{process}",
+        f".lib {models}/cornerMOShv.lib mos_{process}",
+        f".lib {models}/cornerRES.lib res_{res}",
+        f".lib {models}/cornerCAP.lib cap_{cap}",
+        f".lib {models}/cornerHBT.lib hbt_{hbt}",
+        f".lib {models}/cornerDIO.lib dio_{process}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit_text():
+    osdi = kit_root() / "libs.tech" / "ngspice" / "osdi"
+    names = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+    return "".join(f"osdi '{osdi / name}'\n" for name in names)
+
+
+def run(deck, folder, name="run", timeout_s=None):
+    """Write deck into folder and run ngspice on it in batch mode, one thread.
+
+    Returns the log. Raises SimulationError when ngspice fails or reports an error.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit_text())
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    env.pop("SPICE_USERINIT_DIR", None)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True,
+                              text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{path} ran past {timeout_s} s") from error
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    failed = [line for line in log.splitlines()
+              if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
+              or "could not find" in line.lower() or "timestep too small" in line.lower()]
+    if done.returncode != 0 or failed:
+        detail = failed[0] if failed else f"exit code {done.returncode}"
+        raise SimulationError(f"{path}: {detail}")
+    return log
+
+
+def read_table(path, columns=None):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, as a dict of arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no output {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 2:
+        raise SimulationError(f"{path} holds no data")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise SimulationError(f"{path}: unreadable line ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path}: {len(names)} names and rows of another width, or values not finite")
+    table = dict(zip(names, data.T))
+    missing = [column for column in (columns or []) if column not in table]
+    if missing:
+        raise SimulationError(f"{path} lacks {', '.join(missing)}")
+    return table
