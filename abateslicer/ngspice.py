@@ -86,6 +86,14 @@ def run(deck, folder, name="run", timeout_s=None):
     return log
 
 
+def _is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
+
+
 def read_table(path, columns=None):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, as a dict of arrays."""
     path = Path(path)
@@ -95,6 +103,8 @@ def read_table(path, columns=None):
     if len(lines) < 2:
         raise SimulationError(f"{path} holds no data")
     names = lines[0].split()
+    if len(set(names)) != len(names) or any(_is_number(name) for name in names):
+        raise SimulationError(f"{path}: the first line is no header of distinct names")
     try:
         data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
     except ValueError as error:

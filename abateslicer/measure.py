@@ -1,0 +1,199 @@
+"""Measurements on ngspice waveforms, with time in seconds."""
+
+import numpy as np
+
+EDGES = ("rise", "fall", "both")
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _waveform(t, *signals):
+    t = np.asarray(t, dtype=float)
+    signals = [np.asarray(v, dtype=float) for v in signals]
+    if t.ndim != 1 or t.size < 2:
+        raise MeasureError("a waveform needs at least two points")
+    if any(v.shape != t.shape for v in signals):
+        raise MeasureError("time and values differ in length")
+    if not all(np.all(np.isfinite(x)) for x in [t, *signals]):
+        raise MeasureError("time or values not finite")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time is not strictly increasing")
+    return (t, *signals)
+
+
+def _window(t, t0, t1):
+    if not (np.isfinite(t0) and np.isfinite(t1) and t[0] <= t0 < t1 <= t[-1]):
+        raise MeasureError(f"window {t0} to {t1} s is empty or outside {t[0]} to {t[-1]} s")
+
+
+def _bits(x, name):
+    bits = np.asarray(x)
+    if bits.dtype == bool:
+        bits = bits.astype(int)
+    if bits.ndim != 1 or bits.dtype.kind not in "iu" or np.any((bits != 0) & (bits != 1)):
+        raise MeasureError(f"{name} must be a 1-D array of 0/1 integers")
+    return bits
+
+
+def _span(t, v, t0, t1):
+    """Samples of the interpolated waveform on [t0, t1], ends included."""
+    _window(t, t0, t1)
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    return times, np.interp(times, t, v)
+
+
+def _time_above(t, v, level, t0, t1):
+    times, values = _span(t, v, t0, t1)
+    v0, v1 = values[:-1], values[1:]
+    step = v1 - v0
+    with np.errstate(divide="ignore", invalid="ignore"):
+        cross = (level - v0) / step
+    share = np.where(step > 0, np.clip(1 - cross, 0, 1), np.clip(cross, 0, 1))
+    share = np.where(step == 0, (v0 > level).astype(float), share)
+    return float(np.sum(share * np.diff(times)))
+
+
+def crossings(t, v, level, edge):
+    t, v = _waveform(t, v)
+    if edge not in EDGES:
+        raise MeasureError(f"edge must be one of {', '.join(EDGES)}, not {edge!r}")
+    if not np.isfinite(level):
+        raise MeasureError("level not finite")
+
+    # a sample exactly at the level counts as below, so rises and falls alternate
+    above = v > level
+    rise = ~above[:-1] & above[1:]
+    fall = above[:-1] & ~above[1:]
+    chosen = {"rise": rise, "fall": fall, "both": rise | fall}[edge]
+    i = np.flatnonzero(chosen)
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def _crossings_in(t, v, level, edge, t0, t1):
+    _window(t, t0, t1)
+    found = crossings(t, v, level, edge)
+    return found[(found >= t0) & (found <= t1)]
+
+
+def sample(t, v, times):
+    t, v = _waveform(t, v)
+    times = np.atleast_1d(np.asarray(times, dtype=float))
+    if times.size == 0:
+        raise MeasureError("no sample times")
+    if not np.all(np.isfinite(times)) or times.min() < t[0] or times.max() > t[-1]:
+        raise MeasureError(f"sample time outside {t[0]} to {t[-1]} s")
+    return np.interp(times, t, v)
+
+
+def eye_opening(values, bits):
+    values = np.asarray(values, dtype=float)
+    bits = _bits(bits, "bits")
+    if values.shape != bits.shape:
+        raise MeasureError("values and bits differ in length")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("values not finite")
+    ones, zeros = values[bits == 1], values[bits == 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise MeasureError("eye needs both ones and zeros")
+    return float(ones.min() - zeros.max())
+
+
+def compare_bits(received, sent, max_offset):
+    """(errors, offset) of received against sent[offset:], fewest errors and then smallest offset."""
+    received = _bits(received, "received")
+    sent = _bits(sent, "sent")
+    if received.size == 0:
+        raise MeasureError("no received bits")
+    if int(max_offset) != max_offset or max_offset < 0:
+        raise MeasureError(f"max_offset must be a whole number from 0, not {max_offset}")
+
+    best = None
+    for offset in range(int(max_offset) + 1):
+        if sent.size < received.size + offset:
+            break
+        errors = int(np.count_nonzero(received != sent[offset:offset + received.size]))
+        if best is None or errors < best[0]:
+            best = (errors, offset)
+    if best is None:
+        raise MeasureError(f"{sent.size} sent bits are too few for {received.size} received")
+    return best
+
+
+def _integral(t, v, t0, t1):
+    t, v = _waveform(t, v)
+    times, values = _span(t, v, t0, t1)
+    return float(np.trapezoid(values, times))
+
+
+def mean_between(t, v, t0, t1):
+    return _integral(t, v, t0, t1) / (t1 - t0)
+
+
+def energy_between(t, power, t0, t1):
+    return _integral(t, power, t0, t1)
+
+
+def settling_time(t, v, target, tolerance, start):
+    """Time from start to the last entry into target +/- tolerance, or the whole run if never."""
+    t, v = _waveform(t, v)
+    if not (np.isfinite(target) and np.isfinite(tolerance) and tolerance > 0):
+        raise MeasureError("target and tolerance must be finite, tolerance above zero")
+    times, values = _span(t, v, start, t[-1])
+
+    outside = np.flatnonzero(np.abs(values - target) > tolerance)
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if last == values.size - 1:
+        return float(t[-1] - start)
+
+    # enter through the bound on the side of the last sample outside
+    bound = target + tolerance if values[last] > target else target - tolerance
+    v0, v1 = values[last], values[last + 1]
+    entry = times[last] + (bound - v0) * (times[last + 1] - times[last]) / (v1 - v0)
+    return float(entry - start)
+
+
+def duty_cycle(t, v, level, t0, t1):
+    """Share of time above level over the whole periods in the window."""
+    t, v = _waveform(t, v)
+    rises = _crossings_in(t, v, level, "rise", t0, t1)
+
+    # a stopped clock reads as 0 or 100%
+    if rises.size < 2:
+        return 1.0 if _time_above(t, v, level, t0, t1) > 0.5 * (t1 - t0) else 0.0
+    return _time_above(t, v, level, rises[0], rises[-1]) / (rises[-1] - rises[0])
+
+
+def edge_spacing_error(t, clk, clkb, level, t0, t1):
+    """|mean spacing of clk to clkb rising edges - period/2| as a share of the clk period."""
+    t, clk, clkb = _waveform(t, clk, clkb)
+    rises = _crossings_in(t, clk, level, "rise", t0, t1)
+    if rises.size < 2:
+        return 0.5
+
+    # clkb must rise once in every clk period, or it counts as stopped
+    rises_b = crossings(t, clkb, level, "rise")
+    starts, ends = rises[:-1], rises[1:]
+    following = np.searchsorted(rises_b, starts, side="left")
+    if following[-1] >= rises_b.size or np.any(rises_b[following] >= ends):
+        return 0.5
+    spacing = np.mean(rises_b[following] - starts)
+    period = (rises[-1] - rises[0]) / (rises.size - 1)
+    return float(abs(spacing - period / 2) / period)
+
+
+def delay(t, a, b, level_a, level_b, edge_a, edge_b, t0, t1):
+    """Mean time from each crossing of a in the window to the next crossing of b."""
+    t, a, b = _waveform(t, a, b)
+    starts = _crossings_in(t, a, level_a, edge_a, t0, t1)
+    if starts.size == 0:
+        raise MeasureError(f"no {edge_a} crossing of {level_a} in {t0} to {t1} s")
+    ends = crossings(t, b, level_b, edge_b)
+    following = np.searchsorted(ends, starts, side="left")
+    if following[-1] >= ends.size:
+        raise MeasureError(f"no {edge_b} crossing of {level_b} after {starts[-1]} s")
+    return float(np.mean(ends[following] - starts))

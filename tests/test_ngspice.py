@@ -1,0 +1,61 @@
+import numpy as np
+import pytest
+
+from abateslicer.ngspice import SimulationError, read_table
+
+GOOD = """ time                v(out)              i(vdd)
+ 0.000000000000e+00  6.000000000000e-01 -1.250000000000e-04
+ 1.000000000000e-11  6.125000000000e-01 -1.500000000000e-04
+ 2.000000000000e-11  6.250000000000e-01 -2.000000000000e-04
+"""
+
+
+def write(tmp_path, text):
+    path = tmp_path / "out.txt"
+    path.write_text(text)
+    return path
+
+
+def test_good_file_reads_each_column(tmp_path):
+    table = read_table(write(tmp_path, GOOD), ["time", "v(out)"])
+    assert list(table) == ["time", "v(out)", "i(vdd)"]
+    assert table["time"] == pytest.approx([0.0, 1e-11, 2e-11])
+    assert table["v(out)"] == pytest.approx([0.6, 0.6125, 0.625])
+    assert table["i(vdd)"] == pytest.approx([-1.25e-4, -1.5e-4, -2e-4])
+
+
+def test_blank_lines_are_skipped(tmp_path):
+    table = read_table(write(tmp_path, GOOD + "\n\n"))
+    assert table["time"].size == 3
+
+
+def test_missing_column_raises(tmp_path):
+    with pytest.raises(SimulationError):
+        read_table(write(tmp_path, GOOD), ["time", "v(in)"])
+
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(SimulationError):
+        read_table(tmp_path / "absent.txt")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " time v(out)\n",
+    " time v(out)\n\n\n",
+    " time v(out)\n 0.0 0.6\n 1e-11 0.6x\n",
+    " time v(out)\n 0.0 0.6\n 1e-11 nan\n",
+    " time v(out)\n 0.0 0.6\n 1e-11 inf\n",
+    " time v(out)\n 0.0 0.6\n 1e-11\n",
+    " time v(out)\n 0.0 0.6 0.1\n 1e-11 0.7\n",
+    " time v(out)\n 0.0\n 1e-11\n",
+    " time v(out)\n 0.0 0.6 1.0\n 1e-11 0.7 1.0\n",
+])
+def test_garbled_file_raises(tmp_path, text):
+    with pytest.raises(SimulationError):
+        read_table(write(tmp_path, text))
+
+
+def test_values_are_floats(tmp_path):
+    table = read_table(write(tmp_path, " time v(out)\n 0 1\n 1 2\n"))
+    assert table["v(out)"].dtype == np.float64
