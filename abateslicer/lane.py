@@ -1,0 +1,341 @@
+"""Lane script: block simulations, the model, and the transistor lane.
+
+    python -m abateslicer.lane blocks|lane_long|lane_short [--corner tt] [--cells FILE]
+
+Under signoff the corner, header and cell netlist come from $SIGNOFF_*; outside it, from --corner and the
+project's circuits (or --cells).
+"""
+
+import argparse
+import os
+import shutil
+import sys
+import resource
+from pathlib import Path
+
+import numpy as np
+
+from abateslicer import measure, model, ngspice, prbs, stimulus
+from abateslicer.ngspice import SimulationError
+
+ROOT = ngspice.ROOT
+UI = stimulus.UI
+CELLS = ["bias", "rx_term", "ctle", "summer", "slicer", "demux4", "clkdiv", "dcc"]
+LEVELS = ["dfe_half", "rx_lane"]
+
+SETTLING = 50e-9
+COUNTED_BITS = 256
+TX_START = 1e-9
+EN_TIME = 4e-9
+RSTB_TIME = 8e-9
+
+
+def _child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+class Context:
+    """Where a bench runs: corner, supply, model header and cell netlist."""
+
+    def __init__(self, corner, folder, header, cells):
+        self.corner = corner
+        self.vdd = float(ngspice.corners()[corner]["vdd"])
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.cells = Path(cells)
+
+    @classmethod
+    def from_arguments(cls, arguments):
+        if os.environ.get("SIGNOFF_HEADER"):
+            return cls(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                       os.environ["SIGNOFF_NETLIST"])
+        folder = ROOT / "build" / "lane" / f"{arguments.bench}_{arguments.corner}"
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(ngspice.header_text(arguments.corner))
+        cells = folder / "cells.spice"
+        if arguments.cells:
+            cells.write_text(Path(arguments.cells).read_text())
+        else:
+            cells.write_text("".join((ROOT / "circuits" / f"{cell}.spice").read_text() for cell in CELLS))
+        return cls(arguments.corner, folder, header, cells)
+
+    def setup(self, channel=None):
+        """The includes of every deck: models, leaf cells read from the netlist, levels above, channel."""
+        lines = [self.header.read_text(), self.cells.read_text()]
+        lines += [(ROOT / "circuits" / f"{level}.spice").read_text() for level in LEVELS]
+        if channel:
+            lines.append((ROOT / "channels" / f"channel_{channel}.spice").read_text())
+            lines.append(f".subckt channel inp inn outp outn\nx1 inp inn outp outn channel_{channel}\n.ends channel\n")
+        return "\n".join(lines)
+
+    def simulate(self, deck, name, stimulus_text, channel=None):
+        """Run benches/<deck>.sp in its own folder with this context's setup and the given stimulus."""
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "setup.spice").write_text(self.setup(channel))
+        (folder / "stimulus.spice").write_text(stimulus_text)
+        started = _child_cpu()
+        ngspice.run((ROOT / "benches" / f"{deck}.sp").read_text(), folder, deck)
+        return folder, _child_cpu() - started
+
+
+class Figures:
+    """Figures in the order measured, printed as `name = number`."""
+
+    def __init__(self):
+        self.values = {}
+
+    def __setitem__(self, name, value):
+        self.values[name] = float(value)
+
+    def __getitem__(self, name):
+        return self.values[name]
+
+    def print(self):
+        for name, value in self.values.items():
+            print(f"{name} = {value:.6g}")
+        sys.stdout.flush()
+
+
+# lane run
+
+def lane_stimulus(context, codes, sample_phase, clock_delay, bits_sent, stop):
+    """Sources of one lane run: transmitter, clock placed for the wanted phase, enables and codes."""
+    vdd = context.vdd
+    first_rise = TX_START + sample_phase - clock_delay
+    while first_rise < 1e-9:
+        first_rise += 2 * UI
+    tx = stimulus.transmitter(bits_sent, TX_START)
+    ck = stimulus.clock(first_rise, stop)
+    text = [
+        stimulus.pwl("vtxp", "txpe", tx),
+        stimulus.pwl("vtxn", "txne", stimulus.mirror(tx, 0.0)),
+        stimulus.pwl("vckp", "ckpe", ck),
+        stimulus.pwl("vckn", "ckne", stimulus.mirror(ck, stimulus.CLOCK_COMMON_MODE)),
+        f"vcal cal 0 0",
+        f"ven en 0 pwl(0 0 {EN_TIME:g} 0 {EN_TIME + 50e-12:g} {vdd:g})",
+        f"vrstb rstb 0 pwl(0 0 {RSTB_TIME:g} 0 {RSTB_TIME + 50e-12:g} {vdd:g})",
+        stimulus.code_sources(codes, vdd),
+        f".tran 5p {stop:g} 0 20p",
+    ]
+    return "\n".join(text) + "\n", first_rise
+
+
+def received_stream(table, vdd):
+    """Data bits from the demux outputs, read at both edges of word_clk in the logic's order."""
+    t = table["time"]
+    edges = measure.crossings(t, table["v(word_clk)"], vdd / 2, "both")
+    order = ["v(qdo0)", "v(qde0)", "v(qdo1)", "v(qde1)", "v(qdo2)", "v(qde2)", "v(qdo3)", "v(qde3)"]
+    edges = edges[edges < t[-1]]
+    samples = np.array([measure.sample(t, table[name], edges) for name in order])
+    return edges, (samples.T.reshape(-1) > vdd / 2).astype(int)
+
+
+def compare_received(table, vdd, bits_sent, counting, figures):
+    """Errors over COUNTED_BITS bit slots after counting starts; slots the demux never delivered are errors."""
+    try:
+        edges, received = received_stream(table, vdd)
+    except measure.MeasureError:
+        edges, received = np.zeros(0), np.zeros(0, dtype=int)
+    usable = received[np.repeat(edges, 8) >= counting][:COUNTED_BITS]
+    missing = COUNTED_BITS - usable.size
+    if usable.size:
+        errors, offset = measure.compare_bits(usable, bits_sent, len(bits_sent) - COUNTED_BITS)
+    else:
+        errors, offset = 0, -1
+    figures["errors"] = errors + missing
+    figures["bits"] = COUNTED_BITS
+    figures["latency_bits"] = offset
+
+
+def sampling_instants(table, vdd, sample_phase, bits_sent, counting):
+    """Slicer clock edges of each half after counting starts, the bit each one samples and its phase."""
+    instants = {}
+    t = table["time"]
+    for half, clock in (("even", "clk"), ("odd", "clkb")):
+        times = measure.crossings(t, table[clock], vdd / 2, "rise")
+        index = np.round((times - TX_START - sample_phase) / UI).astype(int)
+        # the model needs the bits after each sample for its precursors
+        last = len(bits_sent) - int(np.ceil((sample_phase + PULSE_START) / UI)) - 2
+        keep = (times >= counting) & (index >= 0) & (index <= last)
+        times, index = times[keep], index[keep]
+        phase = float(np.mean(times - TX_START - index * UI)) if times.size else sample_phase
+        instants[half] = (times, index, phase)
+    return instants
+
+
+def run_lane(context, figures, channel, codes, sample_phase, clock_delay, pulse, taps, pad_pulse):
+    bits_total = int((SETTLING + COUNTED_BITS * UI + 30e-9) / UI)
+    bits_sent = prbs.prbs7(bits_total)
+    stop = TX_START + bits_total * UI
+    text, first_rise = lane_stimulus(context, codes, sample_phase, clock_delay, bits_sent, stop)
+    folder, cpu = context.simulate("lane", f"lane_{channel}", text, channel=channel)
+    table = ngspice.read_table(folder / "lane.txt", ["time", "pad", "even", "odd", "clk", "clkb", "supply"])
+    t, vdd = table["time"], context.vdd
+    counting = TX_START + SETTLING
+    figures["cpu_s_per_bit"] = cpu / bits_total
+
+    compare_received(table, vdd, bits_sent, counting, figures)
+
+    # eye at the slicer inputs on the slicer clock edges, and the model on the same bits and phases
+    instants = sampling_instants(table, vdd, sample_phase, bits_sent, counting)
+    values, bits, levels = [], [], []
+    for half, (times, index, phase) in instants.items():
+        values.append(measure.sample(t, table[half], times))
+        bits.append(bits_sent[index])
+        levels.append(model.prbs_levels(pulse, phase, bits_sent, taps, index))
+        figures[f"sample_phase_{half}_ps"] = 1e12 * phase
+    bits = np.concatenate(bits)
+    if bits.size and 0 < bits.sum() < bits.size:
+        eye = measure.eye_opening(np.concatenate(values), bits)
+        eye_model = measure.eye_opening(np.concatenate(levels), bits)
+    else:
+        eye, eye_model = -vdd, measure.eye_opening(model.prbs_levels(pulse, sample_phase, bits_sent, taps,
+                                                                      np.arange(64, 192)), bits_sent[64:192])
+    figures["eye_mv"] = 1e3 * eye
+    figures["eye_model_mv"] = 1e3 * eye_model
+    figures["eye_error_pct"] = 100 * abs(eye_model - eye) / max(abs(eye), 1e-3)
+
+    # supply energy over the counted bits, clock path included
+    window = (counting, counting + COUNTED_BITS * UI)
+    energy = measure.energy_between(t, table["supply"] * vdd, *window)
+    figures["energy_pj_per_bit"] = 1e12 * energy / COUNTED_BITS
+
+    # baseline shift at the pads: measured less the linear prediction from the sent bits
+    predicted = model.superpose(pad_pulse, bits_sent, TX_START, t)
+    figures["pad_offset_mv"] = 1e3 * measure.mean_between(t, table["pad"] - predicted, TX_START, counting)
+    return table
+
+
+# block simulations
+
+PULSE_START = 1e-9
+PULSE_RECORD = 26e-9
+CLOCK_RUN = 60e-9
+OFFSET_RESIDUAL = 12e-3
+DUTY_LIMIT = 0.02
+
+
+def code_lines(name, code, vdd):
+    return "".join(f"v{name}{bit} {name}{bit} 0 {vdd * level:g}\n"
+                   for bit, level in enumerate(stimulus.bit_levels(code, 4)))
+
+
+def pulse_responses(context, channel):
+    """Pulse response at the slicer input for every CTLE code, taps off."""
+    shape = stimulus.pulse(PULSE_START)
+    text = (stimulus.pwl("vtxp", "txpe", shape) + stimulus.pwl("vtxn", "txne", stimulus.mirror(shape, 0.0))
+            + f".tran 5p {PULSE_START + PULSE_RECORD:g} 0 20p\n")
+    folder, _ = context.simulate("pulse", f"pulse_{channel}", text, channel=channel)
+    pulses = {}
+    for code in range(16):
+        table = ngspice.read_table(folder / f"pulse_{code}.txt", ["time", "out", "pad"])
+        t = table["time"]
+        baseline = measure.mean_between(t, table["out"], 0.5 * PULSE_START, PULSE_START)
+        pulses[code] = model.Pulse(t - PULSE_START, table["out"] - baseline)
+        if code == 0:
+            pad = model.Pulse(t - PULSE_START, table["pad"])
+    return pulses, pad
+
+
+def tap_weights(context, figures, ctle_code=8):
+    """Weight that each tap code subtracts from the summer output for a decision of one, in volts."""
+    folder, _ = context.simulate("taps", "taps", code_lines("c", ctle_code, context.vdd))
+    weights = []
+    for tap in ("tap1", "tap2"):
+        plus = ngspice.read_table(folder / f"{tap}_1.txt", ["out", "cm"])
+        minus = ngspice.read_table(folder / f"{tap}_-1.txt", ["out", "cm"])
+        weights.append(-(plus["out"] - minus["out"]) / 2)
+        figures[f"summer_cm_{tap}_0_v"] = plus["cm"][0]
+    full = ngspice.read_table(folder / "full_1.txt", ["cm"])
+    figures["summer_cm_taps_full_v"] = full["cm"][0]
+    figures["tap1_weight_full_mv"] = 1e3 * weights[0][-1]
+    figures["tap2_weight_full_mv"] = 1e3 * weights[1][-1]
+    return weights
+
+
+def spacing_errors(t, clk, clkb, level):
+    """Duty error of each clk period: spacing of clk to clkb rising edges against half the period."""
+    rises = measure.crossings(t, clk, level, "rise")
+    others = measure.crossings(t, clkb, level, "rise")
+    times, errors = [], []
+    for first, second in zip(rises[:-1], rises[1:]):
+        between = others[(others > first) & (others < second)]
+        if between.size:
+            period = second - first
+            times.append(second)
+            errors.append(abs(between[0] - first - period / 2) / period)
+    return np.array(times), np.array(errors)
+
+
+def clock_path(context, figures):
+    """Delay and duty error of the clock path with the lane's loads, and the loop's settling from en."""
+    vdd = context.vdd
+    first_rise = 1e-9
+    ck = stimulus.clock(first_rise, CLOCK_RUN)
+    text = "\n".join([
+        stimulus.pwl("vckp", "ckpe", ck),
+        stimulus.pwl("vckn", "ckne", stimulus.mirror(ck, stimulus.CLOCK_COMMON_MODE)),
+        f"ven en 0 pwl(0 0 {EN_TIME:g} 0 {EN_TIME + 50e-12:g} {vdd:g})",
+        f"vrstb rstb 0 pwl(0 0 {RSTB_TIME:g} 0 {RSTB_TIME + 50e-12:g} {vdd:g})",
+        f".tran 5p {CLOCK_RUN:g} 0 20p",
+    ]) + "\n"
+    folder, _ = context.simulate("clock", "clock", text)
+    table = ngspice.read_table(folder / "clock.txt", ["time", "ck", "v(clk)", "v(clkb)"])
+    t = table["time"]
+    window = (CLOCK_RUN - 20e-9, CLOCK_RUN - 1e-9)
+    delay = measure.delay(t, table["ck"], table["v(clk)"], 0.0, vdd / 2, "rise", "rise", *window)
+    duty = measure.edge_spacing_error(t, table["v(clk)"], table["v(clkb)"], vdd / 2, *window)
+    times, errors = spacing_errors(t, table["v(clk)"], table["v(clkb)"], vdd / 2)
+    settling = measure.settling_time(times, errors, 0.0, DUTY_LIMIT, EN_TIME)
+    figures["clock_delay_ps"] = 1e12 * delay
+    figures["clock_duty_error_pct"] = 100 * duty
+    figures["dcc_settling_ns"] = 1e9 * settling
+    return delay
+
+
+def characterise(context, figures, channels):
+    """Block simulations and the model's choice of codes and phase for each channel."""
+    tap1, tap2 = tap_weights(context, figures)
+    delay = clock_path(context, figures)
+    choices, pulses, pads = {}, {}, {}
+    for channel in channels:
+        pulses[channel], pads[channel] = pulse_responses(context, channel)
+        best = model.choose(pulses[channel], tap1, tap2, OFFSET_RESIDUAL, DUTY_LIMIT * 2 * UI)
+        choices[channel] = best
+        figures[f"margin_{channel}_ui"] = best.margin_ui
+        figures[f"ctle_code_{channel}"] = best.code
+        figures[f"tap1_code_{channel}"] = best.tap_codes[0]
+        figures[f"tap2_code_{channel}"] = best.tap_codes[1]
+        figures[f"eye_centre_{channel}_ps"] = 1e12 * best.phase
+        figures[f"eye_worst_{channel}_mv"] = 1e3 * best.eye
+    return choices, pulses, pads, (tap1, tap2), delay
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="abateslicer.lane")
+    parser.add_argument("bench", choices=["blocks", "lane_long", "lane_short"])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--cells")
+    arguments = parser.parse_args(argv)
+    context = Context.from_arguments(arguments)
+    figures = Figures()
+    try:
+        if arguments.bench == "blocks":
+            characterise(context, figures, ["long", "short"])
+        else:
+            channel = arguments.bench.split("_")[1]
+            choices, pulses, pads, weights, delay = characterise(context, figures, [channel])
+            best = choices[channel]
+            codes = {"ctle": best.code, "tap1": best.tap_codes[0], "tap2": best.tap_codes[1], "thr": 10,
+                     "trim_de": 0, "trim_do": 0, "trim_ee": 0, "trim_eo": 0}
+            run_lane(context, figures, channel, codes, best.phase, delay, pulses[channel][best.code], best.taps,
+                     pads[channel])
+    finally:
+        figures.print()
+
+
+if __name__ == "__main__":
+    main()

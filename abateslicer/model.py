@@ -1,0 +1,154 @@
+"""Pulse-response model of the lane: superposition, peak distortion and the timing budget."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+UI = 800e-12
+Q_1E12 = 7.03
+NOISE_RMS = 1e-3
+JITTER_RMS = 2e-12
+PHASE_STEP = 5e-12
+
+
+class ModelError(ValueError):
+    pass
+
+
+@dataclass
+class Pulse:
+    """Differential response at the slicer input to one transmitted UI, time from the pulse's start."""
+
+    t: np.ndarray
+    v: np.ndarray
+
+    def __post_init__(self):
+        self.t = np.asarray(self.t, dtype=float)
+        self.v = np.asarray(self.v, dtype=float)
+        if self.t.size < 2 or self.t.shape != self.v.shape or np.any(np.diff(self.t) <= 0):
+            raise ModelError("a pulse response needs increasing time and one value for each time")
+        if not np.all(np.isfinite(self.v)):
+            raise ModelError("pulse response not finite")
+
+    def at(self, times):
+        """Response at the given times; zero before the record and its last value held after it."""
+        return np.interp(times, self.t, self.v, left=0.0, right=self.v[-1])
+
+    def cursors(self, phase, post):
+        """h[k] for k = -pre .. post at phase + k UI, with every earlier UI of the record as precursor."""
+        pre = int(np.floor((phase - self.t[0]) / UI))
+        k = np.arange(-pre, post + 1)
+        return k, self.at(phase + k * UI)
+
+    def peak_phase(self):
+        return float(self.t[np.argmax(self.v)])
+
+
+def post_cursors(pulse):
+    return int(np.ceil((pulse.t[-1] - pulse.t[0]) / UI))
+
+
+def worst_eye(pulse, phase, taps):
+    """Peak-distortion vertical opening (differential, peak to peak) with DFE weights taps[0], taps[1]."""
+    k, h = pulse.cursors(phase, post_cursors(pulse))
+    residual = h.copy()
+    for index, weight in enumerate(taps, start=1):
+        residual[k == index] -= weight
+    isi = np.sum(np.abs(residual[k != 0]))
+    return 2 * (h[k == 0][0] - isi)
+
+
+def prbs_levels(pulse, phase, bits, taps, indices):
+    """y[n] at the slicer input for the sent bits, by superposition, with the DFE fed by the sent bits."""
+    symbols = 2 * np.asarray(bits, dtype=float) - 1
+    k, h = pulse.cursors(phase, post_cursors(pulse))
+    n = np.asarray(indices)
+    if n.max() - k.min() >= len(symbols) or n.min() - max(k.max(), len(taps)) < 0:
+        raise ModelError("the bits do not cover the pulse response around the compared bits")
+    y = np.zeros(n.size)
+    for shift, value in zip(k, h):
+        y += value * symbols[n - shift]
+    for index, weight in enumerate(taps, start=1):
+        y -= weight * symbols[n - index]
+    return y
+
+
+def superpose(pulse, bits, start, times):
+    """Waveform of the sent bits from the response to one bit, bit n starting at start + n UI."""
+    symbols = 2 * np.asarray(bits, dtype=float) - 1
+    times = np.asarray(times, dtype=float)
+    out = np.zeros(times.size)
+    for n, symbol in enumerate(symbols):
+        out += symbol * pulse.at(times - start - n * UI)
+    return out
+
+
+def nearest_code(target, weights):
+    """The code whose measured weight is closest to target."""
+    return int(np.argmin(np.abs(np.asarray(weights) - target)))
+
+
+def dfe_codes(pulse, phase, tap1_weights, tap2_weights):
+    k, h = pulse.cursors(phase, 2)
+    code1 = nearest_code(h[k == 1][0], tap1_weights)
+    code2 = nearest_code(h[k == 2][0], tap2_weights)
+    return code1, code2, (tap1_weights[code1], tap2_weights[code2])
+
+
+@dataclass
+class Opening:
+    code: int
+    phase: float
+    taps: tuple
+    tap_codes: tuple
+    eye: float
+    left: float
+    right: float
+    margin_ui: float
+
+
+def horizontal_opening(pulse, tap1_weights, tap2_weights, offset, duty_spacing):
+    """Eye centre and timing margin at an estimated 1e-12 for one pulse response.
+
+    The DFE codes are re-chosen at each phase. The eye's vertical half-opening must exceed the residual offset
+    and Q times the noise; the margin is the half-width less Q times the jitter and the full spacing error
+    between even and odd samples.
+    """
+    peak = pulse.peak_phase()
+    phases = np.arange(peak - UI, peak + UI, PHASE_STEP)
+    half = np.array([worst_eye(pulse, phase, dfe_codes(pulse, phase, tap1_weights, tap2_weights)[2]) / 2
+                     for phase in phases])
+    good = half - offset - Q_1E12 * NOISE_RMS
+    centre_index = int(np.argmax(good))
+    if good[centre_index] <= 0:
+        phase = phases[centre_index]
+        code1, code2, taps = dfe_codes(pulse, phase, tap1_weights, tap2_weights)
+        return Opening(-1, phase, taps, (code1, code2), 2 * half[centre_index], phase, phase, 0.0)
+    left = centre_index
+    while left > 0 and good[left - 1] > 0:
+        left -= 1
+    right = centre_index
+    while right < len(phases) - 1 and good[right + 1] > 0:
+        right += 1
+    edge_left = _zero(phases, good, left - 1, left) if left > 0 else phases[0]
+    edge_right = _zero(phases, good, right, right + 1) if right < len(phases) - 1 else phases[-1]
+    centre = (edge_left + edge_right) / 2
+    code1, code2, taps = dfe_codes(pulse, centre, tap1_weights, tap2_weights)
+    half_width = (edge_right - edge_left) / 2
+    margin = max(0.0, (half_width - Q_1E12 * JITTER_RMS - duty_spacing) / UI)
+    return Opening(-1, centre, taps, (code1, code2), worst_eye(pulse, centre, taps), edge_left, edge_right, margin)
+
+
+def _zero(x, y, a, b):
+    return x[a] + (x[b] - x[a]) * (0 - y[a]) / (y[b] - y[a])
+
+
+def choose(pulses, tap1_weights, tap2_weights, offset, duty_spacing):
+    """The CTLE code with the widest margin at an estimated 1e-12, and its eye centre and DFE codes."""
+    best = None
+    for code, pulse in sorted(pulses.items()):
+        opening = horizontal_opening(pulse, tap1_weights, tap2_weights, offset, duty_spacing)
+        opening.code = code
+        if best is None or (opening.margin_ui, opening.eye) > (best.margin_ui, best.eye):
+            best = opening
+    return best

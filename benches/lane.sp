@@ -1,0 +1,60 @@
+* rx_lane: PRBS7 from the bench transmitter through a channel to the demux outputs
+.include setup.spice
+.include stimulus.spice
+
+vdd vdd 0 {vdd}
+
+* bench transmitter, 50 ohm a side, 200 fF of pad and esd
+rtxp txpe txp 50
+rtxn txne txn 50
+ctxp txp 0 200f
+ctxn txn 0 200f
+xch txp txn padp padn channel
+
+* bench clock, 50 ohm a side, and reference current
+rckp ckpe ckp 50
+rckn ckne ckn 50
+iref vdd iref 50u
+
+xlane padp padn ckp ckn iref cal en rstb ctle3 ctle2 ctle1 ctle0
++ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
++ trde6 trde5 trde4 trde3 trde2 trde1 trde0 trdo6 trdo5 trdo4 trdo3 trdo2 trdo1 trdo0
++ tree6 tree5 tree4 tree3 tree2 tree1 tree0 treo6 treo5 treo4 treo3 treo2 treo1 treo0
++ thr4 thr3 thr2 thr1 thr0
++ qde0 qde1 qde2 qde3 qdo0 qdo1 qdo2 qdo3 qee0 qee1 qee2 qee3 qeo0 qeo1 qeo2 qeo3 word_clk vdd 0 rx_lane
+
+* demux outputs into the logic's first flops (estimated)
+cq_de0 qde0 0 3f
+cq_de1 qde1 0 3f
+cq_de2 qde2 0 3f
+cq_de3 qde3 0 3f
+cq_do0 qdo0 0 3f
+cq_do1 qdo1 0 3f
+cq_do2 qdo2 0 3f
+cq_do3 qdo3 0 3f
+cq_ee0 qee0 0 3f
+cq_ee1 qee1 0 3f
+cq_ee2 qee2 0 3f
+cq_ee3 qee3 0 3f
+cq_eo0 qeo0 0 3f
+cq_eo1 qeo1 0 3f
+cq_eo2 qeo2 0 3f
+cq_eo3 qeo3 0 3f
+cq_word word_clk 0 20f
+
+.control
+set num_threads=1
+set numdgt=15
+run
+let pad = v(padp) - v(padn)
+let even = v(xlane.sep) - v(xlane.sen)
+let odd = v(xlane.sop) - v(xlane.son)
+let clk = v(xlane.clk)
+let clkb = v(xlane.clkb)
+let supply = -i(vdd)
+let ck = v(ckp) - v(ckn)
+set wr_singlescale
+set wr_vecnames
+wrdata lane.txt pad even odd clk clkb ck supply v(word_clk) v(qde0) v(qde1) v(qde2) v(qde3) v(qdo0) v(qdo1) v(qdo2) v(qdo3) v(xlane.clk_div4)
+.endc
+.end

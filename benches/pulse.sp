@@ -1,0 +1,59 @@
+* pulse response at the slicer input: transmitter, channel, rx_term, ctle, summer and two slicer loads
+.include setup.spice
+.include stimulus.spice
+
+vdd vdd 0 {vdd}
+iref vdd iref 50u
+xbias iref ib_ctle ib_sum ib_sl1 ib_sl2 ib_n1 ib_n2 ib_n3 ib_dcc vdd 0 bias
+rn1 ib_n1 0 1k
+rn2 ib_n2 0 1k
+rn3 ib_n3 0 1k
+rdcc ib_dcc 0 1k
+
+* transmitter, 50 ohm a side, 200 fF of pad and esd
+rtxp txpe txp 50
+rtxn txne txn 50
+ctxp txp 0 200f
+ctxn txn 0 200f
+xch txp txn padp padn channel
+
+xterm padp padn vcm vdd 0 rx_term
+xctle padp padn vcm ctp ctn 0 c3 c2 c1 c0 ib_ctle vdd 0 ctle
+cw_ctp ctp 0 20f
+cw_ctn ctn 0 20f
+
+* ctle code from the parameter code
+.param code=0
+vc3 c3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vc2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vc1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vc0 c0 0 {vdd*(code-2*floor(code/2))}
+
+* summer with taps off, loaded by a data and an error slicer with their clocks low
+vd1p d1p 0 0
+vd1n d1n 0 {vdd}
+vd2p d2p 0 0
+vd2n d2n 0 {vdd}
+xsum ctp ctn d1p d1n d2p d2n outp outn 0 0 0 0 0 0 0 0 0 0 0 ib_sum vdd 0 summer
+cw_outp outp 0 10f
+cw_outn outn 0 10f
+xsl1 outp outn 0 q1p q1n 0 0 0 0 0 0 0 0 0 0 0 0 ib_sl1 vdd 0 slicer
+xsl2 outp outn 0 q2p q2n 0 0 0 0 0 0 0 0 0 0 0 0 ib_sl2 vdd 0 slicer
+
+.control
+set num_threads=1
+set numdgt=15
+set wr_singlescale
+set wr_vecnames
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam code = $code
+  reset
+  run
+  let out = v(outp) - v(outn)
+  let cm = (v(outp) + v(outn))/2
+  let pad = v(padp) - v(padn)
+  wrdata pulse_{$code}.txt out cm pad
+  destroy
+end
+.endc
+.end

@@ -1,0 +1,23 @@
+* rx_term: pad protection, 100 ohm differential termination to a bypassed vcm
+
+.subckt rx_term padp padn vcm vdd vss
+
+* pads (estimated bond pad and routing to the esd diodes)
+cpadp padp vss 80f
+cpadn padn vss 80f
+xesdpp vdd padp vss diodevdd_2kv
+xesdpn vdd padp vss diodevss_2kv
+xesdnp vdd padn vss diodevdd_2kv
+xesdnn vdd padn vss diodevss_2kv
+
+* 50 ohm a side, 10 um wide so the heads are a small part of it
+xrtp padp vcm vss rppd w=10u l=1.65u
+xrtn padn vcm vss rppd w=10u l=1.65u
+
+* vcm near 0.78 vdd, 3.6 kohm from the rails (0.4 mW); both legs 2 um wide so the ratio tracks
+xrtop vdd vcm vss rppd w=2u l=5.8u
+xrbot vcm vss vss rppd w=2u l=21.4u
+
+* vcm bypass, 22 pF, holds vcm against the common-mode kick of the pads
+xcvcm vcm vss cap_cmim w=60u l=60u m=4
+.ends rx_term
