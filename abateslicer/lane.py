@@ -256,20 +256,6 @@ def tap_weights(context, figures, ctle_code=8):
     return weights
 
 
-def spacing_errors(t, clk, clkb, level):
-    """Duty error of each clk period: spacing of clk to clkb rising edges against half the period."""
-    rises = measure.crossings(t, clk, level, "rise")
-    others = measure.crossings(t, clkb, level, "rise")
-    times, errors = [], []
-    for first, second in zip(rises[:-1], rises[1:]):
-        between = others[(others > first) & (others < second)]
-        if between.size:
-            period = second - first
-            times.append(second)
-            errors.append(abs(between[0] - first - period / 2) / period)
-    return np.array(times), np.array(errors)
-
-
 def clock_path(context, figures):
     """Delay and duty error of the clock path with the lane's loads, and the loop's settling from en."""
     vdd = context.vdd
@@ -288,7 +274,7 @@ def clock_path(context, figures):
     window = (CLOCK_RUN - 20e-9, CLOCK_RUN - 1e-9)
     delay = measure.delay(t, table["ck"], table["v(clk)"], 0.0, vdd / 2, "rise", "rise", *window)
     duty = measure.edge_spacing_error(t, table["v(clk)"], table["v(clkb)"], vdd / 2, *window)
-    times, errors = spacing_errors(t, table["v(clk)"], table["v(clkb)"], vdd / 2)
+    times, errors = measure.cycle_spacing_errors(t, table["v(clk)"], table["v(clkb)"], vdd / 2)
     settling = measure.settling_time(times, errors, 0.0, DUTY_LIMIT, EN_TIME)
     figures["clock_delay_ps"] = 1e12 * delay
     figures["clock_duty_error_pct"] = 100 * duty

@@ -186,6 +186,26 @@ def edge_spacing_error(t, clk, clkb, level, t0, t1):
     return float(abs(spacing - period / 2) / period)
 
 
+def cycle_spacing_errors(t, clk, clkb, level):
+    """Duty error of each whole clk period, at the clk rise that ends it: |clk to clkb rise - period/2| / period.
+
+    A period in which clkb does not rise has an error of 0.5.
+    """
+    t, clk, clkb = _waveform(t, clk, clkb)
+    rises = crossings(t, clk, level, "rise")
+    if rises.size < 2:
+        raise MeasureError("fewer than two rising clk edges")
+    rises_b = crossings(t, clkb, level, "rise")
+    starts, ends = rises[:-1], rises[1:]
+    following = np.searchsorted(rises_b, starts, side="left")
+    inside = following < rises_b.size
+    spacing = np.full(starts.size, np.inf)
+    spacing[inside] = rises_b[following[inside]] - starts[inside]
+    period = ends - starts
+    errors = np.where(spacing < period, np.abs(spacing - period / 2) / period, 0.5)
+    return ends, errors
+
+
 def delay(t, a, b, level_a, level_b, edge_a, edge_b, t0, t1):
     """Mean time from each crossing of a in the window to the next crossing of b."""
     t, a, b = _waveform(t, a, b)

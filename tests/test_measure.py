@@ -368,3 +368,40 @@ def test_delay_missing_edges_raise():
         measure.delay(t, a, flat, 0.5, 0.6, "rise", "fall", 1.0e-9, 10.0e-9)
     with pytest.raises(MeasureError):
         measure.delay(t, a, b, 0.5, 0.6, "rise", "fall", 1.0e-9, 1.0)
+
+
+def clock_pair(duty, period=1.6e-9, cycles=8, edge=40e-12):
+    corners_t, corners_v = [0.0], [0.0]
+    for n in range(cycles):
+        rise, fall = n * period + 0.2e-9, n * period + 0.2e-9 + duty * period
+        corners_t += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
+        corners_v += [0.0, 1.0, 1.0, 0.0]
+    t = np.linspace(0, cycles * period, cycles * 400, endpoint=False)
+    clk = np.interp(t, corners_t, corners_v)
+    return t, clk, 1.0 - clk
+
+
+def test_cycle_spacing_errors_known_duty():
+    t, clk, clkb = clock_pair(0.45)
+    times, errors = measure.cycle_spacing_errors(t, clk, clkb, 0.5)
+    assert times.size == errors.size >= 6
+    assert np.allclose(errors, 0.05, atol=2e-3)
+
+
+def test_cycle_spacing_errors_both_sides_are_magnitudes():
+    low = measure.cycle_spacing_errors(*clock_pair(0.40), 0.5)[1]
+    high = measure.cycle_spacing_errors(*clock_pair(0.60), 0.5)[1]
+    assert np.allclose(low, 0.10, atol=2e-3) and np.allclose(high, 0.10, atol=2e-3)
+
+
+def test_cycle_spacing_errors_missing_clkb_rise_counts_half():
+    t, clk, clkb = clock_pair(0.5)
+    clkb = np.where((t > 3.3e-9) & (t < 5.1e-9), 0.0, clkb)
+    times, errors = measure.cycle_spacing_errors(t, clk, clkb, 0.5)
+    assert np.max(errors) == 0.5 and np.sum(errors == 0.5) == 1
+
+
+def test_cycle_spacing_errors_stopped_clock_raises():
+    t = np.linspace(0, 1e-8, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_spacing_errors(t, np.zeros_like(t), np.ones_like(t), 0.5)
