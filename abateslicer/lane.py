@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from abateslicer import measure, model, ngspice, prbs, stimulus
+from abateslicer import measure, model, netlist, ngspice, prbs, stimulus
 from abateslicer.ngspice import SimulationError
 
 ROOT = ngspice.ROOT
@@ -26,8 +26,8 @@ LEVELS = ["dfe_half", "rx_lane"]
 SETTLING = 50e-9
 COUNTED_BITS = 256
 TX_START = 1e-9
-EN_TIME = 4e-9
-RSTB_TIME = 8e-9
+EN_TIME = 6e-9
+RSTB_TIME = 10e-9
 
 
 def _child_cpu():
@@ -104,9 +104,8 @@ class Figures:
 def lane_stimulus(context, codes, sample_phase, clock_delay, bits_sent, stop):
     """Sources of one lane run: transmitter, clock placed for the wanted phase, enables and codes."""
     vdd = context.vdd
-    first_rise = TX_START + sample_phase - clock_delay
-    while first_rise < 1e-9:
-        first_rise += 2 * UI
+    # first clock edge within one period of 1 ns, in phase with the wanted sampling instants
+    first_rise = 1e-9 + (TX_START + sample_phase - clock_delay - 1e-9) % (2 * UI)
     tx = stimulus.transmitter(bits_sent, TX_START)
     ck = stimulus.clock(first_rise, stop)
     text = [
@@ -166,6 +165,21 @@ def sampling_instants(table, vdd, sample_phase, bits_sent, counting):
     return instants
 
 
+def demux_margins(table, vdd, t0, t1, figures):
+    """Setup and hold margins of each demux stage and of the demux outputs at the logic's word_clk edges."""
+    t = table["time"]
+    stages = {
+        "retime": [("v(xlane.dep)", "clk", "rise"), ("v(xlane.dop)", "clkb", "rise")],
+        "div2": [("v(xlane.xdmde.r)", "v(xlane.clk_div2)", "both"), ("v(xlane.xdmdo.r)", "v(xlane.clk_div2)", "both")],
+        "div4": [(f"v(xlane.xdm{half}.{net})", "v(xlane.clk_div4)", "both") for half in ("de", "do") for net in "xy"],
+        "word": [(f"v(q{half}{bit})", "v(word_clk)", "both") for half in ("de", "do") for bit in range(4)],
+    }
+    for stage, pairs in stages.items():
+        margins = [measure.setup_hold(t, table[data], table[clock], vdd / 2, edge, t0, t1) for data, clock, edge in pairs]
+        figures[f"{stage}_setup_ps"] = 1e12 * min(setup for setup, _ in margins)
+        figures[f"{stage}_hold_ps"] = 1e12 * min(hold for _, hold in margins)
+
+
 def run_lane(context, figures, channel, codes, sample_phase, clock_delay, pulse, taps, pad_pulse):
     bits_total = int((SETTLING + COUNTED_BITS * UI + 30e-9) / UI)
     bits_sent = prbs.prbs7(bits_total)
@@ -176,6 +190,7 @@ def run_lane(context, figures, channel, codes, sample_phase, clock_delay, pulse,
     t, vdd = table["time"], context.vdd
     counting = TX_START + SETTLING
     figures["cpu_s_per_bit"] = cpu / bits_total
+    figures["mos_devices"] = netlist.mos_count(context.setup(), "rx_lane")
 
     compare_received(table, vdd, bits_sent, counting, figures)
 
@@ -197,6 +212,13 @@ def run_lane(context, figures, channel, codes, sample_phase, clock_delay, pulse,
     figures["eye_mv"] = 1e3 * eye
     figures["eye_model_mv"] = 1e3 * eye_model
     figures["eye_error_pct"] = 100 * abs(eye_model - eye) / max(abs(eye), 1e-3)
+
+    # clock path from the static start, and the demux timing
+    times, errors = measure.cycle_spacing_errors(t, table["clk"], table["clkb"], vdd / 2)
+    figures["dcc_settling_ns"] = 1e9 * measure.settling_time(times, errors, 0.0, DUTY_LIMIT, EN_TIME)
+    counted = (times >= counting) & (times <= counting + COUNTED_BITS * UI)
+    figures["duty_error_pct"] = 100 * float(np.mean(errors[counted])) if counted.any() else 50.0
+    demux_margins(table, vdd, counting, counting + COUNTED_BITS * UI, figures)
 
     # supply energy over the counted bits, clock path included
     window = (counting, counting + COUNTED_BITS * UI)
@@ -282,10 +304,51 @@ def clock_path(context, figures):
     return delay
 
 
+TAP1_RUN = 30e-9
+
+
+def tap1_loop(context, figures):
+    """Time from the even slicer's clock edge to the odd summer settling within 10% of its tap-1 step."""
+    vdd = context.vdd
+    ck = stimulus.clock(1e-9, TAP1_RUN)
+    swing = 0.4
+    data = [(0.0, 0.0)]
+    level = swing / 2
+    for edge in np.arange(1e-9 + UI, TAP1_RUN, 2 * UI):
+        data += [(edge - 50e-12, -level), (edge + 50e-12, level)]
+        level = -level
+    common = 0.8 * vdd
+    text = "\n".join([
+        stimulus.pwl("vckp", "ckpe", ck),
+        stimulus.pwl("vckn", "ckne", stimulus.mirror(ck, stimulus.CLOCK_COMMON_MODE)),
+        stimulus.pwl("vinep", "inep_src", [(t, common + v) for t, v in data]),
+        stimulus.pwl("vinen", "inen_src", [(t, common - v) for t, v in data]),
+        f"ven en 0 pwl(0 0 {EN_TIME:g} 0 {EN_TIME + 50e-12:g} {vdd:g})",
+        f".tran 5p {TAP1_RUN:g} 0 10p",
+    ]) + "\n"
+    folder, _ = context.simulate("tap1", "tap1", text)
+    table = ngspice.read_table(folder / "tap1.txt", ["time", "odd", "v(clk)"])
+    t, odd = table["time"], table["odd"]
+    loops = []
+    for rise in measure.crossings(t, table["v(clk)"], vdd / 2, "rise"):
+        if rise < 12e-9 or rise + 1.5e-9 > t[-1]:
+            continue
+        inside = (t > rise) & (t <= rise + 1.5e-9)
+        window_t = np.concatenate(([rise], t[inside]))
+        window_v = np.concatenate(([np.interp(rise, t, odd)], odd[inside]))
+        step = window_v[-1] - window_v[0]
+        if abs(step) < 0.02:
+            continue
+        loops.append(measure.settling_time(window_t, window_v, window_v[-1], 0.1 * abs(step), rise))
+    figures["tap1_loop_ps"] = 1e12 * max(loops) if loops else 1e12 * 2 * UI
+    return figures["tap1_loop_ps"]
+
+
 def characterise(context, figures, channels):
     """Block simulations and the model's choice of codes and phase for each channel."""
     tap1, tap2 = tap_weights(context, figures)
     delay = clock_path(context, figures)
+    tap1_loop(context, figures)
     choices, pulses, pads = {}, {}, {}
     for channel in channels:
         pulses[channel], pads[channel] = pulse_responses(context, channel)

@@ -217,3 +217,23 @@ def delay(t, a, b, level_a, level_b, edge_a, edge_b, t0, t1):
     if following[-1] >= ends.size:
         raise MeasureError(f"no {edge_b} crossing of {level_b} after {starts[-1]} s")
     return float(np.mean(ends[following] - starts))
+
+
+def setup_hold(t, data, clock, level, edge, t0, t1):
+    """Smallest setup and hold margins of data around the clock's capturing edges in [t0, t1].
+
+    Setup is the time from the last data transition before an edge to the edge, hold the time from the edge
+    to the next data transition. Edges with no data transition on one side give no figure on that side.
+    """
+    t, data, clock = _waveform(t, data, clock)
+    edges = _crossings_in(t, clock, level, edge, t0, t1)
+    if edges.size == 0:
+        raise MeasureError(f"no {edge} clock edge in {t0} to {t1} s")
+    changes = crossings(t, data, level, "both")
+    before = np.searchsorted(changes, edges, side="right") - 1
+    after = before + 1
+    setups = edges[before >= 0] - changes[before[before >= 0]]
+    holds = changes[after[after < changes.size]] - edges[after < changes.size]
+    if setups.size == 0 or holds.size == 0:
+        raise MeasureError("the data never changes around the clock edges")
+    return float(setups.min()), float(holds.min())

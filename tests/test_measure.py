@@ -405,3 +405,54 @@ def test_cycle_spacing_errors_stopped_clock_raises():
     t = np.linspace(0, 1e-8, 100)
     with pytest.raises(measure.MeasureError):
         measure.cycle_spacing_errors(t, np.zeros_like(t), np.ones_like(t), 0.5)
+
+
+def data_and_clock(data_delay, period=1.6e-9, cycles=10, edge=40e-12):
+    """A clock rising at n * period and data toggling data_delay after each clock rise."""
+    clock_t, clock_v, data_t, data_v = [0.0], [0.0], [0.0], [0.0]
+    level = 0.0
+    for n in range(1, cycles):
+        rise = n * period
+        clock_t += [rise - edge / 2, rise + edge / 2, rise + period / 2 - edge / 2, rise + period / 2 + edge / 2]
+        clock_v += [0.0, 1.0, 1.0, 0.0]
+        change = rise + data_delay
+        data_t += [change - edge / 2, change + edge / 2]
+        data_v += [level, 1.0 - level]
+        level = 1.0 - level
+    t = np.linspace(0, cycles * period, cycles * 800)
+    return t, np.interp(t, data_t, data_v), np.interp(t, clock_t, clock_v)
+
+
+def test_setup_hold_known_margins():
+    t, data, clock = data_and_clock(0.3e-9)
+    setup, hold = measure.setup_hold(t, data, clock, 0.5, "rise", 2e-9, 14e-9)
+    assert setup == pytest.approx(1.3e-9, abs=5e-12)
+    assert hold == pytest.approx(0.3e-9, abs=5e-12)
+
+
+def test_setup_hold_falling_edge():
+    t, data, clock = data_and_clock(1.0e-9)
+    setup, hold = measure.setup_hold(t, data, clock, 0.5, "fall", 2e-9, 14e-9)
+    assert setup == pytest.approx(1.4e-9, abs=5e-12)
+    assert hold == pytest.approx(0.2e-9, abs=5e-12)
+    setup, hold = measure.setup_hold(t, data, clock, 0.5, "rise", 2e-9, 14e-9)
+    assert setup == pytest.approx(0.6e-9, abs=5e-12)
+    assert hold == pytest.approx(1.0e-9, abs=5e-12)
+
+
+def test_setup_hold_picks_the_smallest_in_either_order():
+    t, data, clock = data_and_clock(0.3e-9)
+    late = np.where(t > 8e-9, np.interp(t - 0.2e-9, t, data), data)
+    setup, hold = measure.setup_hold(t, late, clock, 0.5, "rise", 2e-9, 14e-9)
+    assert hold == pytest.approx(0.3e-9, abs=5e-12) and setup == pytest.approx(1.1e-9, abs=5e-12)
+    early = np.where(t < 8e-9, np.interp(t - 0.2e-9, t, data), data)
+    setup, hold = measure.setup_hold(t, early, clock, 0.5, "rise", 2e-9, 14e-9)
+    assert hold == pytest.approx(0.3e-9, abs=5e-12) and setup == pytest.approx(1.1e-9, abs=5e-12)
+
+
+def test_setup_hold_needs_edges_and_data():
+    t, data, clock = data_and_clock(0.3e-9)
+    with pytest.raises(MeasureError):
+        measure.setup_hold(t, np.zeros_like(t), clock, 0.5, "rise", 2e-9, 14e-9)
+    with pytest.raises(MeasureError):
+        measure.setup_hold(t, data, np.zeros_like(t), 0.5, "rise", 2e-9, 14e-9)

@@ -1,0 +1,49 @@
+* dcc: duty-cycle loop from a static bench clock, input duty set by duty_in
+
+.param duty_in=0.5
+.param period=1.6n
+.param edge=100p
+.param clock_start=1n
+.param en_time=5n
+.param stop=65n
+
+* supplies, bias cell on its own rail so that the dcc current reads alone
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+iref vddb iref 50u
+xbias iref ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib_dcc vddb 0 bias
+rb0 ib0 0 1k
+rb1 ib1 0 1k
+rb2 ib2 0 1k
+rb3 ib3 0 1k
+rb4 ib4 0 1k
+rb5 ib5 0 1k
+rb6 ib6 0 1k
+
+* bench clock, 800 mVppd around 0.8 V, 50 ohm a side, static low until clock_start
+vckp ckpe 0 pulse(0.6 1.0 {clock_start-edge/2} {edge} {edge} {duty_in*period-edge} {period})
+vckn ckne 0 pulse(1.0 0.6 {clock_start-edge/2} {edge} {edge} {duty_in*period-edge} {period})
+rckp ckpe ckp 50
+rckn ckne ckn 50
+
+ven en 0 pwl(0 0 {en_time} 0 {en_time+50p} {vdd})
+
+xdcc ckp ckn clk clkb en ib_dcc vdd 0 dcc
+
+* estimated slicer clock load a phase: two strongarm clocks, demux latches, dividers, 60 fF of wire
+cclk clk 0 100f
+cclkb clkb 0 100f
+
+.tran 5p {stop} 0 10p
+
+.control
+set num_threads=1
+set numdgt=15
+set wr_singlescale
+set wr_vecnames
+run
+let ck = v(ckp) - v(ckn)
+let supply = -i(vdd)
+wrdata dcc.txt v(clk) v(clkb) v(en) ck supply
+.endc
+.end
