@@ -184,51 +184,74 @@ def run_lane(context, figures, channel, codes, sample_phase, clock_delay, pulse,
     bits_total = int((SETTLING + COUNTED_BITS * UI + 30e-9) / UI)
     bits_sent = prbs.prbs7(bits_total)
     stop = TX_START + bits_total * UI
-    text, first_rise = lane_stimulus(context, codes, sample_phase, clock_delay, bits_sent, stop)
-    folder, cpu = context.simulate("lane", f"lane_{channel}", text, channel=channel)
-    table = ngspice.read_table(folder / "lane.txt", ["time", "pad", "even", "odd", "clk", "clkb", "supply"])
-    t, vdd = table["time"], context.vdd
-    counting = TX_START + SETTLING
-    figures["cpu_s_per_bit"] = cpu / bits_total
     figures["mos_devices"] = netlist.mos_count(context.setup(), "rx_lane")
+    text, _ = lane_stimulus(context, codes, sample_phase, clock_delay, bits_sent, stop)
+    folder, cpu = context.simulate("lane", f"lane_{channel}", text, channel=channel)
+    figures["cpu_s_per_bit"] = cpu / bits_total
+    table = ngspice.read_table(folder / "lane.txt", ["time", "pad", "even", "odd", "clk", "clkb", "supply"])
+    lane_figures(table, context.vdd, bits_sent, sample_phase, pulse, taps, pad_pulse, figures)
+    return table
 
+
+def lane_figures(table, vdd, bits_sent, sample_phase, pulse, taps, pad_pulse, figures):
+    """Every figure of a lane run; a stopped clock or a closed eye gives failing values, never a gap."""
+    t = table["time"]
+    counting = TX_START + SETTLING
+    window = (counting, counting + COUNTED_BITS * UI)
     compare_received(table, vdd, bits_sent, counting, figures)
 
     # eye at the slicer inputs on the slicer clock edges, and the model on the same bits and phases
     instants = sampling_instants(table, vdd, sample_phase, bits_sent, counting)
     values, bits, levels = [], [], []
     for half, (times, index, phase) in instants.items():
-        values.append(measure.sample(t, table[half], times))
+        values.append(measure.sample(t, table[half], times) if times.size else np.zeros(0))
         bits.append(bits_sent[index])
-        levels.append(model.prbs_levels(pulse, phase, bits_sent, taps, index))
+        levels.append(model.prbs_levels(pulse, phase, bits_sent, taps, index) if index.size else np.zeros(0))
         figures[f"sample_phase_{half}_ps"] = 1e12 * phase
     bits = np.concatenate(bits)
-    if bits.size and 0 < bits.sum() < bits.size:
+    if 0 < bits.sum() < bits.size:
         eye = measure.eye_opening(np.concatenate(values), bits)
         eye_model = measure.eye_opening(np.concatenate(levels), bits)
     else:
-        eye, eye_model = -vdd, measure.eye_opening(model.prbs_levels(pulse, sample_phase, bits_sent, taps,
-                                                                      np.arange(64, 192)), bits_sent[64:192])
+        index = np.arange(64, 192)
+        eye = -vdd
+        eye_model = measure.eye_opening(model.prbs_levels(pulse, sample_phase, bits_sent, taps, index),
+                                        bits_sent[index])
     figures["eye_mv"] = 1e3 * eye
     figures["eye_model_mv"] = 1e3 * eye_model
     figures["eye_error_pct"] = 100 * abs(eye_model - eye) / max(abs(eye), 1e-3)
 
-    # clock path from the static start, and the demux timing
-    times, errors = measure.cycle_spacing_errors(t, table["clk"], table["clkb"], vdd / 2)
-    figures["dcc_settling_ns"] = 1e9 * measure.settling_time(times, errors, 0.0, DUTY_LIMIT, EN_TIME)
-    counted = (times >= counting) & (times <= counting + COUNTED_BITS * UI)
-    figures["duty_error_pct"] = 100 * float(np.mean(errors[counted])) if counted.any() else 50.0
-    demux_margins(table, vdd, counting, counting + COUNTED_BITS * UI, figures)
+    # clock path from its static start: a stopped clock never settles and has a duty error of 50%
+    try:
+        times, errors = measure.cycle_spacing_errors(t, table["clk"], table["clkb"], vdd / 2)
+        settling = measure.settling_time(times, errors, 0.0, DUTY_LIMIT, EN_TIME)
+        counted = (times >= window[0]) & (times <= window[1])
+        duty = float(np.mean(errors[counted])) if counted.any() else 0.5
+    except measure.MeasureError:
+        settling, duty = t[-1] - EN_TIME, 0.5
+    figures["dcc_settling_ns"] = 1e9 * settling
+    figures["duty_error_pct"] = 100 * duty
+
+    # demux timing; a stage that never clocks has no margin
+    try:
+        demux_margins(table, vdd, *window, figures)
+    except measure.MeasureError:
+        for stage in ("retime", "div2", "div4", "word"):
+            figures[f"{stage}_setup_ps"] = 0.0
+            figures[f"{stage}_hold_ps"] = 0.0
 
     # supply energy over the counted bits, clock path included
-    window = (counting, counting + COUNTED_BITS * UI)
     energy = measure.energy_between(t, table["supply"] * vdd, *window)
     figures["energy_pj_per_bit"] = 1e12 * energy / COUNTED_BITS
 
     # baseline shift at the pads: measured less the linear prediction from the sent bits
-    predicted = model.superpose(pad_pulse, bits_sent, TX_START, t)
-    figures["pad_offset_mv"] = 1e3 * measure.mean_between(t, table["pad"] - predicted, TX_START, counting)
-    return table
+    figures["pad_offset_mv"] = 1e3 * pad_offset(t, table["pad"], pad_pulse, bits_sent, TX_START, counting)
+
+
+def pad_offset(t, pad, pad_pulse, bits_sent, start, stop):
+    """Mean differential at the pads over [start, stop] less what the sent bits alone would give there."""
+    predicted = model.superpose(pad_pulse, bits_sent, start, t)
+    return measure.mean_between(t, pad - predicted, start, stop)
 
 
 # block simulations

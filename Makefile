@@ -1,0 +1,41 @@
+PYTHON := .venv/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all test unit signoff lane lane-short blocks channels tables plots clean
+
+all: test
+
+.venv/done: requirements.txt
+	python3 -m venv .venv
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# the test command of CI: unit tests, then every sign-off configuration, whole
+test: unit signoff
+
+unit: .venv/done
+	$(PYTHON) -m pytest -q tests
+
+signoff: .venv/done
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "signoff/pending:"; cat signoff/pending
+
+# the long-channel lane at the typical corner, with every figure printed
+lane: .venv/done
+	signoff sim signoff/abateslicer.toml lane_long --corner tt
+
+lane-short: .venv/done
+	signoff sim signoff/abateslicer.toml lane_short --corner tt
+
+blocks: .venv/done
+	signoff sim signoff/abateslicer.toml blocks --corner tt
+
+channels: .venv/done
+	$(PYTHON) -m abateslicer.channel
+
+tables: .venv/done
+	$(PYTHON) tables/generate.py
+
+clean:
+	rm -rf build
