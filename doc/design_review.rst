@@ -1,0 +1,163 @@
+Design review
+=============
+
+The lane plan was reviewed before design work by reviewers who had only the specification, the plan and the
+locked limits. They worked concrete cases through it by reading and arithmetic; nothing was simulated in the
+review. Each fault they could show is listed below with its severity, the fix now in the design, and the test or
+run that covers it. A second reading of the plan added the cases in the second table. "Pending" names the part
+that will bring the test; every pending item is also listed in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A lane run of 1,000 MOS devices at 2.3 CPU s a bit takes about 33 minutes, past the 30-minute run limit,
+       and CI takes about 155 minutes on 2 cores.
+     - blocking
+     - About 800 MOS devices, at most 2 CPU s a bit at a 20 ps maximum step, about 340 simulated bits,
+       ``minutes = 60`` on the lane benches.
+     - The lane bench prints ``cpu_s_per_bit`` and ``mos_devices`` (bench lane_long, every CI run); the
+       datasheet keeps the figure of the typical run.
+   * - 2
+     - The operating point charges the 100 nF coupling capacitors to the first bit, so isolated ones arrive
+       at 0 mV and half the bits fail.
+     - blocking
+     - The bench transmitter holds zero differential through the operating point and starts its bits after it.
+     - The lane bench prints ``pad_offset_mv``, the mean pad differential before counting less the linear
+       prediction from the sent bits; ``tests/test_lane.py`` checks the measure against a known baseline shift.
+   * - 3
+     - No configuration judges DRC, LVS or extraction of the drawn dfe_half, so the planted layout fault has no
+       check to fail.
+     - blocking
+     - With the layout comes ``signoff/dfe_half.toml`` of kind analog with its locked tap-1 row.
+     - Pending (dfe_half layout). Until then the tap-1 loop is the project's own check on the schematic
+       (``tap1_loop_ps``, bench blocks).
+   * - 4
+     - Unused tap current dumped to vdd moves the load current with the code, leaving 0.64 V at the slicer
+       input at ss.
+     - serious
+     - The unused part of each tap current is steered equally into both loads.
+     - Bench blocks prints ``summer_cm_tap1_0_v``, ``summer_cm_tap2_0_v`` and ``summer_cm_taps_full_v`` at
+       every corner, ss included.
+   * - 5
+     - Offsets trimmed at the reset CTLE code move by 11 to 17 mV at the trained code, and recalibration with
+       live taps stops at its first code.
+     - serious
+     - Calibration is repeated at the trained CTLE code with taps and thr forced to zero, then adaptation again.
+     - Pending (rx_ctrl and its cocotb bench).
+   * - 6
+     - A slow passive duty detector saturates from a static start, recovers in 135 to 230 ns and leaves 3.4% of
+       error.
+     - serious
+     - Type-1 loop: a 5 to 10 ns detector into a PMOS-input integrating OTA, equalized while en is low.
+     - Bench dcc from a static start at 45% and 55% (``dcc_settling``, ``duty_error_corners``); the lane bench
+       prints ``dcc_settling_ns`` from en.
+   * - 7
+     - A 6-bit signed trim sized at ss covers only 33 mV at ff.
+     - serious
+     - 7-bit sign-magnitude trim, sized for +/-48 mV at ff and at most 1.6 mV a step at ss.
+     - ``trim_range`` at every corner; bench slicer prints ``trim_step_mv``.
+   * - 8
+     - A shunt short at the CTLE input cannot silence a line driven from 100 ohm and leaves +/-67 mV of live
+       data.
+     - serious
+     - Series switches between the pads and the CTLE gates, opened by cal, with the gates tied to vcm.
+     - Bench ctle prints ``feedthrough_cal_mv``.
+   * - 9
+     - Every demux captures at clk rising plus a divider delay, where the even SR latches change, so even bits
+       are captured old or new.
+     - serious
+     - Each half retimes on the edge opposite its slicer; bit order in a table; the lane compares bits in the
+       logic's order, searching only the latency.
+     - The lane bench prints the setup and hold margins of each demux stage (``retime``, ``div2``, ``div4``,
+       ``word``) at every corner it runs, ss and ff included, and counts errors in the logic's bit order.
+   * - 10
+     - With vcm at 0.7 vdd and 200 mV a side, the low CTLE input puts its tail in triode.
+     - serious
+     - vcm near 0.78 vdd; the CTLE input range holds at vcm +/- 200 mV.
+     - Bench ctle prints ``sat_margin_top_mv`` and ``sat_margin_bottom_mv`` at both input extremes.
+   * - 11
+     - Calibration starts 0.8 us after power-up, while the coupling capacitors are still charging.
+     - serious
+     - The sequencer waits for the input common mode, with its own time-out (see case 1 of the second table
+       for the length of the wait).
+     - Pending (rx_ctrl and its cocotb bench).
+   * - 12
+     - A fault that stops a clock or closes the eye voids the run, and a signed residual fails a lone maximum.
+     - serious
+     - Every bench prints its figures when the circuit fails, as magnitudes where a worst is judged.
+     - ``tests/test_lane.py`` runs the lane figures on a stopped lane; each [[fault]] entry turns a printed
+       figure into a miss (pending with the faults).
+   * - 13
+     - With 6 dB of peaking on a skin-dominated cable, the residual ISI beyond two taps leaves 0.097 UI of
+       timing margin.
+     - serious
+     - Top code designed for 8 dB at ss; a horizontal budget from peak-distortion analysis.
+     - ``margin_long`` (bench blocks) and ``ctle_peaking_top`` (bench ctle).
+   * - 14
+     - Driving cursor 3 to zero pins the CTLE at its top code on the short channel too.
+     - minor
+     - A dead zone on the CTLE accumulator.
+     - Pending (rx_ctrl and its cocotb short-channel case).
+   * - 15
+     - The duty detector cannot see skew between clk and clkb.
+     - minor
+     - Duty error is defined and measured as the spacing of clk and clkb rising edges against half a period.
+     - Bench dcc (``duty_error_pct``) and the lane bench (``duty_error_pct``) measure the spacing.
+   * - 16
+     - The tap-1 loop runs from one half's slicer to the other half's summer, so the drawn half alone does not
+       hold its critical wire.
+     - minor
+     - dfe_half is drawn once and placed twice, mirrored; the top keeps an estimated load for the crossing.
+     - ``tap1_loop_ps`` of bench blocks, with two dfe_half wired as in the lane; later the tap1 bench of the
+       drawn block (pending).
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The common-mode charge of the two 100 nF capacitors runs through the vcm divider (about 620 ohm at its
+       tap), a time constant near 130 us, so a 50 us wait starts calibration on a CTLE that is still off.
+     - serious
+     - The sequencer's default wait is at least five time constants, from the divider's worst-case resistance
+       (rppd wcs) and 200 nF.
+     - Pending (rx_ctrl). rx_term's divider is 3.6 kohm from rail to rail (0.4 mW).
+   * - 2
+     - The margin rows took the duty error of a run without mismatch, so a part with 1.9% error passed with an
+       odd margin of about 0.12 UI.
+     - serious
+     - The model applies the 2% limit of the duty error as the full spacing error between even and odd
+       samples (0.04 UI), until the dcc mismatch run gives a larger worst.
+     - ``margin_long`` and ``margin_short`` (bench blocks).
+   * - 3
+     - Nothing fixes the timing of the demux outputs against word_clk, so the logic's flops could sample while q
+       changes.
+     - serious
+     - word_clk toggles on falling clk_div4 while q changes after rising clk_div4, so the logic samples midway.
+     - The lane bench prints ``word_setup_ps`` and ``word_hold_ps`` (earliest and latest q transitions against
+       word_clk) at every corner it runs; they become the flow's input delays (pending with the flow).
+   * - 4
+     - A single clk_div2 retimes both halves, whose retimed data change 800 ps apart, so one half is sampled
+       as it changes.
+     - serious
+     - A second retiming latch, transparent while clk is low, in every demux4; the odd half's first latch is
+       clocked by clkb, so both halves change after clk falling and clk_div2 samples them mid-bit.
+     - The lane bench prints ``div2_setup_ps`` and ``div2_hold_ps``.
