@@ -57,3 +57,44 @@ Tap 1 compressed at ss
 Too little main-path gain
    A degenerated pair with split tails gave a gain near 1 and little tail headroom at 0.84 V of input
    common mode. The main pair is a plain 16 um pair on one tail, with a gain of 1.16 to 1.31.
+
+Duty-cycle corrector
+--------------------
+
+Loop gain changed with the input duty
+   A single nmos injecting correction current on one side, against a reference device, has an exponential
+   characteristic, so the loop gain changed 2.4 times between 45% and 55% inputs (55% rang, 45% was slow).
+   The correction is a steering pair with its own tail.
+
+Too much proportional gain
+   An undegenerated OTA with a 16 kohm zero resistor put the crossover near the clock rate. The zero resistor
+   was reduced and the OTA pair degenerated.
+
+Degeneration pushed the OTA tail into triode
+   A resistor in series with the sources dropped its DC current at a vdd/2 input. The pair has split tails
+   with the resistor between the sources, where it carries no DC current.
+
+Kick at en
+   The preset switch pulled a weak 20 kohm reference node, which jumped 0.18 V at en and drove the error to
+   16%. The integrating and ripple capacitors return to that reference, so its movement is common to both
+   gates of the steering pair.
+
+Preset offset from nmos switches
+   Near mid-rail with body effect, nmos preset switches had about 0.45 V of gate drive against a threshold
+   near 0.55 V and left 1.4% of offset. The presets are wide transmission gates, on both the zero node and
+   the control node (a switch on the zero node alone left 0.5% at en).
+
+Static error at ss
+   A reference in strong inversion sat at 0.87 V at ss and pushed the OTA output into triode (1% of error),
+   and heavy degeneration left a DC gain near 11 (0.3%). The reference was moved to 0.52 to 0.62 V and the
+   degeneration set to 4.3 kohm.
+
+Skew between clk and clkb under mismatch
+   The detector cannot see skew, and converter mismatch gave up to 1.3% of spacing error over 20 samples.
+   Two weak cross-coupled inverter pairs tie the phases, bringing it to 0.25%. At 0.75 um the first pair held
+   the converter at ff and stopped the clock, so it is 0.3 um wide.
+
+Thin headroom and a slow detector
+   Saturation margins of 8 to 21 mV on the tails were widened to at least 38 mV by wider pairs; the larger
+   OTA gate then slowed the detector to 12.4 ns at ss, and its capacitor was reduced to bring the time
+   constant back to 6 to 8.5 ns.
