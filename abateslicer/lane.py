@@ -224,6 +224,8 @@ def lane_figures(table, vdd, bits_sent, sample_phase, pulse, taps, pad_pulse, fi
     # clock path from its static start: a stopped clock never settles and has a duty error of 50%
     try:
         times, errors = measure.cycle_spacing_errors(t, table["clk"], table["clkb"], vdd / 2)
+        if t[-1] - times[-1] > 2 * 2 * UI:
+            raise measure.MeasureError("the clock stopped before the end of the run")
         settling = measure.settling_time(times, errors, 0.0, DUTY_LIMIT, EN_TIME)
         counted = (times >= window[0]) & (times <= window[1])
         duty = float(np.mean(errors[counted])) if counted.any() else 0.5

@@ -96,3 +96,16 @@ def test_a_lane_table_without_its_columns_fails():
     del table["v(word_clk)"]
     with pytest.raises(KeyError):
         lane.lane_figures(table, VDD, prbs.prbs7(360), 3e-9, pulse(), (0.0, 0.0), pulse(), lane.Figures())
+
+
+def test_a_clock_that_stops_midway_never_settles():
+    table = stopped_lane()
+    t = table["time"]
+    running = t < 100e-9
+    phase = (t / (2 * UI)) % 1.0
+    table["clk"] = np.where(running & (phase < 0.5), VDD, 0.0)
+    table["clkb"] = np.where(running & (phase >= 0.5), VDD, 0.0)
+    figures = lane.Figures()
+    lane.lane_figures(table, VDD, prbs.prbs7(360), 3e-9, pulse(), (0.0, 0.0), pulse(), figures)
+    assert figures["dcc_settling_ns"] == pytest.approx(1e9 * (300e-9 - lane.EN_TIME), rel=1e-3)
+    assert figures["duty_error_pct"] == 50
