@@ -2,6 +2,9 @@
 .include setup.spice
 .include stimulus.spice
 
+* the 100 nF coupling capacitors need a looser current tolerance than the default 1 pA
+.options abstol=1e-10
+
 vdd vdd 0 {vdd}
 
 * bench transmitter, 50 ohm a side, 200 fF of pad and esd

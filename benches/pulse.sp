@@ -2,6 +2,9 @@
 .include setup.spice
 .include stimulus.spice
 
+* the 100 nF coupling capacitors need a looser current tolerance than the default 1 pA
+.options abstol=1e-10
+
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 xbias iref ib_ctle ib_sum ib_sl1 ib_sl2 ib_n1 ib_n2 ib_n3 ib_dcc vdd 0 bias

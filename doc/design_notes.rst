@@ -98,3 +98,33 @@ Thin headroom and a slow detector
    Saturation margins of 8 to 21 mV on the tails were widened to at least 38 mV by wider pairs; the larger
    OTA gate then slowed the detector to 12.4 ns at ss, and its capacitor was reduced to bring the time
    constant back to 6 to 8.5 ns.
+
+CTLE
+----
+
+Top-code peaking too low
+   A fixed 300 ohm with switched capacitors only reached 6.2 dB at ss, with the steps bunched at the top,
+   because the degeneration factor was near 3. The degeneration resistance now rises with the code, from
+   330 to 500 ohm through branches switched by the complement bits.
+
+Headroom at ss with the pads at vcm +/- 200 mV
+   A small degeneration resistance overloads the high-side device, a large one keeps the low side on and
+   pulls its tail's drain near 0.22 V. The resistance has a 330 ohm floor, the pair is wide for a low gate
+   drive, the tails are 0.2 um long at a gm/ID near 12 at ss, and the loads drop 0.26 V.
+
+Bottom-code peaking below zero
+   The bottom code read -0.08 dB at ss, a negative figure against a lone maximum. A fixed 147 fF across the
+   sources gives +0.28 dB.
+
+Output pole below 3 GHz at ss
+   A 160 um pair put the pole at 2.98 GHz. At 136 um it is at 3.28 GHz, for 8 mV less tail margin.
+
+Transients stalled with the long channel
+   With 100 nF coupling capacitors and picosecond steps, rounding in the Newton iterations exceeded the
+   default 1 pA current tolerance once a nonlinear load sat on the pads, and the step fell to 1e-24 s. The
+   decks that carry a channel set ``abstol=1e-10``; the ss pulse responses did not change and the runs were
+   about ten times faster.
+
+One ac point instead of two
+   ``ac lin 2 1e6 625e6`` returned a single point. The ctle deck uses three linear points to 1.249 GHz, which
+   puts the second exactly at 625 MHz.
