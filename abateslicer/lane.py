@@ -358,13 +358,15 @@ def tap1_loop(context, figures):
     for rise in measure.crossings(t, table["v(clk)"], vdd / 2, "rise"):
         if rise < 12e-9 or rise + 1.5e-9 > t[-1]:
             continue
-        inside = (t > rise) & (t <= rise + 1.5e-9)
-        window_t = np.concatenate(([rise], t[inside]))
-        window_v = np.concatenate(([np.interp(rise, t, odd)], odd[inside]))
-        step = window_v[-1] - window_v[0]
+        # settled value well after the odd slicer's kickback; settling judged up to the odd sampling edge
+        start, final = np.interp([rise, rise + 1.5e-9], t, odd)
+        step = final - start
         if abs(step) < 0.02:
             continue
-        loops.append(measure.settling_time(window_t, window_v, window_v[-1], 0.1 * abs(step), rise))
+        inside = (t > rise) & (t < rise + UI)
+        window_t = np.concatenate(([rise], t[inside], [rise + UI]))
+        window_v = np.concatenate(([start], odd[inside], [np.interp(rise + UI, t, odd)]))
+        loops.append(measure.settling_time(window_t, window_v, final, 0.1 * abs(step), rise))
     figures["tap1_loop_ps"] = 1e12 * max(loops) if loops else 1e12 * 2 * UI
     return figures["tap1_loop_ps"]
 
