@@ -128,3 +128,35 @@ Transients stalled with the long channel
 One ac point instead of two
    ``ac lin 2 1e6 625e6`` returned a single point. The ctle deck uses three linear points to 1.249 GHz, which
    puts the second exactly at 625 MHz.
+
+Slicer
+------
+
+Offset of 67 mV and a jump at the trim sign change
+   The first trim DAC sank its currents from the input-pair drains, where the switch capacitance sat unevenly,
+   and a pmos sign switch in triode exposed the DAC's summing node. The currents are injected at the latch
+   outputs through matched nmos cascodes, with nmos sign switches and a local inverter; the offset at code 0
+   is under 1 mV and the step across the sign change about 1.2 mV.
+
+Decision memory of 7 mV
+   The NAND input pmos loads the StrongARM output more while its own output is high, so the threshold moved
+   away from the last decision. A 2.5 um pmos capacitor from each output to the opposite SR output brings it
+   under 0.8 mV. A smaller output precharge (1 to 1.5 um) looked faster but left 14 mV of memory at ss.
+
+Clock to Q of 410 ps at ss
+   Both outputs hung near 0.57 V at ss, where the latch devices are near threshold, behind an extra gate
+   stage. The NAND latch is driven directly, the input pair and latch nmos are wider, and the NAND is skewed.
+
+Threshold DAC compressed at high codes
+   A 0.3 um cascode pulled its source low; the cascodes are 0.6 um. A mirrored DAC did not fit the device
+   count, so the threshold sources are five self-biased long-channel devices, and the threshold step follows
+   vdd and temperature rather than the bias current (145 mV at code 31 at ss, 211 at tt, 274 at ff).
+
+Searches that lost their bounds
+   A ``let`` after an analysis creates its vector in that analysis's plot, which the next run no longer sees.
+   Every loop variable of the slicer bench is declared before the first analysis.
+
+Tap-1 check caught the other half's kickback
+   The first tap-1 measure judged settling over 1.5 ns and counted the odd slicers' kickback, about 50 mV on
+   the summer output just after their own clock edge, as a loop of 850 ps. Settling is now judged up to the
+   odd sampling edge only (277 ps at tt).
