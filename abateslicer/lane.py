@@ -7,6 +7,7 @@ project's circuits (or --cells).
 """
 
 import argparse
+import json
 import os
 import shutil
 import sys
@@ -189,7 +190,10 @@ def run_lane(context, figures, channel, codes, sample_phase, clock_delay, pulse,
     folder, cpu = context.simulate("lane", f"lane_{channel}", text, channel=channel)
     figures["cpu_s_per_bit"] = cpu / bits_total
     table = ngspice.read_table(folder / "lane.txt", ["time", "pad", "even", "odd", "clk", "clkb", "supply"])
-    lane_figures(table, context.vdd, bits_sent, sample_phase, pulse, taps, pad_pulse, figures)
+    try:
+        lane_figures(table, context.vdd, bits_sent, sample_phase, pulse, taps, pad_pulse, figures)
+    finally:
+        (folder / "figures.json").write_text(json.dumps(figures.values, indent=1))
     return table
 
 
@@ -387,6 +391,9 @@ def characterise(context, figures, channels):
         figures[f"tap2_code_{channel}"] = best.tap_codes[1]
         figures[f"eye_centre_{channel}_ps"] = 1e12 * best.phase
         figures[f"eye_worst_{channel}_mv"] = 1e3 * best.eye
+        np.savez(context.folder / f"model_{channel}.npz", tap1=tap1, tap2=tap2, code=best.code,
+                 phase=best.phase, **{f"t{code}": pulse.t for code, pulse in pulses[channel].items()},
+                 **{f"v{code}": pulse.v for code, pulse in pulses[channel].items()})
     return choices, pulses, pads, (tap1, tap2), delay
 
 

@@ -2,6 +2,9 @@
 .include setup.spice
 .include stimulus.spice
 
+* the operating point needs a path to ground at the demux's dynamic nodes, which float while the clocks are static
+.options rshunt=1e9
+
 vdd vdd 0 {vdd}
 iref vdd iref 50u
 xbias iref ib_n0 ib_n1 ib_n2 ib_sl1 ib_sl2 ib_sl3 ib_sl4 ib_dcc vdd 0 bias

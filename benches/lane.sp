@@ -2,8 +2,9 @@
 .include setup.spice
 .include stimulus.spice
 
-* the 100 nF coupling capacitors need a looser current tolerance than the default 1 pA
-.options abstol=1e-10
+* the 100 nF coupling capacitors need a looser current tolerance than the default 1 pA, and the operating
+* point needs a path to ground at the demux's dynamic nodes, which float while the clocks are static
+.options abstol=1e-10 rshunt=1e9
 
 vdd vdd 0 {vdd}
 

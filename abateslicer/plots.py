@@ -1,0 +1,84 @@
+"""Plots for the datasheet, from the run folders of the lane script.
+
+    python -m abateslicer.plots eye RUN_FOLDER OUT.png
+    python -m abateslicer.plots margin RUN_FOLDER CHANNEL OUT.png
+"""
+
+import json
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from abateslicer import lane, model, ngspice
+
+UI = model.UI
+
+
+def save(figure, path, what):
+    figure.savefig(path, dpi=100, metadata={"Software": "abateslicer.plots", "Description": what})
+    plt.close(figure)
+
+
+def eye(folder, out):
+    """Differential slicer input of both halves, folded on two UI around each half's sampling instant."""
+    folder = Path(folder)
+    table = ngspice.read_table(folder / "lane_long" / "lane.txt", ["time", "even", "odd"])
+    figures = json.loads((folder / "lane_long" / "figures.json").read_text())
+    t = table["time"]
+    start = lane.TX_START + lane.SETTLING
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for half, colour in (("even", "tab:blue"), ("odd", "tab:orange")):
+        phase = figures[f"sample_phase_{half}_ps"] * 1e-12
+        offset = 0 if half == "even" else UI
+        folded = ((t - lane.TX_START - phase - offset + UI) % (2 * UI)) - UI
+        keep = t > start
+        order = np.argsort(t[keep])
+        segments = np.split(np.column_stack((1e12 * folded[keep][order], 1e3 * table[half][keep][order])),
+                            np.where(np.diff(folded[keep][order]) < 0)[0] + 1)
+        for segment in segments:
+            axes.plot(segment[:, 0], segment[:, 1], color=colour, linewidth=0.3, alpha=0.5)
+        axes.plot([], [], color=colour, label=f"{half} half")
+    axes.axvline(0, color="k", linewidth=0.8)
+    axes.set_xlabel("time from the sampling instant (ps)")
+    axes.set_ylabel("slicer input, differential (mV)")
+    axes.set_title(f"long channel, tt: eye {figures['eye_mv']:.0f} mV, {figures['errors']:.0f} errors "
+                   f"in {figures['bits']:.0f} bits", fontsize=10)
+    axes.legend(loc="upper right", fontsize=8)
+    axes.grid(alpha=0.3)
+    save(figure, out, "lane_long at tt, slicer input eye")
+
+
+def margin(folder, channel, out):
+    """Peak-distortion half-opening against phase at the chosen code, with the 1e-12 threshold."""
+    data = np.load(Path(folder) / f"model_{channel}.npz")
+    code = int(data["code"])
+    pulse = model.Pulse(data[f"t{code}"], data[f"v{code}"])
+    peak = pulse.peak_phase()
+    phases = np.arange(peak - UI, peak + UI, model.PHASE_STEP)
+    half = [model.worst_eye(pulse, phase, model.dfe_codes(pulse, phase, data["tap1"], data["tap2"])[2]) / 2
+            for phase in phases]
+    threshold = lane.OFFSET_RESIDUAL + model.Q_1E12 * model.NOISE_RMS
+    figure, axes = plt.subplots(figsize=(6, 4))
+    axes.plot((phases - data["phase"]) / UI, 1e3 * np.array(half), color="k", label="worst-case half opening")
+    axes.axhline(1e3 * threshold, color="tab:red", linestyle="--", label="offset + Q x noise")
+    axes.axvline(0, color="k", linewidth=0.8)
+    axes.set_xlabel("phase from the eye centre (UI)")
+    axes.set_ylabel("vertical half opening (mV)")
+    axes.set_title(f"{channel} channel, ctle code {code}", fontsize=10)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    save(figure, out, f"model of the {channel} channel, margin scan")
+
+
+if __name__ == "__main__":
+    if sys.argv[1] == "eye":
+        eye(sys.argv[2], sys.argv[3])
+    elif sys.argv[1] == "margin":
+        margin(sys.argv[2], sys.argv[3], sys.argv[4])
+    else:
+        raise SystemExit(f"unknown plot {sys.argv[1]}")
