@@ -334,6 +334,33 @@ def clock_path(context, figures):
 
 
 TAP1_RUN = 30e-9
+THRESHOLD_RUN = 120e-9
+THRESHOLD_CODES = (0, 16, 31)
+THRESHOLD_SPAN = 0.4
+
+
+def thresholds(context, figures):
+    """Error slicer threshold at a few thr codes: the ramp input at the first decision of one."""
+    vdd = context.vdd
+    common = vdd - 0.28
+    ramp = [(0.0, -0.02), (5e-9, -0.02), (THRESHOLD_RUN, THRESHOLD_SPAN)]
+    text = "\n".join([
+        f"vck cke 0 pulse({vdd:g} 0 1n 100p 100p 0.7n 1.6n)",
+        stimulus.pwl("vsp", "sp", [(t, common + v / 2) for t, v in ramp]),
+        stimulus.pwl("vsn", "sn", [(t, common - v / 2) for t, v in ramp]),
+        f".tran 5p {THRESHOLD_RUN:g} 0 20p",
+    ]) + "\n"
+    folder, _ = context.simulate("threshold", "threshold", text)
+    levels = []
+    for code in THRESHOLD_CODES:
+        table = ngspice.read_table(folder / f"threshold_{code}.txt", ["time", "vin", "q", "v(clk)"])
+        t = table["time"]
+        edges = measure.crossings(t, table["v(clk)"], vdd / 2, "rise")
+        edges = edges[(edges > 10e-9) & (edges + 0.5e-9 < t[-1])]
+        ones = np.nonzero(measure.sample(t, table["q"], edges + 0.5e-9) > 0)[0]
+        levels.append(measure.sample(t, table["vin"], edges[ones[0]])[0] if ones.size else THRESHOLD_SPAN)
+    figures["threshold_top_mv"] = 1e3 * levels[-1]
+    return np.array(THRESHOLD_CODES), np.array(levels)
 
 
 def tap1_loop(context, figures):
@@ -380,6 +407,7 @@ def characterise(context, figures, channels):
     tap1, tap2 = tap_weights(context, figures)
     delay = clock_path(context, figures)
     tap1_loop(context, figures)
+    thr_codes, thr_levels = thresholds(context, figures)
     choices, pulses, pads = {}, {}, {}
     for channel in channels:
         pulses[channel], pads[channel] = pulse_responses(context, channel)
@@ -391,6 +419,12 @@ def characterise(context, figures, channels):
         figures[f"tap2_code_{channel}"] = best.tap_codes[1]
         figures[f"eye_centre_{channel}_ps"] = 1e12 * best.phase
         figures[f"eye_worst_{channel}_mv"] = 1e3 * best.eye
+
+        # error slicer threshold at the main cursor
+        main_cursor = float(pulses[channel][best.code].at(best.phase))
+        best.thr_code = int(np.clip(np.round(np.interp(main_cursor, thr_levels, thr_codes)), 0, 31))
+        figures[f"dlev_{channel}_mv"] = 1e3 * main_cursor
+        figures[f"thr_code_{channel}"] = best.thr_code
         np.savez(context.folder / f"model_{channel}.npz", tap1=tap1, tap2=tap2, code=best.code,
                  phase=best.phase, **{f"t{code}": pulse.t for code, pulse in pulses[channel].items()},
                  **{f"v{code}": pulse.v for code, pulse in pulses[channel].items()})
@@ -412,7 +446,7 @@ def main(argv=None):
             channel = arguments.bench.split("_")[1]
             choices, pulses, pads, weights, delay = characterise(context, figures, [channel])
             best = choices[channel]
-            codes = {"ctle": best.code, "tap1": best.tap_codes[0], "tap2": best.tap_codes[1], "thr": 10,
+            codes = {"ctle": best.code, "tap1": best.tap_codes[0], "tap2": best.tap_codes[1], "thr": best.thr_code,
                      "trim_de": 0, "trim_do": 0, "trim_ee": 0, "trim_eo": 0}
             run_lane(context, figures, channel, codes, best.phase, delay, pulses[channel][best.code], best.taps,
                      pads[channel])

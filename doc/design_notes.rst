@@ -160,3 +160,48 @@ Tap-1 check caught the other half's kickback
    The first tap-1 measure judged settling over 1.5 ns and counted the odd slicers' kickback, about 50 mV on
    the summer output just after their own clock edge, as a loop of 850 ps. Settling is now judged up to the
    odd sampling edge only (277 ps at tt).
+
+Demux and dividers
+------------------
+
+Odd retiming race
+   With plain latches the hold from the first retiming latch into the second was 26 ps at tt, because the
+   second latch's nmos clock device turns off one inverter delay after clk rises while the first latch drives
+   as soon as clkb falls. The first latch is slow on purpose (long data devices) and the local clock inverters
+   are skewed; the hold is now 151 ps at ff.
+
+Clock kick on the slow latch
+   Long-channel clock devices in the first latch kicked its output by 250 mV and stretched its edge to about
+   700 ps. The long channel moved to the data devices on the rail side.
+
+Even path failed at ss
+   Slowing the first latch and the masters too far left r still moving when the second latch closed (about 10
+   errors a stream at ss), because long-channel pmos delay spreads about 3 times from ff to ss against 2 times
+   for short devices. The pmos is shorter and loaded by the second latch's gates, and only the masters whose
+   input arrives late are slowed.
+
+Output latch coupling
+   A large q latch kicked the dynamic node before it by 160 mV through its gate-drain capacitance; the q
+   latches are 1.05/0.7 um stacks.
+
+Divider operating point at ff
+   The divide-by-2 slave node floats at DC while clk is low and drives the clk_div2 inverter, so the ff
+   operating point failed. The reset pulls that node up.
+
+Short first clk_div2 pulse after reset
+   A one-sided keeper on the internal reset cut the first clk_div2 high phase to 0.85 of nominal when rstb
+   rose within 0.4 ps of the critical instant. A cross-coupled keeper with ratioed set and clear devices keeps
+   every start whole over a 28-point sweep of the release across one clk period at each corner.
+
+clk_div4 duty error of 4.6% at ss
+   The div4 slave's pmos clock lagged its nmos clock by one inverter; a stronger slave pmos brings it to 0.2%.
+
+Operating point of the whole lane
+   With every block on transistors the lane's operating point failed (gmin and source stepping both gave
+   up), because the demux's dynamic nodes have no DC path while the clocks are static. The lane and clock
+   benches set ``rshunt=1e9``, a 1 Gohm path from every node to ground, which droops a 2 fF node by about
+   3 mV in 6.4 ns.
+
+Open: master-slave margin
+   The same-edge race inside each clocked-inverter master-slave pair keeps 52 ps at ff and the clkdiv toggle
+   loop 80 ps at ff, below the 150 ps aimed for. Every stage-to-stage margin is above 150 ps at every corner.
