@@ -2,6 +2,8 @@ PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 
+LANE_RUN := build/signoff/abateslicer.sim.lane_long/spec/lane_long/tt
+
 .PHONY: all test unit signoff lane lane-short blocks channels tables plots clean
 
 all: test
@@ -36,6 +38,11 @@ channels: .venv/done
 
 tables: .venv/done
 	$(PYTHON) tables/generate.py
+
+# eye and margin plots of the last `make lane`
+plots: .venv/done
+	MPLCONFIGDIR=build/matplotlib $(PYTHON) -m abateslicer.plots eye $(LANE_RUN) doc/img/eye_long_tt.png
+	MPLCONFIGDIR=build/matplotlib $(PYTHON) -m abateslicer.plots margin $(LANE_RUN) long doc/img/margin_long_tt.png
 
 clean:
 	rm -rf build

@@ -4,6 +4,7 @@
     python -m abateslicer.plots margin RUN_FOLDER CHANNEL OUT.png
 """
 
+import io
 import json
 import sys
 from pathlib import Path
@@ -13,6 +14,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+from PIL import Image, PngImagePlugin
 
 from abateslicer import lane, model, ngspice
 
@@ -20,8 +22,15 @@ UI = model.UI
 
 
 def save(figure, path, what):
-    figure.savefig(path, dpi=100, metadata={"Software": "abateslicer.plots", "Description": what})
+    """A small PNG: rendered, then reduced to a 64-colour palette, with its generator in the metadata."""
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=80)
     plt.close(figure)
+    image = Image.open(buffer).convert("RGB").quantize(colors=64)
+    info = PngImagePlugin.PngInfo()
+    info.add_text("Software", "abateslicer.plots")
+    info.add_text("Description", what)
+    image.save(path, optimize=True, pnginfo=info)
 
 
 def eye(folder, out):
