@@ -187,7 +187,11 @@ def run_lane(context, figures, channel, codes, sample_phase, clock_delay, pulse,
     stop = TX_START + bits_total * UI
     figures["mos_devices"] = netlist.mos_count(context.setup(), "rx_lane")
     text, _ = lane_stimulus(context, codes, sample_phase, clock_delay, bits_sent, stop)
-    folder, cpu = context.simulate("lane", f"lane_{channel}", text, channel=channel)
+    try:
+        folder, cpu = context.simulate("lane", f"lane_{channel}", text, channel=channel)
+    except SimulationError:
+        failed_lane(context.vdd, figures)
+        raise
     figures["cpu_s_per_bit"] = cpu / bits_total
     table = ngspice.read_table(folder / "lane.txt", ["time", "pad", "even", "odd", "clk", "clkb", "supply"])
     try:
@@ -195,6 +199,16 @@ def run_lane(context, figures, channel, codes, sample_phase, clock_delay, pulse,
     finally:
         (folder / "figures.json").write_text(json.dumps(figures.values, indent=1))
     return table
+
+
+def failed_lane(vdd, figures):
+    """Figures of a lane run that ngspice could not finish: every bit an error, no eye, no margin."""
+    figures["errors"] = COUNTED_BITS
+    figures["bits"] = COUNTED_BITS
+    figures["eye_mv"] = -1e3 * vdd
+    for stage in ("retime", "div2", "div4", "word"):
+        figures[f"{stage}_setup_ps"] = 0.0
+        figures[f"{stage}_hold_ps"] = 0.0
 
 
 def lane_figures(table, vdd, bits_sent, sample_phase, pulse, taps, pad_pulse, figures):
@@ -329,7 +343,7 @@ def clock_path(context, figures):
     settling = measure.settling_time(times, errors, 0.0, DUTY_LIMIT, EN_TIME)
     figures["clock_delay_ps"] = 1e12 * delay
     figures["clock_duty_error_pct"] = 100 * duty
-    figures["dcc_settling_ns"] = 1e9 * settling
+    figures["clock_settling_ns"] = 1e9 * settling
     return delay
 
 

@@ -27,24 +27,24 @@ xlane padp padn ckp ckn iref cal en rstb ctle3 ctle2 ctle1 ctle0
 + thr4 thr3 thr2 thr1 thr0
 + qde0 qde1 qde2 qde3 qdo0 qdo1 qdo2 qdo3 qee0 qee1 qee2 qee3 qeo0 qeo1 qeo2 qeo3 word_clk vdd 0 rx_lane
 
-* demux outputs into the logic's first flops (estimated)
-cq_de0 qde0 0 3f
-cq_de1 qde1 0 3f
-cq_de2 qde2 0 3f
-cq_de3 qde3 0 3f
-cq_do0 qdo0 0 3f
-cq_do1 qdo1 0 3f
-cq_do2 qdo2 0 3f
-cq_do3 qdo3 0 3f
-cq_ee0 qee0 0 3f
-cq_ee1 qee1 0 3f
-cq_ee2 qee2 0 3f
-cq_ee3 qee3 0 3f
-cq_eo0 qeo0 0 3f
-cq_eo1 qeo1 0 3f
-cq_eo2 qeo2 0 3f
-cq_eo3 qeo3 0 3f
-cq_word word_clk 0 20f
+* demux outputs into the logic's first flops and their wiring, and its clock tree (estimated)
+cq_de0 qde0 0 13f
+cq_de1 qde1 0 13f
+cq_de2 qde2 0 13f
+cq_de3 qde3 0 13f
+cq_do0 qdo0 0 13f
+cq_do1 qdo1 0 13f
+cq_do2 qdo2 0 13f
+cq_do3 qdo3 0 13f
+cq_ee0 qee0 0 13f
+cq_ee1 qee1 0 13f
+cq_ee2 qee2 0 13f
+cq_ee3 qee3 0 13f
+cq_eo0 qeo0 0 13f
+cq_eo1 qeo1 0 13f
+cq_eo2 qeo2 0 13f
+cq_eo3 qeo3 0 13f
+cq_word word_clk 0 40f
 
 .control
 set num_threads=1

@@ -35,6 +35,8 @@ xdiv clk clkb rstb clk_div2 clk_div4 word_clk vdd vss clkdiv
 xbias iref ib_ctle ib_sume ib_sumo ib_slde ib_sldo ib_slee ib_sleo ib_dcc vdd vss bias
 
 * estimated wiring between blocks
+cw_padp padp vss 10f
+cw_padn padn vss 10f
 cw_ctp ctp vss 20f
 cw_ctn ctn vss 20f
 cw_dep dep vss 15f

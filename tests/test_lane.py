@@ -109,3 +109,9 @@ def test_a_clock_that_stops_midway_never_settles():
     lane.lane_figures(table, VDD, prbs.prbs7(360), 3e-9, pulse(), (0.0, 0.0), pulse(), figures)
     assert figures["dcc_settling_ns"] == pytest.approx(1e9 * (300e-9 - lane.EN_TIME), rel=1e-3)
     assert figures["duty_error_pct"] == 50
+
+
+def test_a_lane_that_ngspice_could_not_finish_still_prints_failing_figures():
+    figures = lane.Figures()
+    lane.failed_lane(VDD, figures)
+    assert figures["errors"] == lane.COUNTED_BITS and figures["eye_mv"] < 0 and figures["word_hold_ps"] == 0
