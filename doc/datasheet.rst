@@ -132,3 +132,82 @@ this order, oldest first:
 A 16-bit word is two consecutive captures, the earlier one in bits 0 to 7 and the later one in bits 8 to 15;
 word bit 0 is the first bit received. The error bits follow the same order with qeo and qee. The lane bench
 compares the received bits in this order with the bits sent, searching only the latency.
+
+Performance
+-----------
+
+The sign-off figures of every row are in the README's results table. The lane runs below are the
+``signoff sim`` runs of lane_long and lane_short at tt on 2026-12-20, on the schematic. The codes are the
+model's own choice from the block simulations of the same run, because rx_ctrl does not train them yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - At tt
+     - Long channel
+     - Short channel
+   * - CTLE code
+     - 15
+     - 0
+   * - tap1 and tap2 codes
+     - 6 and 1
+     - 15 and 5
+   * - thr code (threshold wanted, mV)
+     - 31 (186, beyond the DAC's 159)
+     - 31 (244, beyond the DAC's 159)
+   * - Eye centre after the start of a bit, ps
+     - 6295
+     - 929
+   * - Bit errors in 256 compared bits
+     - 0
+     - 0
+   * - Eye at the slicer input, mV (schematic)
+     - 321.6
+     - 400.9
+   * - Same eye from the model, mV
+     - 311.1
+     - 462.0
+   * - Worst-case (peak-distortion) eye of the model, mV
+     - 245.0
+     - 449.6
+   * - Timing margin at an estimated 1e-12, UI (model)
+     - 0.411
+     - 0.465
+   * - Supply energy, pJ/bit (schematic)
+     - 6.91
+     - 6.96
+
+The timing margins are estimates of the model: peak-distortion analysis of the pulse responses at the chosen
+codes, with Q = 7.03 for 1e-12, 2 ps rms jitter, 1 mV rms noise, the residual-offset limit of 12 mV (the slicer
+bench measures at most 1.2 mV, so this is conservative) and the 2% duty-error limit applied as the full spacing
+between even and odd samples.
+
+Supply
+------
+
+The lane draws 8.6 mW at tt with the clock path (6.91 pJ/bit, lane_long at tt). The split below comes from
+each block's development runs at tt, not from the lane run, and is a guide only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - mW at tt
+   * - ctle
+     - 3.3
+   * - two summers
+     - 2.6
+   * - four slicers with their DACs
+     - 1.0
+   * - dcc and clock drivers
+     - 1.2
+   * - four demux4 and clkdiv
+     - 0.15
+   * - rx_term's vcm divider and the bias mirror
+     - 0.9
+
+Simulation cost
+---------------
+
+rx_lane holds 720 MOS devices. The lane_long run at tt cost 1.24 CPU s a bit at a 20 ps maximum step (1.18 at
+ss and 1.25 at ff), against a budget of 2.
