@@ -186,7 +186,8 @@ Supply
 ------
 
 The lane draws 8.6 mW at tt with the clock path (6.91 pJ/bit, lane_long at tt). The split below comes from
-each block's development runs at tt, not from the lane run, and is a guide only.
+each block's development runs at tt, not from the lane run, and is a guide only; each block's figure holds the
+50 uA that the bias cell sources into it.
 
 .. list-table::
    :header-rows: 1
@@ -203,8 +204,8 @@ each block's development runs at tt, not from the lane run, and is a guide only.
      - 1.2
    * - four demux4 and clkdiv
      - 0.15
-   * - rx_term's vcm divider and the bias mirror
-     - 0.9
+   * - rx_term's vcm divider and the bias reference
+     - 0.5
 
 Simulation cost
 ---------------
