@@ -47,7 +47,7 @@ Findings of the first review
      - serious
      - The unused part of each tap current is steered equally into both loads.
      - Bench blocks prints ``summer_cm_tap1_0_v``, ``summer_cm_tap2_0_v`` and ``summer_cm_taps_full_v`` at
-       every corner, ss included.
+       every corner, ss included; the project's row ``summer_headroom`` holds the full-code figure to 0.84 V.
    * - 5
      - Offsets trimmed at the reset CTLE code move by 11 to 17 mV at the trained code, and recalibration with
        live taps stops at its first code.
@@ -118,8 +118,8 @@ Findings of the first review
        hold its critical wire.
      - minor
      - dfe_half is drawn once and placed twice, mirrored; the top keeps an estimated load for the crossing.
-     - ``tap1_loop_ps`` of bench blocks, with two dfe_half wired as in the lane; later the tap1 bench of the
-       drawn block (pending).
+     - ``tap1_loop_ps`` of bench blocks, with two dfe_half wired as in the lane, held to 650 ps by the project's
+       row ``tap1_loop_schematic``; later the tap1 bench of the drawn block (pending).
 
 Cases of the second reading
 ---------------------------
@@ -146,18 +146,21 @@ Cases of the second reading
      - serious
      - The model applies the 2% limit of the duty error as the full spacing error between even and odd
        samples (0.04 UI), until the dcc mismatch run gives a larger worst.
-     - ``margin_long`` and ``margin_short`` (bench blocks).
+     - ``margin_long`` and ``margin_short`` (bench blocks); ``tests/test_model.py`` checks that the margin loses
+       exactly the spacing error.
    * - 3
      - Nothing fixes the timing of the demux outputs against word_clk, so the logic's flops could sample while q
        changes.
      - serious
      - word_clk toggles on falling clk_div4 while q changes after rising clk_div4, so the logic samples midway.
-     - The lane bench prints ``word_setup_ps`` and ``word_hold_ps`` (earliest and latest q transitions against
-       word_clk) at every corner it runs; they become the flow's input delays (pending with the flow).
+     - The lane bench prints ``word_setup_ps`` and ``word_hold_ps`` (latest and earliest q transitions against
+       word_clk) at every corner, held to 1 ns by the project's rows ``word_capture_setup`` and
+       ``word_capture_hold``; they become the flow's input delays (pending with the flow).
    * - 4
      - A single clk_div2 retimes both halves, whose retimed data change 800 ps apart, so one half is sampled
        as it changes.
      - serious
      - A second retiming latch, transparent while clk is low, in every demux4; the odd half's first latch is
        clocked by clkb, so both halves change after clk falling and clk_div2 samples them mid-bit.
-     - The lane bench prints ``div2_setup_ps`` and ``div2_hold_ps``.
+     - The lane bench prints ``div2_setup_ps`` and ``div2_hold_ps`` at every corner, held to 150 ps by the
+       project's rows ``demux_div2_setup`` and ``demux_div2_hold``.
