@@ -24,8 +24,9 @@ not built yet, so the lane runs with the codes that the project's model picks fr
 
 ## Results
 
-Figures from `signoff sim` runs on 2026-12-20 (the bench and corner are named in each row); the deterministic
-sign-off run in CI reruns them. "Schematic" is transistor-level ngspice on the schematic netlists with
+Figures from `signoff sim` runs on 2026-12-20 (the bench and corner are named in each row). The sign-off run
+in CI reruns each row at the corners its limit names, with mismatch samples at tt only, and gave the same
+figures there. "Schematic" is transistor-level ngspice on the schematic netlists with
 estimated wiring; no block is drawn yet, so nothing is extracted. "Model" is the project's pulse-response model
 fed by block simulations at that corner.
 
