@@ -9,9 +9,8 @@ project's circuits (or --cells).
 import argparse
 import json
 import os
-import shutil
-import sys
 import resource
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -114,13 +113,13 @@ def lane_stimulus(context, codes, sample_phase, clock_delay, bits_sent, stop):
         stimulus.pwl("vtxn", "txne", stimulus.mirror(tx, 0.0)),
         stimulus.pwl("vckp", "ckpe", ck),
         stimulus.pwl("vckn", "ckne", stimulus.mirror(ck, stimulus.CLOCK_COMMON_MODE)),
-        f"vcal cal 0 0",
+        "vcal cal 0 0",
         f"ven en 0 pwl(0 0 {EN_TIME:g} 0 {EN_TIME + 50e-12:g} {vdd:g})",
         f"vrstb rstb 0 pwl(0 0 {RSTB_TIME:g} 0 {RSTB_TIME + 50e-12:g} {vdd:g})",
         stimulus.code_sources(codes, vdd),
         f".tran 5p {stop:g} 0 20p",
     ]
-    return "\n".join(text) + "\n", first_rise
+    return "\n".join(text) + "\n"
 
 
 def received_stream(table, vdd):
@@ -128,7 +127,6 @@ def received_stream(table, vdd):
     t = table["time"]
     edges = measure.crossings(t, table["v(word_clk)"], vdd / 2, "both")
     order = ["v(qdo0)", "v(qde0)", "v(qdo1)", "v(qde1)", "v(qdo2)", "v(qde2)", "v(qdo3)", "v(qde3)"]
-    edges = edges[edges < t[-1]]
     samples = np.array([measure.sample(t, table[name], edges) for name in order])
     return edges, (samples.T.reshape(-1) > vdd / 2).astype(int)
 
@@ -186,7 +184,7 @@ def run_lane(context, figures, channel, codes, sample_phase, clock_delay, pulse,
     bits_sent = prbs.prbs7(bits_total)
     stop = TX_START + bits_total * UI
     figures["mos_devices"] = netlist.mos_count(context.setup(), "rx_lane")
-    text, _ = lane_stimulus(context, codes, sample_phase, clock_delay, bits_sent, stop)
+    text = lane_stimulus(context, codes, sample_phase, clock_delay, bits_sent, stop)
     try:
         folder, cpu = context.simulate("lane", f"lane_{channel}", text, channel=channel)
     except SimulationError:
@@ -206,6 +204,10 @@ def failed_lane(vdd, figures):
     figures["errors"] = COUNTED_BITS
     figures["bits"] = COUNTED_BITS
     figures["eye_mv"] = -1e3 * vdd
+    no_margins(figures)
+
+
+def no_margins(figures):
     for stage in ("retime", "div2", "div4", "word"):
         figures[f"{stage}_setup_ps"] = 0.0
         figures[f"{stage}_hold_ps"] = 0.0
@@ -256,9 +258,7 @@ def lane_figures(table, vdd, bits_sent, sample_phase, pulse, taps, pad_pulse, fi
     try:
         demux_margins(table, vdd, *window, figures)
     except measure.MeasureError:
-        for stage in ("retime", "div2", "div4", "word"):
-            figures[f"{stage}_setup_ps"] = 0.0
-            figures[f"{stage}_hold_ps"] = 0.0
+        no_margins(figures)
 
     # supply energy over the counted bits, clock path included
     energy = measure.energy_between(t, table["supply"] * vdd, *window)
@@ -313,7 +313,7 @@ def tap_weights(context, figures, ctle_code=8):
         plus = ngspice.read_table(folder / f"{tap}_1.txt", ["out", "cm"])
         minus = ngspice.read_table(folder / f"{tap}_-1.txt", ["out", "cm"])
         weights.append(-(plus["out"] - minus["out"]) / 2)
-        figures[f"summer_cm_{tap}_0_v"] = plus["cm"][0]
+    figures["summer_cm_taps_0_v"] = plus["cm"][0]
     full = ngspice.read_table(folder / "full_1.txt", ["cm"])
     figures["summer_cm_taps_full_v"] = full["cm"][0]
     figures["tap1_weight_full_mv"] = 1e3 * weights[0][-1]

@@ -46,7 +46,7 @@ Findings of the first review
        input at ss.
      - serious
      - The unused part of each tap current is steered equally into both loads.
-     - Bench blocks prints ``summer_cm_tap1_0_v``, ``summer_cm_tap2_0_v`` and ``summer_cm_taps_full_v`` at
+     - Bench blocks prints ``summer_cm_taps_0_v`` and ``summer_cm_taps_full_v`` at
        every corner, ss included; the project's row ``summer_headroom`` holds the full-code figure to 0.84 V.
    * - 5
      - Offsets trimmed at the reset CTLE code move by 11 to 17 mV at the trained code, and recalibration with
