@@ -420,7 +420,6 @@ def characterise(context, figures, channels):
     """Block simulations and the model's choice of codes and phase for each channel."""
     tap1, tap2 = tap_weights(context, figures)
     delay = clock_path(context, figures)
-    tap1_loop(context, figures)
     thr_codes, thr_levels = thresholds(context, figures)
     choices, pulses, pads = {}, {}, {}
     for channel in channels:
@@ -455,6 +454,7 @@ def main(argv=None):
     figures = Figures()
     try:
         if arguments.bench == "blocks":
+            tap1_loop(context, figures)
             characterise(context, figures, ["long", "short"])
         else:
             channel = arguments.bench.split("_")[1]

@@ -105,6 +105,7 @@ class Opening:
     left: float
     right: float
     margin_ui: float
+    thr_code: int = 0
 
 
 def horizontal_opening(pulse, tap1_weights, tap2_weights, offset, duty_spacing):

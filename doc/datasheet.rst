@@ -211,4 +211,5 @@ Simulation cost
 ---------------
 
 rx_lane holds 720 MOS devices. The lane_long run at tt cost 1.24 CPU s a bit at a 20 ps maximum step (1.18 at
-ss and 1.25 at ff), against a budget of 2.
+ss and 1.25 at ff), against a budget of 2. CPU time moves with the load on the machine: the lane_long run at tt of the
+CI run on 2026-12-20, with eight runs side by side, cost 0.99 CPU s a bit.
