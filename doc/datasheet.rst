@@ -211,5 +211,5 @@ Simulation cost
 ---------------
 
 rx_lane holds 720 MOS devices. The lane_long run at tt cost 1.24 CPU s a bit at a 20 ps maximum step (1.18 at
-ss and 1.25 at ff), against a budget of 2. CPU time moves with the load on the machine: the lane_long run at tt of the
-CI run on 2026-12-20, with eight runs side by side, cost 0.99 CPU s a bit.
+ss and 1.25 at ff), against a budget of 2. CPU time moves with the load on the machine: in the two CI runs of the final
+design on 2026-12-20, with runs side by side on eight cores, lane_long at tt cost 0.99 and 1.04 CPU s a bit.
