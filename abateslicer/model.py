@@ -36,7 +36,8 @@ class Pulse:
 
     def cursors(self, phase, post):
         """h[k] for k = -pre .. post at phase + k UI, with every earlier UI of the record as precursor."""
-        pre = int(np.floor((phase - self.t[0]) / UI))
+        # a phase before the record still has its main cursor, of zero
+        pre = max(0, int(np.floor((phase - self.t[0]) / UI)))
         k = np.arange(-pre, post + 1)
         return k, self.at(phase + k * UI)
 
@@ -105,39 +106,45 @@ class Opening:
     left: float
     right: float
     margin_ui: float
-    thr_code: int = 0
 
 
-def horizontal_opening(pulse, tap1_weights, tap2_weights, offset, duty_spacing):
-    """Eye centre and timing margin at an estimated 1e-12 for one pulse response.
+def best_phase(pulse, tap1_weights, tap2_weights):
+    """Phase of the widest worst-case eye when the DFE codes are chosen for that phase, and those codes."""
+    peak = pulse.peak_phase()
+    phases = np.arange(peak - UI, peak + UI, PHASE_STEP)
+    eyes = [worst_eye(pulse, phase, dfe_codes(pulse, phase, tap1_weights, tap2_weights)[2]) for phase in phases]
+    phase = float(phases[int(np.argmax(eyes))])
+    code1, code2, taps = dfe_codes(pulse, phase, tap1_weights, tap2_weights)
+    return phase, (code1, code2), taps
 
-    The DFE codes are re-chosen at each phase. The eye's vertical half-opening must exceed the residual offset
-    and Q times the noise; the margin is the half-width less Q times the jitter and the full spacing error
-    between even and odd samples.
+
+def horizontal_opening(pulse, taps, offset, duty_spacing):
+    """Eye centre and timing margin at an estimated 1e-12 with the DFE weights held at taps.
+
+    Only the sampling phase moves. The eye's vertical half-opening must exceed the residual offset and Q times
+    the noise; the sampling instant is the phase farthest from both edges of that eye, and the margin is that
+    distance less Q times the jitter and the full spacing error between even and odd samples.
     """
     peak = pulse.peak_phase()
     phases = np.arange(peak - UI, peak + UI, PHASE_STEP)
-    half = np.array([worst_eye(pulse, phase, dfe_codes(pulse, phase, tap1_weights, tap2_weights)[2]) / 2
-                     for phase in phases])
+    half = np.array([worst_eye(pulse, phase, taps) / 2 for phase in phases])
     good = half - offset - Q_1E12 * NOISE_RMS
-    centre_index = int(np.argmax(good))
-    if good[centre_index] <= 0:
-        phase = phases[centre_index]
-        code1, code2, taps = dfe_codes(pulse, phase, tap1_weights, tap2_weights)
-        return Opening(-1, phase, taps, (code1, code2), 2 * half[centre_index], phase, phase, 0.0)
-    left = centre_index
+    best = int(np.argmax(good))
+    if good[best] <= 0:
+        phase = phases[best]
+        return Opening(-1, phase, tuple(taps), (-1, -1), 2 * half[best], phase, phase, 0.0)
+    left = best
     while left > 0 and good[left - 1] > 0:
         left -= 1
-    right = centre_index
+    right = best
     while right < len(phases) - 1 and good[right + 1] > 0:
         right += 1
     edge_left = _zero(phases, good, left - 1, left) if left > 0 else phases[0]
     edge_right = _zero(phases, good, right, right + 1) if right < len(phases) - 1 else phases[-1]
     centre = (edge_left + edge_right) / 2
-    code1, code2, taps = dfe_codes(pulse, centre, tap1_weights, tap2_weights)
     half_width = (edge_right - edge_left) / 2
     margin = max(0.0, (half_width - Q_1E12 * JITTER_RMS - duty_spacing) / UI)
-    return Opening(-1, centre, taps, (code1, code2), worst_eye(pulse, centre, taps), edge_left, edge_right, margin)
+    return Opening(-1, centre, tuple(taps), (-1, -1), worst_eye(pulse, centre, taps), edge_left, edge_right, margin)
 
 
 def _zero(x, y, a, b):
@@ -145,11 +152,13 @@ def _zero(x, y, a, b):
 
 
 def choose(pulses, tap1_weights, tap2_weights, offset, duty_spacing):
-    """The CTLE code with the widest margin at an estimated 1e-12, and its eye centre and DFE codes."""
+    """The model's own choice: for each CTLE code the DFE codes of its widest eye, held fixed while the phase
+    moves; the code with the widest margin wins, at the centre of its fixed-code eye."""
     best = None
     for code, pulse in sorted(pulses.items()):
-        opening = horizontal_opening(pulse, tap1_weights, tap2_weights, offset, duty_spacing)
-        opening.code = code
+        _, tap_codes, taps = best_phase(pulse, tap1_weights, tap2_weights)
+        opening = horizontal_opening(pulse, taps, offset, duty_spacing)
+        opening.code, opening.tap_codes = code, tap_codes
         if best is None or (opening.margin_ui, opening.eye) > (best.margin_ui, best.eye):
             best = opening
     return best

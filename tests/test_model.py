@@ -43,12 +43,45 @@ def test_prbs_levels_match_the_superposed_waveform():
     assert np.allclose(levels, waveform - 0.05 * symbols[index - 1] - 0.01 * symbols[index - 2], atol=1e-9)
 
 
+def triangle(start, rise, fall, peak=0.2):
+    """A pulse narrower than one UI, so no phase sees ISI, rising over rise and falling over fall."""
+    t = np.arange(0, 12e-9, 1e-12)
+    return model.Pulse(t, np.interp(t, [start, start + rise, start + rise + fall], [0.0, peak, 0.0]))
+
+
+def test_fixed_codes_give_the_edges_of_an_asymmetric_pulse():
+    pulse = triangle(3e-9, 200e-12, 500e-12)
+    taps = (0.02, 0.01)
+    opening = model.horizontal_opening(pulse, taps, 0.012, 0.0)
+
+    # the held taps are pure ISI here, so the eye needs peak * share above its floor on either slope
+    floor = 0.012 + model.Q_1E12 * model.NOISE_RMS + 0.03
+    share = floor / 0.2
+    left, right = 3e-9 + 200e-12 * share, 3e-9 + 200e-12 + 500e-12 * (1 - share)
+    assert opening.left == pytest.approx(left, abs=0.05e-12)
+    assert opening.right == pytest.approx(right, abs=0.05e-12)
+    assert opening.phase == pytest.approx((left + right) / 2, abs=0.05e-12)
+    half_width = (right - left) / 2
+    assert opening.margin_ui == pytest.approx((half_width - model.Q_1E12 * model.JITTER_RMS) / UI, abs=1e-6)
+
+    # taps of zero open the eye wider on both sides, and the instant is not the peak
+    free = model.horizontal_opening(pulse, (0.0, 0.0), 0.012, 0.0)
+    assert free.left < opening.left and free.right > opening.right
+    assert abs(opening.phase - pulse.peak_phase()) > 50e-12
+
+
+def test_an_early_peak_keeps_its_main_cursor_in_the_phase_sweep():
+    pulse = triangle(0.2e-9, 100e-12, 300e-12)
+    k, h = pulse.cursors(-0.3e-9, 3)
+    assert k[0] == 0 and h[0] == 0.0
+    assert model.horizontal_opening(pulse, (0.0, 0.0), 0.012, 0.0).margin_ui > 0.1
+
+
 def test_margin_loses_the_full_duty_spacing():
     t = np.arange(0, 12e-9, 1e-12)
     pulse = model.Pulse(t, 0.2 * np.exp(-((t - 4e-9) / 0.5e-9) ** 2))
-    weights = np.linspace(0, 0.16, 64), np.linspace(0, 0.06, 32)
-    clean = model.horizontal_opening(pulse, *weights, 0.012, 0.0)
-    spaced = model.horizontal_opening(pulse, *weights, 0.012, 0.02 * 2 * UI)
+    clean = model.horizontal_opening(pulse, (0.05, 0.01), 0.012, 0.0)
+    spaced = model.horizontal_opening(pulse, (0.05, 0.01), 0.012, 0.02 * 2 * UI)
     assert clean.margin_ui - spaced.margin_ui == pytest.approx(0.04, abs=1e-9)
     assert clean.left < clean.phase < clean.right
 
@@ -56,8 +89,17 @@ def test_margin_loses_the_full_duty_spacing():
 def test_a_closed_eye_has_no_margin():
     t = np.arange(0, 12e-9, 1e-12)
     pulse = model.Pulse(t, 0.005 * np.exp(-((t - 4e-9) / 0.5e-9) ** 2))
-    opening = model.horizontal_opening(pulse, np.zeros(64), np.zeros(32), 0.012, 0.0)
+    opening = model.horizontal_opening(pulse, (0.0, 0.0), 0.012, 0.0)
     assert opening.margin_ui == 0.0
+
+
+def test_choose_takes_the_wider_code_in_either_order():
+    narrow, wide = triangle(3e-9, 100e-12, 200e-12), triangle(3e-9, 200e-12, 500e-12)
+    weights = np.linspace(0, 0.16, 64), np.linspace(0, 0.06, 32)
+    for pulses, winner in (({0: narrow, 1: wide}, 1), ({0: wide, 1: narrow}, 0)):
+        best = model.choose(pulses, *weights, 0.012, 0.0)
+        assert best.code == winner
+        assert best.tap_codes == (0, 0)
 
 
 def test_bad_pulses_and_short_bit_records_fail():
