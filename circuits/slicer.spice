@@ -30,10 +30,10 @@ xsrin stackn outn vss vss sg13_lv_nmos w=2u l=0.13u ; delay ss nand2 b wn=2 wp=1
 * sr state compensation
 * The nand input pmos loads outp more while qp is high. A pmos capacitor from outp to qn adds the opposite load,
 * so the threshold does not depend on the last decision.
-xcomp qn outp qn vdd sg13_lv_pmos w=2.5u l=0.13u ; sized against memory, 0.3 wp of the nand input pmos
-xcomn qp outn qp vdd sg13_lv_pmos w=2.5u l=0.13u ; sized against memory, 0.3 wp of the nand input pmos
+xcomp qn outp qn vdd sg13_lv_pmos w=2.9u l=0.13u ; sized against memory with the threshold legs on the mid nodes, 0.36 wp of the nand input pmos
+xcomn qp outn qp vdd sg13_lv_pmos w=2.9u l=0.13u ; sized against memory with the threshold legs on the mid nodes, 0.36 wp of the nand input pmos
 
-* dac bias
+* trim bias
 xbias ibias ibias vss vss sg13_lv_nmos w=10u l=1u ng=4 ; gmid tt nmos l=1 gm/id=10.1 (id/w 5.1 uA/um)
 
 * trim magnitude
@@ -57,16 +57,19 @@ xsteerp injp trim6 trimsum vss sg13_lv_nmos w=0.3u l=0.13u ; gmid tt nmos l=0.13
 xsteern injn trim6b trimsum vss sg13_lv_nmos w=0.3u l=0.13u ; gmid tt nmos l=0.13 gm/id=5 (id/w 109 uA/um), in triode
 
 * injection cascodes
-* Both outputs get the same cascode, so the dac switches and threshold sources add no code-dependent load.
+* Both outputs get the same cascode, so the trim switches add no code-dependent load.
 xcascp outp vdd injp vss sg13_lv_nmos w=0.6u l=0.13u ; gmid tt nmos l=0.13 gm/id=7.5 (id/w 46 uA/um) at 28 uA
 xcascn outn vdd injn vss sg13_lv_nmos w=0.6u l=0.13u ; gmid tt nmos l=0.13 gm/id=7.5 (id/w 46 uA/um) at 28 uA
 
-* threshold sources
-* Each threshold source is switched by its own gate, which sits on the code bit.
-* The step therefore follows vdd and temperature, not ibias.
-xthr0 injn thr0 vss vss sg13_lv_nmos w=0.15u l=4.5u ; past gmid tt nmos l=1 gm/id=3 (gate at vdd), l=4.5 sets 6.8 mV a code at tt
-xthr1 injn thr1 vss vss sg13_lv_nmos w=0.15u l=4.5u m=2 ; past gmid tt nmos l=1 gm/id=3 (gate at vdd), l=4.5 sets 6.8 mV a code at tt
-xthr2 injn thr2 vss vss sg13_lv_nmos w=0.15u l=4.5u m=4 ; past gmid tt nmos l=1 gm/id=3 (gate at vdd), l=4.5 sets 6.8 mV a code at tt
-xthr3 injn thr3 vss vss sg13_lv_nmos w=0.15u l=4.5u m=8 ; past gmid tt nmos l=1 gm/id=3 (gate at vdd), l=4.5 sets 6.8 mV a code at tt
-xthr4 injn thr4 vss vss sg13_lv_nmos w=0.15u l=4.5u m=16 ; past gmid tt nmos l=1 gm/id=3 (gate at vdd), l=4.5 sets 6.8 mV a code at tt
+* threshold legs
+* Each leg is a scaled copy of an input device on the same tail, switched by its gate. It takes a share of the
+* StrongARM's own current, so the step follows the pair over corners, which a current mirrored from ibias does not.
+xthr0 midn thr0 tail vss sg13_lv_nmos w=0.33u l=0.13u ; gmid ss nmos l=0.13 gm/id=4.3 (id/w 98 uA/um), gate 0.28 V above the pair's, 13 to 16 mV a unit
+xthr1 midn thr1 tail vss sg13_lv_nmos w=0.33u l=0.13u m=2 ; gmid ss nmos l=0.13 gm/id=4.3 (id/w 98 uA/um), gate 0.28 V above the pair's, 13 to 16 mV a unit
+xthr2 midn thr2 tail vss sg13_lv_nmos w=0.33u l=0.13u m=4 ; gmid ss nmos l=0.13 gm/id=4.3 (id/w 98 uA/um), gate 0.28 V above the pair's, 13 to 16 mV a unit
+xthr3 midn thr3 tail vss sg13_lv_nmos w=0.33u l=0.13u m=8 ; gmid ss nmos l=0.13 gm/id=4.3 (id/w 98 uA/um), gate 0.28 V above the pair's, 13 to 16 mV a unit
+xthr4 midn thr4 tail vss sg13_lv_nmos w=0.33u l=0.13u m=16 ; gmid ss nmos l=0.13 gm/id=4.3 (id/w 98 uA/um), gate 0.28 V above the pair's, 13 to 16 mV a unit
+* The legs load midn even when off, which alone moves the threshold by more than 20 mV. A dummy of the same
+* 31 units on midp keeps the data slicers balanced.
+xthrd midp vss tail vss sg13_lv_nmos w=0.33u l=0.13u m=31 ; the legs' units, held off, so midp carries the same drain load
 .ends slicer
