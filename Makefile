@@ -4,7 +4,7 @@ export PDK_ROOT ?= /opt/pdk
 
 LANE_RUN := build/signoff/abateslicer.sim.lane_long/spec/lane_long/tt
 
-.PHONY: all test unit signoff lane lane-short blocks channels tables plots clean
+.PHONY: all test unit signoff lane lane-short blocks logic cases channels tables plots clean
 
 all: test
 
@@ -32,6 +32,14 @@ lane-short: .venv/done
 
 blocks: .venv/done
 	signoff sim signoff/abateslicer.toml blocks --corner tt
+
+# the cocotb regression of rx_ctrl around the model, and the reset test
+logic: .venv/done
+	$(PYTHON) -m abateslicer.logic
+
+# cursor tables of both channels at tt for the logic bench, from a blocks run outside signoff
+cases: .venv/done
+	$(PYTHON) -m abateslicer.lane blocks --corner tt --cases tests/cases
 
 channels: .venv/done
 	$(PYTHON) -m abateslicer.channel

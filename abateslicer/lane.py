@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from abateslicer import measure, model, netlist, ngspice, prbs, stimulus
+from abateslicer import measure, model, netlist, ngspice, prbs, stimulus, training, wordmodel
 from abateslicer.ngspice import SimulationError
 
 ROOT = ngspice.ROOT
@@ -321,6 +321,27 @@ def tap_weights(context, figures, ctle_code=8):
     return weights
 
 
+PAD_SWING = 0.2
+SUMMER_GROUPS = {"tail": ["tail"], "pair": ["pair_p", "pair_n"],
+                 "dac": [f"dac1_{bit}" for bit in range(6)] + [f"dac2_{bit}" for bit in range(5)]}
+
+
+def summer_margins(context, figures):
+    """Worst vds - vdsat of the summer's tail, main pair and dac sources over the pad, ctle and tap extremes."""
+    folder, _ = context.simulate("summer_op", "summer_op", f".param pad_swing={PAD_SWING:g}\n")
+    worst = {group: np.inf for group in SUMMER_GROUPS}
+    for polarity in (1, -1):
+        for ctle_code in (0, 15):
+            for taps in (0, 1):
+                columns = [name for names in SUMMER_GROUPS.values() for name in names]
+                table = ngspice.read_table(folder / f"op_{polarity}_{ctle_code}_{taps}.txt", columns)
+                for group, names in SUMMER_GROUPS.items():
+                    worst[group] = min(worst[group], *(table[name][0] for name in names))
+    figures["summer_tail_margin_mv"] = 1e3 * worst["tail"]
+    figures["summer_pair_margin_mv"] = 1e3 * worst["pair"]
+    figures["summer_dac_margin_mv"] = 1e3 * worst["dac"]
+
+
 def clock_path(context, figures):
     """Delay and duty error of the clock path with the lane's loads, and the loop's settling from en."""
     vdd = context.vdd
@@ -348,33 +369,44 @@ def clock_path(context, figures):
 
 
 TAP1_RUN = 30e-9
-THRESHOLD_RUN = 120e-9
-THRESHOLD_CODES = (0, 16, 31)
-THRESHOLD_SPAN = 0.4
+THRESHOLD_CODES = (0, 8, 16, 24, 31)
+TRIM_CODE = 32
 
 
-def thresholds(context, figures):
-    """Error slicer threshold at a few thr codes: the ramp input at the first decision of one."""
+def threshold_level(path, vdd):
+    """Input at the first decision of one on a rising ramp: halfway between the last zero and the first one."""
+    table = ngspice.read_table(path, ["time", "vin", "q", "v(clk)"])
+    t = table["time"]
+    edges = measure.crossings(t, table["v(clk)"], vdd / 2, "rise")
+    edges = edges[(edges > 5e-9) & (edges + 1.4e-9 < t[-1])]
+    inputs = measure.sample(t, table["vin"], edges)
+    ones = np.nonzero(measure.sample(t, table["q"], edges + 1.4e-9) > 0)[0]
+    if not ones.size:
+        return inputs[-1]
+    if ones[0] == 0:
+        return inputs[0]
+    return (inputs[ones[0] - 1] + inputs[ones[0]]) / 2
+
+
+def thresholds(context, figures, common):
+    """Error slicer threshold at THRESHOLD_CODES, and the trim step from the thresholds at +/-TRIM_CODE.
+
+    The input sits at the summer's own output common mode, because the threshold legs' share of the tail
+    current moves with it (about 2 mV of threshold a mV at code 31).
+    """
     vdd = context.vdd
-    common = vdd - 0.28
-    ramp = [(0.0, -0.02), (5e-9, -0.02), (THRESHOLD_RUN, THRESHOLD_SPAN)]
     text = "\n".join([
         f"vck cke 0 pulse({vdd:g} 0 1n 100p 100p 0.7n 1.6n)",
-        stimulus.pwl("vsp", "sp", [(t, common + v / 2) for t, v in ramp]),
-        stimulus.pwl("vsn", "sn", [(t, common - v / 2) for t, v in ramp]),
-        f".tran 5p {THRESHOLD_RUN:g} 0 20p",
+        f".param common={common:g}",
     ]) + "\n"
     folder, _ = context.simulate("threshold", "threshold", text)
-    levels = []
-    for code in THRESHOLD_CODES:
-        table = ngspice.read_table(folder / f"threshold_{code}.txt", ["time", "vin", "q", "v(clk)"])
-        t = table["time"]
-        edges = measure.crossings(t, table["v(clk)"], vdd / 2, "rise")
-        edges = edges[(edges > 10e-9) & (edges + 0.5e-9 < t[-1])]
-        ones = np.nonzero(measure.sample(t, table["q"], edges + 0.5e-9) > 0)[0]
-        levels.append(measure.sample(t, table["vin"], edges[ones[0]])[0] if ones.size else THRESHOLD_SPAN)
+    levels = np.array([threshold_level(folder / f"threshold_{code}_0.txt", vdd) for code in THRESHOLD_CODES])
+    raised = threshold_level(folder / f"threshold_0_{TRIM_CODE}.txt", vdd)
+    lowered = threshold_level(folder / f"threshold_0_-{TRIM_CODE}.txt", vdd)
+    trim_step = (raised - lowered) / (2 * TRIM_CODE)
     figures["threshold_top_mv"] = 1e3 * levels[-1]
-    return np.array(THRESHOLD_CODES), np.array(levels)
+    figures["trim_step_mv"] = 1e3 * trim_step
+    return np.array(THRESHOLD_CODES), levels, trim_step
 
 
 def tap1_loop(context, figures):
@@ -416,32 +448,55 @@ def tap1_loop(context, figures):
     return figures["tap1_loop_ps"]
 
 
-def characterise(context, figures, channels):
-    """Block simulations and the model's choice of codes and phase for each channel."""
-    tap1, tap2 = tap_weights(context, figures)
-    delay = clock_path(context, figures)
-    thr_codes, thr_levels = thresholds(context, figures)
-    choices, pulses, pads = {}, {}, {}
-    for channel in channels:
-        pulses[channel], pads[channel] = pulse_responses(context, channel)
-        best = model.choose(pulses[channel], tap1, tap2, OFFSET_RESIDUAL, DUTY_LIMIT * 2 * UI)
-        choices[channel] = best
-        figures[f"margin_{channel}_ui"] = best.margin_ui
-        figures[f"ctle_code_{channel}"] = best.code
-        figures[f"tap1_code_{channel}"] = best.tap_codes[0]
-        figures[f"tap2_code_{channel}"] = best.tap_codes[1]
-        figures[f"eye_centre_{channel}_ps"] = 1e12 * best.phase
-        figures[f"eye_worst_{channel}_mv"] = 1e3 * best.eye
+def characterise(context, figures, channels, cases=None):
+    """Block simulations, the model fitted to them, and the codes that rx_ctrl trains on it for each channel.
 
-        # error slicer threshold at the main cursor
-        main_cursor = float(pulses[channel][best.code].at(best.phase))
-        best.thr_code = int(np.clip(np.round(np.interp(main_cursor, thr_levels, thr_codes)), 0, 31))
-        figures[f"dlev_{channel}_mv"] = 1e3 * main_cursor
-        figures[f"thr_code_{channel}"] = best.thr_code
-        np.savez(context.folder / f"model_{channel}.npz", tap1=tap1, tap2=tap2, code=best.code,
-                 phase=best.phase, **{f"t{code}": pulse.t for code, pulse in pulses[channel].items()},
-                 **{f"v{code}": pulse.v for code, pulse in pulses[channel].items()})
-    return choices, pulses, pads, (tap1, tap2), delay
+    The model's own choice of codes only places the phase at which the logic trains; the sampling instant is
+    then the centre of the eye with the trained codes held.
+    """
+    tap1, tap2 = tap_weights(context, figures)
+    summer_margins(context, figures)
+    delay = clock_path(context, figures)
+    thr_codes, thr_levels, trim_step = thresholds(context, figures, figures["summer_cm_taps_0_v"])
+    results, peaks = {}, []
+    for channel in channels:
+        pulses, pad = pulse_responses(context, channel)
+        peaks += [float(pulse.v.max()) for pulse in pulses.values()]
+        own = model.choose(pulses, tap1, tap2, OFFSET_RESIDUAL, DUTY_LIMIT * 2 * UI)
+        figures[f"model_phase_{channel}_ps"] = 1e12 * own.phase
+        table = wordmodel.make_table(context.corner, channel, own.phase, pulses, tap1, tap2, thr_codes, thr_levels,
+                                     trim_step)
+        path = context.folder / f"model_{channel}.json"
+        wordmodel.write_table(table, path, TABLE_NOTE.format(channel=channel, corner=context.corner))
+        if cases:
+            wordmodel.write_table(table, Path(cases) / f"model_{channel}_{context.corner}.json",
+                                  TABLE_NOTE.format(channel=channel, corner=context.corner))
+
+        # training on the model in Icarus, then the eye with every trained code held
+        trained = training.train(path, context.folder / f"train_{channel}", seed=TRAIN_SEED)
+        codes = trained["codes"]
+        opening = wordmodel.trained_opening(table, codes)
+        figures[f"train_status_{channel}"] = trained["status"]
+        figures[f"words_to_trained_{channel}"] = trained["words_to_trained"]
+        for name in ("ctle", "tap1", "tap2", "thr", "trim_de", "trim_do", "trim_ee", "trim_eo"):
+            figures[f"{name}_code_{channel}"] = codes[name]
+        figures[f"margin_{channel}_ui"] = opening.margin_ui if trained["status"] == 0 else 0.0
+        figures[f"eye_centre_{channel}_ps"] = 1e12 * opening.phase
+        figures[f"eye_worst_{channel}_mv"] = 1e3 * opening.eye
+        figures[f"main_cursor_{channel}_mv"] = 1e3 * float(table.pulse(codes["ctle"]).at(opening.phase))
+        figures[f"dlev_{channel}_mv"] = 1e3 * (table.threshold_v(codes["thr"]) - table.thr_v[0])
+        results[channel] = (table, codes, opening, pad, delay)
+
+    # the threshold's reach over the largest main cursor of either channel at this corner
+    if len(channels) == 2:
+        figures["thr_headroom"] = (thr_levels[-1] - thr_levels[0]) / max(peaks)
+    return results
+
+
+TRAIN_SEED = 1
+TABLE_NOTE = ("Cursor tables of the {channel} channel at {corner}: the response at the slicer input for every CTLE "
+              "code on a 10 ps grid, tap weights, thresholds and trim step. Generated by "
+              "python -m abateslicer.lane blocks --corner {corner} --cases tests/cases; do not edit.")
 
 
 def main(argv=None):
@@ -449,21 +504,19 @@ def main(argv=None):
     parser.add_argument("bench", choices=["blocks", "lane_long", "lane_short"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--cells")
+    parser.add_argument("--cases", help="folder that gets a copy of the cursor tables (blocks only)")
     arguments = parser.parse_args(argv)
     context = Context.from_arguments(arguments)
     figures = Figures()
     try:
         if arguments.bench == "blocks":
             tap1_loop(context, figures)
-            characterise(context, figures, ["long", "short"])
+            characterise(context, figures, ["long", "short"], arguments.cases)
         else:
             channel = arguments.bench.split("_")[1]
-            choices, pulses, pads, weights, delay = characterise(context, figures, [channel])
-            best = choices[channel]
-            codes = {"ctle": best.code, "tap1": best.tap_codes[0], "tap2": best.tap_codes[1], "thr": best.thr_code,
-                     "trim_de": 0, "trim_do": 0, "trim_ee": 0, "trim_eo": 0}
-            run_lane(context, figures, channel, codes, best.phase, delay, pulses[channel][best.code], best.taps,
-                     pads[channel])
+            table, codes, opening, pad, delay = characterise(context, figures, [channel])[channel]
+            run_lane(context, figures, channel, codes, opening.phase, delay, table.pulse(codes["ctle"]),
+                     wordmodel.tap_weights(table, codes), pad)
     finally:
         figures.print()
 
