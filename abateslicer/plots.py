@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 from PIL import Image, PngImagePlugin
 
-from abateslicer import lane, model, ngspice
+from abateslicer import lane, model, ngspice, wordmodel
 
 UI = model.UI
 
@@ -63,25 +63,28 @@ def eye(folder, out):
 
 
 def margin(folder, channel, out):
-    """Peak-distortion half-opening against phase at the chosen code, with the 1e-12 threshold."""
-    data = np.load(Path(folder) / f"model_{channel}.npz")
-    code = int(data["code"])
-    pulse = model.Pulse(data[f"t{code}"], data[f"v{code}"])
-    peak = pulse.peak_phase()
-    phases = np.arange(peak - UI, peak + UI, model.PHASE_STEP)
-    half = [model.worst_eye(pulse, phase, model.dfe_codes(pulse, phase, data["tap1"], data["tap2"])[2]) / 2
-            for phase in phases]
-    threshold = lane.OFFSET_RESIDUAL + model.Q_1E12 * model.NOISE_RMS
+    """Peak-distortion half-opening against phase with the trained codes held, and the 1e-12 threshold."""
+    folder = Path(folder)
+    table = wordmodel.read_table(folder / f"model_{channel}.json")
+    figures = json.loads((folder / f"lane_{channel}" / "figures.json").read_text())
+    codes = {name: int(figures[f"{name}_code_{channel}"]) for name in ("ctle", "tap1", "tap2")}
+    pulse = table.pulse(codes["ctle"])
+    taps = wordmodel.tap_weights(table, codes)
+    opening = wordmodel.trained_opening(table, codes)
+    phases = np.arange(opening.phase - UI, opening.phase + UI, model.PHASE_STEP)
+    half = [model.worst_eye(pulse, phase, taps) / 2 for phase in phases]
+    threshold = wordmodel.OFFSET_BUDGET_V + model.Q_1E12 * model.NOISE_RMS
     figure, axes = plt.subplots(figsize=(6, 4))
-    axes.plot((phases - data["phase"]) / UI, 1e3 * np.array(half), color="k", label="worst-case half opening")
+    axes.plot((phases - opening.phase) / UI, 1e3 * np.array(half), color="k", label="worst-case half opening")
     axes.axhline(1e3 * threshold, color="tab:red", linestyle="--", label="offset + Q x noise")
     axes.axvline(0, color="k", linewidth=0.8)
-    axes.set_xlabel("phase from the eye centre (UI)")
+    axes.set_xlabel("phase from the sampling instant (UI)")
     axes.set_ylabel("vertical half opening (mV)")
-    axes.set_title(f"{channel} channel, ctle code {code}", fontsize=10)
+    axes.set_title(f"{channel} channel at {table.corner}, trained codes: ctle {codes['ctle']}, "
+                   f"taps {codes['tap1']} and {codes['tap2']}; margin {opening.margin_ui:.3f} UI", fontsize=10)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
-    save(figure, out, f"model of the {channel} channel, margin scan")
+    save(figure, out, f"model of the {channel} channel, margin scan with the trained codes held")
 
 
 if __name__ == "__main__":
