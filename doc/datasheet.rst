@@ -7,11 +7,13 @@ source-degenerated CTLE stage feeds two half-rate current-mode summers, each wit
 half has a data and an error slicer (StrongARM with SR latch, offset trim and threshold DACs) and a 1:4 CMOS
 demux per slicer. The 625 MHz half-rate bench clock is corrected for duty cycle on chip by an offset-corrector
 buffer closed by a duty detector and an integrating OTA; the corrected clock samples the even half on its
-rising edge and the odd half on its falling edge. The logic (rx_ctrl) that calibrates the slicer offsets and
-adapts the equalizer is not built yet; the lane runs with codes chosen by the project's model.
+rising edge and the odd half on its falling edge. The logic (rx_ctrl) brings the lane up, calibrates the slicer
+offsets and adapts the CTLE code, both taps and the error threshold by sign-sign LMS; every lane run below uses
+the codes that rx_ctrl trained in Icarus on the model fitted at the same corner.
 
 Every figure below says whether it comes from the schematic (transistor-level ngspice), an extracted layout
-or the model, and which run made it. No layout exists yet, so no figure is extracted.
+or the model, and which run made it. No layout exists yet, so no figure is extracted. The ss and ff figures
+come from nominal runs (no mismatch); mismatch runs of 20 samples are made at tt only.
 
 Operating conditions
 --------------------
@@ -78,7 +80,7 @@ Ports of rx_lane
        (1 lowers the threshold), bits 5..0 the magnitude
    * - thr4..thr0
      - in
-     - threshold of both error slicers (+dlev), unsigned
+     - threshold of both error slicers (+dlev), unsigned, 13 to 16 mV a code up to code 24
    * - qde0..3, qdo0..3
      - out
      - data bits of the even and odd halves, four each, q0 the oldest
@@ -132,6 +134,250 @@ this order, oldest first:
 A 16-bit word is two consecutive captures, the earlier one in bits 0 to 7 and the later one in bits 8 to 15;
 word bit 0 is the first bit received. The error bits follow the same order with qeo and qee. The lane bench
 compares the received bits in this order with the bits sent, searching only the latency.
+
+Logic (rx_ctrl)
+---------------
+
+rx_ctrl is synthesisable SystemVerilog in ``rtl/``, one module a file, clocked by word_clk alone. It captures
+the demux outputs, brings the lane up, calibrates the slicer offsets, adapts the CTLE code, both taps and the
+error slicers' threshold, and checks PRBS7. Codes leave it as registered static levels for the lane's code
+ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - word_clk_i
+     - in
+     - 78.125 MHz word clock from clkdiv
+   * - rst_ni
+     - in
+     - reset, asserted asynchronously while low, released through two flops on word_clk
+   * - qde_i[3:0], qdo_i[3:0]
+     - in
+     - data bits of the even and odd demux4, q0 the oldest
+   * - qee_i[3:0], qeo_i[3:0]
+     - in
+     - error bits of the even and odd demux4
+   * - addr_i[4:0], wdata_i[15:0], we_i
+     - in
+     - register port; a write takes effect at the rising edge
+   * - rdata_o[15:0]
+     - out
+     - the register at the address of the previous rising edge
+   * - data_o[15:0]
+     - out
+     - received word, bit 0 first received
+   * - prbs_o[15:0]
+     - out
+     - PRBS7 generator word, bit 0 first
+   * - cal_o
+     - out
+     - to the lane's cal: asserted in the calibration states
+   * - dcc_en_o
+     - out
+     - to the lane's en: asserted from the dcc wait on
+   * - trained_o
+     - out
+     - asserted in the trained state
+   * - ctle_o[3:0], tap1_o[5:0], tap2_o[4:0], thr_o[4:0]
+     - out
+     - codes of the CTLE, both taps and both error slicers' threshold
+   * - trim_de_o[6:0], trim_do_o[6:0], trim_ee_o[6:0], trim_eo_o[6:0]
+     - out
+     - slicer trims in sign and magnitude (bit 6 set for a negative trim, which lowers the threshold)
+
+Bring-up sequence
+~~~~~~~~~~~~~~~~~
+
+After reset release (or a restart through CONTROL) the sequencer runs these states in turn. The two waits end
+when their count runs out; each calibration and adaptation state ends in the fail state if its time-out runs out
+first. Trained and fail are final until restart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State (STATUS[3:0])
+     - Lane controls
+     - Leaves when
+   * - 0 reset
+     - cal and dcc_en low
+     - CONTROL.run is set (its reset value)
+   * - 1 cm_wait
+     - cal and dcc_en low
+     - CM_WAIT x 64 words have passed
+   * - 2 dcc_wait
+     - dcc_en high
+     - DCC_WAIT words have passed
+   * - 3 cal_first
+     - cal high, tap1, tap2 and thr at 0, CTLE at its reset code 0
+     - all four slicers are trimmed; saturation or CAL_TIMEOUT words go to fail
+   * - 4 adapt_first
+     - SS-LMS on every code
+     - ADAPT_MIN words have passed and the CTLE code has held for two windows; ADAPT_TIMEOUT words go to fail
+   * - 5 cal_second
+     - as cal_first, at the trained CTLE code
+     - as cal_first
+   * - 6 adapt_second
+     - SS-LMS on taps and thr, CTLE code held
+     - as adapt_first
+   * - 7 trained
+     - trained_o high
+     - restart
+   * - 8 fail
+     - dcc_en high, codes held
+     - restart
+
+The common-mode wait covers the charge of the board's two 100 nF coupling capacitors through the termination.
+Its reset value, 898 x 64 = 57,472 words (735 us), is five time constants of 200 nF through rx_term's
+common-mode resistance at ss (rppd wcs, 710 ohm at the worse end of -40 and 125 C, from an ngspice operating
+point of circuits/rx_term.spice) and the transmitter's 25 ohm; ``abateslicer.term.cm_wait_words()`` computes it
+and a unit test holds the reset value to it.
+
+Offset calibration trims one slicer at a time: it counts that slicer's ones over CAL_WINDOW words (8 samples a
+word), steps the trim by one toward a 50% ones count and stops where the sign of the count less half flips.
+Reaching +63 or -63 with the count still on the same side is saturation. The slicers' bits in STATUS[11:8]
+name the saturated ones, the fail code is 3, and trained is never asserted. After every code change 4 words
+pass before counting resumes.
+
+Adaptation is sign-sign LMS on the data-filtered error: only bits whose data decision is 1 count, and the
+error bit tells whether the sample was above dlev (the thr code). Tap 1, tap 2 and thr follow their sign
+products through accumulators of TAP_DEPTH and THR_DEPTH and step by their STEP fields. The CTLE code follows
+the sign product with the decision three bits earlier, summed over CTLE_WINDOW words, and moves by one only
+where the sum leaves +/-CTLE_DEAD_ZONE, so a small residual cursor 3 leaves it where it is. Codes clamp at
+their ends. A code written through the register port is frozen against its loop by its OVERRIDE bit; clearing
+the bit hands the code back to the loop from that value.
+
+Registers
+~~~~~~~~~
+
+Every register is 16 bits on word_clk. Reserved bits and addresses 0x1C to 0x1F read 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Fields
+     - Reset
+     - Access
+   * - 0x00
+     - CONTROL
+     - [0] run, [1] restart, [2] prbs_clear; restart and prbs_clear act once and read 0
+     - 0x0001
+     - RW
+   * - 0x01
+     - STATUS
+     - [3:0] state, [4] trained, [5] fail, [7:6] fail code, [11:8] saturated slicers (de, do, ee, eo)
+     - 0x0000
+     - RO
+   * - 0x02
+     - OVERRIDE
+     - [0] ctle, [1] tap1, [2] tap2, [3] thr, [4] trim_de, [5] trim_do, [6] trim_ee, [7] trim_eo; set by a
+       write to the code
+     - 0x0000
+     - RW
+   * - 0x03 to 0x06
+     - CTLE, TAP1, TAP2, THR
+     - [3:0], [5:0], [4:0], [4:0]: the code in use
+     - 0
+     - RW
+   * - 0x07 to 0x0A
+     - TRIM_DE, TRIM_DO, TRIM_EE, TRIM_EO
+     - [6:0] sign and magnitude, bit 6 negative
+     - 0
+     - RW
+   * - 0x0B
+     - CM_WAIT
+     - common-mode wait in units of 64 words
+     - 898
+     - RW
+   * - 0x0C
+     - DCC_WAIT
+     - dcc wait in words
+     - 64
+     - RW
+   * - 0x0D
+     - CAL_WINDOW
+     - [7:0] words counted for each trim step
+     - 16
+     - RW
+   * - 0x0E
+     - CAL_TIMEOUT
+     - words allowed in each calibration state
+     - 12288
+     - RW
+   * - 0x0F
+     - ADAPT_MIN
+     - words before an adaptation state may end
+     - 4096
+     - RW
+   * - 0x10
+     - ADAPT_TIMEOUT
+     - words allowed in each adaptation state
+     - 32768
+     - RW
+   * - 0x11
+     - STEP
+     - [2:0] tap1, [6:4] tap2, [10:8] thr step in codes
+     - 0x0111
+     - RW
+   * - 0x12
+     - TAP_DEPTH
+     - [11:0] accumulator depth of tap 1 and tap 2
+     - 64
+     - RW
+   * - 0x13
+     - THR_DEPTH
+     - [11:0] accumulator depth of thr
+     - 16
+     - RW
+   * - 0x14
+     - CTLE_WINDOW
+     - [11:0] words summed for each CTLE decision
+     - 512
+     - RW
+   * - 0x15
+     - CTLE_DEAD_ZONE
+     - dead zone of that sum (at most 16 a word)
+     - 2304
+     - RW
+   * - 0x16, 0x17
+     - PRBS_ERRORS
+     - 32-bit count of checker mismatches, low and high halves
+     - 0
+     - RO
+   * - 0x18, 0x19
+     - PRBS_BITS
+     - 32-bit count of bits checked, low and high halves
+     - 0
+     - RO
+   * - 0x1A, 0x1B
+     - WORDS
+     - 32-bit count of words from reset release or restart to trained or fail
+     - 0
+     - RO
+
+A read of PRBS_ERRORS low captures the other three PRBS halves and a read of WORDS low captures WORDS high, so
+each 32-bit pair reads consistently. The checker is self-synchronising: it predicts each received bit from the
+seven before it (x^7 + x^6 + 1), so an isolated bit error counts three times. Both counters stop together near
+full scale.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fail code (STATUS[7:6])
+     - Meaning
+   * - 0
+     - none
+   * - 1
+     - a calibration state ran past CAL_TIMEOUT
+   * - 2
+     - an adaptation state ran past ADAPT_TIMEOUT
+   * - 3
+     - a slicer's trim saturated; STATUS[11:8] names it
 
 Performance
 -----------

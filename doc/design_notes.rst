@@ -58,6 +58,20 @@ Too little main-path gain
    A degenerated pair with split tails gave a gain near 1 and little tail headroom at 0.84 V of input
    common mode. The main pair is a plain 16 um pair on one tail, with a gain of 1.16 to 1.31.
 
+Dumped DAC bits in triode at ss
+   With the taps at code 0, the largest tap-1 source had -1.6 mV of vds - vdsat at ss, because a dumped bit's
+   drain sits one dump-switch vgs below vref (0.24 V) and the mirror's vdsat was 0.244 V. Raising vref would make
+   the dump switches leak while steered, so the mirror runs at half its density (vdsat 0.20 V, margin 38 mV).
+
+Lowest bits 12 mV below the others
+   At the same density the one-unit sources had 12 mV less margin than the other bits, because the 1 um dump
+   switches xr1_0 and xr2_0 need more vgs than a share of a wider device. Both are 1.15 um wide.
+
+Tap weights 3% high after the mirror was widened
+   The diode's vgs, and so its vds, fell by 85 mV while the copies' drains stayed where they were, so every copy
+   carried more current. The diode is 2.5% wider than its 20 copy fingers. The output common mode now moves by
+   8.4 mV between tap codes 0 and full at ss, because the copies' gds rose at the lower density.
+
 Duty-cycle corrector
 --------------------
 
@@ -147,10 +161,33 @@ Clock to Q of 410 ps at ss
    Both outputs hung near 0.57 V at ss, where the latch devices are near threshold, behind an extra gate
    stage. The NAND latch is driven directly, the input pair and latch nmos are wider, and the NAND is skewed.
 
-Threshold DAC compressed at high codes
-   A 0.3 um cascode pulled its source low; the cascodes are 0.6 um. A mirrored DAC did not fit the device
-   count, so the threshold sources are five self-biased long-channel devices, and the threshold step follows
-   vdd and temperature rather than the bias current (145 mV at code 31 at ss, 211 at tt, 274 at ff).
+Threshold legs
+   The threshold comes from 31 units of 0.33/0.13 um legs from midn to the tail, gated by thr4..thr0, with an
+   off dummy of 31 units on midp. Code 31 gives 378, 426 and 460 mV at ss, tt and ff, 13 to 16 mV a code up to
+   code 24 and about 10 mV above it. At code 31 it rises 1.9 mV for each mV that the input common mode falls.
+
+Mirrored threshold current out of range
+   A fixed current sunk from outn, as a mirror of ibias gives, set twice the threshold at ss that it set at ff,
+   and ran out of the 0.7 V test range between 60 and 90 uA at ss, because outn falls before the pair has pulled
+   the mid nodes down. Legs on the pair's own tail take a share of its current, so the step follows the pair.
+
+Threshold legs behind code switches
+   Legs biased from ibias through an rppd replica of the summer load, each with a series code switch, reached
+   only 70 to 120 mV at code 31 at ss with 14 um of legs, against 180 mV without the switches, because the
+   stacked switch starves its leg early in the evaluation. The code bits drive the legs' gates directly.
+
+Off legs unbalanced the data slicers
+   The drains of the off legs loaded midn alone and moved the data slicers' threshold by more than 20 mV. A
+   dummy of the same 31 units, gate at vss, sits on midp, and the threshold at code 0 is within 0.8 mV of zero.
+
+Decision memory up with the legs' load
+   The extra mid-node load raised the memory from 0.55 to 0.75 mV at tt and from 0.67 to 0.82 mV at ff. The
+   compensation capacitors are 2.9 um wide instead of 2.5 um, which brings it under 0.2 mV at every corner.
+
+Threshold read at the wrong common mode
+   The threshold bench held its input at vdd - 0.28 V while the summer's output sits at vdd - 0.26 to 0.27 V,
+   and the legs' threshold falls as the common mode rises, so the bench read 4 to 9% high at code 31. The
+   blocks bench now ramps around the summer's own output common mode from the tap-weight run.
 
 Searches that lost their bounds
    A ``let`` after an analysis creates its vector in that analysis's plot, which the next run no longer sees.
@@ -205,3 +242,26 @@ Operating point of the whole lane
 Open: master-slave margin
    The same-edge race inside each clocked-inverter master-slave pair keeps 52 ps at ff and the clkdiv toggle
    loop 80 ps at ff, below the 150 ps aimed for. Every stage-to-stage margin is above 150 ps at every corner.
+
+Model and logic
+---------------
+
+Margin with codes chosen at every phase
+   The first margin re-chose the DFE codes at each phase of its sweep, so h1 and h2 were cancelled wherever
+   the sample moved and the long channel read 0.41 UI. The margin now holds every trained code while only the
+   phase moves, and the lane samples at the centre of that eye.
+
+Main cursor lost before the record
+   On the short channel at high CTLE codes the pulse peaks within one UI of the record's start, so the phase
+   sweep began before it and its cursors had no k = 0. A phase before the record keeps a main cursor of zero.
+
+Second calibration off the trained CTLE code
+   The CTLE code moved once more during the second adaptation in a test run, after the offsets had been
+   trimmed at the code before it, and the residual offsets rose from 0.6 to 1.4 mV. The second adaptation
+   holds the CTLE code, so the last calibration is at the code the lane runs with.
+
+Open: CTLE dead zone
+   Sign-sign LMS sees only the sign of cursor 3's correlation with the error, not its size against the main
+   cursor, so the short channel's small cursor 3 correlates almost as strongly as the long channel's. At the
+   reset dead zone of 2304 the short channel trains to CTLE code 3 at tt; at 2816 the long channel stopped at
+   code 2 with 0.132 UI of margin. The item stays in ``signoff/pending``.

@@ -4,8 +4,9 @@ Design review
 The lane plan was reviewed before design work by reviewers who had only the specification, the plan and the
 locked limits. They worked concrete cases through it by reading and arithmetic; nothing was simulated in the
 review. Each fault they could show is listed below with its severity, the fix now in the design, and the test or
-run that covers it. A second reading of the plan added the cases in the second table. "Pending" names the part
-that will bring the test; every pending item is also listed in ``signoff/pending``.
+run that covers it. A second reading of the plan added the cases in the second table, and the review of the
+first lane, which read the landed circuits, benches and model and one sign-off run, added the third. "Pending"
+names the part that will bring the test; every pending item is also listed in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -53,7 +54,8 @@ Findings of the first review
        live taps stops at its first code.
      - serious
      - Calibration is repeated at the trained CTLE code with taps and thr forced to zero, then adaptation again.
-     - Pending (rx_ctrl and its cocotb bench).
+     - Case ``ctle_offsets`` of the logic bench: offsets that move with the CTLE and tap-1 codes; after training
+       every residual at the trained CTLE code is within one trim step plus 1 mV (``logic_failures``).
    * - 6
      - A slow passive duty detector saturates from a static start, recovers in 135 to 230 ns and leaves 3.4% of
        error.
@@ -90,13 +92,16 @@ Findings of the first review
      - serious
      - The sequencer waits for the input common mode, with its own time-out (see case 1 of the second table
        for the length of the wait).
-     - Pending (rx_ctrl and its cocotb bench).
+     - Case ``sequencer_waits`` of the logic bench checks that the reset value waits at least
+       ``cm_wait_words()`` words and that every time-out ends in the fail state with its code.
    * - 12
      - A fault that stops a clock or closes the eye voids the run, and a signed residual fails a lone maximum.
      - serious
      - Every bench prints its figures when the circuit fails, as magnitudes where a worst is judged.
      - ``tests/test_lane.py`` runs the lane figures on a stopped lane; each [[fault]] entry turns a printed
-       figure into a miss (pending with the faults).
+       figure into a miss (the dcc detector swap fails ``duty_error_corners``, the summer's tap-1 polarity
+       fails ``margin_long``, the inverted tap-1 update fails ``logic_failures``); a training that ends in the
+       fail state prints its status and a margin of 0 UI.
    * - 13
      - With 6 dB of peaking on a skin-dominated cable, the residual ISI beyond two taps leaves 0.097 UI of
        timing margin.
@@ -107,7 +112,7 @@ Findings of the first review
      - Driving cursor 3 to zero pins the CTLE at its top code on the short channel too.
      - minor
      - A dead zone on the CTLE accumulator.
-     - Pending (rx_ctrl and its cocotb short-channel case).
+     - Case ``short_channel`` of the logic bench: trained, CTLE code at most 3, margin at least 0.15 UI.
    * - 15
      - The duty detector cannot see skew between clk and clkb.
      - minor
@@ -139,7 +144,9 @@ Cases of the second reading
      - serious
      - The sequencer's default wait is at least five time constants, from the divider's worst-case resistance
        (rppd wcs) and 200 nF.
-     - Pending (rx_ctrl). rx_term's divider is 3.6 kohm from rail to rail (0.4 mW).
+     - ``tests/test_logic.py`` holds the reset value of CM_WAIT (57,472 words) to ``cm_wait_words()`` (57,437
+       words: 710 ohm at ss from an ngspice operating point of rx_term, and the transmitter's 25 ohm);
+       case ``sequencer_waits`` of the logic bench times the wait.
    * - 2
      - The margin rows took the duty error of a run without mismatch, so a part with 1.9% error passed with an
        odd margin of about 0.12 UI.
@@ -164,3 +171,52 @@ Cases of the second reading
        clocked by clkb, so both halves change after clk falling and clk_div2 samples them mid-bit.
      - The lane bench prints ``div2_setup_ps`` and ``div2_hold_ps`` at every corner, held to 150 ps by the
        project's rows ``demux_div2_setup`` and ``demux_div2_hold``.
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The timing margin re-chose the DFE codes at every phase of its sweep, so the long channel's 0.41 UI was
+       0.22 UI with the codes held, and the sampling instant sat 60 to 68 ps before the centre of the
+       fixed-code eye.
+     - serious
+     - The margin holds every trained code while only the phase moves; the sampling instant is the phase
+       farthest from both edges of that eye, and the margin is that distance less Q times the jitter and the
+       duty spacing. The lane samples there.
+     - ``tests/test_model.py`` on an asymmetric triangular pulse whose fixed-code edges are known;
+       ``margin_long`` and ``margin_short`` on the codes that rx_ctrl trains on the model (bench blocks).
+   * - 18
+     - The error slicers' threshold reached 159 mV at code 31 at tt (118 at ss), under the main cursor of
+       either channel, so dlev pinned at 31 and SS-LMS got no information.
+     - blocking for training
+     - Five binary-weighted threshold legs beside the input device on the StrongARM's own tail, switched by
+       the thr bits, with a matched dummy on the other side. This differs from the plan's mirrored DAC: a
+       current mirrored from the bias changed its threshold twice over from ff to ss and stopped the slicer
+       above 60 uA at ss, while a share of the slicer's own current tracks the pair.
+     - The project's row ``thr_headroom`` (bench blocks, every corner): the threshold at code 31, measured at
+       the summer's own output common mode, over the largest pulse peak at the slicer input of either channel
+       and any CTLE code, at least 1.2; the logic bench's long and short cases adapt dlev inside the range.
+   * - 19
+     - The results table gave ss and ff figures of nominal runs as worst of 20 mismatch samples.
+     - minor
+     - Every figure names its run; nominal ss and ff figures are labelled nominal, and only the tt column of
+       a mismatch row says worst of 20 samples.
+     - README and datasheet.
+   * - 20
+     - The summer's largest tap-1 DAC source had -1.6 mV of saturation margin at ss with the pads at vcm +/-
+       200 mV and the taps at code 0 (the lowest bit had -13.1 mV).
+     - minor
+     - The mirror runs at half its current density (vdsat 0.20 V at ss) and the one-unit dump switches are
+       wider.
+     - Bench blocks prints ``summer_tail_margin_mv``, ``summer_pair_margin_mv`` and ``summer_dac_margin_mv`` at
+       every corner, over pads at vcm +/- 200 mV and CTLE and tap codes at both ends; the project's rows
+       ``summer_tail_saturation``, ``summer_pair_saturation`` and ``summer_dac_saturation`` hold them above 0.
