@@ -382,9 +382,9 @@ full scale.
 Performance
 -----------
 
-The sign-off figures of every row are in the README's results table. The lane runs below are the
-``signoff sim`` runs of lane_long and lane_short at tt on 2026-12-20, on the schematic. The codes are the
-model's own choice from the block simulations of the same run, because rx_ctrl does not train them yet.
+The sign-off figures of every row, at every corner that it names, are in the README's results table. The lane
+runs below are lane_long and lane_short at tt in the sign-off run of ``.ci/run`` on 2026-12-20, on the
+schematic, with the codes that rx_ctrl trained on the model fitted at tt in the same bench.
 
 .. list-table::
    :header-rows: 1
@@ -392,70 +392,70 @@ model's own choice from the block simulations of the same run, because rx_ctrl d
    * - At tt
      - Long channel
      - Short channel
+   * - Words from reset release to trained (RTL on the model)
+     - 70,183
+     - 68,135
    * - CTLE code
-     - 15
-     - 0
+     - 12
+     - 3
    * - tap1 and tap2 codes
-     - 6 and 1
-     - 15 and 5
-   * - thr code (threshold wanted, mV)
-     - 31 (186, beyond the DAC's 159)
-     - 31 (244, beyond the DAC's 159)
-   * - Eye centre after the start of a bit, ps
-     - 6295
-     - 929
-   * - Bit errors in 256 compared bits
+     - 7 and 6
+     - 4 and 3
+   * - thr code (dlev, mV)
+     - 13 (181)
+     - 18 (247)
+   * - Main cursor at the sampling instant, mV (model)
+     - 183
+     - 249
+   * - Sampling instant after the start of a bit, ps
+     - 6373
+     - 936
+   * - Bit errors in 256 compared bits (schematic)
      - 0
      - 0
    * - Eye at the slicer input, mV (schematic)
-     - 321.6
-     - 400.9
+     - 293.7
+     - 459.7
    * - Same eye from the model, mV
-     - 311.1
-     - 462.0
+     - 286.7
+     - 475.1
    * - Worst-case (peak-distortion) eye of the model, mV
-     - 245.0
-     - 449.6
+     - 222.2
+     - 462.0
    * - Timing margin at an estimated 1e-12, UI (model)
-     - 0.411
-     - 0.465
+     - 0.287
+     - 0.429
    * - Supply energy, pJ/bit (schematic)
-     - 6.91
-     - 6.96
+     - 6.83
+     - 6.86
 
-The timing margins are estimates of the model: peak-distortion analysis of the pulse responses at the chosen
-codes, with Q = 7.03 for 1e-12, 2 ps rms jitter, 1 mV rms noise, the residual-offset limit of 12 mV (the slicer
-bench measures at most 1.2 mV, so this is conservative) and the 2% duty-error limit applied as the full spacing
-between even and odd samples.
+The timing margins are estimates of the model: peak-distortion analysis of the pulse response at the trained
+CTLE code with the trained tap weights held while only the phase moves, with Q = 7.03 for 1e-12, 2 ps rms
+jitter, 1 mV rms noise, the residual-offset limit of 12 mV (the slicer bench measures at most 0.69 mV over 20
+samples at tt, so this is conservative) and the 2% duty-error limit applied as the full spacing between even and
+odd samples. The sampling instant is the centre of that eye, and the lane's bench clock is placed there less
+the clock path delay of the same corner.
+
+.. figure:: img/margin_long_tt.png
+
+   Worst-case half opening of the long channel against phase at tt, with the trained codes held, and the
+   threshold of offset and Q times the noise (written by ``python -m abateslicer.plots``, as ``make plots``
+   does, from the lane_long run at tt of the sign-off run).
 
 Supply
 ------
 
-The lane draws 8.6 mW at tt with the clock path (6.91 pJ/bit, lane_long at tt). The split below comes from
-each block's development runs at tt, not from the lane run, and is a guide only; each block's figure holds the
-50 uA that the bias cell sources into it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Block
-     - mW at tt
-   * - ctle
-     - 3.3
-   * - two summers
-     - 2.6
-   * - four slicers with their DACs
-     - 1.0
-   * - dcc and clock drivers
-     - 1.2
-   * - four demux4 and clkdiv
-     - 0.15
-   * - rx_term's vcm divider and the bias reference
-     - 0.5
+The lane draws 8.5 mW at tt with the clock path (6.83 pJ/bit over 800 ps a bit, lane_long at tt in the
+sign-off run). The split of that power by block is not measured yet.
 
 Simulation cost
 ---------------
 
-rx_lane holds 720 MOS devices. The lane_long run at tt cost 1.24 CPU s a bit at a 20 ps maximum step (1.18 at
-ss and 1.25 at ff), against a budget of 2. CPU time moves with the load on the machine: in the two CI runs of the final
-design on 2026-12-20, with runs side by side on eight cores, lane_long at tt cost 0.99 and 1.04 CPU s a bit.
+rx_lane holds 724 MOS devices. In the sign-off run of 2026-12-20, with the benches side by side on eight cores,
+lane_long cost 2.27, 2.25 and 2.36 CPU s a bit at tt, ss and ff and lane_short 1.98 at tt, at a 20 ps maximum
+step, against a budget of 2; the first lane's runs cost 1.0 to 1.25. A 60 ns run of the lane deck with the
+earlier summer and slicer and the same stimulus took the same CPU time (141 against 140 s), so the rise does not
+come from the circuit changes of this design; its cause is not found, and the item is in ``signoff/pending``.
+Training rx_ctrl in Icarus on the model took 53 to 63 s of wall time for each channel and corner in that run.
+The whole of ``.ci/run`` took 2971 s on eight cores (1312 s of rows and 1534 s of planted faults), against
+the 30 minutes aimed for; this too is in ``signoff/pending``.

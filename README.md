@@ -27,60 +27,87 @@ lane; `doc/design_notes.rst` the failures met in design and their fixes.
 
 ## Results
 
-Figures from `signoff sim` runs on 2026-12-20 (the bench and corner are named in each row). The sign-off run
-in CI reruns each row at the corners its limit names, with mismatch samples at tt only, and gave the same
-figures there. "Schematic" is transistor-level ngspice on the schematic netlists with
-estimated wiring; no block is drawn yet, so nothing is extracted. "Model" is the project's pulse-response model
-fed by block simulations at that corner.
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone on 2026-12-20 (`signoff run
+signoff/abateslicer.toml`, the CI run of this design), at the corners that each row's limit names. The ss and ff
+runs are nominal; mismatch rows run 20 fixed-seed samples at tt only. "Schematic" is transistor-level ngspice on
+the schematic netlists with estimated wiring; no block is drawn yet, so nothing is extracted. "Model" is the
+project's pulse-response model fitted to the block simulations of the same corner, at the codes that rx_ctrl
+trained on it in Icarus. A dash marks a corner that the sign-off run does not simulate for that row. The run
+ended with the line below, every failing item being on `signoff/pending` (the flow rows, whose script is not
+built yet); the planted faults all failed their rows.
+
+    SIGNOFF OPEN abateslicer (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 
 | Row (bench) | Limit | tt | ss | ff | Kind |
 |---|---|---|---|---|---|
 | prbs_long_tt, prbs_long: bit errors, long channel, 256 bits compared (lane_long) | 0 | 0 | 0 | 0 | schematic |
-| prbs_short_tt: bit errors, short channel, 256 bits compared (lane_short) | 0 at tt | 0 | | | schematic |
-| eye_long_ss: vertical eye at the slicer input, long channel, mV (lane_long) | at least 60 at ss | 321.6 | 328.1 | 283.7 | schematic, not extracted |
-| model_eye_agreement: model against transistors on that eye, % (lane_long) | at most 20 | 3.3 | 3.6 | 1.7 | model and schematic |
-| energy: supply energy per bit, clock path included, pJ/bit (lane_long) | at most 25 at tt | 6.91 | 6.07 | 8.08 | schematic |
-| ctle_peaking_top: peaking at 625 MHz, top code, dB (ctle) | at least 6 at ss | 8.82 | 9.04 | 8.34 | schematic |
-| ctle_peaking_bottom: peaking at 625 MHz, bottom code, dB (ctle) | at most 1 at ss | 0.21 | 0.28 | 0.16 | schematic |
-| offset_residual: slicer offset after trim, worst of 20 mismatch samples, mV (slicer) | at most 12 (stretch 6) | 0.81 | 0.56 | 1.19 | schematic |
-| trim_range: raw trim range, smaller direction, mV (slicer) | at least 40 | 57.8 | 52.4 | 62.8 | schematic |
-| duty_error: duty error at 45% and 55% input, worst of 20 mismatch samples, % (dcc) | at most 2 | 0.23 | 0.27 | 0.18 | schematic |
+| prbs_short_tt: bit errors, short channel, 256 bits compared (lane_short) | 0 at tt | 0 | - | - | schematic |
+| eye_long_ss: vertical eye at the slicer input, long channel, mV (lane_long) | at least 60 at ss | 293.7 | 273.0 | 268.3 | schematic, not extracted |
+| model_eye_agreement: model against transistors on that eye, % (lane_long) | at most 20 | 2.4 | 4.0 | 0.6 | model and schematic |
+| energy: supply energy per bit, clock path included, pJ/bit (lane_long) | at most 25 at tt | 6.83 | 6.03 | 8.03 | schematic |
+| ctle_peaking_top: peaking at 625 MHz, top code, dB (ctle) | at least 6 at ss | - | 9.04 | - | schematic |
+| ctle_peaking_bottom: peaking at 625 MHz, bottom code, dB (ctle) | at most 1 at ss | - | 0.28 | - | schematic |
+| offset_residual: slicer offset after trim, mV (slicer) | at most 12 (stretch 6) | 0.69, worst of 20 samples | - | - | schematic |
+| trim_range: raw trim range, smaller direction, mV (slicer) | at least 40 | 54.1 | 49.6 | 60.5 | schematic |
+| duty_error: duty error at 45% and 55% input, % (dcc) | at most 2 | 0.23, worst of 20 samples | - | - | schematic |
 | duty_error_corners: duty error at 45, 50, 55% input, % (dcc) | at most 2 | 0.017 | 0.028 | 0.015 | schematic |
 | dcc_settling: from en at 45% and 55% input, ns (dcc) | at most 40 | 6.7 | 9.4 | 4.9 | schematic |
-| margin_long: timing margin at an estimated 1e-12, long channel, UI (blocks) | at least 0.15 | 0.411 | 0.420 | 0.397 | model |
-| margin_short: timing margin at an estimated 1e-12, short channel, UI (blocks) | at least 0.15 | 0.465 | 0.465 | 0.465 | model |
-| logic_failures, logic_cases, logic_reset_unknowns, flow_* (logic, flow) | | pending | | | rx_ctrl not built |
+| margin_long: timing margin at an estimated 1e-12, long channel, UI (blocks) | at least 0.15 | 0.287 | 0.263 | 0.281 | model |
+| margin_short: timing margin at an estimated 1e-12, short channel, UI (blocks) | at least 0.15 | 0.429 | 0.424 | 0.424 | model |
+| logic_failures: failed cases of the logic bench (logic) | 0 | 0 | - | - | RTL on the model |
+| logic_cases: cases run (logic) | at least 6 | 6 | - | - | RTL on the model |
+| logic_reset_unknowns: outputs unknown after reset (logic) | 0 | 0 | - | - | RTL |
+| flow_setup_slack, flow_hold_slack, flow_route_violations (flow) | | pending | | | no flow script yet |
 
 Rows of the project's own, kept from the design reviews:
 
 | Row (bench) | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| word_capture_setup / word_capture_hold: demux outputs against word_clk edges, ps (lane_long) | at least 1000 | 3165 / 3154 | 3157 / 3128 | 3171 / 3173 |
-| demux_div2_setup / demux_div2_hold: retimed data against clk_div2, ps (lane_long) | at least 150 | 587 / 675 | 447 / 625 | 657 / 710 |
-| summer_headroom: summer output common mode, both taps full, V (blocks) | at least 0.84 | 0.929 | 0.859 | 0.991 |
-| tap1_loop_schematic: tap-1 loop, ps (blocks) | at most 650 | 278 | 348 | 230 |
+| word_capture_setup / word_capture_hold: demux outputs against word_clk edges, ps (lane_long) | at least 1000 | 3165 / 3157 | 3154 / 3131 | 3171 / 3173 |
+| demux_div2_setup / demux_div2_hold: retimed data against clk_div2, ps (lane_long) | at least 150 | 587 / 674 | 445 / 625 | 657 / 710 |
+| summer_headroom: summer output common mode, both taps full, V (blocks) | at least 0.84 | 0.929 | 0.859 | 0.989 |
+| summer_tail_saturation, summer_pair_saturation, summer_dac_saturation: vds - vdsat, mV (blocks) | at least 0 | 223 / 187 / 118 | 111 / 171 / 38 | 312 / 180 / 214 |
+| thr_headroom: threshold at thr code 31 over the largest pulse peak (blocks) | at least 1.2 | 1.40 | 1.29 | 1.52 |
+| tap1_loop_schematic: tap-1 loop, ps (blocks) | at most 650 | 288 | 366 | 235 |
 
-Other figures of the lane_long runs: 720 MOS devices; 1.24, 1.18 and 1.25 CPU s a bit at tt, ss and ff; pad
-offset before counting 1.8 to 1.9 mV; retiming latch hold 103, 143 and 77 ps. The short channel's model eye
-differs from the transistors' by 15% at tt (462 against 401 mV); no row judges it.
+Training on the model at each corner (blocks bench of the same run; the lane benches train the same way and
+got the same codes):
+
+| Corner | Long channel: words to trained, CTLE, tap 1, tap 2, thr | Short channel: words to trained, CTLE, tap 1, tap 2, thr |
+|---|---|---|
+| tt | 70,183; 12, 7, 6, 13 | 68,135; 3, 4, 3, 18 |
+| ss | 68,135; 9, 9, 8, 13 | 66,087; 0, 14, 5, 19 |
+| ff | 69,671; 12, 8, 8, 11 | 66,087; 0, 16, 4, 16 |
+
+Every training ended trained (status 0). The lane runs nominal transistors, so the trims only take out the
+slicers' small built-in offsets: every trim came out at 0 except the even data slicer's at ss (2 on both
+channels) and the even error slicer's at ss on the long channel (2). 57,472 of
+the words are the common-mode wait.
+
+Other figures of the lane_long runs: 724 MOS devices; 2.27, 2.25 and 2.36 CPU s a bit at tt, ss and ff (2.0 for
+lane_short at tt), with the CI run's benches side by side on eight cores; pad offset before counting 1.8 to 1.9
+mV; retiming latch hold 108, 152 and 82 ps. The short channel's model eye differs from the transistors' by 3.3%
+at tt (475 against 460 mV); no row judges it.
 
 The lane figures come from one run of about 350 simulated bits, 256 of them compared after 50 ns of settling;
 so short a run shows no low error rate, and ngspice's devices are silent in transient. The timing margins are
-estimates of the model at 1e-12 (Q = 7.03) with 2 ps rms jitter, 1 mV rms noise, a residual offset of 12 mV and
-the 2% duty-error limit applied as the full spacing between even and odd samples.
+estimates of the model at 1e-12 (Q = 7.03) with 2 ps rms jitter, 1 mV rms noise, a residual offset of 12 mV (the
+limit, above the 0.69 mV that the slicer bench measures) and the 2% duty-error limit applied as the full
+spacing between even and odd samples, with every trained code held while only the phase moves.
 
 ![Eye at the slicer input, long channel, tt](doc/img/eye_long_tt.png)
 
-The eye is the differential slicer input of both halves in the lane_long run at tt, folded on two UI around each
-half's sampling instant (written by `make plots` from that run). The dip just after the sampling instant is the
+The eye is the differential slicer input of both halves in the lane_long run at tt of that sign-off run, folded
+on two UI around each half's sampling instant (written by `python -m abateslicer.plots`, as `make plots` does,
+from that run's folder). The dip just after the sampling instant is the
 StrongARM's kickback; the DFE taps switch between samples.
 
 ## Use
 
 The lane needs `signoff`, the project's sign-off command, on the path. It judges every figure against the
-locked limits, and only a last line of SIGNOFF PASS is signed off. It also needs ngspice 45, Icarus Verilog, Yosys with read_slang
-and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`); Python packages, cocotb among them, are installed
-into `.venv` by make.
+locked limits, and only a last line of SIGNOFF PASS is signed off. It also needs ngspice 45, Icarus Verilog,
+Yosys with read_slang and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Python packages, cocotb
+among them, are installed into `.venv` by make.
 
 Run the lane at tt over the long channel and print its figures:
 
