@@ -279,7 +279,6 @@ def pad_offset(t, pad, pad_pulse, bits_sent, start, stop):
 PULSE_START = 1e-9
 PULSE_RECORD = 26e-9
 CLOCK_RUN = 60e-9
-OFFSET_RESIDUAL = 12e-3
 DUTY_LIMIT = 0.02
 
 
@@ -462,7 +461,7 @@ def characterise(context, figures, channels, cases=None):
     for channel in channels:
         pulses, pad = pulse_responses(context, channel)
         peaks += [float(pulse.v.max()) for pulse in pulses.values()]
-        own = model.choose(pulses, tap1, tap2, OFFSET_RESIDUAL, DUTY_LIMIT * 2 * UI)
+        own = model.choose(pulses, tap1, tap2, wordmodel.OFFSET_BUDGET_V, wordmodel.DUTY_SPACING_S)
         figures[f"model_phase_{channel}_ps"] = 1e12 * own.phase
         table = wordmodel.make_table(context.corner, channel, own.phase, pulses, tap1, tap2, thr_codes, thr_levels,
                                      trim_step)

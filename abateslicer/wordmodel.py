@@ -16,6 +16,7 @@ CODE_KEYS = ("ctle", "tap1", "tap2", "thr", "trim_de", "trim_do", "trim_ee", "tr
 CODE_RANGES = {"ctle": (0, 15), "tap1": (0, 63), "tap2": (0, 31), "thr": (0, 31), "cal": (0, 1),
                **{f"trim_{slicer}": (-TRIM_MAX, TRIM_MAX) for slicer in SLICERS}}
 GRID_S = 10e-12
+# the margin's budget: the residual-offset limit, and the 2% duty-error limit as the full even-odd spacing
 OFFSET_BUDGET_V = 12e-3
 DUTY_SPACING_S = 0.02 * 2 * UI
 
