@@ -11,6 +11,7 @@ import json
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -453,13 +454,18 @@ def characterise(context, figures, channels, cases=None):
     The model's own choice of codes only places the phase at which the logic trains; the sampling instant is
     then the centre of the eye with the trained codes held.
     """
-    tap1, tap2 = tap_weights(context, figures)
-    summer_margins(context, figures)
-    delay = clock_path(context, figures)
-    thr_codes, thr_levels, trim_step = thresholds(context, figures, figures["summer_cm_taps_0_v"])
+    # the pulse decks, the longest runs, go beside the other block runs, one ngspice thread each
+    with ThreadPoolExecutor(len(channels)) as pool:
+        jobs = {channel: pool.submit(pulse_responses, context, channel) for channel in channels}
+        tap1, tap2 = tap_weights(context, figures)
+        summer_margins(context, figures)
+        delay = clock_path(context, figures)
+        thr_codes, thr_levels, trim_step = thresholds(context, figures, figures["summer_cm_taps_0_v"])
+        responses = {channel: job.result() for channel, job in jobs.items()}
+
     results, peaks = {}, []
     for channel in channels:
-        pulses, pad = pulse_responses(context, channel)
+        pulses, pad = responses[channel]
         peaks += [float(pulse.v.max()) for pulse in pulses.values()]
         own = model.choose(pulses, tap1, tap2, wordmodel.OFFSET_BUDGET_V, wordmodel.DUTY_SPACING_S)
         figures[f"model_phase_{channel}_ps"] = 1e12 * own.phase
