@@ -383,7 +383,7 @@ Performance
 -----------
 
 The sign-off figures of every row, at every corner that it names, are in the README's results table. The lane
-runs below are lane_long and lane_short at tt in the sign-off run of ``.ci/run`` on 2026-12-20, on the
+runs below are lane_long and lane_short at tt in the last sign-off run of ``.ci/run`` on 2026-12-20, on the
 schematic, with the codes that rx_ctrl trained on the model fitted at tt in the same bench.
 
 .. list-table::
@@ -451,11 +451,12 @@ sign-off run). The split of that power by block is not measured yet.
 Simulation cost
 ---------------
 
-rx_lane holds 724 MOS devices. In the sign-off run of 2026-12-20, with the benches side by side on eight cores,
-lane_long cost 2.27, 2.25 and 2.36 CPU s a bit at tt, ss and ff and lane_short 1.98 at tt, at a 20 ps maximum
-step, against a budget of 2; the first lane's runs cost 1.0 to 1.25. A 60 ns run of the lane deck with the
-earlier summer and slicer and the same stimulus took the same CPU time (141 against 140 s), so the rise does not
-come from the circuit changes of this design; its cause is not found, and the item is in ``signoff/pending``.
+rx_lane holds 724 MOS devices. In the last sign-off run of 2026-12-20, with the benches side by side on eight
+cores, lane_long cost 2.12, 2.13 and 2.12 CPU s a bit at tt, ss and ff and lane_short 1.81 at tt, at a 20 ps
+maximum step, against a budget of 2; the first lane's runs cost 1.0 to 1.25, and an earlier run of this design
+on the same day 2.0 to 2.4. A 60 ns run of the lane deck with the earlier summer and slicer and the same stimulus
+took the same CPU time (141 against 140 s), so the rise does not come from the circuit changes of this design;
+its cause is not found, and the item is in ``signoff/pending``.
 Training rx_ctrl in Icarus on the model took 53 to 63 s of wall time for each channel and corner in that run.
-The whole of ``.ci/run`` took 2971 s on eight cores (1312 s of rows and 1534 s of planted faults), against
+The whole of ``.ci/run`` took 1999 s on eight cores (1198 s of rows and 651 s of planted faults), against
 the 30 minutes aimed for; this too is in ``signoff/pending``.

@@ -27,7 +27,7 @@ lane; `doc/design_notes.rst` the failures met in design and their fixes.
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone on 2026-12-20 (`signoff run
+Every figure below comes from the last sign-off run of `.ci/run` on a clean clone on 2026-12-20 (`signoff run
 signoff/abateslicer.toml`, the CI run of this design), at the corners that each row's limit names. The ss and ff
 runs are nominal; mismatch rows run 20 fixed-seed samples at tt only. "Schematic" is transistor-level ngspice on
 the schematic netlists with estimated wiring; no block is drawn yet, so nothing is extracted. "Model" is the
@@ -84,7 +84,7 @@ slicers' small built-in offsets: every trim came out at 0 except the even data s
 channels) and the even error slicer's at ss on the long channel (2). 57,472 of
 the words are the common-mode wait.
 
-Other figures of the lane_long runs: 724 MOS devices; 2.27, 2.25 and 2.36 CPU s a bit at tt, ss and ff (2.0 for
+Other figures of the lane_long runs: 724 MOS devices; 2.12, 2.13 and 2.12 CPU s a bit at tt, ss and ff (1.81 for
 lane_short at tt), with the CI run's benches side by side on eight cores; pad offset before counting 1.8 to 1.9
 mV; retiming latch hold 108, 152 and 82 ps. The short channel's model eye differs from the transistors' by 3.3%
 at tt (475 against 460 mV); no row judges it.
