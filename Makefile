@@ -3,8 +3,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
 
 LANE_RUN := build/signoff/abateslicer.sim.lane_long/spec/lane_long/tt
+GDS := build/gds/dfe_half.gds
+EXTRACTED := build/extracted/dfe_half_merged.spice
 
-.PHONY: all test unit signoff lane lane-short blocks logic cases channels tables plots clean
+.PHONY: all test unit gds extract layout signoff lane lane-short blocks tap1 layout-plot logic cases channels tables plots clean
 
 all: test
 
@@ -19,18 +21,40 @@ test: unit signoff
 unit: .venv/done
 	$(PYTHON) -m pytest -q tests
 
-signoff: .venv/done
+# the drawn dfe_half, from its gdstk script, and its extraction with the fingers of each device joined
+gds: $(GDS)
+
+extract: $(EXTRACTED)
+
+$(GDS): layout/dfe_half.py .venv/done
+	$(PYTHON) layout/dfe_half.py
+
+$(EXTRACTED): $(GDS) abateslicer/extracted.py
+	signoff extract signoff/dfe_half.toml dfe_half -D extracted= --to build/extracted/magic
+	$(PYTHON) -m abateslicer.extracted merge build/extracted/magic/dfe_half.spice $@
+
+# the same, always, and with no check of the venv: the build of a planted fault in a copy of the project
+layout:
+	$(PYTHON) layout/dfe_half.py
+	signoff extract signoff/dfe_half.toml dfe_half -D extracted= --to build/extracted/magic
+	$(PYTHON) -m abateslicer.extracted merge build/extracted/magic/dfe_half.spice $(EXTRACTED)
+
+signoff: .venv/done $(EXTRACTED)
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending
 
 # the long-channel lane at the typical corner, with every figure printed
-lane: .venv/done
+lane: .venv/done $(EXTRACTED)
 	signoff sim signoff/abateslicer.toml lane_long --corner tt
 
-lane-short: .venv/done
+# the tap-1 loop on two extracted halves
+tap1: .venv/done $(EXTRACTED)
+	signoff sim signoff/dfe_half.toml tap1 --corner tt
+
+lane-short: .venv/done $(EXTRACTED)
 	signoff sim signoff/abateslicer.toml lane_short --corner tt
 
-blocks: .venv/done
+blocks: .venv/done $(EXTRACTED)
 	signoff sim signoff/abateslicer.toml blocks --corner tt
 
 # the cocotb regression of rx_ctrl around the model, and the reset test
@@ -51,6 +75,10 @@ tables: .venv/done
 plots: .venv/done
 	MPLCONFIGDIR=build/matplotlib $(PYTHON) -m abateslicer.plots eye $(LANE_RUN) doc/img/eye_long_tt.png
 	MPLCONFIGDIR=build/matplotlib $(PYTHON) -m abateslicer.plots margin $(LANE_RUN) long doc/img/margin_long_tt.png
+
+# the drawn block
+layout-plot: .venv/done $(GDS)
+	MPLCONFIGDIR=build/matplotlib $(PYTHON) -m abateslicer.plots layout $(GDS) doc/img/dfe_half_layout.png
 
 clean:
 	rm -rf build

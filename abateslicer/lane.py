@@ -9,6 +9,7 @@ project's circuits (or --cells).
 import argparse
 import json
 import os
+import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -62,10 +63,19 @@ class Context:
             cells.write_text("".join((ROOT / "circuits" / f"{cell}.spice").read_text() for cell in CELLS))
         return cls(arguments.corner, folder, header, cells)
 
+    def netlists(self):
+        """Where each cell and level comes from: the bench's netlist (a layout's extraction or the cell's
+        schematic, as the configuration lists it) or, when the netlist lacks it, its schematic in circuits/."""
+        defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", self.cells.read_text(), re.MULTILINE | re.IGNORECASE))
+        return {name: ("netlist" if name in defined else "circuits") for name in CELLS + LEVELS}
+
     def setup(self, channel=None):
-        """The includes of every deck: models, leaf cells read from the netlist, levels above, channel."""
+        """The includes of every deck: models, cells from the netlist, the rest from circuits/, channel."""
+        sources = self.netlists()
         lines = [self.header.read_text(), self.cells.read_text()]
-        lines += [(ROOT / "circuits" / f"{level}.spice").read_text() for level in LEVELS]
+        lines += [(ROOT / "circuits" / f"{name}.spice").read_text()
+                  for name, source in sources.items() if source == "circuits"]
+        lines.append("".join(f"* {name}: {source}\n" for name, source in sources.items()))
         if channel:
             lines.append((ROOT / "channels" / f"channel_{channel}.spice").read_text())
             lines.append(f".subckt channel inp inn outp outn\nx1 inp inn outp outn channel_{channel}\n.ends channel\n")
@@ -76,6 +86,7 @@ class Context:
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "setup.spice").write_text(self.setup(channel))
+        (folder / "netlists.txt").write_text("".join(f"{name} {source}\n" for name, source in self.netlists().items()))
         (folder / "stimulus.spice").write_text(stimulus_text)
         started = _child_cpu()
         ngspice.run((ROOT / "benches" / f"{deck}.sp").read_text(), folder, deck)
@@ -409,8 +420,8 @@ def thresholds(context, figures, common):
     return np.array(THRESHOLD_CODES), levels, trim_step
 
 
-def tap1_loop(context, figures):
-    """Time from the even slicer's clock edge to the odd summer settling within 10% of its tap-1 step."""
+def tap1_loop(context):
+    """Time from the even slicer's clock edge to the odd summer settling within 10% of its tap-1 step, in ps."""
     vdd = context.vdd
     ck = stimulus.clock(1e-9, TAP1_RUN)
     swing = 0.4
@@ -444,8 +455,7 @@ def tap1_loop(context, figures):
         window_t = np.concatenate(([rise], t[inside], [rise + UI]))
         window_v = np.concatenate(([start], odd[inside], [np.interp(rise + UI, t, odd)]))
         loops.append(measure.settling_time(window_t, window_v, final, 0.1 * abs(step), rise))
-    figures["tap1_loop_ps"] = 1e12 * max(loops) if loops else 1e12 * 2 * UI
-    return figures["tap1_loop_ps"]
+    return 1e12 * max(loops) if loops else 1e12 * 2 * UI
 
 
 def characterise(context, figures, channels, cases=None):
@@ -506,7 +516,7 @@ TABLE_NOTE = ("Cursor tables of the {channel} channel at {corner}: the response 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="abateslicer.lane")
-    parser.add_argument("bench", choices=["blocks", "lane_long", "lane_short"])
+    parser.add_argument("bench", choices=["blocks", "tap1", "lane_long", "lane_short"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--cells")
     parser.add_argument("--cases", help="folder that gets a copy of the cursor tables (blocks only)")
@@ -514,8 +524,9 @@ def main(argv=None):
     context = Context.from_arguments(arguments)
     figures = Figures()
     try:
-        if arguments.bench == "blocks":
-            tap1_loop(context, figures)
+        if arguments.bench == "tap1":
+            figures["loop_ps"] = tap1_loop(context)
+        elif arguments.bench == "blocks":
             characterise(context, figures, ["long", "short"], arguments.cases)
         else:
             channel = arguments.bench.split("_")[1]

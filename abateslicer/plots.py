@@ -2,10 +2,12 @@
 
     python -m abateslicer.plots eye RUN_FOLDER OUT.png
     python -m abateslicer.plots margin RUN_FOLDER CHANNEL OUT.png
+    python -m abateslicer.plots layout GDS OUT.png
 """
 
 import io
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -26,7 +28,11 @@ def save(figure, path, what):
     buffer = io.BytesIO()
     figure.savefig(buffer, dpi=80)
     plt.close(figure)
-    image = Image.open(buffer).convert("RGB").quantize(colors=64)
+    save_image(Image.open(buffer), path, what)
+
+
+def save_image(image, path, what):
+    image = image.convert("RGB").quantize(colors=64)
     info = PngImagePlugin.PngInfo()
     info.add_text("Software", "abateslicer.plots")
     info.add_text("Description", what)
@@ -87,10 +93,39 @@ def margin(folder, channel, out):
     save(figure, out, f"model of the {channel} channel, margin scan with the trained codes held")
 
 
+def layout(gds, out):
+    """The drawn block from its GDS, in the kit's layer colours, without the kit's marker and text layers."""
+    import klayout.db as db
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds), True)
+    view.load_layer_props(str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"))
+    hidden = {(51, 0), (52, 0), (63, 0), (40, 0), (128, 0), (111, 0)}
+    shown = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (31, 0), (49, 0), (50, 0),
+             (66, 0), (67, 0), (36, 0), (125, 0), (126, 0), (14, 0)}
+    node = view.begin_layers()
+    while not node.at_end():
+        props = node.current()
+        props.visible = (props.source_layer, props.source_datatype) in shown - hidden
+        view.set_layer_properties(node, props)
+        node.next()
+    view.max_hier()
+    cell = view.active_cellview().layout().top_cell().dbbox()
+    view.zoom_box(cell.enlarged(0.03 * cell.width(), 0.03 * cell.height()))
+    height = 900
+    width = max(300, int(height * cell.width() / cell.height()))
+    data = view.get_pixels(width, height).to_png_data()
+    save_image(Image.open(io.BytesIO(data)), out,
+               f"layout of {Path(gds).stem}, {cell.width():.1f} x {cell.height():.1f} um, rendered from {gds}")
+
+
 if __name__ == "__main__":
     if sys.argv[1] == "eye":
         eye(sys.argv[2], sys.argv[3])
     elif sys.argv[1] == "margin":
         margin(sys.argv[2], sys.argv[3], sys.argv[4])
+    elif sys.argv[1] == "layout":
+        layout(sys.argv[2], sys.argv[3])
     else:
         raise SystemExit(f"unknown plot {sys.argv[1]}")

@@ -32,15 +32,14 @@ vc2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vc1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vc0 c0 0 {vdd*(code-2*floor(code/2))}
 
-* summer with taps off, loaded by a data and an error slicer with their clocks low
+* one dfe half with taps off and its clock low, as drawn, and the error slicer on its outputs; the sr latch
+* starts set, so tap 2's idle pair does not sit at mid rail
 vd1p d1p 0 0
 vd1n d1n 0 {vdd}
-vd2p d2p 0 0
-vd2n d2n 0 {vdd}
-xsum ctp ctn d1p d1n d2p d2n outp outn 0 0 0 0 0 0 0 0 0 0 0 ib_sum vdd 0 summer
-cw_outp outp 0 10f
-cw_outn outn 0 10f
-xsl1 outp outn 0 q1p q1n 0 0 0 0 0 0 0 0 0 0 0 0 ib_sl1 vdd 0 slicer
+xdfe ctp ctn d1p d1n 0 outp outn q1p q1n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ib_sum ib_sl1 vdd 0 dfe_half
+.nodeset v(q1p)={vdd} v(q1n)=0
+cw_outp outp 0 5f
+cw_outn outn 0 5f
 xsl2 outp outn 0 q2p q2n 0 0 0 0 0 0 0 0 0 0 0 0 ib_sl2 vdd 0 slicer
 
 .control

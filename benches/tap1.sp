@@ -26,12 +26,13 @@ xodd inop inon dep den clkb sop son dop don
 + vdd vdd vdd vdd vdd vdd 0 0 0 0 0
 + 0 0 0 0 0 0 0 ib_sumo ib_sldo vdd 0 dfe_half
 
-* the lane's other loads: error slicers, and demux inputs (estimated)
+* the lane's other loads: error slicers, and the top level's estimated wires as in rx_lane (the crossing
+* between the halves, and the route on to each demux on the p side)
 xerre sep sen clk eep een 0 0 0 0 0 0 0 0 0 0 0 0 ib_slee vdd 0 slicer
 xerro sop son clkb eop eon 0 0 0 0 0 0 0 0 0 0 0 0 ib_sleo vdd 0 slicer
-cw_dep dep 0 20f
+cw_dep dep 0 15f
 cw_den den 0 10f
-cw_dop dop 0 20f
+cw_dop dop 0 15f
 cw_don don 0 10f
 cw_sep sep 0 5f
 cw_sen sen 0 5f

@@ -11,9 +11,4 @@ xsum inp inn d1p d1n qp qn outp outn
 * the data slicer's threshold dac is unused
 xsl outp outn clk qp qn trim6 trim5 trim4 trim3 trim2 trim1 trim0 vss vss vss vss vss ibias_sl vdd vss slicer
 
-* estimated wiring
-cw_outp outp vss 5f
-cw_outn outn vss 5f
-cw_qp qp vss 4f
-cw_qn qn vss 4f
 .ends dfe_half

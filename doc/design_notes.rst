@@ -198,6 +198,59 @@ Tap-1 check caught the other half's kickback
    the summer output just after their own clock edge, as a loop of 850 ps. Settling is now judged up to the
    odd sampling edge only (277 ps at tt).
 
+Layout of dfe_half
+------------------
+
+Substrate tap across the whole test cell
+   The first test cell of the device straps shorted every net to the substrate, because the kit's ptap1
+   PCell takes w as its horizontal size and l as its vertical one, and the tap came out as a tall strip across
+   the devices. The script passes the width as w.
+
+Gate strap against the drain pads on narrow fingers
+   On 0.33 um and 0.2 um fingers the Metal1 and Metal2 of the gate strap came within 0.13 um of the drain
+   via pads (M1.b, M2.b), and the bare drain columns were under the 0.09 um2 Metal1 area (M1.d). The gate bar
+   sits at least 0.30 um above the drain bar's centre, and the drain pads are 0.30 x 0.31 um.
+
+Pin squares wider than their wires
+   0.4 um pin squares on 0.3 um wires broke Pin.e and Pin.f, which want the metal around the pin. Pins are
+   0.2 um squares.
+
+Via pads beside the devices' own Metal1
+   Metal1 pads of via stacks on the summer's source bars came 0.17 um from the source columns (M1.b), and
+   0.4 um via3 pads at track ends on a 0.6 um pitch touched their neighbours (M3.b, M4.b). Vias on a bar or a
+   wide enough wire are drawn without pads.
+
+Via1 cut 0.185 um tall
+   The drain via of 1.025 um fingers came out 5 nm short (V1.a), because each edge was snapped to the grid on
+   its own from an off-grid centre. The script snaps the centre of a via, then draws the cut around it.
+
+Nwell tap too small for its buried layer
+   The kit's ntap1 draws nBuLay as large as its well, so a 0.5 um tap left 0.98 um of it against the 1.0 um
+   minimum (NBL.a). Every ntap is at least 0.55 um tall.
+
+Trim rows sharing a gate bar
+   The last trim-source row shared its gate bar with the row below, but put its gate contacts and vias at other
+   positions, so they merged into illegal bars (CntB, V1). That row has a gate bar of its own, joined to the
+   other on the ibias riser.
+
+Via ends and strap ends
+   Via2 cuts within 0.05 um of the ends of 0.56 um gate straps (V2.c1) and Metal4 tracks ending at their via
+   (M4.c1) failed the end enclosure. Vias moved inward, and the tracks run past their last via.
+
+Unbalanced slicer nodes
+   The clk precharge track beside outp coupled 1.15 fF into outp against 0.27 fF into outn, and the inp track
+   beside midn gave 2.05 fF against 0.21 fF on the other side. The clk track runs on the axis, the inp track at
+   the gate-strap level, and the q tracks 1.8 um from the out tracks; every pair is now within 0.35 fF.
+
+Summer outputs coupled to each other
+   Parallel Metal4 output tracks 0.3 um apart over 33 um put 7.3 fF between outp and outn, which counts twice
+   in the differential load. They are 2.1 um apart and cross once (2.0 fF).
+
+Extracted fingers six times slower
+   Magic writes each finger as a device, and the tap-1 bench took about seven minutes instead of one. Joining each
+   device's fingers into one wide device with ng fingers gave the summer tail 21% less drain capacitance in the
+   kit's model, and the tap-1 loop 300 ps instead of 344. Equal fingers are joined with m instead (exact).
+
 Demux and dividers
 ------------------
 

@@ -39,9 +39,11 @@ Findings of the first review
      - No configuration judges DRC, LVS or extraction of the drawn dfe_half, so the planted layout fault has no
        check to fail.
      - blocking
-     - With the layout comes ``signoff/dfe_half.toml`` of kind analog with its locked tap-1 row.
-     - Pending (dfe_half layout). Until then the tap-1 loop is the project's own check on the schematic
-       (``tap1_loop_ps``, bench blocks).
+     - ``signoff/dfe_half.toml`` of kind analog includes the locked tap-1 row; dfe_half is listed with its
+       layout and its extraction in both configurations.
+     - ``signoff run signoff/dfe_half.toml`` in every CI run: drc, lvs, pex, and the tap1 bench at tt, ss and
+       ff on the extracted block. The planted fault ``dfe_half_open`` (a via left out of the layout script)
+       fails its lvs.
    * - 4
      - Unused tap current dumped to vdd moves the load current with the code, leaving 0.64 V at the slicer
        input at ss.
@@ -122,9 +124,11 @@ Findings of the first review
      - The tap-1 loop runs from one half's slicer to the other half's summer, so the drawn half alone does not
        hold its critical wire.
      - minor
-     - dfe_half is drawn once and placed twice, mirrored; the top keeps an estimated load for the crossing.
-     - ``tap1_loop_ps`` of bench blocks, with two dfe_half wired as in the lane, held to 650 ps by the project's
-       row ``tap1_loop_schematic``; later the tap1 bench of the drawn block (pending).
+     - dfe_half is drawn once and placed twice, mirrored, with d1p, d1n, qp and qn on its right edge; the
+       top keeps an estimated load for the crossing.
+     - Bench tap1 of ``signoff/dfe_half.toml``: two extracted dfe_half wired as in the lane, with the crossing
+       wires that rx_lane estimates (row ``tap1_loop``, every corner). The schematic row of the project's own
+       was removed once the extracted block met it.
 
 Cases of the second reading
 ---------------------------

@@ -171,3 +171,26 @@ def test_summer_margins_take_the_worst_of_every_point_in_either_order(tmp_path):
     (tmp_path / "op_1_0_0.txt").write_text("tail pair_p\n0.1 0.2\n")
     with pytest.raises(lane.SimulationError):
         lane.summer_margins(FakeContext(tmp_path), lane.Figures())
+
+
+def test_a_drawn_block_in_the_netlist_replaces_its_schematic(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt slicer a b\n.ends slicer\n.SUBCKT dfe_half a b\nc1 a b 1f\n.ends dfe_half\n")
+    context = lane.Context("tt", tmp_path, header, cells)
+    sources = context.netlists()
+    assert sources["dfe_half"] == "netlist" and sources["slicer"] == "netlist"
+    assert sources["summer"] == "circuits" and sources["rx_lane"] == "circuits"
+    setup = context.setup()
+    assert setup.count(".subckt dfe_half") == 0 and setup.count(".SUBCKT dfe_half") == 1
+    assert ".subckt summer" in setup and ".subckt rx_lane" in setup
+
+
+def test_the_schematic_levels_come_from_circuits_when_nothing_is_drawn(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* models\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt summer a b\n.ends summer\n")
+    setup = lane.Context("tt", tmp_path, header, cells).setup()
+    assert ".subckt dfe_half" in setup and "* dfe_half: circuits" in setup
