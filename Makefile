@@ -5,6 +5,7 @@ export PDK_ROOT ?= /opt/pdk
 LANE_RUN := build/signoff/abateslicer.sim.lane_long/spec/lane_long/tt
 GDS := build/gds/dfe_half.gds
 EXTRACTED := build/extracted/dfe_half_merged.spice
+LEAVES := bias rx_term ctle summer slicer demux4 clkdiv dcc
 
 .PHONY: all test unit gds extract layout signoff lane lane-short blocks tap1 layout-plot logic cases channels tables plots clean
 
@@ -62,8 +63,8 @@ logic: .venv/done
 	$(PYTHON) -m abateslicer.logic
 
 # cursor tables of both channels at tt for the logic bench, from a blocks run outside signoff
-cases: .venv/done
-	$(PYTHON) -m abateslicer.lane blocks --corner tt --cases tests/cases
+cases: .venv/done $(EXTRACTED)
+	$(PYTHON) -m abateslicer.lane blocks --corner tt --cells $(LEAVES:%=circuits/%.spice) $(EXTRACTED) --cases tests/cases
 
 channels: .venv/done
 	$(PYTHON) -m abateslicer.channel

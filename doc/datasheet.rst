@@ -12,7 +12,9 @@ offsets and adapts the CTLE code, both taps and the error threshold by sign-sign
 the codes that rx_ctrl trained in Icarus on the model fitted at the same corner.
 
 Every figure below says whether it comes from the schematic (transistor-level ngspice), an extracted layout
-or the model, and which run made it. No layout exists yet, so no figure is extracted. The ss and ff figures
+or the model, and which run made it. One block, dfe_half (a summer with its data slicer), is drawn; every
+lane run and the pulse responses that the model is fitted to simulate its extraction (capacitance only), with
+every other block on its schematic, and such figures are marked "dfe_half extracted". The ss and ff figures
 come from nominal runs (no mismatch); mismatch runs of 20 samples are made at tt only.
 
 Operating conditions
@@ -383,8 +385,8 @@ Performance
 -----------
 
 The sign-off figures of every row, at every corner that it names, are in the README's results table. The lane
-runs below are lane_long and lane_short at tt in the last sign-off run of ``.ci/run`` on 2026-12-20, on the
-schematic, with the codes that rx_ctrl trained on the model fitted at tt in the same bench.
+runs below are lane_long and lane_short at tt in the last sign-off run of ``.ci/run`` on 2026-12-20, with
+dfe_half extracted, and the codes that rx_ctrl trained on the model fitted at tt in the same bench.
 
 .. list-table::
    :header-rows: 1
@@ -393,41 +395,45 @@ schematic, with the codes that rx_ctrl trained on the model fitted at tt in the 
      - Long channel
      - Short channel
    * - Words from reset release to trained (RTL on the model)
-     - 70,183
-     - 68,135
+     - 69,671
+     - 66,087
    * - CTLE code
      - 12
-     - 3
+     - 0
    * - tap1 and tap2 codes
      - 7 and 6
-     - 4 and 3
+     - 15 and 5
    * - thr code (dlev, mV)
-     - 13 (181)
-     - 18 (247)
+     - 14 (195)
+     - 17 (234)
    * - Main cursor at the sampling instant, mV (model)
      - 183
      - 249
    * - Sampling instant after the start of a bit, ps
-     - 6373
-     - 936
-   * - Bit errors in 256 compared bits (schematic)
+     - 6385
+     - 960
+   * - Bit errors in 256 compared bits (dfe_half extracted)
      - 0
      - 0
-   * - Eye at the slicer input, mV (schematic)
-     - 293.7
-     - 459.7
+   * - Eye at the slicer input, mV (dfe_half extracted)
+     - 293.5
+     - 401.4
    * - Same eye from the model, mV
-     - 286.7
-     - 475.1
+     - 285.2
+     - 469.5
    * - Worst-case (peak-distortion) eye of the model, mV
-     - 222.2
-     - 462.0
+     - 220.6
+     - 459.4
    * - Timing margin at an estimated 1e-12, UI (model)
-     - 0.287
-     - 0.429
-   * - Supply energy, pJ/bit (schematic)
-     - 6.83
-     - 6.86
+     - 0.281
+     - 0.424
+   * - Supply energy, pJ/bit (dfe_half extracted)
+     - 6.87
+     - 6.93
+
+On the short channel the model's eye is 17% above the transistors' in this run, where that channel trained to
+CTLE code 0, against 3% in the run before the layout, where it trained to code 3. The cause is not found. No row
+judges that channel's agreement, and the item is in ``signoff/pending``.
 
 The timing margins are estimates of the model: peak-distortion analysis of the pulse response at the trained
 CTLE code with the trained tap weights held while only the phase moves, with Q = 7.03 for 1e-12, 2 ps rms
@@ -442,21 +448,106 @@ the clock path delay of the same corner.
    threshold of offset and Q times the noise (written by ``python -m abateslicer.plots``, as ``make plots``
    does, from the lane_long run at tt of the sign-off run).
 
+Drawn block
+-----------
+
+dfe_half is the tap-1 path of one half: its summer, its data slicer and the slicer's SR latch. It is drawn
+once by ``layout/dfe_half.py`` and placed twice in the lane, the odd half mirrored, so that the right edges face
+each other. The tap-1 inputs (d1p, d1n) and the SR latch outputs (qp, qn) are on that edge, and the top level's
+crossing joins each half's qp and qn to the other's d1p and d1n; rx_lane keeps its estimated loads for the
+crossing and the route to the demux. The slicer sits below the summer with the right edges aligned. The tap-1
+pair is in the summer's lower-right corner and the SR latch in the slicer's upper-right corner. The main and
+input pairs are split into halves placed ABBA, the latch pairs, threshold legs with their dummy and
+compensation capacitors are mirrored about the StrongARM's axis, and the two MIM capacitors lie on Metal5 and
+TopMetal1 over the summer's current sources. The other blocks are not drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawn dfe_half
+     - Value
+   * - Size
+     - 37.00 x 87.70 um (3244.9 um2)
+   * - Devices matched by LVS (fingers and parallel halves merged)
+     - 93, 31 ports
+   * - DRC errors (the kit's KLayout deck, antenna and density rules not run)
+     - 0
+   * - Wiring capacitance of the whole block (extracted, capacitance only)
+     - 665.8 fF
+
+Figures from ``signoff run signoff/dfe_half.toml`` in the CI run of 2026-12-20.
+
+The wiring capacitance of the nets in the tap-1 path, every extracted capacitor on the net, to ground and to
+other nets (``python -m abateslicer.extracted wiring`` on the extraction of that run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - fF
+     - Net
+     - fF
+   * - d1p
+     - 2.22
+     - d1n
+     - 1.73
+   * - qp
+     - 11.80
+     - qn
+     - 11.64
+   * - outp
+     - 22.58
+     - outn
+     - 22.91
+   * - tap-1 tail (xsum_t1)
+     - 9.54
+     - clk
+     - 8.19
+
+The tap-1 loop, from one half's slicer clock edge to the other half's summer output settled within 10% of its
+tap-1 step, with two dfe_half wired as in the lane and rx_lane's estimated crossing wires (bench tap1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tap-1 loop, ps (limit 650)
+     - tt
+     - ss
+     - ff
+   * - dfe_half extracted (``signoff run signoff/dfe_half.toml``, CI run of 2026-12-20)
+     - 343
+     - 438
+     - 278
+   * - Schematic (``signoff sim signoff/dfe_half.toml tap1 --schematic``, same day, outside CI)
+     - 280
+     - 356
+     - 227
+
+Magic writes the extraction finger by finger. ``make extract`` joins equal fingers between the same nets into
+one device with m (``python -m abateslicer.extracted merge``), which simulates as the fingers do and about seven
+times faster, and the configurations simulate that netlist.
+
+.. figure:: img/dfe_half_layout.png
+
+   The drawn dfe_half, summer above and slicer below, in the kit's layer colours (written by ``make
+   layout-plot`` from the GDS that ``layout/dfe_half.py`` writes).
+
 Supply
 ------
 
-The lane draws 8.5 mW at tt with the clock path (6.83 pJ/bit over 800 ps a bit, lane_long at tt in the
+The lane draws 8.6 mW at tt with the clock path (6.87 pJ/bit over 800 ps a bit, lane_long at tt in the
 sign-off run). The split of that power by block is not measured yet.
 
 Simulation cost
 ---------------
 
-rx_lane holds 724 MOS devices. In the last sign-off run of 2026-12-20, with the benches side by side on eight
-cores, lane_long cost 2.12, 2.13 and 2.12 CPU s a bit at tt, ss and ff and lane_short 1.81 at tt, at a 20 ps
-maximum step, against a budget of 2; the first lane's runs cost 1.0 to 1.25, and an earlier run of this design
-on the same day 2.0 to 2.4. A 60 ns run of the lane deck with the earlier summer and slicer and the same stimulus
-took the same CPU time (141 against 140 s), so the rise does not come from the circuit changes of this design;
-its cause is not found, and the item is in ``signoff/pending``.
-Training rx_ctrl in Icarus on the model took 53 to 63 s of wall time for each channel and corner in that run.
-The whole of ``.ci/run`` took 1999 s on eight cores (1198 s of rows and 651 s of planted faults), against
-the 30 minutes aimed for; this too is in ``signoff/pending``.
+rx_lane holds 800 MOS devices with dfe_half extracted (each half's equal fingers joined into one device with
+m, 127 devices a half against 89 on its schematic). In the last sign-off run of 2026-12-20, with the benches
+side by side on eight cores, lane_long cost 2.23, 2.14 and 2.22 CPU s a bit at tt, ss and ff and lane_short
+1.95 at tt, at a 20 ps maximum step, against a budget of 2; the run before the layout, on the schematic, cost
+2.12 to 2.13, and the first lane's runs 1.0 to 1.25. A 60 ns run of the lane deck with the earlier summer and
+slicer and the same stimulus took the same CPU time as the design of the time (141 against 140 s), so the rise
+before the layout did not come from the circuit changes; its cause is not found, and the item is in
+``signoff/pending``. The whole of ``.ci/run`` took 2262 s on eight cores (1296 s of rows and 728 s of planted
+faults in the lane's configuration, 85 s for the drawn block's), against the 30 minutes aimed for; this too is
+in ``signoff/pending``.

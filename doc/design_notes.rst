@@ -251,6 +251,11 @@ Extracted fingers six times slower
    device's fingers into one wide device with ng fingers gave the summer tail 21% less drain capacitance in the
    kit's model, and the tap-1 loop 300 ps instead of 344. Equal fingers are joined with m instead (exact).
 
+Planted tap-1 polarity no longer reached margin_long
+   Once the lane simulated the extraction, the fault that swaps the tap-1 gates in summer.spice left the
+   benches without a value, because signoff refused the extraction as no longer matching the patched
+   schematic. The patch swaps the same gates in the layout script too, and its build remakes GDS and extraction.
+
 Demux and dividers
 ------------------
 
@@ -316,5 +321,6 @@ Second calibration off the trained CTLE code
 Open: CTLE dead zone
    Sign-sign LMS sees only the sign of cursor 3's correlation with the error, not its size against the main
    cursor, so the short channel's small cursor 3 correlates almost as strongly as the long channel's. At the
-   reset dead zone of 2304 the short channel trains to CTLE code 3 at tt; at 2816 the long channel stopped at
-   code 2 with 0.132 UI of margin. The item stays in ``signoff/pending``.
+   reset dead zone of 2304 the short channel trained to CTLE code 3 at tt on the schematic and to code 0 with
+   the extracted dfe_half; at 2816 the long channel stopped at code 2 with 0.132 UI of margin. The item stays
+   in ``signoff/pending``.
