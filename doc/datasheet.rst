@@ -543,11 +543,12 @@ Simulation cost
 
 rx_lane holds 800 MOS devices with dfe_half extracted (each half's equal fingers joined into one device with
 m, 127 devices a half against 89 on its schematic). In the last sign-off run of 2026-12-20, with the benches
-side by side on eight cores, lane_long cost 2.23, 2.14 and 2.22 CPU s a bit at tt, ss and ff and lane_short
-1.95 at tt, at a 20 ps maximum step, against a budget of 2; the run before the layout, on the schematic, cost
-2.12 to 2.13, and the first lane's runs 1.0 to 1.25. A 60 ns run of the lane deck with the earlier summer and
+side by side on eight cores, lane_long cost 2.52, 2.37 and 2.41 CPU s a bit at tt, ss and ff and lane_short
+2.10 at tt, at a 20 ps maximum step, against a budget of 2 (2.23, 2.14, 2.22 and 1.95 in the CI run just
+before it, with the same figures otherwise); the run before the layout, on the schematic, cost 2.12 to 2.13,
+and the first lane's runs 1.0 to 1.25. A 60 ns run of the lane deck with the earlier summer and
 slicer and the same stimulus took the same CPU time as the design of the time (141 against 140 s), so the rise
 before the layout did not come from the circuit changes; its cause is not found, and the item is in
-``signoff/pending``. The whole of ``.ci/run`` took 2262 s on eight cores (1296 s of rows and 728 s of planted
-faults in the lane's configuration, 85 s for the drawn block's), against the 30 minutes aimed for; this too is
-in ``signoff/pending``.
+``signoff/pending``. The whole of ``.ci/run`` took 2353 s on eight cores (1450 s of rows and 657 s of planted
+faults in the lane's configuration, about 100 s for the drawn block's), against the 30 minutes aimed for; this
+too is in ``signoff/pending``.
