@@ -30,15 +30,18 @@ extract: $(EXTRACTED)
 $(GDS): layout/dfe_half.py .venv/done
 	$(PYTHON) layout/dfe_half.py
 
-$(EXTRACTED): $(GDS) abateslicer/extracted.py
+define extract-dfe-half
 	signoff extract signoff/dfe_half.toml dfe_half -D extracted= --to build/extracted/magic
-	$(PYTHON) -m abateslicer.extracted merge build/extracted/magic/dfe_half.spice $@
+	$(PYTHON) -m abateslicer.extracted merge build/extracted/magic/dfe_half.spice $(EXTRACTED)
+endef
+
+$(EXTRACTED): $(GDS) abateslicer/extracted.py
+	$(extract-dfe-half)
 
 # the same, always, and with no check of the venv: the build of a planted fault in a copy of the project
 layout:
 	$(PYTHON) layout/dfe_half.py
-	signoff extract signoff/dfe_half.toml dfe_half -D extracted= --to build/extracted/magic
-	$(PYTHON) -m abateslicer.extracted merge build/extracted/magic/dfe_half.spice $(EXTRACTED)
+	$(extract-dfe-half)
 
 signoff: .venv/done $(EXTRACTED)
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

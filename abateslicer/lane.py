@@ -75,7 +75,6 @@ class Context:
         lines = [self.header.read_text(), self.cells.read_text()]
         lines += [(ROOT / "circuits" / f"{name}.spice").read_text()
                   for name, source in sources.items() if source == "circuits"]
-        lines.append("".join(f"* {name}: {source}\n" for name, source in sources.items()))
         if channel:
             lines.append((ROOT / "channels" / f"channel_{channel}.spice").read_text())
             lines.append(f".subckt channel inp inn outp outn\nx1 inp inn outp outn channel_{channel}\n.ends channel\n")

@@ -94,20 +94,19 @@ def margin(folder, channel, out):
 
 
 def layout(gds, out):
-    """The drawn block from its GDS, in the kit's layer colours, without the kit's marker and text layers."""
+    """The drawn block from its GDS, in the kit's layer colours, drawing and wiring layers only."""
     import klayout.db as db
     import klayout.lay as lay
 
     view = lay.LayoutView()
     view.load_layout(str(gds), True)
     view.load_layer_props(str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"))
-    hidden = {(51, 0), (52, 0), (63, 0), (40, 0), (128, 0), (111, 0)}
     shown = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (31, 0), (49, 0), (50, 0),
              (66, 0), (67, 0), (36, 0), (125, 0), (126, 0), (14, 0)}
     node = view.begin_layers()
     while not node.at_end():
         props = node.current()
-        props.visible = (props.source_layer, props.source_datatype) in shown - hidden
+        props.visible = (props.source_layer, props.source_datatype) in shown
         view.set_layer_properties(node, props)
         node.next()
     view.max_hier()

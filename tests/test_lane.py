@@ -192,5 +192,6 @@ def test_the_schematic_levels_come_from_circuits_when_nothing_is_drawn(tmp_path)
     header.write_text("* models\n")
     cells = tmp_path / "cells.spice"
     cells.write_text(".subckt summer a b\n.ends summer\n")
-    setup = lane.Context("tt", tmp_path, header, cells).setup()
-    assert ".subckt dfe_half" in setup and "* dfe_half: circuits" in setup
+    context = lane.Context("tt", tmp_path, header, cells)
+    assert context.netlists()["dfe_half"] == "circuits"
+    assert ".subckt dfe_half" in context.setup()
