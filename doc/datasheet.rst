@@ -385,7 +385,7 @@ Performance
 -----------
 
 The sign-off figures of every row, at every corner that it names, are in the README's results table. The lane
-runs below are lane_long and lane_short at tt in the last sign-off run of ``.ci/run`` on 2026-12-20, with
+runs below are lane_long and lane_short at tt in the last sign-off run of ``.ci/run`` on 2026-12-21, with
 dfe_half extracted, and the codes that rx_ctrl trained on the model fitted at tt in the same bench.
 
 .. list-table::
@@ -475,7 +475,7 @@ TopMetal1 over the summer's current sources. The other blocks are not drawn.
    * - Wiring capacitance of the whole block (extracted, capacitance only)
      - 665.8 fF
 
-Figures from ``signoff run signoff/dfe_half.toml`` in the CI run of 2026-12-20.
+Figures from ``signoff run signoff/dfe_half.toml`` in the CI run of 2026-12-21.
 
 The wiring capacitance of the nets in the tap-1 path, every extracted capacitor on the net, to ground and to
 other nets (``python -m abateslicer.extracted wiring`` on the extraction of that run):
@@ -514,7 +514,7 @@ tap-1 step, with two dfe_half wired as in the lane and rx_lane's estimated cross
      - tt
      - ss
      - ff
-   * - dfe_half extracted (``signoff run signoff/dfe_half.toml``, CI run of 2026-12-20)
+   * - dfe_half extracted (``signoff run signoff/dfe_half.toml``, CI run of 2026-12-21)
      - 343
      - 438
      - 278
@@ -542,13 +542,13 @@ Simulation cost
 ---------------
 
 rx_lane holds 800 MOS devices with dfe_half extracted (each half's equal fingers joined into one device with
-m, 127 devices a half against 89 on its schematic). In the last sign-off run of 2026-12-20, with the benches
-side by side on eight cores, lane_long cost 2.52, 2.37 and 2.41 CPU s a bit at tt, ss and ff and lane_short
-2.10 at tt, at a 20 ps maximum step, against a budget of 2 (2.23, 2.14, 2.22 and 1.95 in the CI run just
-before it, with the same figures otherwise); the run before the layout, on the schematic, cost 2.12 to 2.13,
+m, 127 devices a half against 89 on its schematic). In the last sign-off run of 2026-12-21, with the benches
+side by side on eight cores, lane_long cost 2.28, 2.20 and 2.30 CPU s a bit at tt, ss and ff and lane_short
+1.98 at tt, at a 20 ps maximum step, against a budget of 2 (1.95 to 2.52 in two earlier CI runs of this
+design, whose other figures were the same); the run before the layout, on the schematic, cost 2.12 to 2.13,
 and the first lane's runs 1.0 to 1.25. A 60 ns run of the lane deck with the earlier summer and
 slicer and the same stimulus took the same CPU time as the design of the time (141 against 140 s), so the rise
 before the layout did not come from the circuit changes; its cause is not found, and the item is in
-``signoff/pending``. The whole of ``.ci/run`` took 2353 s on eight cores (1450 s of rows and 657 s of planted
+``signoff/pending``. The whole of ``.ci/run`` took 2287 s on eight cores (1324 s of rows and 700 s of planted
 faults in the lane's configuration, about 100 s for the drawn block's), against the 30 minutes aimed for; this
 too is in ``signoff/pending``.

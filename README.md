@@ -28,7 +28,7 @@ lane; `doc/design_notes.rst` the failures met in design and their fixes.
 
 ## Results
 
-Every figure below comes from the last sign-off run of `.ci/run` on a clean clone on 2026-12-20 (`signoff run
+Every figure below comes from the last sign-off run of `.ci/run` on a clean clone on 2026-12-21 (`signoff run
 signoff/abateslicer.toml` and `signoff run signoff/dfe_half.toml`, the CI run of this design), at the corners
 that each row's limit names. The ss and ff runs are nominal; mismatch rows run 20 fixed-seed samples at tt
 only. "Schematic" is transistor-level ngspice on the schematic netlists with estimated wiring. One block,
@@ -96,8 +96,8 @@ slicers' small built-in offsets: every trim came out at 0 except the even data s
 channels) and the even error slicer's at ss on the long channel (2). 57,472 of the words are the common-mode
 wait.
 
-Other figures of the lane runs: 800 MOS devices; 2.52, 2.37 and 2.41 CPU s a bit for lane_long at tt, ss and
-ff (2.10 for lane_short at tt), with the CI run's benches side by side on eight cores; pad offset before
+Other figures of the lane runs: 800 MOS devices; 2.28, 2.20 and 2.30 CPU s a bit for lane_long at tt, ss and
+ff (1.98 for lane_short at tt), with the CI run's benches side by side on eight cores; pad offset before
 counting 1.8 to 1.9 mV; retiming latch hold 122, 173 and 90 ps. The short channel's model eye is 17% above
 the transistors' at tt (469 against 401 mV), against 3% before the layout, when that channel trained to CTLE
 code 3; no row judges it, and it is on `signoff/pending`.
