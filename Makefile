@@ -1,13 +1,14 @@
 PYTHON := .venv/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
-LANE_RUN := build/signoff/abateslicer.sim.lane_long/spec/lane_long/tt
+RUNS ?= build/signoff/abateslicer/spec
 GDS := build/gds/dfe_half.gds
 EXTRACTED := build/extracted/dfe_half_merged.spice
 LEAVES := bias rx_term ctle summer slicer demux4 clkdiv dcc
 
-.PHONY: all test unit gds extract layout signoff lane lane-short blocks tap1 layout-plot logic cases channels tables plots clean
+.PHONY: all test unit gds extract layout signoff lane lane-short blocks tap1 layout-plot logic cases channels tables plots power results clean
 
 all: test
 
@@ -61,9 +62,44 @@ lane-short: .venv/done $(EXTRACTED)
 blocks: .venv/done $(EXTRACTED)
 	signoff sim signoff/abateslicer.toml blocks --corner tt
 
+# block benches and the tap-1 loop at the crossings of signoff/crossed/corners.toml, nominal, outside CI
+CROSSED := ss_cold,ss_cold_1v26,ff_hot,ss_bcs,ff_wcs
+
+.PHONY: crossed
+crossed: .venv/done $(EXTRACTED)
+	@status=0; \
+	for bench in ctle slicer dcc; do \
+		signoff sim signoff/crossed/abateslicer.toml $$bench --corner $(CROSSED) --samples 0 -j 1 \
+			--out build/crossed/$$bench || status=1; \
+	done; \
+	signoff sim signoff/crossed/dfe_half.toml tap1 --corner $(CROSSED) -j 1 --out build/crossed/tap1 || status=1; \
+	signoff sim signoff/crossed/abateslicer.toml blocks --corner $(CROSSED) -j 1 --out build/crossed/blocks || status=1; \
+	exit $$status
+
+# lane_long with tt devices at the four crossings of supply and temperature and at both ends of the bench
+# clock duty, outside CI; one target and one folder under build/signoff/range for each point (make -k -j3 range)
+range_lv_cold := vdd=1.14 temp=-40
+range_lv_hot := vdd=1.14 temp=125
+range_hv_cold := vdd=1.26 temp=-40
+range_hv_hot := vdd=1.26 temp=125
+range_duty45 := duty=0.45
+range_duty55 := duty=0.55
+RANGE := lv_cold lv_hot hv_cold hv_hot duty45 duty55
+
+.PHONY: range $(RANGE:%=range-%)
+range: $(RANGE:%=range-%)
+
+$(RANGE:%=range-%): range-%: .venv/done $(EXTRACTED)
+	signoff sim signoff/abateslicer.toml lane_long --corner tt $(addprefix --at ,$(range_$*)) --out build/signoff/range/$*
+
 # the cocotb regression of rx_ctrl around the model, and the reset test
 logic: .venv/done
 	$(PYTHON) -m abateslicer.logic
+
+# rx_ctrl routed by ORFS on ihp-sg13g2 and timed at the slow and fast corners, in build/flow
+.PHONY: flow
+flow:
+	flow/run.sh build/flow
 
 # cursor tables of both channels at tt for the logic bench, from a blocks run outside signoff
 cases: .venv/done $(EXTRACTED)
@@ -75,14 +111,29 @@ channels: .venv/done
 tables: .venv/done
 	$(PYTHON) tables/generate.py
 
-# eye and margin plots of the last `make lane`
+# eyes at the slicer input, margin scans and training traces of both channels at tt, from the lane runs of the
+# last `make signoff` or of another run's spec folder (RUNS=...)
+PLOT := MPLCONFIGDIR=build/matplotlib $(PYTHON) -m abateslicer.plots
+
 plots: .venv/done
-	MPLCONFIGDIR=build/matplotlib $(PYTHON) -m abateslicer.plots eye $(LANE_RUN) doc/img/eye_long_tt.png
-	MPLCONFIGDIR=build/matplotlib $(PYTHON) -m abateslicer.plots margin $(LANE_RUN) long doc/img/margin_long_tt.png
+	for channel in long short; do \
+	    $(PLOT) eye $(RUNS)/lane_$$channel/tt $$channel doc/img/eye_$${channel}_tt.png && \
+	    $(PLOT) margin $(RUNS)/lane_$$channel/tt $$channel doc/img/margin_$${channel}_tt.png && \
+	    $(PLOT) training $(RUNS)/lane_$$channel/tt $$channel doc/img/training_$${channel}_tt.png || exit 1; \
+	done
+
+# supply power of each block of rx_lane: the lane_long run at tt of RUNS again, an ammeter in each block's supply
+power: .venv/done
+	$(PYTHON) -m abateslicer.power $(RUNS)/lane_long/tt/lane_long build/power/lane_long_tt
+
+# the README's results table from the last `make signoff` and the log of that run:
+# make results LABEL="the CI run of <commit> on <date>" LOG=<its log>
+results: .venv/done
+	$(PYTHON) -m abateslicer.results "$(LABEL)" $(LOG)
 
 # the drawn block
 layout-plot: .venv/done $(GDS)
-	MPLCONFIGDIR=build/matplotlib $(PYTHON) -m abateslicer.plots layout $(GDS) doc/img/dfe_half_layout.png
+	$(PLOT) layout $(GDS) doc/img/dfe_half_layout.png
 
 clean:
 	rm -rf build

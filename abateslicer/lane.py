@@ -1,9 +1,11 @@
 """Lane script: block simulations, the model, and the transistor lane.
 
     python -m abateslicer.lane blocks|lane_long|lane_short [--corner tt] [--cells FILE]
+        [--vdd 1.14] [--temp 125] [--duty 0.45]
 
-Under signoff the corner, header and cell netlist come from $SIGNOFF_*; outside it, from --corner and the
-project's circuits (or --cells).
+Under signoff the corner, header and cell netlist come from $SIGNOFF_*, and the supply, temperature and bench
+clock duty from $SIGNOFF_VDD, $SIGNOFF_TEMP and $SIGNOFF_DUTY (`--at`); outside it, from the options, the
+locked corner and the project's circuits (or --cells).
 """
 
 import argparse
@@ -38,11 +40,22 @@ def _child_cpu():
 
 
 class Context:
-    """Where a bench runs: corner, supply, model header and cell netlist."""
+    """Where a bench runs: corner, supply, temperature, bench clock duty, model header and cell netlist.
 
-    def __init__(self, corner, folder, header, cells):
+    The supply and temperature default to the locked corner's; a point inside the range keeps the corner's
+    process and sets its own. Under signoff a corner that is not locked (a crossing) brings its own.
+    """
+
+    def __init__(self, corner, folder, header, cells, vdd=None, temp=None, duty=0.5):
+        locked = ngspice.corners().get(corner)
+        if locked is None and (vdd is None or temp is None):
+            raise ValueError(f"corner {corner} is not locked, and its supply or temperature is not given")
         self.corner = corner
-        self.vdd = float(ngspice.corners()[corner]["vdd"])
+        self.vdd = float(locked["vdd"] if vdd is None else vdd)
+        self.temp = float(locked["temp"] if temp is None else temp)
+        self.duty = float(duty)
+        if not 0.3 <= self.duty <= 0.7:
+            raise ValueError(f"bench clock duty {self.duty} is outside 0.3 to 0.7")
         self.folder = Path(folder)
         self.header = Path(header)
         self.cells = Path(cells)
@@ -50,18 +63,27 @@ class Context:
     @classmethod
     def from_arguments(cls, arguments):
         if os.environ.get("SIGNOFF_HEADER"):
+            environment = {name: os.environ.get(f"SIGNOFF_{name.upper()}") for name in ("vdd", "temp", "duty")}
             return cls(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                       os.environ["SIGNOFF_NETLIST"])
-        folder = ROOT / "build" / "lane" / f"{arguments.bench}_{arguments.corner}"
+                       os.environ["SIGNOFF_NETLIST"], environment["vdd"], environment["temp"],
+                       environment["duty"] or 0.5)
+        name = [arguments.bench, arguments.corner]
+        if arguments.vdd is not None:
+            name.append(f"{arguments.vdd:g}v")
+        if arguments.temp is not None:
+            name.append(f"{arguments.temp:g}c")
+        if arguments.duty != 0.5:
+            name.append(f"duty{100 * arguments.duty:g}")
+        folder = ROOT / "build" / "lane" / "_".join(name)
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
-        header.write_text(ngspice.header_text(arguments.corner))
+        header.write_text(header_at(arguments.corner, arguments.vdd, arguments.temp))
         cells = folder / "cells.spice"
         if arguments.cells:
             cells.write_text("".join(Path(path).read_text() for path in arguments.cells))
         else:
             cells.write_text("".join((ROOT / "circuits" / f"{cell}.spice").read_text() for cell in CELLS))
-        return cls(arguments.corner, folder, header, cells)
+        return cls(arguments.corner, folder, header, cells, arguments.vdd, arguments.temp, arguments.duty)
 
     def netlists(self):
         """Where each cell and level comes from: the bench's netlist (a layout's extraction or the cell's
@@ -92,6 +114,18 @@ class Context:
         return folder, _child_cpu() - started
 
 
+def header_at(corner, vdd=None, temp=None):
+    """The corner's header, with its supply and temperature replaced where given."""
+    lines = []
+    for line in ngspice.header_text(corner).splitlines():
+        if temp is not None and line.startswith(".temp "):
+            line = f".temp {temp:g}"
+        elif vdd is not None and line.startswith(".param vdd="):
+            line = f".param vdd={vdd:g}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
 class Figures:
     """Figures in the order measured, printed as `name = number`."""
 
@@ -118,7 +152,7 @@ def lane_stimulus(context, codes, sample_phase, clock_delay, bits_sent, stop):
     # first clock edge within one period of 1 ns, in phase with the wanted sampling instants
     first_rise = 1e-9 + (TX_START + sample_phase - clock_delay - 1e-9) % (2 * UI)
     tx = stimulus.transmitter(bits_sent, TX_START)
-    ck = stimulus.clock(first_rise, stop)
+    ck = stimulus.clock(first_rise, stop, context.duty)
     text = [
         stimulus.pwl("vtxp", "txpe", tx),
         stimulus.pwl("vtxn", "txne", stimulus.mirror(tx, 0.0)),
@@ -356,7 +390,7 @@ def clock_path(context, figures):
     """Delay and duty error of the clock path with the lane's loads, and the loop's settling from en."""
     vdd = context.vdd
     first_rise = 1e-9
-    ck = stimulus.clock(first_rise, CLOCK_RUN)
+    ck = stimulus.clock(first_rise, CLOCK_RUN, context.duty)
     text = "\n".join([
         stimulus.pwl("vckp", "ckpe", ck),
         stimulus.pwl("vckn", "ckne", stimulus.mirror(ck, stimulus.CLOCK_COMMON_MODE)),
@@ -422,7 +456,7 @@ def thresholds(context, figures, common):
 def tap1_loop(context):
     """Time from the even slicer's clock edge to the odd summer settling within 10% of its tap-1 step, in ps."""
     vdd = context.vdd
-    ck = stimulus.clock(1e-9, TAP1_RUN)
+    ck = stimulus.clock(1e-9, TAP1_RUN, context.duty)
     swing = 0.4
     data = [(0.0, 0.0)]
     level = swing / 2
@@ -519,9 +553,15 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--cells", nargs="+", help="netlists of the cells in place of circuits/, extractions among them")
     parser.add_argument("--cases", help="folder that gets a copy of the cursor tables (blocks only)")
+    parser.add_argument("--vdd", type=float, help="supply in place of the corner's, V")
+    parser.add_argument("--temp", type=float, help="temperature in place of the corner's, C")
+    parser.add_argument("--duty", type=float, default=0.5, help="bench clock duty, 0.45 for 45%%")
     arguments = parser.parse_args(argv)
     context = Context.from_arguments(arguments)
     figures = Figures()
+    figures["vdd_v"] = context.vdd
+    figures["temp_c"] = context.temp
+    figures["clock_in_duty_pct"] = 100 * context.duty
     try:
         if arguments.bench == "tap1":
             figures["loop_ps"] = tap1_loop(context)

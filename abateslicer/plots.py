@@ -1,7 +1,8 @@
 """Plots for the datasheet, from the run folders of the lane script.
 
-    python -m abateslicer.plots eye RUN_FOLDER OUT.png
+    python -m abateslicer.plots eye RUN_FOLDER CHANNEL OUT.png
     python -m abateslicer.plots margin RUN_FOLDER CHANNEL OUT.png
+    python -m abateslicer.plots training RUN_FOLDER CHANNEL OUT.png
     python -m abateslicer.plots layout GDS OUT.png
 """
 
@@ -18,7 +19,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 from PIL import Image, PngImagePlugin
 
-from abateslicer import lane, model, ngspice, wordmodel
+from abateslicer import harness, lane, model, ngspice, wordmodel
 
 UI = model.UI
 
@@ -39,11 +40,12 @@ def save_image(image, path, what):
     image.save(path, optimize=True, pnginfo=info)
 
 
-def eye(folder, out):
+def eye(folder, channel, out):
     """Differential slicer input of both halves, folded on two UI around each half's sampling instant."""
-    folder = Path(folder)
-    table = ngspice.read_table(folder / "lane_long" / "lane.txt", ["time", "even", "odd"])
-    figures = json.loads((folder / "lane_long" / "figures.json").read_text())
+    folder = Path(folder) / f"lane_{channel}"
+    table = ngspice.read_table(folder / "lane.txt", ["time", "even", "odd"])
+    figures = json.loads((folder / "figures.json").read_text())
+    corner = (folder.parent / "header.spice").read_text().split()[1]
     t = table["time"]
     start = lane.TX_START + lane.SETTLING
     figure, axes = plt.subplots(figsize=(6, 4))
@@ -61,11 +63,11 @@ def eye(folder, out):
     axes.axvline(0, color="k", linewidth=0.8)
     axes.set_xlabel("time from the sampling instant (ps)")
     axes.set_ylabel("slicer input, differential (mV)")
-    axes.set_title(f"long channel, tt: eye {figures['eye_mv']:.0f} mV, {figures['errors']:.0f} errors "
+    axes.set_title(f"{channel} channel, {corner}: eye {figures['eye_mv']:.0f} mV, {figures['errors']:.0f} errors "
                    f"in {figures['bits']:.0f} bits", fontsize=10)
     axes.legend(loc="upper right", fontsize=8)
     axes.grid(alpha=0.3)
-    save(figure, out, "lane_long at tt, slicer input eye")
+    save(figure, out, f"lane_{channel} at {corner}, slicer input eye")
 
 
 def margin(folder, channel, out):
@@ -91,6 +93,35 @@ def margin(folder, channel, out):
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     save(figure, out, f"model of the {channel} channel, margin scan with the trained codes held")
+
+
+def training(folder, channel, out):
+    """Codes that rx_ctrl drives against words from reset release, on the model, from calibration on."""
+    result = json.loads((Path(folder) / f"train_{channel}" / "training.json").read_text())
+    keys = result["trace_keys"]
+    trace = np.array(result["trace"], dtype=float)
+    columns = dict(zip(keys, trace.T))
+    states = harness.STATES
+    calibrating = np.flatnonzero(columns["state"] == states.index("cal_first"))
+    start = columns["words"][calibrating[0]] if calibrating.size else columns["words"][0]
+    end = result["words_to_trained"]
+    figure, axes = plt.subplots(figsize=(6, 4))
+    axes.set_ylim(-1, 36)
+    for key, colour in (("ctle", "tab:blue"), ("tap1", "tab:orange"), ("tap2", "tab:green"), ("thr", "tab:red")):
+        axes.step(np.append(columns["words"], end), np.append(columns[key], columns[key][-1]), where="post",
+                  color=colour, label=key)
+    changes = [index for index in np.flatnonzero(np.diff(columns["state"])) + 1 if columns["words"][index] >= start]
+    for count, index in enumerate(changes):
+        axes.axvline(columns["words"][index], color="0.6", linewidth=0.6)
+        axes.text(columns["words"][index], 0.98 if count % 2 else 0.45, f" {states[int(columns['state'][index])]}",
+                  rotation=90, fontsize=7, va="top", transform=axes.get_xaxis_transform(), color="0.4")
+    axes.set_xlim(start - 0.02 * (end - start), end + 0.02 * (end - start))
+    axes.set_xlabel("words from reset release")
+    axes.set_ylabel("code")
+    axes.set_title(f"{channel} channel, RTL on the model: trained after {end} words", fontsize=10)
+    axes.legend(fontsize=8, loc="upper right", ncol=4)
+    axes.grid(alpha=0.3)
+    save(figure, out, f"training of rx_ctrl in Icarus on the {channel} channel's model, codes against words")
 
 
 def layout(gds, out):
@@ -121,9 +152,11 @@ def layout(gds, out):
 
 if __name__ == "__main__":
     if sys.argv[1] == "eye":
-        eye(sys.argv[2], sys.argv[3])
+        eye(sys.argv[2], sys.argv[3], sys.argv[4])
     elif sys.argv[1] == "margin":
         margin(sys.argv[2], sys.argv[3], sys.argv[4])
+    elif sys.argv[1] == "training":
+        training(sys.argv[2], sys.argv[3], sys.argv[4])
     elif sys.argv[1] == "layout":
         layout(sys.argv[2], sys.argv[3])
     else:

@@ -7,6 +7,8 @@ import cocotb
 
 from abateslicer import harness, wordmodel
 
+TRACED = ("ctle", "tap1", "tap2", "thr", "trim_de", "trim_do", "trim_ee", "trim_eo")
+
 
 @cocotb.test()
 async def training(dut):
@@ -16,9 +18,15 @@ async def training(dut):
     lane = harness.Lane(dut, model)
     await lane.start()
 
+    # the codes and state at every word where one of them changed
+    trace = []
     trained = dut.trained_o
     for _ in range(limit):
         await lane.word()
+        codes, _, _ = lane.last
+        point = [lane.words, lane.state()] + [codes[key] for key in TRACED]
+        if not trace or trace[-1][1:] != point[1:]:
+            trace.append(point)
         if int(trained.value) or lane.state() == harness.STATES.index("fail"):
             break
     status = await lane.status()
@@ -30,6 +38,8 @@ async def training(dut):
         "state": status["state"],
         "saturated": status["saturated"],
         "model_words": lane.words,
+        "trace_keys": ["words", "state"] + list(TRACED),
+        "trace": trace,
     }
     with open(os.environ["ABATESLICER_RESULT"], "w") as file:
         json.dump(result, file)

@@ -17,6 +17,31 @@ lane run and the pulse responses that the model is fitted to simulate its extrac
 every other block on its schematic, and such figures are marked "dfe_half extracted". The ss and ff figures
 come from nominal runs (no mismatch); mismatch runs of 20 samples are made at tt only.
 
+Block diagram
+-------------
+
+::
+
+    padp, padn ── rx_term ── ctle ──┬── dfe_half, even ── error slicer, even
+                 ESD, 50 ohm a side │   summer, taps 1 and 2,   │
+                 to vcm             │   data slicer             │
+                                    │     ▲ tap 1 crosses ▼     │
+                                    └── dfe_half, odd ─── error slicer, odd
+                                            │      │          │      │
+                                        demux4 demux4     demux4 demux4   (1:4, 156.25 MHz out)
+                                            qde    qdo        qee    qeo
+                                            └──────┴────┬─────┴──────┘
+                                                        ▼ 16 bits
+    ckp, ckn ── dcc ── clk, clkb ── clkdiv ── word_clk ─► rx_ctrl ─► data_o[15:0], registers
+                offset corrector,                        capture, sequencer, offset
+                duty detector, OTA                       calibration, SS-LMS, PRBS7
+                                                            │
+                    cal, en, CTLE, tap 1, tap 2, thr and trim codes to rx_lane
+    iref ── bias ── tail currents of the CTLE, summers, slicers and dcc
+
+The analog lane (rx_lane) and the logic (rx_ctrl) are separate blocks. rx_lane's code ports take rx_ctrl's
+registered outputs as static CMOS levels, and rx_ctrl takes the sixteen demux outputs and word_clk.
+
 Operating conditions
 --------------------
 
@@ -431,9 +456,41 @@ dfe_half extracted, and the codes that rx_ctrl trained on the model fitted at tt
      - 6.87
      - 6.93
 
-On the short channel the model's eye is 17% above the transistors' in this run, where that channel trained to
-CTLE code 0, against 3% in the run before the layout, where it trained to code 3. The cause is not found. No row
-judges that channel's agreement, and the item is in ``signoff/pending``.
+On the short channel the model's eye is 17% above the transistors' in this run. The transistors' level stops
+growing after three equal bits, where the linear model's keeps growing, so the CTLE and summer compress that
+channel's low-frequency swing at CTLE code 0. No row judges that channel's agreement, and the item is in the
+open items.
+
+At ss and ff the long channel's lane and both channels' training run in the same sign-off run (nominal, no
+mismatch); the short channel's lane runs at tt only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner (nominal at ss and ff)
+     - Long: words to trained; CTLE, tap 1, tap 2, thr
+     - Short: words to trained; CTLE, tap 1, tap 2, thr
+     - Long: margin, UI (model)
+     - Short: margin, UI (model)
+     - Long: bit errors, eye mV (transistors)
+   * - tt
+     - 69,671; 12, 7, 6, 14
+     - 66,087; 0, 15, 5, 17
+     - 0.281
+     - 0.424
+     - 0, 293.5
+   * - ss
+     - 68,135; 9, 9, 8, 13
+     - 66,087; 1, 10, 4, 21
+     - 0.250
+     - 0.426
+     - 0, 271.6
+   * - ff
+     - 69,671; 12, 9, 8, 11
+     - 66,087; 0, 16, 4, 15
+     - 0.275
+     - 0.423
+     - 0, 264.2
 
 The timing margins are estimates of the model: peak-distortion analysis of the pulse response at the trained
 CTLE code with the trained tap weights held while only the phase moves, with Q = 7.03 for 1e-12, 2 ps rms
@@ -442,11 +499,327 @@ samples at tt, so this is conservative) and the 2% duty-error limit applied as t
 odd samples. The sampling instant is the centre of that eye, and the lane's bench clock is placed there less
 the clock path delay of the same corner.
 
+The plots below are written by ``make plots`` from the lane_long and lane_short runs at tt of the CI run
+named above (``python -m abateslicer.plots``).
+
+.. figure:: img/eye_long_tt.png
+
+   Differential slicer input of both halves on the long channel at tt (transistors, dfe_half extracted),
+   folded on two UI around each half's sampling instant. The dip just after the sampling instant is the
+   StrongARM's kickback, and the DFE taps switch between samples.
+
+.. figure:: img/eye_short_tt.png
+
+   The same on the short channel at tt. The levels stop growing after three equal bits, which the linear model
+   does not show (see the open items).
+
 .. figure:: img/margin_long_tt.png
 
-   Worst-case half opening of the long channel against phase at tt, with the trained codes held, and the
-   threshold of offset and Q times the noise (written by ``python -m abateslicer.plots``, as ``make plots``
-   does, from the lane_long run at tt of the sign-off run).
+   Worst-case half opening of the long channel's model against phase at tt with the trained codes held, and
+   the threshold of offset and Q times the noise for 1e-12. The margin is the distance from the sampling
+   instant to the nearer crossing.
+
+.. figure:: img/margin_short_tt.png
+
+   The same for the short channel.
+
+.. figure:: img/training_long_tt.png
+
+   Codes that rx_ctrl drives while it trains in Icarus on the long channel's model at tt, from the first
+   calibration to trained, with its states marked. The common-mode wait before them is not shown.
+
+.. figure:: img/training_short_tt.png
+
+   The same on the short channel's model.
+
+Operation over the range
+------------------------
+
+The sign-off corners put the supply and temperature ends together with the process ends. ``make range`` runs
+lane_long with tt devices at the four crossings of supply and temperature, and at 45% and 55% bench clock duty
+(1.20 V, 25 C). At each point the block runs, the model, the training in Icarus and the transistor lane (dfe_half
+extracted) all run at that point, and the clock path's block run uses the same input duty, because the
+corrected clock's edges move with it. The figures come from those runs on 2026-12-21, outside CI (one
+``signoff sim signoff/abateslicer.toml lane_long --corner tt --at ...`` a point). Every point ended trained and
+met every row that lane_long feeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point (tt devices)
+     - 1.14 V, -40 C
+     - 1.14 V, 125 C
+     - 1.26 V, -40 C
+     - 1.26 V, 125 C
+     - duty 45%
+     - duty 55%
+   * - Bit errors of 256 compared (transistors)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Eye at the slicer input, mV (transistors)
+     - 288.3
+     - 233.0
+     - 327.3
+     - 203.5
+     - 292.5
+     - 292.5
+   * - Timing margin at an estimated 1e-12, UI (model)
+     - 0.267
+     - 0.251
+     - 0.289
+     - 0.222
+     - 0.281
+     - 0.281
+   * - Energy, pJ/bit (transistors)
+     - 5.96
+     - 6.66
+     - 7.33
+     - 8.06
+     - 6.87
+     - 6.88
+   * - Word capture setup / hold, ps (transistors)
+     - 3152 / 3161
+     - 3161 / 3150
+     - 3167 / 3162
+     - 3171 / 3152
+     - 3165 / 3156
+     - 3164 / 3157
+   * - div2 setup / hold, ps (transistors)
+     - 586 / 661
+     - 517 / 659
+     - 633 / 688
+     - 549 / 679
+     - 588 / 673
+     - 587 / 674
+   * - Clock path delay, ps (clock block run)
+     - 578
+     - 577
+     - 548
+     - 557
+     - 524
+     - 604
+   * - Trained CTLE, tap 1, tap 2, thr
+     - 11, 9, 7, 14
+     - 10, 9, 7, 12
+     - 12, 6, 6, 13
+     - 7, 14, 10, 10
+     - 12, 7, 6, 14
+     - 12, 7, 6, 14
+   * - Words to trained
+     - 69,180
+     - 68,668
+     - 69,671
+     - 67,111
+     - 69,671
+     - 69,671
+
+The lane places its bench clock from the clock path delay of its own point, so across 45% to 55% input duty the
+slicers still sample within 2 ps of the eye centre. The model's margin holds the 2% duty budget whatever the
+bench duty, so it reads the same at both duties. A lane deck of an earlier revision stopped with "timestep too
+small" at 1.14 V and 125 C; ten decks at that point on this revision ran to the end, and the cause of that stop
+is not found (see the open items).
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+``make crossed`` runs the block benches (ctle, slicer, dcc, blocks) and the tap-1 bench once at the crossings of
+the ranges that the locked corners leave out. The figures come from those runs on 2026-12-21, outside CI,
+nominal (no mismatch). Three figures miss their rows, marked "miss"; the design notes give the causes and the
+fixes found, which change the drawn dfe_half and are not made yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - ss, 1.14 V, -40 C
+     - ss, 1.26 V, -40 C
+     - ff, 1.14 V, 125 C
+     - ss devices, bcs passives
+     - ff devices, wcs passives
+   * - ctle_peaking_top, dB (at least 6)
+     - 9.66
+     - 9.93
+     - 7.83
+     - 7.65
+     - 10.00
+   * - ctle_peaking_bottom, dB (at most 1)
+     - 0.307
+     - 0.316
+     - 0.139
+     - 0.146
+     - 0.281
+   * - trim_range, mV (at least 40)
+     - 42.0
+     - 41.4
+     - 56.6
+     - 49.9
+     - 59.5
+   * - duty_error_corners, % (at most 2)
+     - 0.032
+     - 0.030
+     - 0.027
+     - 0.031
+     - 0.022
+   * - dcc_settling, ns (at most 40)
+     - 10.3
+     - 11.9
+     - 7.5
+     - 8.7
+     - 9.7
+   * - tap1_loop, ps (at most 650, dfe_half extracted)
+     - 437
+     - 368
+     - 307
+     - 425
+     - 296
+   * - margin_long, UI (at least 0.15, model)
+     - 0.259
+     - 0.279
+     - 0.224
+     - 0.246
+     - 0.278
+   * - margin_short, UI (at least 0.15, model)
+     - 0.421
+     - 0.424
+     - 0.420
+     - 0.420
+     - 0.425
+   * - summer_headroom, V (at least 0.84)
+     - 0.889
+     - 0.983
+     - 0.871
+     - 0.907
+     - 0.935
+   * - summer_tail_saturation, mV (at least 0)
+     - 179
+     - 253
+     - 179
+     - 145
+     - 273
+   * - summer_pair_saturation, mV (at least 0)
+     - 257
+     - 254
+     - 106
+     - 209
+     - 142
+   * - summer_dac_saturation, mV (at least 0)
+     - -26.5, miss
+     - 62.3
+     - 188
+     - 38.1
+     - 213
+   * - thr_headroom (at least 1.2)
+     - 1.147, miss
+     - 1.213
+     - 1.535
+     - 1.183, miss
+     - 1.580
+
+Retiming under mismatch
+-----------------------
+
+The retime bench runs the four demux4 blocks and clkdiv of the lane on an ideal 625 MHz clock with 80 ps
+edges, fed by four schematic slicers that decide a repeated piece of PRBS7 at 130 and 220 mV, with the lane's
+loads. Each latch is judged on both of its clock devices at vdd/2: setup, hold, and the race, which is the hold
+of a slave whose master opens on the same edge. The figures are in ps (setup / hold / race), from ``signoff sim
+signoff/abateslicer.toml retime`` at tt with 20 mismatch samples and at ss and ff nominal, outside CI on
+2026-12-21. The row ``retime_margin`` holds the smallest figure to 45 ps; the design notes give the reasoning
+for that floor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - tt, nominal
+     - tt, worst of 20 samples
+     - ss, nominal
+     - ff, nominal
+   * - retime (slicer to retiming latches)
+     - 453 / 73 / 201
+     - 427 / 70 / 179
+     - 247 / 97 / 252
+     - 562 / 58 / 148
+   * - first 1:2 (div2)
+     - 407 / 638 / 70
+     - 369 / 628 / 66
+     - 180 / 569 / 93
+     - 524 / 680 / 52
+   * - second 1:2 (div4)
+     - 1338 / 1429 / 117
+     - 1302 / 1418 / 110
+     - 1197 / 1363 / 183
+     - 1407 / 1481 / 84
+   * - outputs at both word_clk edges
+     - 3167 / 3157
+     - 3147 / 3143
+     - 3155 / 3132
+     - 3173 / 3173
+   * - clkdiv divide by 2
+     - 625 / 143 / 127
+     - 612 / 139 / 122
+     - 543 / 195 / 192
+     - 669 / 110 / 92
+   * - clkdiv divide by 4
+     - 1412 / 152 / 136
+     - 1399 / 144 / 132
+     - 1316 / 211 / 214
+     - 1457 / 113 / 96
+   * - clkdiv word clock
+     - 3005 / 158 / 136
+     - 2993 / 149 / 128
+     - 2913 / 223 / 214
+     - 3052 / 110 / 98
+   * - smallest (row retime_margin)
+     - 69.9
+     - 66.1
+     - 93.2
+     - 52.3
+
+Every figure under the plan's 150 ps is a race between two transitions of one clock edge, which track over
+the corners. Twenty samples at ss and at ff, also outside CI, gave a smallest figure of 67.0 and 48.9 ps; at ss
+the first 1:2 setup then ranged from 127.5 to 233.9 ps (180.4 nominal).
+
+Routed logic
+------------
+
+rx_ctrl goes through the stock OpenROAD flow (ORFS, platform ihp-sg13g2) from its RTL by ``flow/run.sh``, which
+CI runs as the bench flow beside the lane benches. The flow repairs timing at the platform's slow (1.08 V,
+125 C) and fast (1.32 V, -40 C) Liberty corners, and the script then times the routed design with OpenSTA at
+each corner alone, with the flow's extracted parasitics, a propagated clock and a 5% derate on cell delays both
+ways. The SDC (``flow/rx_ctrl.sdc``) clocks word_clk at 12.8 ns and takes the demux outputs' input delays from
+the lane: against each edge of word_clk, at most 3.245 ns and at least 3.130 ns, from the latest and earliest
+demux output transitions of lane_long at ss (word_setup_ps 3155 and word_hold_ps 3130, CI run of 34dd306). The
+register port, the codes and the other outputs get half the period outside the block, and rst_ni is a false
+path into its synchroniser.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Routed rx_ctrl
+     - Slow
+     - Fast
+   * - Setup slack, ns (5% derate)
+     - 2.520
+     - 3.442
+   * - Hold slack, ns (5% derate)
+     - 0.286
+     - 0.104
+   * - Detailed-route violations
+     - 0
+     -
+   * - Standard cells, fill excluded
+     - 6183
+     -
+   * - Cell area, um2
+     - 93,256
+     -
+
+Figures of ``signoff sim signoff/abateslicer.toml flow`` on 2026-12-21, outside CI; the flow took 1009 s and
+1816 CPU s on two cores. Two clean runs in different folders gave identical databases at every stage.
 
 Drawn block
 -----------
@@ -535,8 +908,41 @@ times faster, and the configurations simulate that netlist.
 Supply
 ------
 
-The lane draws 8.6 mW at tt with the clock path (6.87 pJ/bit over 800 ps a bit, lane_long at tt in the
-sign-off run). The split of that power by block is not measured yet.
+The lane draws 8.59 mW at tt with the clock path, 6.87 pJ/bit over 800 ps a bit (lane_long at tt, long channel,
+trained codes). The split by block comes from ``make power``, which runs the lane deck of that run again on the
+same stimulus with a zero-volt source in each block's supply and averages each over the 256 counted bits. The
+blocks add up to the whole supply less the 50 uA reference current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block (instance in rx_lane)
+     - Power at tt, uW
+   * - rx_term (term), common-mode divider
+     - 402
+   * - ctle
+     - 3283
+   * - dfe_half, even and odd (summer and data slicer each)
+     - 1331 and 1331
+   * - error slicers, even and odd
+     - 119 and 119
+   * - demux4 of the data slicers, even and odd
+     - 21 and 20
+   * - demux4 of the error slicers, even and odd
+     - 6 and 6
+   * - dcc
+     - 1231
+   * - clkdiv
+     - 69
+   * - bias
+     - 595
+   * - reference current (bench source from vdd)
+     - 60
+   * - Whole supply
+     - 8593
+
+Figures of ``make power`` on the lane_long run at tt of the CI run of 34dd306 (2026-12-21), outside CI; the
+lane's energy row of that run is the same 6.87 pJ/bit. The logic's power is not included.
 
 Simulation cost
 ---------------
@@ -552,3 +958,33 @@ before the layout did not come from the circuit changes; its cause is not found,
 ``signoff/pending``. The whole of ``.ci/run`` took 2287 s on eight cores (1324 s of rows and 700 s of planted
 faults in the lane's configuration, about 100 s for the drawn block's), against the 30 minutes aimed for; this
 too is in ``signoff/pending``.
+
+Open items
+----------
+
+What the design does not meet yet stands in ``signoff/pending``, which ``.ci/run`` prints at its end. The list
+below is that file at this revision.
+
+.. open items: generated by make results from signoff/pending, do not edit
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Reason
+   * - ``abateslicer:spec:flow_setup_slack``
+     - the OpenROAD flow script of rx_ctrl (ORFS ihp-sg13g2, slow and fast corners with a 5% derate) is not built yet
+   * - ``abateslicer:spec:flow_hold_slack``
+     - the OpenROAD flow script of rx_ctrl is not built yet
+   * - ``abateslicer:spec:flow_route_violations``
+     - the OpenROAD flow script of rx_ctrl is not built yet
+   * - ``ctle_dead_zone``
+     - the sign-sign statistic of cursor 3 does not scale with its size, so one dead zone separates the channels thinly: at the reset value 2304 the short channel trained to CTLE code 3 at tt before the layout and to codes 0, 1 and 0 at tt, ss and ff in the last CI run (the logic bench holds it to at most 3), while 2816 stopped the long channel at code 2 with 0.132 UI of model margin (logic bench, scratch copy); CTLE adaptation needs a statistic that weighs cursor 3 against the main cursor
+   * - ``lane_cpu_budget``
+     - the lane costs 1.98 to 2.30 CPU s a bit in the last CI run of this design (1.95 to 2.52 in two earlier ones), with dfe_half extracted (800 MOS devices against 724 on the schematic), and cost 1.8 to 2.1 before the layout, against the 2 planned and the 1.0 to 1.25 of the first lane; a 60 ns run with the earlier summer and slicer on the same stimulus took the same time as the design of the time, and the cause of the rise before the layout is not found
+   * - ``ci_wall_time``
+     - CI took 2287 s on 8 cores (.ci/run on a clean clone, 2026-12-21) against the 30 minutes aimed for: 1324 s of rows of the lane's configuration, in which each lane run spends about 13 minutes in its transistor deck, 700 s of its planted faults, and about 100 s for the drawn dfe_half's configuration
+   * - ``short_model_agreement``
+     - on the short channel the model's eye is 17% above the transistors' at tt in the last CI run (469 against 401 mV), where that channel trained to CTLE code 0, against 3% before the layout at code 3; no row judges it and the cause is not found
+
+.. end of open items

@@ -32,6 +32,22 @@ Tap-1 check locked up
    The first tap-1 bench drove the even summer with +/-75 mV against a full-scale tap 1, so the tap won, both
    slicers held their decisions and no loop time was measured. The even input now swings +/-200 mV.
 
+Locked supply at a point inside the range
+   Run at 1.14 V with ``signoff sim --at``, the lane script drove every code bit, en and rstb at 1.2 V and read
+   crossings at 0.6 V, because it took the supply from the locked corner alone. It now takes the supply,
+   temperature and bench clock duty from ``$SIGNOFF_VDD``, ``$SIGNOFF_TEMP`` and ``$SIGNOFF_DUTY`` or options.
+
+Open: timestep too small at tt, 1.14 V and 125 C
+   A lane deck of an earlier revision stopped at 94.8 ns on ``vdd#branch`` there. Ten lane_long decks at that
+   point on this revision (both code levels, both dfe_half netlists, maximum steps of 19 to 21 ps) and one
+   lane_short deck ran to the end, so no deck, option or circuit was changed, and the cause is not found.
+
+Open: demux node x above the rail
+   While it holds a one, the first slave output ``x`` of demux4 sits 100 to 120 mV above vdd at every corner,
+   because its pmos clock device turns off one local inverter after the nmos one and its charge lands on the
+   floating node. Gear gives the same level. A clocked keeper on x cut the time above the rail from 11.5% to
+   1.4% in a demux bench without changing its time steps; about 20 other latch nodes do the same, so none has one.
+
 Summer
 ------
 
@@ -297,9 +313,92 @@ Operating point of the whole lane
    benches set ``rshunt=1e9``, a 1 Gohm path from every node to ground, which droops a 2 fF node by about
    3 mV in 6.4 ns.
 
-Open: master-slave margin
-   The same-edge race inside each clocked-inverter master-slave pair keeps 52 ps at ff and the clkdiv toggle
-   loop 80 ps at ff, below the 150 ps aimed for. Every stage-to-stage margin is above 150 ps at every corner.
+Master-slave races below 150 ps
+   The retime bench judges every latch of the four demux4 blocks and clkdiv on an ideal clock. Its smallest
+   figure is a same-edge race: 70 ps at tt (66 ps worst of 20 samples), 93 at ss and 52 at ff, the first 1:2
+   slave at every corner. The retiming hold sets the slicer's decision against the retiming latch closing one
+   inverter after the same clk edge, each 1:2 race a master opening against its slave closing on one local
+   clock node, and each divider hold a master closing against its own slave's new output. Both sides of each
+   race are a few gates on one edge, so they track over process, supply and temperature, and the plan's 150 ps
+   is kept only by the stage-to-stage setup paths, which span half a period (at least 180 ps nominal). The
+   row ``retime_margin`` holds the smallest figure to 45 ps, the sum of what the bench leaves out: 20 ps of
+   local variation beyond the samples (five times the 4 ps expected from the kit's 3.9 mV um threshold
+   mismatch on a 0.15 um wide long-channel data device), 15 ps of clk/clkb skew (the lane's dcc shows up to 11
+   ps at ss) and 10 ps for wiring inside demux4 and clkdiv, whose schematics carry none.
+
+Lane retiming hold read on the data slicers only
+   The lane's ``retime_hold_ps`` (122 ps at tt) reads dep and dop, whose slicers drive the summers' tap gates.
+   The error slicers drive 10 fF and retime with 70 to 73 ps at tt over 20 samples. The retime bench judges
+   all four demux blocks, with the error slicers at threshold code 0, their fastest.
+
+First 1:2 master spread at ss
+   Over 20 samples at ss, outside sign-off, the div2 setup ranged from 127.5 to 233.9 ps (180.4 nominal) and
+   the first 1:2 race from 67.0 to 96.5 ps. Doubling the master's 0.15/0.2 um pull-up raised the worst setup to
+   183 ps but cut the worst ff race from 48.9 to 41.8 ps, under the floor, so demux4 is unchanged.
+
+No pattern source in ngspice 45
+   ``pat()`` in a voltage source stopped the deck with "unknown parameter (pat)". The retime bench writes its 32
+   data bits once as a PWL and repeats them with ``r=0``.
+
+First bits of PRBS7 left outputs still
+   In the first 32 bits of PRBS7 some of the eight bit positions of a capture held one value, so their demux
+   outputs never moved. The bench uses bits 28 to 59, where every position takes both values, and voids any
+   latch whose input does not move both ways.
+
+Measures slowed by the saved vectors
+   With every node saved (2009 vectors) each measure took about 3 ms and the measures 80 s at tt. The deck saves
+   only the 107 nodes it judges, and a tt run takes about 70 s.
+
+Routed logic
+------------
+
+Detailed routing took most of the flow
+   At 35% core utilisation and the platform's placement density of 0.65, the 6,079 cells were packed into
+   about half the core, and detailed routing needed 18 of the flow's 27 minutes on two cores, three full passes
+   leaving 800 or more Metal2 shorts and spacing faults. At 30% and a density of 0.40 it takes 10 to 11.
+
+CPU time not read
+   The first run routed and timed rx_ctrl but stopped at its last figure: the awk program that adds up the
+   shell's child times named an array ``system``, which is awk's built-in function. The array was renamed.
+
+No figures under sign-off
+   ``signoff sim`` read none of the lines, because the script printed ``flow.setup_slack_ns`` and signoff adds
+   the bench's name itself. The script prints ``setup_slack_ns`` and the other names without the prefix.
+
+Reset port without an input delay
+   OpenSTA's check_setup reported rst_ni as an input without set_input_delay, although the port is a false
+   path. The SDC gives it a zero delay on word_clk beside the false path, and check_setup is clean.
+
+Crossed corners
+---------------
+
+The block benches ran once, outside CI, at the crossings of the specification's ranges that the locked corners
+leave out (``make crossed``): ss devices at -40 C at 1.14 and 1.26 V, ff devices at 125 C and 1.14 V, and ss
+devices with bcs passives and ff devices with wcs passives at their corners' supply and temperature.
+
+Lane script at a corner that is not locked
+   The blocks bench stopped at once with ``KeyError: 'ss_cold'``, because the lane script looked every corner up
+   by name in the locked limits. Under signoff it now takes the process, supply and temperature of a corner
+   that is not locked from ``$SIGNOFF_PROCESS``, ``$SIGNOFF_VDD`` and ``$SIGNOFF_TEMP``.
+
+Open: tap DAC sources in triode at ss, -40 C
+   summer_dac_saturation is -26.5 mV at ss, 1.14 V, -40 C with every tap bit dumped (tap codes 0). A dumped
+   bit's source sits two stacked gate voltages (the vref diode and the dump switch) below vdd, 0.099 V against
+   a vdsat of 0.126 V, because both thresholds rise by about 0.1 V in the cold. Raising vref is no way out: at
+   ff, 125 C a steered bit's dump switch is only 27 mV below threshold and bit 5 leaks 44 of its 191 uA. Driving
+   each dump switch from the complement of its tap bit, with vref and its diodes removed, gave +244 to +440 mV
+   at seven corners in hand operating-point runs. It changes the drawn summer, and is not done yet.
+
+Open: threshold reach at ss, -40 C and at ss with bcs passives
+   thr_headroom is 1.147 at ss, -40 C and 1.183 at ss with bcs passives, against 1.2. The threshold legs' gates
+   sit at vdd and the slicer pair's at the summer's output common mode, so the reach follows their difference,
+   0.231 and 0.226 V there against 0.272 V at ss. Legs and dummy widened from 0.33 to 0.39 um gave 1.27 at ss,
+   -40 C in a hand run of the threshold bench; this changes the drawn slicer, and is not done yet.
+
+CTLE input device in triode at ff, 125 C
+   At ff, 1.14 V, 125 C the CTLE bench's own saturation margins are -11.2 mV at the top code and -35.7 mV at the
+   bottom, the input device on the +200 mV side being in triode. Both peaking rows hold there, and no row
+   judges the margin.
 
 Model and logic
 ---------------
@@ -324,3 +423,14 @@ Open: CTLE dead zone
    reset dead zone of 2304 the short channel trained to CTLE code 3 at tt on the schematic and to code 0 with
    the extracted dfe_half; at 2816 the long channel stopped at code 2 with 0.132 UI of margin. The item stays
    in ``signoff/pending``.
+
+Open: model eye on the short channel
+   On the short channel at tt the model's eye is 17% above the transistors' (469 against 401 mV) at CTLE code
+   0. Sampled levels of the CI run of 34dd306, sorted by the run of equal bits before each sample, show why:
+   the transistors give 273 mV after a transition and 223, 202, 203 and 204 mV after runs of two to five,
+   where the model gives 252, 249, 241, 248 and 251 mV. The level stops growing after three equal bits, so the
+   CTLE and summer compress the short channel's low-frequency swing at the lowest peaking code, which a linear
+   pulse response can't show. The long channel shows the same trend with less swing, from 3 mV above the model
+   after a transition to 18 mV below it after runs of five, and its eye agrees within 3%. The model keeps no
+   compression term yet, and the item stays in ``signoff/pending``.
+

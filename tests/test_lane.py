@@ -195,3 +195,81 @@ def test_the_schematic_levels_come_from_circuits_when_nothing_is_drawn(tmp_path)
     context = lane.Context("tt", tmp_path, header, cells)
     assert context.netlists()["dfe_half"] == "circuits"
     assert ".subckt dfe_half" in context.setup()
+
+
+def test_a_point_inside_the_range_keeps_the_corner_process_and_sets_its_own_supply(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    (tmp_path / "ihp-sg13g2").mkdir()
+    header = lane.header_at("tt", 1.14, 125)
+    assert "mos_tt" in header and ".temp 125\n" in header and ".param vdd=1.14\n" in header
+    assert ".temp 25" not in header and "vdd=1.2" not in header
+    assert ".temp 25\n" in lane.header_at("tt") and ".param vdd=1.2\n" in lane.header_at("tt")
+    cold = lane.header_at("ss", temp=-40)
+    assert ".temp -40\n" in cold and ".param vdd=1.14\n" in cold and "mos_ss" in cold
+
+
+def test_the_context_takes_supply_temperature_and_duty_from_signoff(monkeypatch, tmp_path):
+    for name, value in {"HEADER": "header.spice", "CORNER": "tt", "DIR": str(tmp_path), "NETLIST": "cells.spice",
+                        "VDD": "1.26", "TEMP": "-40", "DUTY": "0.55"}.items():
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    context = lane.Context.from_arguments(None)
+    assert (context.vdd, context.temp, context.duty) == (1.26, -40.0, 0.55)
+    monkeypatch.delenv("SIGNOFF_DUTY")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    context = lane.Context.from_arguments(None)
+    assert (context.vdd, context.duty) == (1.14, 0.5)
+    locked = lane.Context("ss", tmp_path, "header.spice", "cells.spice")
+    assert (locked.vdd, locked.temp) == (1.14, 125.0)
+    with pytest.raises(ValueError):
+        lane.Context("tt", tmp_path, "header.spice", "cells.spice", duty=55)
+
+
+def test_a_crossing_that_is_not_locked_brings_its_own_supply_and_temperature(tmp_path):
+    crossing = lane.Context("ss_cold", tmp_path, "header.spice", "cells.spice", 1.14, -40)
+    assert (crossing.vdd, crossing.temp) == (1.14, -40.0)
+    with pytest.raises(ValueError):
+        lane.Context("ss_cold", tmp_path, "header.spice", "cells.spice")
+
+
+class RecordingContext:
+    """Keeps the stimulus of the first deck, then stops the bench as a failed run would."""
+
+    def __init__(self, vdd, duty):
+        self.vdd, self.duty, self.text = vdd, duty, None
+
+    def simulate(self, deck, name, text, channel=None):
+        self.text = text
+        raise lane.SimulationError("stopped after the stimulus")
+
+
+def clock_duty(text):
+    """High fraction of the positive bench clock side in a stimulus, from its crossings of the common mode."""
+    block = text.split("vckp ckpe 0 pwl(")[1].split(")")[0]
+    values = np.array([float(word) for word in block.replace("+", " ").split()]).reshape(-1, 2)
+    t, v = values[:, 0], values[:, 1]
+    rises = measure.crossings(t, v, 0.8, "rise")
+    falls = measure.crossings(t, v, 0.8, "fall")
+    falls = falls[falls > rises[0]]
+    return np.mean(falls[:8] - rises[:8]) / (2 * UI)
+
+
+def test_the_bench_clock_duty_reaches_the_lane_and_clock_decks():
+    codes = {"ctle": 12, "tap1": 7, "tap2": 6, "thr": 14, "trim_de": 0, "trim_do": 0, "trim_ee": 0, "trim_eo": 0}
+    for duty in (0.45, 0.55):
+        context = RecordingContext(1.2, duty)
+        text = lane.lane_stimulus(context, codes, 6.4e-9, 0.56e-9, prbs.prbs7(40), 30e-9)
+        assert clock_duty(text) == pytest.approx(duty, abs=1e-3)
+        with pytest.raises(lane.SimulationError):
+            lane.clock_path(context, lane.Figures())
+        assert clock_duty(context.text) == pytest.approx(duty, abs=1e-3)
+
+
+def test_codes_and_enables_of_the_lane_follow_the_supply_of_the_point():
+    codes = {"ctle": 12, "tap1": 7, "tap2": 6, "thr": 14, "trim_de": -1, "trim_do": 0, "trim_ee": 2, "trim_eo": 0}
+    text = lane.lane_stimulus(RecordingContext(1.14, 0.5), codes, 6.4e-9, 0.56e-9, prbs.prbs7(40), 30e-9)
+    levels = [float(line.split()[-1]) for line in text.splitlines()
+              if line.startswith(("vctle", "vtap", "vthr", "vtr"))]
+    assert len(levels) == 4 + 6 + 5 + 5 + 4 * 7 and set(levels) == {0.0, 1.14}
+    for source in ("ven en", "vrstb rstb"):
+        line = next(line for line in text.splitlines() if line.startswith(source))
+        assert line.endswith(" 1.14)")

@@ -1,0 +1,85 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$(realpath -m "${1:-${SIGNOFF_DIR:-$root/build/flow}}")
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+started=$(date +%s.%N)
+
+fail() { echo "flow: $*" >&2; exit 1; }
+
+figure() {
+    [[ $2 =~ ^-?[0-9]+(\.[0-9]+)?$ ]] || fail "no $1 (read '$2')"
+    echo "$1 = $2"
+}
+
+metric() {
+    python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))[sys.argv[2]])' "$1" "$2" 2>/dev/null || true
+}
+
+[ -f "$FLOW_HOME/Makefile" ] || fail "no ORFS in $FLOW_HOME"
+mkdir -p "$work"
+rm -rf "$work"/{logs,objects,reports,results}
+
+# tracks on the cells' grid of 0.48 um sites and 0.42 um row tracks
+cat > "$work/make_tracks.tcl" <<'EOF'
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+  make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+}
+make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
+make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
+EOF
+
+# synthesis to extraction
+make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+    > "$work/flow.log" 2>&1 || { tail -n 20 "$work/flow.log" >&2; fail "ORFS stopped, see $work/flow.log"; }
+
+results=$work/results/ihp-sg13g2/rx_ctrl/base
+reports=$work/reports/ihp-sg13g2/rx_ctrl/base
+logs=$work/logs/ihp-sg13g2/rx_ctrl/base
+
+# timing, one corner a session
+for corner in slow fast; do
+    case $corner in
+        slow) liberty=sg13g2_stdcell_slow_1p08V_125C.lib ;;
+        fast) liberty=sg13g2_stdcell_fast_1p32V_m40C.lib ;;
+    esac
+    sta -no_init -no_splash -exit /dev/stdin > "$work/sta_$corner.log" 2>&1 <<EOF || fail "OpenSTA stopped at $corner, see $work/sta_$corner.log"
+read_liberty $FLOW_HOME/platforms/ihp-sg13g2/lib/$liberty
+read_verilog $results/6_final.v
+link_design rx_ctrl
+read_sdc $root/flow/rx_ctrl.sdc
+set_propagated_clock [all_clocks]
+set_timing_derate -early 0.95 -cell_delay
+set_timing_derate -late 1.05 -cell_delay
+read_spef $results/6_final.spef
+check_setup -verbose
+report_checks -path_delay max -group_path_count 5 -fields {slew cap} -digits 3
+report_checks -path_delay min -group_path_count 5 -fields {slew cap} -digits 3
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+foreach {check flag} {setup -max hold -min} {
+  set slack [worst_slack \$flag]
+  if {abs(\$slack) > 1e3} { error "no constrained \$check path" }
+  puts "\${check}_slack = [format %.3f \$slack]"
+}
+EOF
+    for check in setup hold; do
+        figure "${check}_slack_${corner}_ns" "$(sed -n "s/^${check}_slack = //p" "$work/sta_$corner.log")"
+    done
+done | tee "$work/slack.txt"
+
+for check in setup hold; do
+    figure "${check}_slack_ns" "$(sed -n "s/^${check}_slack_[a-z]*_ns = //p" "$work/slack.txt" | sort -g | head -n 1)"
+done
+
+# detailed route and cells
+[ -f "$reports/5_route_drc.rpt" ] || fail "no detailed-route report in $reports"
+figure route_violations "$(grep -c '^violation type' "$reports/5_route_drc.rpt" || true)"
+figure cells "$(metric "$logs/6_report.json" finish__design__instance__count__stdcell)"
+figure area_um2 "$(metric "$logs/6_report.json" finish__design__instance__area__stdcell)"
+
+# whole script, children included
+times > "$work/times.txt"
+figure wall_s "$(awk -v start="$started" -v end="$(date +%s.%N)" 'BEGIN { printf "%.0f", end - start }')"
+figure cpu_s "$(awk 'NR == 2 { split($1, user, /[ms]/); split($2, kernel, /[ms]/)
+    printf "%.0f", 60 * (user[1] + kernel[1]) + user[2] + kernel[2] }' "$work/times.txt")"
