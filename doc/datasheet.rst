@@ -410,8 +410,8 @@ Performance
 -----------
 
 The sign-off figures of every row, at every corner that it names, are in the README's results table. The lane
-runs below are lane_long and lane_short at tt in the last sign-off run of ``.ci/run`` on 2026-12-21, with
-dfe_half extracted, and the codes that rx_ctrl trained on the model fitted at tt in the same bench.
+runs below are lane_long and lane_short at tt in the CI run of 1f66f74 (``.ci/run`` on a clean clone, 2026-12-21),
+with dfe_half extracted, and the codes that rx_ctrl trained on the model fitted at tt in the same bench.
 
 .. list-table::
    :header-rows: 1
@@ -727,8 +727,9 @@ edges, fed by four schematic slicers that decide a repeated piece of PRBS7 at 13
 loads. Each latch is judged on both of its clock devices at vdd/2: setup, hold, and the race, which is the hold
 of a slave whose master opens on the same edge. The figures are in ps (setup / hold / race), from ``signoff sim
 signoff/abateslicer.toml retime`` at tt with 20 mismatch samples and at ss and ff nominal, outside CI on
-2026-12-21. The row ``retime_margin`` holds the smallest figure to 45 ps; the design notes give the reasoning
-for that floor.
+2026-12-21. The row ``retime_margin`` holds the smallest figure to 45 ps over the 20 samples at tt, which gave
+66.1 ps worst in the CI run of 1f66f74; its ss and ff nominal runs are outside CI so far (see the open items).
+The design notes give the reasoning for that floor.
 
 .. list-table::
    :header-rows: 1
@@ -818,8 +819,9 @@ path into its synchroniser.
      - 93,256
      -
 
-Figures of ``signoff sim signoff/abateslicer.toml flow`` on 2026-12-21, outside CI; the flow took 1009 s and
-1816 CPU s on two cores. Two clean runs in different folders gave identical databases at every stage.
+Figures of the bench flow in the CI run of 1f66f74 (2026-12-21), where the flow took 1348 s and 2093 CPU s on
+two cores beside the lane benches; ``signoff sim signoff/abateslicer.toml flow`` alone, the same day, gave the
+same figures in 1009 s. Two clean runs in different folders gave identical databases at every stage.
 
 Drawn block
 -----------
@@ -848,7 +850,7 @@ TopMetal1 over the summer's current sources. The other blocks are not drawn.
    * - Wiring capacitance of the whole block (extracted, capacitance only)
      - 665.8 fF
 
-Figures from ``signoff run signoff/dfe_half.toml`` in the CI run of 2026-12-21.
+Figures from ``signoff run signoff/dfe_half.toml`` in the CI run of 1f66f74 (2026-12-21).
 
 The wiring capacitance of the nets in the tap-1 path, every extracted capacitor on the net, to ground and to
 other nets (``python -m abateslicer.extracted wiring`` on the extraction of that run):
@@ -887,7 +889,7 @@ tap-1 step, with two dfe_half wired as in the lane and rx_lane's estimated cross
      - tt
      - ss
      - ff
-   * - dfe_half extracted (``signoff run signoff/dfe_half.toml``, CI run of 2026-12-21)
+   * - dfe_half extracted (``signoff run signoff/dfe_half.toml``, CI run of 1f66f74)
      - 343
      - 438
      - 278
@@ -948,16 +950,16 @@ Simulation cost
 ---------------
 
 rx_lane holds 800 MOS devices with dfe_half extracted (each half's equal fingers joined into one device with
-m, 127 devices a half against 89 on its schematic). In the last sign-off run of 2026-12-21, with the benches
-side by side on eight cores, lane_long cost 2.28, 2.20 and 2.30 CPU s a bit at tt, ss and ff and lane_short
-1.98 at tt, at a 20 ps maximum step, against a budget of 2 (1.95 to 2.52 in two earlier CI runs of this
-design, whose other figures were the same); the run before the layout, on the schematic, cost 2.12 to 2.13,
-and the first lane's runs 1.0 to 1.25. A 60 ns run of the lane deck with the earlier summer and
-slicer and the same stimulus took the same CPU time as the design of the time (141 against 140 s), so the rise
-before the layout did not come from the circuit changes; its cause is not found, and the item is in
-``signoff/pending``. The whole of ``.ci/run`` took 2287 s on eight cores (1324 s of rows and 700 s of planted
-faults in the lane's configuration, about 100 s for the drawn block's), against the 30 minutes aimed for; this
-too is in ``signoff/pending``.
+m, 127 devices a half against 89 on its schematic). In the CI run of 1f66f74, with the benches side by side on
+eight cores beside the routed-logic flow and the retime bench's samples, lane_long cost 2.53, 2.47 and 2.56 CPU s
+a bit at tt, ss and ff and lane_short 2.22 at tt, at a 20 ps maximum step, against a budget of 2 (1.98 to 2.30
+in the CI run before, whose figures were the same); the run before the layout, on the schematic, cost 2.12 to
+2.13, and the first lane's runs 1.0 to 1.25. A 60 ns run of the lane deck with the earlier summer and slicer
+and the same stimulus took the same CPU time as the design of the time (141 against 140 s), so the rise before
+the layout did not come from the circuit changes; its cause is not found. The whole of ``.ci/run`` took 3223 s
+on eight cores: 2230 s of rows in the lane's configuration, whose last bench to end was the flow (1348 s on two
+cores), 726 s of planted faults, and about 110 s for the drawn block's configuration, against the 30 minutes
+aimed for. Both items are in the open items.
 
 Open items
 ----------
@@ -972,19 +974,27 @@ below is that file at this revision.
 
    * - Item
      - Reason
-   * - ``abateslicer:spec:flow_setup_slack``
-     - the OpenROAD flow script of rx_ctrl (ORFS ihp-sg13g2, slow and fast corners with a 5% derate) is not built yet
-   * - ``abateslicer:spec:flow_hold_slack``
-     - the OpenROAD flow script of rx_ctrl is not built yet
-   * - ``abateslicer:spec:flow_route_violations``
-     - the OpenROAD flow script of rx_ctrl is not built yet
    * - ``ctle_dead_zone``
      - the sign-sign statistic of cursor 3 does not scale with its size, so one dead zone separates the channels thinly: at the reset value 2304 the short channel trained to CTLE code 3 at tt before the layout and to codes 0, 1 and 0 at tt, ss and ff in the last CI run (the logic bench holds it to at most 3), while 2816 stopped the long channel at code 2 with 0.132 UI of model margin (logic bench, scratch copy); CTLE adaptation needs a statistic that weighs cursor 3 against the main cursor
    * - ``lane_cpu_budget``
-     - the lane costs 1.98 to 2.30 CPU s a bit in the last CI run of this design (1.95 to 2.52 in two earlier ones), with dfe_half extracted (800 MOS devices against 724 on the schematic), and cost 1.8 to 2.1 before the layout, against the 2 planned and the 1.0 to 1.25 of the first lane; a 60 ns run with the earlier summer and slicer on the same stimulus took the same time as the design of the time, and the cause of the rise before the layout is not found
+     - the lane costs 2.47 to 2.56 CPU s a bit for lane_long and 2.22 for lane_short in the last CI run (1f66f74, 2026-12-21, the benches side by side with the flow and the retime samples on 8 cores; 1.98 to 2.30 in the run before), with dfe_half extracted (800 MOS devices against 724 on the schematic), against the 2 planned and the 1.0 to 1.25 of the first lane; a 60 ns run with the earlier summer and slicer on the same stimulus took the same time as the design of the time, and the cause of the rise before the layout is not found
    * - ``ci_wall_time``
-     - CI took 2287 s on 8 cores (.ci/run on a clean clone, 2026-12-21) against the 30 minutes aimed for: 1324 s of rows of the lane's configuration, in which each lane run spends about 13 minutes in its transistor deck, 700 s of its planted faults, and about 100 s for the drawn dfe_half's configuration
+     - CI took 3223 s on 8 cores (.ci/run on a clean clone of 1f66f74, 2026-12-21) against the 30 minutes aimed for: 2230 s of rows of the lane's configuration, whose last bench was the ORFS flow of rx_ctrl (1348 s and 2093 CPU s on two cores, started beside the lane runs), 726 s of its planted faults, and about 110 s for the drawn dfe_half's configuration
    * - ``short_model_agreement``
-     - on the short channel the model's eye is 17% above the transistors' at tt in the last CI run (469 against 401 mV), where that channel trained to CTLE code 0, against 3% before the layout at code 3; no row judges it and the cause is not found
+     - on the short channel the model's eye is 17% above the transistors' at tt in the last CI run (469 against 401 mV, CTLE code 0); the transistors' level stops growing after three equal bits (203 mV against the model's 241 to 251), so the CTLE and summer compress that channel's low-frequency swing, which the linear pulse-response model has no term for; no row judges it
+   * - ``crossed_summer_dac_saturation``
+     - at ss devices, 1.14 V, -40 C (make crossed, outside CI, 2026-12-21) summer_dac_saturation is -26.5 mV against at least 0: a dumped tap bit's source sits two gate voltages below vdd; driving each dump switch from the complement of its tap bit gave +244 to +440 mV in hand runs, and changes the drawn summer, which is not redone yet
+   * - ``crossed_thr_headroom``
+     - thr_headroom is 1.147 at ss devices, 1.14 V, -40 C and 1.183 at ss devices with bcs passives (make crossed, outside CI, 2026-12-21) against at least 1.2: the threshold reach follows vdd less the summer's output common mode; legs widened from 0.33 to 0.39 um gave 1.27 in a hand run, and change the drawn slicer, which is not redone yet
+   * - ``crossed_ctle_input_triode``
+     - at ff devices, 1.14 V, 125 C the CTLE bench's own saturation margins are -11.2 mV (top code) and -35.7 mV (bottom code), the input device on the +200 mV side in triode; both peaking rows hold there and no row judges the margin
+   * - ``lane_timestep_tt_1v14_125c``
+     - a lane deck of an earlier revision stopped with "timestep too small" at 94.8 ns at tt devices, 1.14 V, 125 C; ten lane_long decks and one lane_short deck at that point on this revision ran to the end (make range), so the cause is not found
+   * - ``demux_node_above_rail``
+     - demux4's first slave output x sits 100 to 120 mV above vdd while it holds a one, at every corner, from its pmos clock device's charge on the floating node; a clocked keeper cut the time above the rail from 11.5% to 1.4% in a demux bench, and about 20 other latch nodes of demux4 and clkdiv do the same, so none has a keeper yet
+   * - ``retime_ss_mismatch``
+     - the retime bench's mismatch samples run at tt only; 20 samples at ss outside sign-off gave a first 1:2 setup of 127.5 to 233.9 ps (180.4 nominal), under the 150 ps of the plan, and a wider pull-up that mended it cut the worst ff race to 41.8 ps, under the row's 45 ps
+   * - ``retime_corners``
+     - the row retime_margin runs the retime bench's 20 mismatch samples at tt only (66.1 ps worst in CI); its ss and ff nominal runs (93.2 and 52.3 ps against the 45 ps floor, signoff sim, 2026-12-21) are outside CI, and a row for every corner, nominal, is not in the configuration yet
 
 .. end of open items

@@ -166,7 +166,9 @@ Cases of the second reading
      - word_clk toggles on falling clk_div4 while q changes after rising clk_div4, so the logic samples midway.
      - The lane bench prints ``word_setup_ps`` and ``word_hold_ps`` (latest and earliest q transitions against
        word_clk) at every corner, held to 1 ns by the project's rows ``word_capture_setup`` and
-       ``word_capture_hold``; they become the flow's input delays (pending with the flow).
+       ``word_capture_hold``; the worst of them are the demux inputs' maximum and minimum input delays in
+       ``flow/rx_ctrl.sdc``, against both edges, which the flow bench times at the slow and fast corners
+       (rows ``flow_setup_slack`` and ``flow_hold_slack``).
    * - 4
      - A single clk_div2 retimes both halves, whose retimed data change 800 ps apart, so one half is sampled
        as it changes.
@@ -214,7 +216,9 @@ Review of the first lane
      - minor
      - Every figure names its run; nominal ss and ff figures are labelled nominal, and only the tt column of
        a mismatch row says worst of 20 samples.
-     - README and datasheet.
+     - The README's results table, written by ``make results`` (``abateslicer.results``) from the run's
+       values, heads the ss and ff columns nominal and marks a sampled figure as the worst of its samples
+       (``tests/test_results.py``); the datasheet names the run of each figure.
    * - 20
      - The summer's largest tap-1 DAC source had -1.6 mV of saturation margin at ss with the pads at vcm +/-
        200 mV and the taps at code 0 (the lowest bit had -13.1 mV).
