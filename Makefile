@@ -8,7 +8,7 @@ GDS := build/gds/dfe_half.gds
 EXTRACTED := build/extracted/dfe_half_merged.spice
 LEAVES := bias rx_term ctle summer slicer demux4 clkdiv dcc
 
-.PHONY: all test unit gds extract layout signoff lane lane-short blocks tap1 layout-plot logic cases channels tables plots power results clean
+.PHONY: all test unit gds extract layout signoff lane lane-short blocks tap1 layout-plot logic flow range crossed cases channels tables plots power results clean
 
 all: test
 
@@ -65,7 +65,6 @@ blocks: .venv/done $(EXTRACTED)
 # block benches and the tap-1 loop at the crossings of signoff/crossed/corners.toml, nominal, outside CI
 CROSSED := ss_cold,ss_cold_1v26,ff_hot,ss_bcs,ff_wcs
 
-.PHONY: crossed
 crossed: .venv/done $(EXTRACTED)
 	@status=0; \
 	for bench in ctle slicer dcc; do \
@@ -86,7 +85,7 @@ range_duty45 := duty=0.45
 range_duty55 := duty=0.55
 RANGE := lv_cold lv_hot hv_cold hv_hot duty45 duty55
 
-.PHONY: range $(RANGE:%=range-%)
+.PHONY: $(RANGE:%=range-%)
 range: $(RANGE:%=range-%)
 
 $(RANGE:%=range-%): range-%: .venv/done $(EXTRACTED)
@@ -97,7 +96,6 @@ logic: .venv/done
 	$(PYTHON) -m abateslicer.logic
 
 # rx_ctrl routed by ORFS on ihp-sg13g2 and timed at the slow and fast corners, in build/flow
-.PHONY: flow
 flow:
 	flow/run.sh build/flow
 

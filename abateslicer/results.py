@@ -40,12 +40,13 @@ ROW_KIND = {name: "schematic" for name in ("summer_headroom", "summer_tail_satur
 ROW_KIND["model_eye_agreement"] = "model against transistors"
 
 
-def rows(config):
+def rows(config, path=None):
     """Spec rows of a configuration and of the files that it includes, in order."""
-    table = tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text())
+    table = tomllib.loads((path or ROOT / "signoff" / f"{config}.toml").read_text())
+    included = table.get("include", [])
     found = []
-    if "include" in table:
-        found += tomllib.loads((ROOT / table["include"]).read_text()).get("spec", [])
+    for name in [included] if isinstance(included, str) else included:
+        found += rows(config, ROOT / name)
     return found + table.get("spec", [])
 
 

@@ -27,3 +27,9 @@ def test_log_without_verdicts_is_refused(tmp_path):
     log.write_text("SIGNOFF PASS dfe_half: 6 passed\n")
     with pytest.raises(SystemExit):
         results.verdicts(log)
+
+
+def test_rows_follow_a_list_of_includes():
+    names = [row["name"] for row in results.rows("dfe_half")]
+    assert names[0] == "tap1_loop"
+    assert [row["name"] for row in results.rows("crossed/dfe_half")] == names

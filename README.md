@@ -105,6 +105,9 @@ temperature range, power by block and the routed logic.
 ![Eye at the slicer input, long channel, tt](doc/img/eye_long_tt.png)
 ![Eye at the slicer input, short channel, tt](doc/img/eye_short_tt.png)
 
+The eyes are the differential slicer input of both halves (transistors, dfe_half extracted) in the lane_long and
+lane_short runs at tt of the CI run of 1f66f74, written by `make plots` from that run's folders.
+
 ## Set-up
 
 The lane needs `signoff`, the project's sign-off command, on the path. It judges every figure against the
