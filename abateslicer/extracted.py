@@ -4,11 +4,13 @@
     python -m abateslicer.extracted wiring EXTRACTED NET [NET ...]
 
 Magic writes every finger of a MOS as a device of its own, which made the tap-1 bench seven times slower than
-the schematic. merge joins fingers that sit between the same two nets with the same gate, bulk, model and
-every parameter (width, length, diffusion areas and perimeters, after turning a finger whose drain is the
-other's source) into one device with m set to their number, which simulates exactly as the fingers did.
-Joining them into one wide device with ng fingers was tried first: the kit's model then gave the summer's
-tail 21% less drain capacitance than the same fingers apart. Every capacitor and every other line is kept.
+the schematic. merge joins fingers that sit between the same two nets with the same gate, bulk, model, width
+and length (after turning a finger whose drain is the other's source) into one device with m set to their
+number. Edge fingers have larger diffusions than inner ones, so the joined device takes the mean of each
+diffusion area and perimeter: the junctions are linear in both, and m devices at the mean hold the same
+totals as the fingers. Joining them into one wide device with ng fingers was tried first: the kit's model then
+gave the summer's tail 21% less drain capacitance than the same fingers apart. Every capacitor and every other
+line is kept.
 
 wiring prints, for each net, every extracted capacitor on it, to ground and to other nets, in fF as the
 figure `NET_wiring_ff`. Device junction and gate capacitance stay in the models.
@@ -41,8 +43,11 @@ def capacitors(text):
     return found
 
 
+DIFFUSIONS = ("ad", "as", "pd", "ps")
+
+
 def merge(text):
-    """The netlist with equal parallel MOS fingers joined into one device with m fingers."""
+    """The netlist with parallel MOS fingers joined into one device with m fingers and mean diffusions."""
     joined = []
     for raw in text.splitlines():
         if raw.startswith("+") and joined:
@@ -64,19 +69,24 @@ def merge(text):
             drain, source = source, drain
             params["ad"], params["as"] = params.get("as", "0"), params.get("ad", "0")
             params["pd"], params["ps"] = params.get("ps", "0"), params.get("pd", "0")
+        diffusion = {key: value(params.pop(key, "0")) for key in DIFFUSIONS}
         key = (model, gate, bulk, ends, tuple(sorted(params.items())))
         if key not in groups:
-            groups[key] = {"line": [name, drain, gate, source, bulk, model], "params": params, "m": 0}
+            groups[key] = {"line": [name, drain, gate, source, bulk, model], "params": params, "m": 0,
+                           "sums": dict.fromkeys(DIFFUSIONS, 0.0)}
             out.append(key)
         groups[key]["m"] += count
+        for quantity in DIFFUSIONS:
+            groups[key]["sums"][quantity] += count * diffusion[quantity]
     lines = []
     for item in out:
         if isinstance(item, str):
             lines.append(item)
             continue
         group = groups[item]
-        params = [f"{key}={value}" for key, value in group["params"].items()]
-        lines.append(" ".join(group["line"] + params + [f"m={group['m']}"]))
+        means = [f"{quantity}={group['sums'][quantity] / group['m']:.6g}" for quantity in DIFFUSIONS]
+        params = [f"{key}={word}" for key, word in group["params"].items()]
+        lines.append(" ".join(group["line"] + means + params + [f"m={group['m']}"]))
     return "\n".join(lines) + "\n"
 
 

@@ -18,21 +18,44 @@ def devices(text):
     return [line.split() for line in text.splitlines() if "sg13_lv_nmos" in line]
 
 
+def params_of(device):
+    return dict(field.split("=") for field in device[6:])
+
+
 def test_equal_fingers_become_one_device_counted_by_m_whichever_way_they_face():
     merged = devices(extracted.merge(FINGERS))
     assert len(merged) == 3
     assert merged[0][:6] == ["X0", "d", "g", "s", "vss", "sg13_lv_nmos"]
-    params = dict(field.split("=") for field in merged[0][6:])
-    assert params == {"ad": "0.1p", "pd": "1u", "as": "0.2p", "ps": "2u", "w": "1u", "l": "0.13u",
-                      "pre_layout": "0", "m": "2"}
+    params = params_of(merged[0])
+    assert params["m"] == "2" and params["w"] == "1u" and params["l"] == "0.13u"
+    assert [float(params[key]) for key in ("ad", "as", "pd", "ps")] == pytest.approx([0.1e-12, 0.2e-12, 1e-6, 2e-6])
 
 
-def test_fingers_that_differ_stay_apart():
-    text = FINGERS.replace("X1 s g d vss sg13_lv_nmos ad=0.2p pd=2u as=0.1p ps=1u",
-                           "X1 s g d vss sg13_lv_nmos ad=0.2p pd=2u as=0.3p ps=1u")
+def test_edge_fingers_join_with_their_mean_diffusions_so_the_totals_hold():
+    text = FINGERS.replace("X1 s g d vss sg13_lv_nmos ad=0.2p pd=2u as=0.1p ps=1u w=1u l=0.13u pre_layout=0",
+                           "X1 s g d vss sg13_lv_nmos ad=0.2p pd=2u as=0.4p ps=5u w=1u l=0.13u pre_layout=0 m=3")
+    merged = devices(extracted.merge(text))
+    assert len(merged) == 3
+    params = params_of(merged[0])
+    assert params["m"] == "4"
+    # X1 faces the other way: its source is X0's drain
+    assert float(params["ad"]) == pytest.approx((0.1e-12 + 3 * 0.4e-12) / 4)
+    assert float(params["as"]) == pytest.approx((0.2e-12 + 3 * 0.2e-12) / 4)
+    assert float(params["pd"]) == pytest.approx((1e-6 + 3 * 5e-6) / 4)
+    assert float(params["ps"]) == pytest.approx((2e-6 + 3 * 2e-6) / 4)
+
+
+def test_fingers_of_another_width_stay_apart():
+    text = FINGERS.replace("X1 s g d vss sg13_lv_nmos ad=0.2p pd=2u as=0.1p ps=1u w=1u",
+                           "X1 s g d vss sg13_lv_nmos ad=0.2p pd=2u as=0.1p ps=1u w=1.5u")
     merged = devices(extracted.merge(text))
     assert len(merged) == 4
-    assert all(field != "m=2" for device in merged for field in device)
+    assert all(params_of(device)["m"] == "1" for device in merged)
+
+
+def test_an_unreadable_diffusion_is_refused():
+    with pytest.raises(ValueError):
+        extracted.merge(FINGERS.replace("ad=0.5p", "ad=large"))
 
 
 def test_other_lengths_and_other_gates_stay_apart_and_capacitors_stay():
