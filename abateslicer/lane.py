@@ -29,6 +29,8 @@ LEVELS = ["dfe_half", "rx_lane"]
 
 SETTLING = 50e-9
 COUNTED_BITS = 256
+# the last counted bit reaches the logic within a word_clk half period and one capture after the counted UIs
+TAIL = 12e-9
 TX_START = 1e-9
 EN_TIME = 6e-9
 RSTB_TIME = 10e-9
@@ -225,7 +227,7 @@ def demux_margins(table, vdd, t0, t1, figures):
 
 
 def run_lane(context, figures, channel, codes, sample_phase, clock_delay, pulse, taps, pad_pulse):
-    bits_total = int((SETTLING + COUNTED_BITS * UI + 30e-9) / UI)
+    bits_total = int((SETTLING + COUNTED_BITS * UI + TAIL) / UI)
     bits_sent = prbs.prbs7(bits_total)
     stop = TX_START + bits_total * UI
     figures["mos_devices"] = netlist.mos_count(context.setup(), "rx_lane")
@@ -236,6 +238,11 @@ def run_lane(context, figures, channel, codes, sample_phase, clock_delay, pulse,
         failed_lane(context.vdd, figures)
         raise
     figures["cpu_s_per_bit"] = cpu / bits_total
+    statistics = ngspice.statistics((folder / "lane.log").read_text())
+    figures["time_points_per_bit"] = statistics["points"] / bits_total
+    figures["iterations_per_bit"] = statistics["iterations"] / bits_total
+    figures["circuit_equations"] = statistics["equations"]
+    figures["cpu_ms_per_iteration"] = 1e3 * cpu / statistics["iterations"]
     table = ngspice.read_table(folder / "lane.txt", ["time", "pad", "even", "odd", "clk", "clkb", "supply"])
     try:
         lane_figures(table, context.vdd, bits_sent, sample_phase, pulse, taps, pad_pulse, figures)

@@ -1,6 +1,7 @@
 """Running ngspice on the kit, inside signoff's bench folders or on its own."""
 
 import os
+import re
 import subprocess
 import tomllib
 from pathlib import Path
@@ -84,6 +85,21 @@ def run(deck, folder, name="run", timeout_s=None):
         detail = failed[0] if failed else f"exit code {done.returncode}"
         raise SimulationError(f"{path}: {detail}")
     return log
+
+
+STATISTICS = {"points": "Transient timepoints", "iterations": "Transient iterations",
+              "equations": "Circuit Equations"}
+
+
+def statistics(log):
+    """Time points, Newton iterations and circuit equations of a transient, from the log of `rusage`."""
+    found = {}
+    for key, label in STATISTICS.items():
+        values = re.findall(rf"^{label} = (\d+)\s*$", log, re.MULTILINE)
+        if len(values) != 1:
+            raise SimulationError(f"the log gives {len(values)} lines of '{label}', not one")
+        found[key] = int(values[0])
+    return found
 
 
 def _is_number(word):

@@ -62,5 +62,6 @@ set wr_vecnames
 wrdata lane.txt pad even odd clk clkb ck supply v(word_clk) v(qde0) v(qde1) v(qde2) v(qde3) v(qdo0) v(qdo1) v(qdo2) v(qdo3)
 + v(xlane.dep) v(xlane.dop) v(xlane.xdmde.r) v(xlane.xdmdo.r) v(xlane.xdmde.x) v(xlane.xdmde.y) v(xlane.xdmdo.x) v(xlane.xdmdo.y)
 + v(xlane.clk_div2) v(xlane.clk_div4)
+rusage traniter tranpoints equations
 .endc
 .end

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from abateslicer import ngspice
 from abateslicer.ngspice import SimulationError, read_table
 
 GOOD = """ time                v(out)              i(vdd)
@@ -59,3 +60,24 @@ def test_garbled_file_raises(tmp_path, text):
 def test_values_are_floats(tmp_path):
     table = read_table(write(tmp_path, " time v(out)\n 0 1\n 1 2\n"))
     assert table["v(out)"].dtype == np.float64
+
+
+RUSAGE = """Transient iterations = 68325
+
+Transient timepoints = 18800
+
+Circuit Equations = 5926
+"""
+
+
+def test_statistics_are_read_from_rusage_lines():
+    assert ngspice.statistics("Note: x\n" + RUSAGE) == {"points": 18800, "iterations": 68325, "equations": 5926}
+
+
+def test_statistics_refuse_a_log_that_lacks_or_repeats_a_line():
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.statistics(RUSAGE.replace("Transient timepoints = 18800", ""))
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.statistics(RUSAGE + "Circuit Equations = 12\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.statistics(RUSAGE.replace("68325", "many"))
