@@ -339,14 +339,18 @@ def code_lines(name, code, vdd):
                    for bit, level in enumerate(stimulus.bit_levels(code, 4)))
 
 
-def pulse_responses(context, channel):
-    """Pulse response at the slicer input for every CTLE code, taps off."""
+PULSE_CODES = [range(0, 8), range(8, 16)]
+
+
+def pulse_responses(context, channel, codes):
+    """Pulse response at the slicer input for each CTLE code of codes, taps off, in one deck."""
     shape = stimulus.pulse(PULSE_START)
     text = (stimulus.pwl("vtxp", "txpe", shape) + stimulus.pwl("vtxn", "txne", stimulus.mirror(shape, 0.0))
+            + f".csparam first={codes[0]}\n.csparam last={codes[-1]}\n"
             + f".tran 5p {PULSE_START + PULSE_RECORD:g} 0 20p\n")
-    folder, _ = context.simulate("pulse", f"pulse_{channel}", text, channel=channel)
-    pulses = {}
-    for code in range(16):
+    folder, _ = context.simulate("pulse", f"pulse_{channel}_{codes[0]}", text, channel=channel)
+    pulses, pad = {}, None
+    for code in codes:
         table = ngspice.read_table(folder / f"pulse_{code}.txt", ["time", "out", "pad"])
         t = table["time"]
         baseline = measure.mean_between(t, table["out"], 0.5 * PULSE_START, PULSE_START)
@@ -498,20 +502,32 @@ def tap1_loop(context):
     return 1e12 * max(loops) if loops else 1e12 * 2 * UI
 
 
-def characterise(context, figures, channels, cases=None):
+def characterise(context, figures, channels, cases=None, lane=False):
     """Block simulations, the model fitted to them, and the codes that rx_ctrl trains on it for each channel.
 
     The model's own choice of codes only places the phase at which the logic trains; the sampling instant is
-    then the centre of the eye with the trained codes held.
+    then the centre of the eye with the trained codes held. The summer's saturation margins are figures of the
+    blocks bench, and the clock path's delay places the clock of a lane run.
     """
     # the pulse decks, the longest runs, go beside the other block runs, one ngspice thread each
-    with ThreadPoolExecutor(len(channels)) as pool:
-        jobs = {channel: pool.submit(pulse_responses, context, channel) for channel in channels}
+    with ThreadPoolExecutor(len(channels) * len(PULSE_CODES)) as pool:
+        jobs = {(channel, codes[0]): pool.submit(pulse_responses, context, channel, codes)
+                for channel in channels for codes in PULSE_CODES}
         tap1, tap2 = tap_weights(context, figures)
-        summer_margins(context, figures)
-        delay = clock_path(context, figures)
+        if lane:
+            delay = clock_path(context, figures)
+        else:
+            summer_margins(context, figures)
+            delay = None
         thr_codes, thr_levels, trim_step = thresholds(context, figures, figures["summer_cm_taps_0_v"])
-        responses = {channel: job.result() for channel, job in jobs.items()}
+        responses = {}
+        for channel in channels:
+            pulses, pad = {}, None
+            for codes in PULSE_CODES:
+                part, part_pad = jobs[(channel, codes[0])].result()
+                pulses.update(part)
+                pad = part_pad if part_pad is not None else pad
+            responses[channel] = (pulses, pad)
 
     results, peaks = {}, []
     for channel in channels:
@@ -576,7 +592,7 @@ def main(argv=None):
             characterise(context, figures, ["long", "short"], arguments.cases)
         else:
             channel = arguments.bench.split("_")[1]
-            table, codes, opening, pad, delay = characterise(context, figures, [channel])[channel]
+            table, codes, opening, pad, delay = characterise(context, figures, [channel], lane=True)[channel]
             run_lane(context, figures, channel, codes, opening.phase, delay, table.pulse(codes["ctle"]),
                      wordmodel.tap_weights(table, codes), pad)
     finally:

@@ -47,15 +47,18 @@ set num_threads=1
 set numdgt=15
 set wr_singlescale
 set wr_vecnames
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alterparam code = $code
+* codes first to last, from the stimulus
+let code = first
+while code <= last
+  alterparam code = $&code
   reset
   run
   let out = v(outp) - v(outn)
   let cm = (v(outp) + v(outn))/2
   let pad = v(padp) - v(padn)
-  wrdata pulse_{$code}.txt out cm pad
+  wrdata pulse_{$&code}.txt out cm pad
   destroy
+  let code = code + 1
 end
 .endc
 .end

@@ -256,5 +256,5 @@ def test_committed_delay_table(corner):
 
 
 def test_check_regenerates_committed_tables():
-    done = subprocess.run([sys.executable, str(SCRIPT), "--check", "--jobs", "1"], capture_output=True, text=True)
+    done = subprocess.run([sys.executable, str(SCRIPT), "--check", "--jobs", "3"], capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
