@@ -14,7 +14,7 @@ import os
 import re
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -529,7 +529,7 @@ def characterise(context, figures, channels, cases=None, lane=False):
                 pad = part_pad if part_pad is not None else pad
             responses[channel] = (pulses, pad)
 
-    results, peaks = {}, []
+    tables, peaks = {}, []
     for channel in channels:
         pulses, pad = responses[channel]
         peaks += [float(pulse.v.max()) for pulse in pulses.values()]
@@ -542,9 +542,19 @@ def characterise(context, figures, channels, cases=None, lane=False):
         if cases:
             wordmodel.write_table(table, Path(cases) / f"model_{channel}_{context.corner}.json",
                                   TABLE_NOTE.format(channel=channel, corner=context.corner))
+        tables[channel] = (table, path)
 
-        # training on the model in Icarus, then the eye with every trained code held
-        trained = training.train(path, context.folder / f"train_{channel}", seed=TRAIN_SEED)
+    # training on the model in Icarus, both channels at once; each in a process of its own, because the cocotb
+    # runner takes the simulator's python path from sys.path
+    with ProcessPoolExecutor(len(channels)) as pool:
+        jobs = {channel: pool.submit(training.train, path, context.folder / f"train_{channel}", seed=TRAIN_SEED)
+                for channel, (_, path) in tables.items()}
+        runs = {channel: job.result() for channel, job in jobs.items()}
+
+    # the eye with every trained code held
+    results = {}
+    for channel in channels:
+        table, trained = tables[channel][0], runs[channel]
         codes = trained["codes"]
         opening = wordmodel.trained_opening(table, codes)
         figures[f"train_status_{channel}"] = trained["status"]
@@ -556,7 +566,7 @@ def characterise(context, figures, channels, cases=None, lane=False):
         figures[f"eye_worst_{channel}_mv"] = 1e3 * opening.eye
         figures[f"main_cursor_{channel}_mv"] = 1e3 * float(table.pulse(codes["ctle"]).at(opening.phase))
         figures[f"dlev_{channel}_mv"] = 1e3 * (table.threshold_v(codes["thr"]) - table.thr_v[0])
-        results[channel] = (table, codes, opening, pad, delay)
+        results[channel] = (table, codes, opening, responses[channel][1], delay)
 
     # the threshold's reach over the largest main cursor of either channel at this corner
     if len(channels) == 2:
