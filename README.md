@@ -114,11 +114,13 @@ The lane needs `signoff`, the project's sign-off command, on the path. It judges
 locked limits, and only a last line of SIGNOFF PASS is signed off. It also needs ngspice 45, Icarus Verilog,
 Yosys with read_slang, Magic, Netgen, KLayout, OpenROAD with OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME`
 (default `/opt/orfs/flow`) and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Python packages,
-cocotb, gdstk and the klayout module among them, go into `.venv`:
+cocotb, gdstk and the klayout module among them, go into `.venv`. On a fresh machine, two commands are enough.
+The first sets up `.venv`, draws and extracts dfe_half, and runs the lane at tt over the long channel with
+every figure printed:
 
-    make .venv/done
+    make lane
 
-Then run the tests as CI does (unit tests, then `signoff run` on each configuration in `signoff/`, whole):
+The second runs the tests as CI does (unit tests, then `signoff run` on each configuration in `signoff/`, whole):
 
     make test
 
