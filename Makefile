@@ -8,7 +8,7 @@ GDS := build/gds/dfe_half.gds
 EXTRACTED := build/extracted/dfe_half_merged.spice
 LEAVES := bias rx_term ctle summer slicer demux4 clkdiv dcc
 
-.PHONY: all test unit gds extract layout signoff lane lane-short blocks tap1 layout-plot logic flow range crossed cases channels tables plots power results clean
+.PHONY: all test unit gds extract layout signoff lane lane-short blocks tap1 layout-plot logic flow range crossed drift timestep cases channels tables plots power results clean
 
 all: test
 
@@ -90,6 +90,29 @@ range: $(RANGE:%=range-%)
 
 $(RANGE:%=range-%): range-%: .venv/done $(EXTRACTED)
 	signoff sim signoff/abateslicer.toml lane_long --corner tt $(addprefix --at ,$(range_$*)) --out build/signoff/range/$*
+
+# lane_long with tt devices trained at one end of the temperature range and run at the other, outside CI: the
+# codes, sampling phase and clock placement come from the blocks and training at train_temp
+drift_cold_to_hot := train_temp=-40 temp=125
+drift_hot_to_cold := train_temp=125 temp=-40
+DRIFT := cold_to_hot hot_to_cold
+
+.PHONY: $(DRIFT:%=drift-%)
+drift: $(DRIFT:%=drift-%)
+
+$(DRIFT:%=drift-%): drift-%: .venv/done $(EXTRACTED)
+	signoff sim signoff/abateslicer.toml lane_long --corner tt $(addprefix --at ,$(drift_$*)) --out build/signoff/drift/$*
+
+# both lanes with tt devices at 1.14 V and 125 C, where an earlier revision stopped with "timestep too small",
+# at five bench clock duties each, outside CI (make -k -j5 timestep)
+TIMESTEP := $(foreach channel,long short,$(foreach duty,0.45 0.475 0.5 0.525 0.55,$(channel)_$(duty)))
+
+.PHONY: $(TIMESTEP:%=timestep-%)
+timestep: $(TIMESTEP:%=timestep-%)
+
+$(TIMESTEP:%=timestep-%): timestep-%: .venv/done $(EXTRACTED)
+	signoff sim signoff/abateslicer.toml lane_$(word 1,$(subst _, ,$*)) --corner tt --at vdd=1.14 --at temp=125 \
+		--at duty=$(word 2,$(subst _, ,$*)) --out build/signoff/timestep/$*
 
 # the cocotb regression of rx_ctrl around the model, and the reset test
 logic: .venv/done

@@ -1,11 +1,13 @@
 """Lane script: block simulations, the model, and the transistor lane.
 
     python -m abateslicer.lane blocks|lane_long|lane_short [--corner tt] [--cells FILE]
-        [--vdd 1.14] [--temp 125] [--duty 0.45]
+        [--vdd 1.14] [--temp 125] [--duty 0.45] [--train-temp -40]
 
-Under signoff the corner, header and cell netlist come from $SIGNOFF_*, and the supply, temperature and bench
-clock duty from $SIGNOFF_VDD, $SIGNOFF_TEMP and $SIGNOFF_DUTY (`--at`); outside it, from the options, the
-locked corner and the project's circuits (or --cells).
+Under signoff the corner, header and cell netlist come from $SIGNOFF_*, and the supply, temperature, bench
+clock duty and training temperature from $SIGNOFF_VDD, $SIGNOFF_TEMP, $SIGNOFF_DUTY and $SIGNOFF_TRAIN_TEMP
+(`--at`); outside it, from the options, the locked corner and the project's circuits (or --cells). With a
+training temperature, a lane run takes its codes, sampling phase and clock placement from the blocks and the
+training at that temperature, and then runs the transistor lane at its own.
 """
 
 import argparse
@@ -76,6 +78,8 @@ class Context:
             name.append(f"{arguments.temp:g}c")
         if arguments.duty != 0.5:
             name.append(f"duty{100 * arguments.duty:g}")
+        if getattr(arguments, "train_temp", None) is not None:
+            name.append(f"trained{arguments.train_temp:g}c")
         folder = ROOT / "build" / "lane" / "_".join(name)
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
@@ -86,6 +90,14 @@ class Context:
         else:
             cells.write_text("".join((ROOT / "circuits" / f"{cell}.spice").read_text() for cell in CELLS))
         return cls(arguments.corner, folder, header, cells, arguments.vdd, arguments.temp, arguments.duty)
+
+    def at_temperature(self, temp, name):
+        """The same corner, supply and cells at another temperature, working in a subfolder."""
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(retemper(self.header.read_text(), temp))
+        return Context(self.corner, folder, header, self.cells, self.vdd, temp, self.duty)
 
     def netlists(self):
         """Where each cell and level comes from: the bench's netlist (a layout's extraction or the cell's
@@ -125,6 +137,16 @@ def header_at(corner, vdd=None, temp=None):
         elif vdd is not None and line.startswith(".param vdd="):
             line = f".param vdd={vdd:g}"
         lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def retemper(header, temp):
+    """A model header with its one .temp line set to temp."""
+    lines = header.splitlines()
+    found = [index for index, line in enumerate(lines) if line.lower().startswith(".temp ")]
+    if len(found) != 1:
+        raise ValueError(f"the header has {len(found)} .temp lines, not one")
+    lines[found[0]] = f".temp {temp:g}"
     return "\n".join(lines) + "\n"
 
 
@@ -589,7 +611,9 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, help="supply in place of the corner's, V")
     parser.add_argument("--temp", type=float, help="temperature in place of the corner's, C")
     parser.add_argument("--duty", type=float, default=0.5, help="bench clock duty, 0.45 for 45%%")
+    parser.add_argument("--train-temp", type=float, help="temperature of the blocks and the training, C (lanes)")
     arguments = parser.parse_args(argv)
+    train_temp = os.environ.get("SIGNOFF_TRAIN_TEMP") if os.environ.get("SIGNOFF_HEADER") else arguments.train_temp
     context = Context.from_arguments(arguments)
     figures = Figures()
     figures["vdd_v"] = context.vdd
@@ -602,7 +626,11 @@ def main(argv=None):
             characterise(context, figures, ["long", "short"], arguments.cases)
         else:
             channel = arguments.bench.split("_")[1]
-            table, codes, opening, pad, delay = characterise(context, figures, [channel], lane=True)[channel]
+            trainer = context
+            if train_temp is not None:
+                figures["train_temp_c"] = float(train_temp)
+                trainer = context.at_temperature(float(train_temp), "trained")
+            table, codes, opening, pad, delay = characterise(trainer, figures, [channel], lane=True)[channel]
             run_lane(context, figures, channel, codes, opening.phase, delay, table.pulse(codes["ctle"]),
                      wordmodel.tap_weights(table, codes), pad)
     finally:

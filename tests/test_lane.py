@@ -273,3 +273,19 @@ def test_codes_and_enables_of_the_lane_follow_the_supply_of_the_point():
     for source in ("ven en", "vrstb rstb"):
         line = next(line for line in text.splitlines() if line.startswith(source))
         assert line.endswith(" 1.14)")
+
+
+HEADER = "* tt\n.lib models mos_tt\n.temp 25\n.param vdd=1.2\n"
+
+
+def test_retemper_sets_the_one_temperature_line_and_keeps_the_rest():
+    text = lane.retemper(HEADER, -40)
+    assert ".temp -40\n" in text and ".temp 25" not in text
+    assert text.replace(".temp -40", ".temp 25") == HEADER
+
+
+def test_retemper_refuses_a_header_without_or_with_two_temperatures():
+    with pytest.raises(ValueError):
+        lane.retemper(HEADER.replace(".temp 25\n", ""), 125)
+    with pytest.raises(ValueError):
+        lane.retemper(HEADER + ".temp 27\n", 125)
