@@ -386,6 +386,31 @@ def summer_margins(context, figures):
     figures["summer_dac_margin_mv"] = 1e3 * worst["dac"]
 
 
+TRANSFER_CODE = 0
+
+
+def front_end_transfer(context, figures):
+    """Dc transfer of the ctle and of the summer with taps off, and the compression of each at the pads' full
+    differential level. Returns the summer's, its output against its input, as a model.Transfer.
+
+    The ctle runs at its bottom code, whose dc gain is the highest, so the summer's input reaches past the
+    main pair's saturation.
+    """
+    folder, _ = context.simulate("transfer", "transfer", f".param code={TRANSFER_CODE}\n")
+    table = ngspice.read_table(folder / "transfer.txt", ["pad", "ctle", "out"])
+    try:
+        ctle = model.Transfer(table["pad"], table["ctle"])
+        summer = model.Transfer(table["ctle"], table["out"])
+    except model.ModelError as error:
+        raise SimulationError(f"{folder / 'transfer.txt'}: {error}") from None
+    summer_input = ctle.output_at(2 * PAD_SWING) - ctle.offset_v
+    figures["ctle_compression_pct"] = model.compression_pct(2 * PAD_SWING, ctle)
+    figures["summer_compression_pct"] = model.compression_pct(summer_input, summer)
+    figures["summer_gain"] = summer.gain_v_per_v
+    figures["summer_limit_mv"] = 1e3 * (summer.output_v[-1] - summer.offset_v)
+    return summer
+
+
 def clock_path(context, figures):
     """Delay and duty error of the clock path with the lane's loads, and the loop's settling from en."""
     vdd = context.vdd
@@ -504,6 +529,7 @@ def characterise(context, figures, channels, cases=None):
         summer_margins(context, figures)
         delay = clock_path(context, figures)
         thr_codes, thr_levels, trim_step = thresholds(context, figures, figures["summer_cm_taps_0_v"])
+        front_end_transfer(context, figures)
         responses = {channel: job.result() for channel, job in jobs.items()}
 
     results, peaks = {}, []

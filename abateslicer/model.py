@@ -45,6 +45,67 @@ class Pulse:
         return float(self.t[np.argmax(self.v)])
 
 
+SMALL_SIGNAL_V = 20e-3
+
+
+@dataclass
+class Transfer:
+    """Large-signal dc transfer of one stage, differential output against differential input, in volts.
+
+    Only the part that rises on both sides of zero input is kept, so the curve can be inverted.
+    """
+
+    input_v: np.ndarray
+    output_v: np.ndarray
+
+    def __post_init__(self):
+        x = np.asarray(self.input_v, dtype=float)
+        y = np.asarray(self.output_v, dtype=float)
+        if x.ndim != 1 or x.shape != y.shape or x.size < 5 or not np.all(np.isfinite(np.concatenate((x, y)))):
+            raise ModelError("a transfer needs at least five finite points, one output for each input")
+        if np.any(np.diff(x) <= 0) or not x[0] < 0 < x[-1]:
+            raise ModelError("a transfer needs increasing inputs on both sides of zero")
+
+        # a sweep past saturation can end flat or falling by microvolts
+        zero = int(np.argmin(np.abs(x)))
+        low = high = zero
+        while low > 0 and y[low - 1] < y[low]:
+            low -= 1
+        while high < x.size - 1 and y[high + 1] > y[high]:
+            high += 1
+        self.input_v, self.output_v = x[low:high + 1], y[low:high + 1]
+
+        small = np.abs(self.input_v) <= SMALL_SIGNAL_V
+        if np.count_nonzero(small) < 3 or not self.input_v[0] < 0 < self.input_v[-1]:
+            raise ModelError("the transfer does not rise through zero input")
+        self.gain_v_per_v = float(np.polyfit(self.input_v[small], self.output_v[small], 1)[0])
+        self.offset_v = float(np.interp(0.0, self.input_v, self.output_v))
+
+    def output_at(self, input_v):
+        """F(v), held at its end values beyond the sweep."""
+        return np.interp(input_v, self.input_v, self.output_v)
+
+    def input_at(self, output_v):
+        """F^-1(y), held at the sweep's ends beyond the output range."""
+        return np.interp(output_v, self.output_v, self.input_v)
+
+
+def compressed_v(linear_v, transfer):
+    """y = F(x / G) - F(0): the level that the stage gives where its small-signal gain G alone would give x."""
+    return transfer.output_at(np.asarray(linear_v, dtype=float) / transfer.gain_v_per_v) - transfer.offset_v
+
+
+def linearised_v(level_v, transfer):
+    """x = G F^-1(y + F(0)), the inverse of compressed_v."""
+    return transfer.gain_v_per_v * transfer.input_at(np.asarray(level_v, dtype=float) + transfer.offset_v)
+
+
+def compression_pct(input_v, transfer):
+    """How far F(v) falls short of G v, in percent of G v."""
+    linear = transfer.gain_v_per_v * input_v
+    return 100 * (1 - (transfer.output_at(input_v) - transfer.offset_v) / linear)
+
+
 def post_cursors(pulse):
     return int(np.ceil((pulse.t[-1] - pulse.t[0]) / UI))
 

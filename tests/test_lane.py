@@ -111,6 +111,43 @@ def test_a_clock_that_stops_midway_never_settles():
     assert figures["duty_error_pct"] == 50
 
 
+def transfer_table(path, ctle_gain=0.8, cubic=0.3, gain=1.25, limit=0.27):
+    pad = np.round(np.arange(-0.6, 0.6001, 0.01), 6)
+    ctle = ctle_gain * (pad - cubic * pad ** 3)
+    write_table(path, {"pad": pad, "ctle": ctle, "out": limit * np.tanh(gain * ctle / limit)})
+
+
+def test_front_end_transfer_gives_each_stage_its_compression(tmp_path):
+    transfer_table(tmp_path / "transfer.txt")
+    figures = lane.Figures()
+    summer_transfer = lane.front_end_transfer(FakeContext(tmp_path), figures)
+    assert figures["ctle_compression_pct"] == pytest.approx(100 * 0.3 * 0.4 ** 2, abs=0.05)
+    summer_input = 0.8 * (0.4 - 0.3 * 0.4 ** 3)
+    expected = 100 * (1 - 0.27 * np.tanh(1.25 * summer_input / 0.27) / (1.25 * summer_input))
+    assert figures["summer_compression_pct"] == pytest.approx(expected, abs=0.1)
+    assert figures["summer_gain"] == pytest.approx(1.25, rel=2e-3)
+    assert figures["summer_limit_mv"] == pytest.approx(270 * np.tanh(1.25 * 0.8 * (0.6 - 0.3 * 0.6 ** 3) / 0.27),
+                                                       abs=0.1)
+    assert model.compressed_v(0.27, summer_transfer) == pytest.approx(0.27 * np.tanh(1.0), rel=2e-3)
+
+    # the stages swapped in the table give the other stage the compression
+    transfer_table(tmp_path / "transfer.txt", cubic=-0.3)
+    assert lane.front_end_transfer(FakeContext(tmp_path), figures) is not None
+    assert figures["ctle_compression_pct"] == pytest.approx(-100 * 0.3 * 0.4 ** 2, abs=0.05)
+
+
+def test_a_missing_or_garbled_transfer_fails(tmp_path):
+    (tmp_path / "transfer.txt").write_text("pad ctle\n0 0\n0.1 0.08\n")
+    with pytest.raises(lane.SimulationError):
+        lane.front_end_transfer(FakeContext(tmp_path), lane.Figures())
+    transfer_table(tmp_path / "transfer.txt", gain=-1.25)
+    with pytest.raises(lane.SimulationError):
+        lane.front_end_transfer(FakeContext(tmp_path), lane.Figures())
+    (tmp_path / "transfer.txt").unlink()
+    with pytest.raises(lane.SimulationError):
+        lane.front_end_transfer(FakeContext(tmp_path), lane.Figures())
+
+
 def test_a_lane_that_ngspice_could_not_finish_still_prints_failing_figures():
     figures = lane.Figures()
     lane.failed_lane(VDD, figures)

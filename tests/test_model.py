@@ -110,3 +110,47 @@ def test_bad_pulses_and_short_bit_records_fail():
     pulse = cursor_pulse([0.01, 0.20, 0.08])
     with pytest.raises(model.ModelError):
         model.prbs_levels(pulse, 5 * UI, prbs.prbs7(20), (0.0, 0.0), np.arange(0, 20))
+
+
+def tanh_transfer(gain, limit, offset=0.0, step=2e-3, span=0.6):
+    """A stage that saturates at +/-limit: F(v) = limit tanh(gain v / limit) + offset."""
+    v = np.arange(-span, span + step / 2, step)
+    return model.Transfer(v, limit * np.tanh(gain * v / limit) + offset)
+
+
+def test_transfer_gain_and_compression_of_a_tanh_stage():
+    transfer = tanh_transfer(1.25, 0.27)
+    assert transfer.gain_v_per_v == pytest.approx(1.25, rel=2e-3)
+    assert model.compressed_v(0.27, transfer) == pytest.approx(0.27 * np.tanh(1.0), rel=2e-3)
+    assert model.compressed_v(-0.27, transfer) == pytest.approx(-0.27 * np.tanh(1.0), rel=2e-3)
+    assert model.compressed_v(0.01, transfer) == pytest.approx(0.01, rel=2e-3)
+    assert model.compression_pct(0.27 / 1.25, transfer) == pytest.approx(100 * (1 - np.tanh(1.0)), abs=0.2)
+    levels = np.array([-0.25, -0.1, 0.0, 0.05, 0.2, 0.26])
+    assert np.allclose(model.compressed_v(model.linearised_v(levels, transfer), transfer), levels, atol=1e-5)
+    assert model.linearised_v(0.2, transfer) == pytest.approx(0.27 * np.arctanh(0.2 / 0.27), rel=2e-3)
+
+
+def test_transfer_offset_is_taken_out_and_a_falling_end_is_dropped():
+    v = np.arange(-0.6, 0.601, 2e-3)
+    output = 0.27 * np.tanh(1.25 * v / 0.27) + 0.004
+    output[v > 0.5] -= 1e-4 * (v[v > 0.5] - 0.5) / 2e-3
+    transfer = model.Transfer(v, output)
+    assert model.compressed_v(0.0, transfer) == pytest.approx(0.0, abs=1e-9)
+    assert transfer.input_v[-1] == pytest.approx(0.5, abs=2e-3)
+    assert model.linearised_v(0.27, transfer) == pytest.approx(1.25 * 0.5, rel=1e-2)
+
+
+def test_garbled_transfers_fail():
+    v = np.linspace(-0.3, 0.3, 61)
+    for bad in ([np.nan] + list(v[1:]), v[::-1]):
+        with pytest.raises(model.ModelError):
+            model.Transfer(bad, np.tanh(v))
+    with pytest.raises(model.ModelError):
+        model.Transfer(v, np.tanh(v)[:-1])
+    with pytest.raises(model.ModelError):
+        model.Transfer(v + 0.31, np.tanh(v))
+    with pytest.raises(model.ModelError):
+        model.Transfer(v, -np.tanh(v))
+    with pytest.raises(model.ModelError):
+        model.Transfer(v, np.zeros_like(v))
+
