@@ -224,7 +224,7 @@ def demux_margins(table, vdd, t0, t1, figures):
         figures[f"{stage}_hold_ps"] = 1e12 * min(hold for _, hold in margins)
 
 
-def run_lane(context, figures, channel, codes, sample_phase, clock_delay, pulse, taps, pad_pulse):
+def run_lane(context, figures, channel, codes, sample_phase, clock_delay, pulse, taps, pad_pulse, transfer):
     bits_total = int((SETTLING + COUNTED_BITS * UI + 30e-9) / UI)
     bits_sent = prbs.prbs7(bits_total)
     stop = TX_START + bits_total * UI
@@ -238,7 +238,7 @@ def run_lane(context, figures, channel, codes, sample_phase, clock_delay, pulse,
     figures["cpu_s_per_bit"] = cpu / bits_total
     table = ngspice.read_table(folder / "lane.txt", ["time", "pad", "even", "odd", "clk", "clkb", "supply"])
     try:
-        lane_figures(table, context.vdd, bits_sent, sample_phase, pulse, taps, pad_pulse, figures)
+        lane_figures(table, context.vdd, bits_sent, sample_phase, pulse, taps, pad_pulse, transfer, figures)
     finally:
         (folder / "figures.json").write_text(json.dumps(figures.values, indent=1))
     return table
@@ -258,8 +258,12 @@ def no_margins(figures):
         figures[f"{stage}_hold_ps"] = 0.0
 
 
-def lane_figures(table, vdd, bits_sent, sample_phase, pulse, taps, pad_pulse, figures):
-    """Every figure of a lane run; a stopped clock or a closed eye gives failing values, never a gap."""
+def lane_figures(table, vdd, bits_sent, sample_phase, pulse, taps, pad_pulse, transfer, figures):
+    """Every figure of a lane run; a stopped clock or a closed eye gives failing values, never a gap.
+
+    The model's levels carry the summer's compression (transfer), and the linear model's eye is printed beside
+    them.
+    """
     t = table["time"]
     counting = TX_START + SETTLING
     window = (counting, counting + COUNTED_BITS * UI)
@@ -267,23 +271,29 @@ def lane_figures(table, vdd, bits_sent, sample_phase, pulse, taps, pad_pulse, fi
 
     # eye at the slicer inputs on the slicer clock edges, and the model on the same bits and phases
     instants = sampling_instants(table, vdd, sample_phase, bits_sent, counting)
-    values, bits, levels = [], [], []
+    values, bits, levels, linear = [], [], [], []
     for half, (times, index, phase) in instants.items():
         values.append(measure.sample(t, table[half], times) if times.size else np.zeros(0))
         bits.append(bits_sent[index])
-        levels.append(model.prbs_levels(pulse, phase, bits_sent, taps, index) if index.size else np.zeros(0))
+        if index.size:
+            levels.append(model.prbs_levels(pulse, phase, bits_sent, taps, index, transfer))
+            linear.append(model.prbs_levels(pulse, phase, bits_sent, taps, index))
         figures[f"sample_phase_{half}_ps"] = 1e12 * phase
     bits = np.concatenate(bits)
     if 0 < bits.sum() < bits.size:
         eye = measure.eye_opening(np.concatenate(values), bits)
         eye_model = measure.eye_opening(np.concatenate(levels), bits)
+        eye_linear = measure.eye_opening(np.concatenate(linear), bits)
     else:
         index = np.arange(64, 192)
         eye = -vdd
-        eye_model = measure.eye_opening(model.prbs_levels(pulse, sample_phase, bits_sent, taps, index),
+        eye_model = measure.eye_opening(model.prbs_levels(pulse, sample_phase, bits_sent, taps, index, transfer),
                                         bits_sent[index])
+        eye_linear = measure.eye_opening(model.prbs_levels(pulse, sample_phase, bits_sent, taps, index),
+                                         bits_sent[index])
     figures["eye_mv"] = 1e3 * eye
     figures["eye_model_mv"] = 1e3 * eye_model
+    figures["eye_model_linear_mv"] = 1e3 * eye_linear
     figures["eye_error_pct"] = 100 * abs(eye_model - eye) / max(abs(eye), 1e-3)
 
     # clock path from its static start: a stopped clock never settles and has a duty error of 50%
@@ -529,7 +539,7 @@ def characterise(context, figures, channels, cases=None):
         summer_margins(context, figures)
         delay = clock_path(context, figures)
         thr_codes, thr_levels, trim_step = thresholds(context, figures, figures["summer_cm_taps_0_v"])
-        front_end_transfer(context, figures)
+        transfer = front_end_transfer(context, figures)
         responses = {channel: job.result() for channel, job in jobs.items()}
 
     results, peaks = {}, []
@@ -559,7 +569,7 @@ def characterise(context, figures, channels, cases=None):
         figures[f"eye_worst_{channel}_mv"] = 1e3 * opening.eye
         figures[f"main_cursor_{channel}_mv"] = 1e3 * float(table.pulse(codes["ctle"]).at(opening.phase))
         figures[f"dlev_{channel}_mv"] = 1e3 * (table.threshold_v(codes["thr"]) - table.thr_v[0])
-        results[channel] = (table, codes, opening, pad, delay)
+        results[channel] = (table, codes, opening, pad, delay, transfer)
 
     # the threshold's reach over the largest main cursor of either channel at this corner
     if len(channels) == 2:
@@ -595,9 +605,9 @@ def main(argv=None):
             characterise(context, figures, ["long", "short"], arguments.cases)
         else:
             channel = arguments.bench.split("_")[1]
-            table, codes, opening, pad, delay = characterise(context, figures, [channel])[channel]
+            table, codes, opening, pad, delay, transfer = characterise(context, figures, [channel])[channel]
             run_lane(context, figures, channel, codes, opening.phase, delay, table.pulse(codes["ctle"]),
-                     wordmodel.tap_weights(table, codes), pad)
+                     wordmodel.tap_weights(table, codes), pad, transfer)
     finally:
         figures.print()
 

@@ -111,7 +111,12 @@ def post_cursors(pulse):
 
 
 def worst_eye(pulse, phase, taps):
-    """Peak-distortion vertical opening (differential, peak to peak) with DFE weights taps[0], taps[1]."""
+    """Peak-distortion vertical opening (differential, peak to peak) with DFE weights taps[0], taps[1].
+
+    The summer's compression is left out. The margin is decided at the eye's edges, where the slicer input is a
+    few tens of mV and the summer is linear, so the compression would enter only through linearised cursors,
+    which widen the eye and are least certain where fast edges carry the summer past its dc transfer.
+    """
     k, h = pulse.cursors(phase, post_cursors(pulse))
     residual = h.copy()
     for index, weight in enumerate(taps, start=1):
@@ -120,16 +125,26 @@ def worst_eye(pulse, phase, taps):
     return 2 * (h[k == 0][0] - isi)
 
 
-def prbs_levels(pulse, phase, bits, taps, indices):
-    """y[n] at the slicer input for the sent bits, by superposition, with the DFE fed by the sent bits."""
+def prbs_levels(pulse, phase, bits, taps, indices, transfer=None):
+    """y[n] at the slicer input for the sent bits, by superposition, with the DFE fed by the sent bits.
+
+    Given the summer's transfer, the cursors are linearised, superposed, and compressed again before the taps,
+    whose currents join the main pair's in the summer's loads. The pulse deck's single bit is compressed at its
+    peak as well, which is why the cursors are linearised first. A cursor above the summer's dc limit, which
+    fast edges reach at the short channel's high CTLE codes, is held at the end of the sweep.
+    """
     symbols = 2 * np.asarray(bits, dtype=float) - 1
     k, h = pulse.cursors(phase, post_cursors(pulse))
     n = np.asarray(indices)
     if n.max() - k.min() >= len(symbols) or n.min() - max(k.max(), len(taps)) < 0:
         raise ModelError("the bits do not cover the pulse response around the compared bits")
+    if transfer is not None:
+        h = linearised_v(h, transfer)
     y = np.zeros(n.size)
     for shift, value in zip(k, h):
         y += value * symbols[n - shift]
+    if transfer is not None:
+        y = compressed_v(y, transfer)
     for index, weight in enumerate(taps, start=1):
         y -= weight * symbols[n - index]
     return y

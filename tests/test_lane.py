@@ -12,6 +12,11 @@ def pulse():
     return model.Pulse(t, 0.3 * np.exp(-((t - 3e-9) / 0.6e-9) ** 2))
 
 
+def summer(gain=1.25, limit=0.27):
+    v = np.arange(-0.45, 0.4501, 4e-3)
+    return model.Transfer(v, limit * np.tanh(gain * v / limit))
+
+
 def test_pad_offset_finds_a_known_baseline_shift():
     bits = prbs.prbs7(120)
     t = np.arange(0, 90e-9, 10e-12)
@@ -79,7 +84,7 @@ def stopped_lane(stop=300e-9):
 def test_a_stopped_lane_prints_every_figure_as_a_failure():
     bits = prbs.prbs7(360)
     figures = lane.Figures()
-    lane.lane_figures(stopped_lane(), VDD, bits, 3e-9, pulse(), (0.0, 0.0), pulse(), figures)
+    lane.lane_figures(stopped_lane(), VDD, bits, 3e-9, pulse(), (0.0, 0.0), pulse(), summer(), figures)
     values = figures.values
     assert values["errors"] == lane.COUNTED_BITS and values["bits"] == lane.COUNTED_BITS
     assert values["eye_mv"] < 0
@@ -87,7 +92,7 @@ def test_a_stopped_lane_prints_every_figure_as_a_failure():
     assert values["dcc_settling_ns"] == pytest.approx(1e9 * (300e-9 - lane.EN_TIME), rel=1e-3)
     assert values["word_setup_ps"] == 0 and values["retime_hold_ps"] == 0
     assert values["energy_pj_per_bit"] == pytest.approx(1.2e-3 * UI * 1e12, rel=1e-6)
-    for name in ["eye_model_mv", "eye_error_pct", "pad_offset_mv", "latency_bits"]:
+    for name in ["eye_model_mv", "eye_model_linear_mv", "eye_error_pct", "pad_offset_mv", "latency_bits"]:
         assert name in values
 
 
@@ -95,7 +100,7 @@ def test_a_lane_table_without_its_columns_fails():
     table = stopped_lane()
     del table["v(word_clk)"]
     with pytest.raises(KeyError):
-        lane.lane_figures(table, VDD, prbs.prbs7(360), 3e-9, pulse(), (0.0, 0.0), pulse(), lane.Figures())
+        lane.lane_figures(table, VDD, prbs.prbs7(360), 3e-9, pulse(), (0.0, 0.0), pulse(), summer(), lane.Figures())
 
 
 def test_a_clock_that_stops_midway_never_settles():
@@ -106,9 +111,43 @@ def test_a_clock_that_stops_midway_never_settles():
     table["clk"] = np.where(running & (phase < 0.5), VDD, 0.0)
     table["clkb"] = np.where(running & (phase >= 0.5), VDD, 0.0)
     figures = lane.Figures()
-    lane.lane_figures(table, VDD, prbs.prbs7(360), 3e-9, pulse(), (0.0, 0.0), pulse(), figures)
+    lane.lane_figures(table, VDD, prbs.prbs7(360), 3e-9, pulse(), (0.0, 0.0), pulse(), summer(), figures)
     assert figures["dcc_settling_ns"] == pytest.approx(1e9 * (300e-9 - lane.EN_TIME), rel=1e-3)
     assert figures["duty_error_pct"] == 50
+
+
+def running_lane(bits, phase, levels_of, stop=300e-9):
+    """A lane table whose slicer clocks sample every bit at phase and whose slicer inputs hold levels_of(index)
+    there, even bits on clk."""
+    table = stopped_lane(stop)
+    t = np.round(np.arange(0, stop, 10e-12), 15)
+    table = {name: np.interp(t, table["time"], values) for name, values in table.items()}
+    table["time"] = t
+    rises = lane.TX_START + phase + UI * np.arange(int((stop - lane.TX_START - phase) / UI) - 1)
+    for half, clock, first in (("even", "clk", 0), ("odd", "clkb", 1)):
+        own = rises[first::2]
+        edges = np.concatenate([[0.0]] + [[r - 10e-12, r + 10e-12, r + UI - 10e-12, r + UI + 10e-12] for r in own])
+        levels = np.concatenate([[0.0]] + [[0.0, VDD, VDD, 0.0] for _ in own])
+        table[clock] = np.interp(t, edges, levels)
+        index = np.round((own - lane.TX_START - phase) / UI).astype(int)
+        inside = (index >= 16) & (index < len(bits) - 4)
+        table[half] = np.interp(t, own[inside], levels_of(index[inside]))
+    return table
+
+
+def test_the_model_eye_of_a_lane_run_carries_the_summer_compression():
+    bits = prbs.prbs7(360)
+    phase, taps, transfer = 3e-9, (0.05, 0.0), summer()
+    table = running_lane(bits, phase, lambda index: model.prbs_levels(pulse(), phase, bits, taps, index, transfer))
+    figures = lane.Figures()
+    lane.lane_figures(table, VDD, bits, phase, pulse(), taps, pulse(), transfer, figures)
+    assert figures["sample_phase_even_ps"] == pytest.approx(3000.0, abs=0.01)
+    assert figures["eye_error_pct"] == pytest.approx(0.0, abs=1e-3)
+
+    index = np.arange(64, 320)
+    linear = measure.eye_opening(model.prbs_levels(pulse(), phase, bits, taps, index), bits[index])
+    assert figures["eye_model_linear_mv"] == pytest.approx(1e3 * linear, rel=0.02)
+    assert figures["eye_model_linear_mv"] > 1.1 * figures["eye_model_mv"]
 
 
 def transfer_table(path, ctle_gain=0.8, cubic=0.3, gain=1.25, limit=0.27):

@@ -154,3 +154,23 @@ def test_garbled_transfers_fail():
     with pytest.raises(model.ModelError):
         model.Transfer(v, np.zeros_like(v))
 
+
+def test_prbs_levels_compress_the_superposed_cursors_before_the_taps():
+    pulse = cursor_pulse([0.0, 0.20, 0.08])
+    bits = prbs.prbs7(100)
+    index = np.arange(10, 90)
+    symbols = 2 * bits - 1
+    transfer = tanh_transfer(1.0, 0.3)
+    levels = model.prbs_levels(pulse, 5 * UI, bits, (0.05, 0.0), index, transfer)
+
+    # linearised cursors 0.3 atanh(h / 0.3), superposed, then 0.3 tanh(x / 0.3), then the tap
+    h0, h1 = 0.3 * np.arctanh(0.20 / 0.3), 0.3 * np.arctanh(0.08 / 0.3)
+    expected = 0.3 * np.tanh((h0 * symbols[index] + h1 * symbols[index - 1]) / 0.3) - 0.05 * symbols[index - 1]
+    assert np.allclose(levels, expected, atol=2e-4)
+    same = (symbols[index] == 1) & (symbols[index - 1] == 1)
+    assert levels[same][0] == pytest.approx(0.3 * np.tanh(1.0778) - 0.05, abs=1e-3)
+
+    # a stage far from its limit leaves the linear levels
+    wide = tanh_transfer(1.0, 30.0, span=3.0, step=1e-2)
+    assert np.allclose(model.prbs_levels(pulse, 5 * UI, bits, (0.05, 0.0), index, wide),
+                       model.prbs_levels(pulse, 5 * UI, bits, (0.05, 0.0), index), atol=1e-4)
