@@ -32,15 +32,17 @@ vc2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vc1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vc0 c0 0 {vdd*(code-2*floor(code/2))}
 
-* one dfe half with taps off and its clock low, as drawn, and the error slicer on its outputs; the sr latch
-* starts set, so tap 2's idle pair does not sit at mid rail
+* one dfe half with taps off and its clock low, as drawn, and the error slicer on its outputs
 vd1p d1p 0 0
 vd1n d1n 0 {vdd}
 xdfe ctp ctn d1p d1n 0 outp outn q1p q1n 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ib_sum ib_sl1 vdd 0 dfe_half
-.nodeset v(q1p)={vdd} v(q1n)=0
 cw_outp outp 0 5f
 cw_outn outn 0 5f
 xsl2 outp outn 0 q2p q2n 0 0 0 0 0 0 0 0 0 0 0 0 ib_sl2 vdd 0 slicer
+
+* both sr latches are held set through the operating point, so tap 2's idle pair is not at mid rail
+* and neither latch flips during the baseline, as they did at ff under a nodeset
+.ic v(q1p)={vdd} v(q1n)=0 v(q2p)={vdd} v(q2n)=0
 
 .control
 set num_threads=1
