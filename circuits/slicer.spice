@@ -30,8 +30,8 @@ xsrin stackn outn vss vss sg13_lv_nmos w=2u l=0.13u ; delay ss nand2 b wn=2 wp=1
 * sr state compensation
 * The nand input pmos loads outp more while qp is high. A pmos capacitor from outp to qn adds the opposite load,
 * so the threshold does not depend on the last decision.
-xcomp qn outp qn vdd sg13_lv_pmos w=2.9u l=0.13u ; sized against memory with the threshold legs on the mid nodes, 0.36 wp of the nand input pmos
-xcomn qp outn qp vdd sg13_lv_pmos w=2.9u l=0.13u ; sized against memory with the threshold legs on the mid nodes, 0.36 wp of the nand input pmos
+xcomp qn outp qn vdd sg13_lv_pmos w=2.84u l=0.13u ; sized against memory with the 0.39 um threshold legs on the mid nodes, 0.36 wp of the nand input pmos
+xcomn qp outn qp vdd sg13_lv_pmos w=2.84u l=0.13u ; sized against memory with the 0.39 um threshold legs on the mid nodes, 0.36 wp of the nand input pmos
 
 * trim bias
 xbias ibias ibias vss vss sg13_lv_nmos w=10u l=1u ng=4 ; gmid tt nmos l=1 gm/id=10.1 (id/w 5.1 uA/um)
@@ -64,12 +64,12 @@ xcascn outn vdd injn vss sg13_lv_nmos w=0.6u l=0.13u ; gmid tt nmos l=0.13 gm/id
 * threshold legs
 * Each leg is a scaled copy of an input device on the same tail, switched by its gate. It takes a share of the
 * StrongARM's own current, so the step follows the pair over corners, which a current mirrored from ibias does not.
-xthr0 midn thr0 tail vss sg13_lv_nmos w=0.33u l=0.13u ; gmid ss nmos l=0.13 gm/id=4.3 (id/w 98 uA/um), gate 0.28 V above the pair's, 13 to 16 mV a unit
-xthr1 midn thr1 tail vss sg13_lv_nmos w=0.33u l=0.13u m=2 ; gmid ss nmos l=0.13 gm/id=4.3 (id/w 98 uA/um), gate 0.28 V above the pair's, 13 to 16 mV a unit
-xthr2 midn thr2 tail vss sg13_lv_nmos w=0.33u l=0.13u m=4 ; gmid ss nmos l=0.13 gm/id=4.3 (id/w 98 uA/um), gate 0.28 V above the pair's, 13 to 16 mV a unit
-xthr3 midn thr3 tail vss sg13_lv_nmos w=0.33u l=0.13u m=8 ; gmid ss nmos l=0.13 gm/id=4.3 (id/w 98 uA/um), gate 0.28 V above the pair's, 13 to 16 mV a unit
-xthr4 midn thr4 tail vss sg13_lv_nmos w=0.33u l=0.13u m=16 ; gmid ss nmos l=0.13 gm/id=4.3 (id/w 98 uA/um), gate 0.28 V above the pair's, 13 to 16 mV a unit
+xthr0 midn thr0 tail vss sg13_lv_nmos w=0.39u l=0.13u ; gmid ss nmos l=0.13 gm/id=4.3 (id/w 98 uA/um), width set at ss, 1.14 V, -40 C, where the gate is only 0.23 V above the pair's
+xthr1 midn thr1 tail vss sg13_lv_nmos w=0.39u l=0.13u m=2 ; gmid ss nmos l=0.13 gm/id=4.3 (id/w 98 uA/um), width set at ss, 1.14 V, -40 C, where the gate is only 0.23 V above the pair's
+xthr2 midn thr2 tail vss sg13_lv_nmos w=0.39u l=0.13u m=4 ; gmid ss nmos l=0.13 gm/id=4.3 (id/w 98 uA/um), width set at ss, 1.14 V, -40 C, where the gate is only 0.23 V above the pair's
+xthr3 midn thr3 tail vss sg13_lv_nmos w=0.39u l=0.13u m=8 ; gmid ss nmos l=0.13 gm/id=4.3 (id/w 98 uA/um), width set at ss, 1.14 V, -40 C, where the gate is only 0.23 V above the pair's
+xthr4 midn thr4 tail vss sg13_lv_nmos w=0.39u l=0.13u m=16 ; gmid ss nmos l=0.13 gm/id=4.3 (id/w 98 uA/um), width set at ss, 1.14 V, -40 C, where the gate is only 0.23 V above the pair's
 * The legs load midn even when off, which alone moves the threshold by more than 20 mV. A dummy of the same
 * 31 units on midp keeps the data slicers balanced.
-xthrd midp vss tail vss sg13_lv_nmos w=0.33u l=0.13u m=31 ; the legs' units, held off, so midp carries the same drain load
+xthrd midp vss tail vss sg13_lv_nmos w=0.39u l=0.13u m=31 ; the legs' units, held off, so midp carries the same drain load
 .ends slicer
