@@ -67,7 +67,7 @@ let trims[5] = 32
 let trims[6] = -32
 let period = 1.6e-9
 let low = -0.12
-let high = 0.56
+let high = 0.72
 let coarse = 0.02
 let fine = 0.0015
 let settle = 5e-9
