@@ -14,14 +14,14 @@ xtien gn calb vcm vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; gmid tt pmos l=0.13 vgs=0
 
 * bias mirror and split tails
 xdiode ibias ibias vss vss sg13_lv_nmos w=10u l=0.2u ng=2 ; gmid tt nmos l=0.2 gm/id=14.7 (id/w 5.7 uA/um)
-xtailp sp ibias vss vss sg13_lv_nmos w=260u l=0.2u ng=52 ; gmid tt nmos l=0.2 gm/id=14.7 (id/w 5.7 uA/um), 26 times the diode
-xtailn sn ibias vss vss sg13_lv_nmos w=260u l=0.2u ng=52 ; gmid tt nmos l=0.2 gm/id=14.7 (id/w 5.7 uA/um), 26 times the diode
+xtailp sp ibias vss vss sg13_lv_nmos w=180u l=0.2u ng=36 ; gmid tt nmos l=0.2 gm/id=14.7 (id/w 5.7 uA/um), 18 times the diode, low enough that the pair stays saturated at ff, 125 C
+xtailn sn ibias vss vss sg13_lv_nmos w=180u l=0.2u ng=36 ; gmid tt nmos l=0.2 gm/id=14.7 (id/w 5.7 uA/um), 18 times the diode, low enough that the pair stays saturated at ff, 125 C
 
 * input pair and loads
-xpairp outn gp sp vss sg13_lv_nmos w=136u l=0.13u ng=34 ; gmid tt nmos l=0.13 gm/id=12.7 (id/w 9.5 uA/um)
-xpairn outp gn sn vss sg13_lv_nmos w=136u l=0.13u ng=34 ; gmid tt nmos l=0.13 gm/id=12.7 (id/w 9.5 uA/um)
-xloadp vdd outp vss rppd w=6u l=4u ; 185 ohm, 0.26 V drop at ss
-xloadn vdd outn vss rppd w=6u l=4u ; 185 ohm, 0.26 V drop at ss
+xpairp outn gp sp vss sg13_lv_nmos w=136u l=0.13u ng=34 ; gmid tt nmos l=0.13 gm/id=13.9 (id/w 7.0 uA/um)
+xpairn outp gn sn vss sg13_lv_nmos w=136u l=0.13u ng=34 ; gmid tt nmos l=0.13 gm/id=13.9 (id/w 7.0 uA/um)
+xloadp vdd outp vss rppd w=6u l=4u ; 185 ohm, 0.18 V drop at ss
+xloadn vdd outn vss rppd w=6u l=4u ; 185 ohm, 0.18 V drop at ss
 
 * degeneration resistors
 * even the bottom code keeps 330 ohm between the sources, which holds the pair and tails in saturation

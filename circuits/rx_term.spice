@@ -14,9 +14,12 @@ xesdnn vdd padn vss diodevss_2kv
 xrtp padp vcm vss rppd w=10u l=1.65u
 xrtn padn vcm vss rppd w=10u l=1.65u
 
-* vcm near 0.78 vdd, 3.6 kohm from the rails (0.4 mW); both legs 2 um wide so the ratio tracks
-xrtop vdd vcm vss rppd w=2u l=5.8u
-xrbot vcm vss vss rppd w=2u l=21.4u
+* vcm near 0.76 vdd, 3.3 kohm from the rails (0.4 mW); both legs 2 um wide so the ratio tracks
+* with the pads at vcm +/- 200 mV a higher vcm puts the ctle's high-side pair device in triode at ff, 125 C,
+* and a lower one its low-side tail at ss, -40 C
+* the common-mode resistance from the pads stays at 710 ohm at ss, because the sequencer's reset wait is sized on it
+xrtop vdd vcm vss rppd w=2u l=6u
+xrbot vcm vss vss rppd w=2u l=19.1u
 
 * vcm bypass, 22 pF, holds vcm against the common-mode kick of the pads
 xcvcm vcm vss cap_cmim w=60u l=60u m=4
