@@ -267,8 +267,10 @@ Y_LOW, Y_HIGH = 6.65, 8.75   # output tracks
 Y_OUT = {"outp": Y_LOW, "outn": Y_HIGH}   # left of the crossover
 Y_TBUS = 7.35
 Y_SWITCH = 8.6          # code switch row origin
-Y_STEER = 12.4          # first steering row origin
-Y_VDD = 18.1
+Y_INV = 16.4            # dump gate inverters: nmos origin, the pmos flipped INV_PITCH above it
+INV_PITCH = 1.9
+Y_VDD = 18.975          # vdd stripe over the inverters' ntap
+Y_DUMP = 21.15          # dump switch drains (flipped row: gates below)
 Y_CS = 24.2             # first current source row origin
 Y_VSS_TOP = 57.3
 
@@ -276,7 +278,6 @@ Y_VSS_TOP = 57.3
 X_VSS = 1.1
 X_IBIAS = 2.5
 X_TAIL = (3.84, 6.78, 9.72)
-X_VREF = 12.0
 X_VDD_LANE = 21.5
 X_DUMP = 22.15
 X_CROSS = (23.7, 24.37, 25.1)   # outn down, outp up, outn on the low track
@@ -285,28 +286,28 @@ X_CROSS = (23.7, 24.37, 25.1)   # outn down, outp up, outn on the low track
 TAP_TRACK = {f"tap2_{k}": 11.1 + 0.6 * k for k in range(5)}
 TAP_TRACK.update({f"tap1_{k}": 14.1 + 0.6 * k for k in range(6)})
 
-# dac slices: name, slot width, switch (w, ng), steering pieces (w, ng) for rows 1..4
+# dac slices: name, slot width, code and dump switch (w, ng)
 TAP2_SLICES = [
-    ("2_0", 1.7, (0.3, 1), [(1.15, 1)]),
-    ("2_1", 1.7, (0.6, 1), [(2, 1)]),
-    ("2_2", 1.7, (1.2, 1), [(2, 1)] * 2),
-    ("2_3", 1.7, (2.4, 1), [(2, 1)] * 4),
-    ("2_4", 2.05, (4.8, 2), [(4, 2)] * 4),
+    ("2_0", 1.7, (0.3, 1)),
+    ("2_1", 1.7, (0.6, 1)),
+    ("2_2", 1.7, (1.2, 1)),
+    ("2_3", 1.7, (2.4, 1)),
+    ("2_4", 2.05, (4.8, 2)),
 ]
 TAP1_SLICES = [
-    ("1_5", 3.55, (9.6, 5), [(8, 4)] * 4),
-    ("1_4", 2.05, (4.8, 2), [(4, 2)] * 4),
-    ("1_3", 1.7, (2.4, 1), [(2, 1)] * 4),
-    ("1_2", 1.7, (1.2, 1), [(2, 1)] * 2),
-    ("1_1", 1.7, (0.6, 1), [(2, 1)]),
-    ("1_0", 1.7, (0.3, 1), [(1.15, 1)]),
+    ("1_5", 3.55, (9.6, 5)),
+    ("1_4", 2.05, (4.8, 2)),
+    ("1_3", 1.7, (2.4, 1)),
+    ("1_2", 1.7, (1.2, 1)),
+    ("1_1", 1.7, (0.6, 1)),
+    ("1_0", 1.7, (0.3, 1)),
 ]
 
 # current source rows: kind, finger width, then (device, fingers, x) pieces.
 # the bias diode sits between the tail rows and the dac rows it mirrors
 CS_ROWS = [("tail", 1.0, [("tail", 24, 1.4)])] * 8 + [
-    ("nb", 1.025, [("nb", 20, 1.4)]),
-    ("a", 1.0, [("vs", 4, 9.0), ("c1_1", 4, 24.0), ("c1_0", 2, 32.12)]),
+    ("nb", 1.01, [("nb", 20, 1.4)]),
+    ("a", 1.0, [("c1_1", 4, 24.0), ("c1_0", 2, 32.12)]),
     ("b", 1.0, [("c1_5", 24, 1.4)]),
     ("b", 1.0, [("c1_5", 24, 1.4)]),
     ("c", 1.0, [("c1_5", 16, 1.4), ("c1_4", 8, 24.38)]),
@@ -345,6 +346,18 @@ def clear_x(d, lane, all_lanes):
     spots = [snap(d.x0 + 0.15 + 0.05 * i) for i in range(int((d.x1 - d.x0 - 0.3) / 0.05) + 1)]
     spots = [x for x in spots if all(abs(x - other) >= (0.6 if other == lane else 0.65) for other in all_lanes)]
     return min(spots, key=lambda x: abs(x - lane))
+
+
+# minimum inverter: nmos at x, pmos flipped above it, gates joined between them and drains on a metal2
+# strap at the right. Returns both devices and the input and output via heights on the gate column.
+def inverter(D, x):
+    n = D.mos(NMOS, 0.15, 0.13, 1, x, Y_INV)
+    p = D.mos("pmos", 0.15, 0.13, 1, x, Y_INV + INV_PITCH, flip_y=True)
+    for m in (1, 2):
+        D.rect(METAL[m], n.g.x0, n.g.y0, n.g.x1, p.g.y1)
+    D.rect(METAL[2], x + 0.93, n.d.y0, x + 1.13, p.d.y1)
+    D.rect(METAL[2], x + 0.2, p.d.y0, p.d.x1, p.d.y1)
+    return n, p, (n.g.y0 + p.g.y1) / 2, p.d.cy
 
 
 def draw_summer(D):
@@ -390,7 +403,7 @@ def draw_summer(D):
     D.rect(METAL[1], dump_p.s.x0, dump_p.s.y0, X_DUMP + 0.2, dump_p.s.y1)
     D.via(2, X_VDD_LANE, dump_p.g2.cy, lower=False)
     D.vwire(3, X_VDD_LANE, dump_p.g2.cy, Y_VDD)
-    D.via(3, X_VDD_LANE, Y_VDD)
+    D.stack(X_VDD_LANE, Y_VDD, 1, 4)
     bar_stack(D, X_DUMP, dump_p.s.cy)
 
     # tap pairs side by side, tap-1 in the corner next to its d1 ports
@@ -441,35 +454,40 @@ def draw_summer(D):
         D.vwire(3, xs, 17.03, Y_VDD)
         D.via(3, xs, Y_VDD, lower=False, upper=False)
 
-    # dac slices: code switch below, steering switches stacked above, one source lane each
+    # dac slices: code switch below, then the inverter of its tap bit and the dump switch it drives,
+    # one source lane each. The code gate's riser carries the bit on up to the inverter, and above the
+    # inverter the same column of metal3 takes the complement to the dump gate.
     tbus = {"t2": [], "t1": []}
-    steer_rows = {r: [] for r in range(4)}
+    inverters, dumps = [], []
     for group, slices, x_start in (("t2", TAP2_SLICES, 12.3), ("t1", TAP1_SLICES, 22.6)):
         slot = x_start
-        for bit, width, switch, pieces in slices:
+        for bit, width, (w, ng) in slices:
             x0 = slot + 0.7
             lane = slot + 0.35
             lanes["s" + bit] = lane
-            sw = D.mos(NMOS, switch[0], 0.13, switch[1], x0, Y_SWITCH)
+            sw = D.mos(NMOS, w, 0.13, ng, x0, Y_SWITCH)
             D.rect(METAL[1], lane - 0.2, sw.s.y0, sw.s.x1, sw.s.y1)
             bar_stack(D, lane, sw.s.cy)
-            x_drain = sw.d.x1 - 0.15 if switch[1] <= 2 else sw.d.x1 - 0.3
+            x_drain = sw.d.x1 - 0.15 if ng <= 2 else sw.d.x1 - 0.3
             D.vwire(2, x_drain, Y_TBUS, sw.d.cy)
             tbus[group].append(x_drain)
             x_gate = sw.g2.x0 + 0.3
             tap = "tap" + bit
             drop(D, sw.g2, x_gate, TAP_TRACK[tap])
             D.hwire(4, 0.45, x_gate, TAP_TRACK[tap])
-            for row, (w, ng) in enumerate(pieces):
-                origin = (Y_STEER, Y_STEER + 4.62, Y_STEER + 5.56, Y_STEER + 10.18)[row]
-                # the 1.15 um pieces sit higher so their drain meets the row's drain bridge
-                shift = 0.425 if w == 1.15 else 0.0
-                m = D.mos(NMOS, w, 0.13, ng, x0, origin + shift, flip_y=row % 2 == 1)
-                D.rect(METAL[1], lane - 0.2, m.s.y0, m.s.x1, m.s.y1)
-                bar_stack(D, lane, m.s.cy)
-                steer_rows[row].append(m)
-                if shift:
-                    D.rect(METAL[2], m.g2.x0, m.g2.y0, m.g2.x1, origin + 2.44)
+
+            n, p, y_in, y_out = inverter(D, x_gate - 0.435)
+            inverters.append((n, p))
+            D.vwire(3, x_gate, TAP_TRACK[tap], y_in)
+            D.via(2, x_gate, y_in, lower=False, upper=False)
+
+            dump = D.mos(NMOS, w, 0.13, ng, x0, Y_DUMP + Mos(NMOS, w, 0.13, ng).d.cy, flip_y=True)
+            D.rect(METAL[1], lane - 0.2, dump.s.y0, dump.s.x1, dump.s.y1)
+            bar_stack(D, lane, dump.s.cy)
+            D.vwire(3, x_gate, y_out, dump.g2.cy)
+            for y in (y_out, dump.g2.cy):
+                D.via(2, x_gate, y, lower=False, upper=False)
+            dumps.append(dump)
             lanes["s" + bit + "_from"] = sw.s.cy
             slot += width
 
@@ -482,28 +500,20 @@ def draw_summer(D):
             D.rect(METAL[1], x - 0.15, pair[0].s.y0, x + 0.15, Y_TBUS + 0.15)
             D.via(1, x, Y_TBUS, lower=False, upper=False)
 
-    # steering rows: drains bridged to the dump lane, gates bridged to the vref lane
-    for row, ms in steer_rows.items():
-        x0 = min(m.d.x0 for m in ms)
-        x1 = max(m.d.x1 for m in ms)
-        y_d = ms[0].d.cy
-        D.hwire(2, x0 + 0.15, x1 - 0.15, y_d)
-        D.via(2, X_DUMP, y_d, lower=False)
-        if row % 2 == 0:
-            y_g = (Y_STEER if row == 0 else Y_STEER + 5.56) + 2.31
-            D.rect(METAL[2], X_VREF - 0.2, y_g - 0.13, max(m.g2.x1 for m in ms), y_g + 0.13)
-            D.via(2, X_VREF, y_g, lower=False)
-    D.vwire(3, X_DUMP, dump_p.s.cy, Y_STEER + 10.18 - 1.0)
+    # dump drains bridged to the dump lane
+    D.hwire(2, dumps[0].d.x0 + 0.15, dumps[-1].d.x1 - 0.15, Y_DUMP)
+    D.via(2, X_DUMP, Y_DUMP, lower=False)
+    D.vwire(3, X_DUMP, dump_p.s.cy, Y_DUMP)
 
-    # vref generator above the resistors, gate and drain on the vdd stripe
-    vr = D.mos(NMOS, 16, 1, 8, 0.5, Y_VDD + 2.31, flip_y=True)
-    for x in (2.4, 5.3, 8.3):
-        D.via(2, x, vr.d.cy, lower=False)
-        D.vwire(3, x, Y_VDD, vr.d.cy)
-        D.via(2, x, vr.g2.cy, lower=False)
-        D.via(3, x, Y_VDD)
-    D.rect(METAL[1], vr.s.x0, vr.s.y0, X_VREF + 0.2, vr.s.y1)
-    bar_stack(D, X_VREF, vr.s.cy)
+    # inverter supplies: vss bar out to the side tap, vdd on the ntap under the vdd stripe
+    (n0, p0), (n1, p1) = inverters[0], inverters[-1]
+    D.rect(METAL[1], n0.s.x0, n0.s.y0, 36.53, n0.s.y1)
+    x_left, x_right = 12.0, 35.25
+    D.rect(NWELL, x_left - 0.55, Y_INV + 0.95, x_right + 0.6, Y_VDD + 0.55)
+    D.ntap(x_left - 0.3, Y_VDD - 0.275, x_right + 0.35, Y_VDD + 0.275)
+    D.rect(METAL[1], p0.s.x0, p0.s.y0, p1.s.x1, Y_VDD)
+    for x in (x_left, x_right):
+        D.stack(x, Y_VDD, 1, 4)
 
     # current source rows: pairs mirrored about a shared gate bar or a shared source bar
     rows = []
@@ -526,7 +536,7 @@ def draw_summer(D):
     # sources to the side taps, gates to the bias lane
     y_lo = rows[0][3][0][1].s.y0
     D.ptap(0.3, y_lo, 0.8, Y_VSS_TOP)
-    D.ptap(36.2, y_lo, 36.7, Y_VSS_TOP)
+    D.ptap(36.2, Y_INV - 0.8, 36.7, Y_VSS_TOP)
     D.stack(0.55, Y_VSS_TOP, 1, 4)
     D.stack(36.45, Y_VSS_TOP, 1, 4)
     for kind, flip, y0, ms in rows:
@@ -539,9 +549,9 @@ def draw_summer(D):
     D.vwire(3, X_VSS, 0.5, rows[0][3][0][1].s.cy)
 
     # drains to their lanes, through a metal4 jog where the lane misses the drain bar
-    lanes.update({"tail": X_TAIL, "vs": (X_VREF,), "nb": (X_IBIAS,)})
+    lanes.update({"tail": X_TAIL, "nb": (X_IBIAS,)})
     reach = {}
-    all_lanes = [X_VSS, X_IBIAS, *X_TAIL, X_VREF] + [lanes["s" + s[0]] for s in TAP2_SLICES + TAP1_SLICES]
+    all_lanes = [X_VSS, X_IBIAS, *X_TAIL] + [lanes["s" + s[0]] for s in TAP2_SLICES + TAP1_SLICES]
     for kind, flip, y0, ms in rows:
         by_name = {}
         for name, m in ms:
@@ -550,7 +560,7 @@ def draw_summer(D):
             if len(group) > 1:
                 D.rect(METAL[2], group[0].d.x0, group[0].d.y0, group[-1].d.x1, group[-1].d.y1)
             d = Box(min(m.d.x0 for m in group), group[0].d.y0, max(m.d.x1 for m in group), group[0].d.y1)
-            key = name if name in ("tail", "vs", "nb") else "s" + name[1:]
+            key = name if name in ("tail", "nb") else "s" + name[1:]
             targets = lanes[key] if isinstance(lanes[key], tuple) else (lanes[key],)
             for lane in targets:
                 reach[lane] = max(reach.get(lane, 0), d.cy)
@@ -573,17 +583,7 @@ def draw_summer(D):
         D.vwire(3, lane, lanes["s" + bit + "_from"], reach[lane])
     D.vwire(3, X_IBIAS, rows[0][3][0][1].g2.cy, rows[-1][3][0][1].g2.cy)
 
-    # decoupling capacitors over the dac: vref below, ibias above
-    cvr = pcell("cmim", w="15u", l="15u")
-    D.place(cvr, Trans(1.0, 19.5))
-    D.rect(METAL[6], 15.0, 26.18, 18.82, 27.82)
-    topvia(D, 18.0, 27.0)
-    D.via(4, 18.0, 27.0, upper=False)
-    D.hwire(4, X_VREF, 18.0, 27.0)
-    D.via(3, X_VREF, 27.0)
-    D.vwire(3, X_VREF, Y_STEER + 2.31, max(27.0, reach[X_VREF]))
-    D.stack(X_VSS, 20.5, 3, 5)
-
+    # ibias decoupling over the dac
     cib = pcell("cmim", w="20u", l="20u")
     D.place(cib, Trans(1.0, 36.9))
     D.rect(METAL[6], 19.0, 44.18, 23.82, 45.82)
@@ -613,6 +613,7 @@ YPM = YN + 5.18         # pmos row, flipped
 H = YPM + 2.4           # part height
 W = 29.6                # part width
 XS = C + 5.2            # SR latch
+LEG = 0.39              # threshold leg finger
 # q tracks sit 1.8 um and more above the out tracks; at 1.2 um qp loaded outp 0.9 fF more than qn loaded outn
 YQP, YQN = YJ + 2.4, YJ + 3.0
 
@@ -806,14 +807,14 @@ def draw_tail(D, ports):
     # so both mid nodes carry the same drain load; the two rows share one source bar on tail
     ys = T + 1.5
     xr = C - 1.67
-    leg4, dum4 = mirror(D, "nmos", 0.33 * 16, 0.13, 16, xr - width("nmos", 5.28, 0.13, 16)[1], ys - 0.47,
+    leg4, dum4 = mirror(D, "nmos", LEG * 16, 0.13, 16, xr - width("nmos", LEG * 16, 0.13, 16)[1], ys - 0.47,
                         flip_y=True)
     legs, dums = {4: leg4}, {4: dum4}
     x = xr
     for k in (3, 2, 1, 0):
-        x0, x1 = width("nmos", 0.33 * 2 ** k, 0.13, 2 ** k)
+        x0, x1 = width("nmos", LEG * 2 ** k, 0.13, 2 ** k)
         x -= x1
-        legs[k], dums[k] = mirror(D, "nmos", 0.33 * 2 ** k, 0.13, 2 ** k, x, ys + 0.47)
+        legs[k], dums[k] = mirror(D, "nmos", LEG * 2 ** k, 0.13, 2 ** k, x, ys + 0.47)
         x -= 0.3 - x0
     for side in (legs, dums):
         row = side.values()
@@ -911,7 +912,7 @@ def draw_core(D, ports, tracks):
     cascn, cascp = mirror(D, "nmos", 0.6, 0.13, 1, C - 3.95, YN + 0.7)
     latpn, latpp = mirror(D, "pmos", 2, 0.13, 1, C - 1.41, YPM, flip_y=True)
     pren, prep = mirror(D, "pmos", 3, 0.13, 2, C - 3.08, YPM, flip_y=True)
-    comn, comp = mirror(D, "pmos", 2.9, 0.13, 1, C - 3.43, YJ + 3.21, flip_y=True, flip_x=True)
+    comn, comp = mirror(D, "pmos", 2.84, 0.13, 1, C - 3.43, YJ + 3.15, flip_y=True, flip_x=True)
 
     for sign, mn, mp, casc, pre, yt in ((-1, latnn, latpn, cascn, pren, ymn), (1, latnp, latpp, cascp, prep, ymp)):
         # latch source from its mid track
