@@ -37,6 +37,12 @@ Locked supply at a point inside the range
    crossings at 0.6 V, because it took the supply from the locked corner alone. It now takes the supply,
    temperature and bench clock duty from ``$SIGNOFF_VDD``, ``$SIGNOFF_TEMP`` and ``$SIGNOFF_DUTY`` or options.
 
+Pulse baseline kicked by the slicers' SR latches
+   At ff on the schematic, margin_long read 0 UI, because 8 of the 16 long-channel pulses carried a 1.5 to
+   3.5 mV offset over the whole record. Under a nodeset both SR latches of the pulse deck converged near 0.62 V
+   and resolved near 0.9 ns, inside the window that the baseline is taken from. The deck holds both latches
+   set with .ic.
+
 Open: timestep too small at tt, 1.14 V and 125 C
    A lane deck of an earlier revision stopped at 94.8 ns on ``vdd#branch`` there. Ten lane_long decks at that
    point on this revision (both code levels, both dfe_half netlists, maximum steps of 19 to 21 ps) and one
@@ -87,6 +93,19 @@ Tap weights 3% high after the mirror was widened
    The diode's vgs, and so its vds, fell by 85 mV while the copies' drains stayed where they were, so every copy
    carried more current. The diode is 2.5% wider than its 20 copy fingers. The output common mode now moves by
    8.4 mV between tap codes 0 and full at ss, because the copies' gds rose at the lower density.
+
+Tap DAC sources in triode at ss, -40 C
+   summer_dac_saturation was -26.5 mV at ss, 1.14 V, -40 C with every tap bit dumped, and at ff, 125 C a
+   steered bit 5 leaked 44.7 uA through its dump switch. Both came from gating the dump switches from vref, a
+   diode voltage below vdd, whose threshold moved with the switches' own over temperature. Each dump switch now
+   takes the complement of its bit from a minimum inverter, vref and its devices are gone, and the switches
+   match the tap switches; the worst margin is 146 mV (ss, schematic) and bit 5 leaks 0.8 pA at ff, 125 C.
+
+Tap weights low with the complement drive
+   With the dump switches fully on, a dumped source's drain sat about 0.3 V higher and carried about 11% more
+   current, which loads the outputs through the dump pair, and tap 2's full scale fell by 0.1 to 0.9%. The
+   bias diode is 1% over its copies instead of 2.5%; every full scale is at or above its earlier value, and the
+   output common mode moves 1.6 to 2.5 mV between tap codes 0 and full.
 
 Duty-cycle corrector
 --------------------
@@ -140,7 +159,7 @@ Top-code peaking too low
 Headroom at ss with the pads at vcm +/- 200 mV
    A small degeneration resistance overloads the high-side device, a large one keeps the low side on and
    pulls its tail's drain near 0.22 V. The resistance has a 330 ohm floor, the pair is wide for a low gate
-   drive, the tails are 0.2 um long at a gm/ID near 12 at ss, and the loads drop 0.26 V.
+   drive, and the tails are 0.2 um long at a gm/ID near 12 at ss.
 
 Bottom-code peaking below zero
    The bottom code read -0.08 dB at ss, a negative figure against a lone maximum. A fixed 147 fF across the
@@ -158,6 +177,19 @@ Transients stalled with the long channel
 One ac point instead of two
    ``ac lin 2 1e6 625e6`` returned a single point. The ctle deck uses three linear points to 1.249 GHz, which
    puts the second exactly at 625 MHz.
+
+Input device in triode at ff, 1.14 V, 125 C
+   The high-side pair device had -11.2 and -35.7 mV of vds - vdsat at the top and bottom codes with the pads at
+   vcm +/- 200 mV, because its vgs - vdsat is 0.34 V there against 0.43 V at ss, while the 0.2 um tails gave
+   28.6 times their diode's current (24.1 at ss) and the loads dropped 0.42 V. The tails are 18 times the diode
+   instead of 26 and vcm is 0.76 vdd instead of 0.78, which leaves at least 42.9 mV at the three corners and
+   five crossings (ctle bench, schematic) for 13% less gain at 625 MHz and 30% less CTLE current; the loads drop
+   0.18 V at ss.
+
+Lower eye at ff, 1.14 V, 125 C
+   The lane's eye there was 189.5 mV against 264 mV at ff, with the pair in triode, but the model agreed within
+   1.6%, so the eye followed the gain of every stage, hot at low supply. Nothing was changed for it, and the
+   saturation mend lowers it to 170.9 mV (lane_long, schematic, crossed configuration).
 
 Slicer
 ------
@@ -178,9 +210,9 @@ Clock to Q of 410 ps at ss
    stage. The NAND latch is driven directly, the input pair and latch nmos are wider, and the NAND is skewed.
 
 Threshold legs
-   The threshold comes from 31 units of 0.33/0.13 um legs from midn to the tail, gated by thr4..thr0, with an
-   off dummy of 31 units on midp. Code 31 gives 378, 426 and 460 mV at ss, tt and ff, 13 to 16 mV a code up to
-   code 24 and about 10 mV above it. At code 31 it rises 1.9 mV for each mV that the input common mode falls.
+   The threshold comes from 31 units of 0.39/0.13 um legs from midn to the tail, gated by thr4..thr0, with an
+   off dummy of 31 units on midp. Code 31 gives 406, 432 and 464 mV at ss, tt and ff, 13 to 16 mV a code up to
+   code 24 and about 10 mV above it. At code 31 it rises 2 mV for each mV that the input common mode falls.
 
 Mirrored threshold current out of range
    A fixed current sunk from outn, as a mirror of ibias gives, set twice the threshold at ss that it set at ff,
@@ -208,6 +240,22 @@ Threshold read at the wrong common mode
 Searches that lost their bounds
    A ``let`` after an analysis creates its vector in that analysis's plot, which the next run no longer sees.
    Every loop variable of the slicer bench is declared before the first analysis.
+
+Threshold reach short at the slow, cold crossing
+   The reach at code 31 was 1.185 times the largest pulse peak at ss, 1.14 V, -40 C and 1.186 with bcs
+   passives (schematic), because the legs' gates at vdd sat only 0.23 V above the pair's (0.27 V at ss). The
+   legs and their dummy are 0.39 um wide instead of 0.33 um, which gives at least 1.31 at every corner and
+   crossing before the summer's lower output common mode adds to it.
+
+Decision memory at ss up with the wider legs
+   The wider legs moved the data slicers' memory at ss from -0.25 to -0.30 mV, because the extra mid-node load
+   slows the evaluation. The compensation capacitors are 2.84 um wide instead of 2.9 um, which gives -0.24 mV at
+   ss, 0.18 at tt and 0.19 at ff. The trim injection cascodes account for most of the memory at ss, so no
+   capacitor size brings every corner under 0.2 mV.
+
+Threshold ramp ran out at ff with wcs passives
+   At ff devices, 1.26 V, -40 C with wcs passives, code 31 reaches 576 mV, past the bench's 0.56 V ramp end,
+   where the bench would have read the end of the ramp. The ramp runs to 0.72 V.
 
 Tap-1 check caught the other half's kickback
    The first tap-1 measure judged settling over 1.5 ns and counted the odd slicers' kickback, about 50 mV on
@@ -260,12 +308,24 @@ Unbalanced slicer nodes
 
 Summer outputs coupled to each other
    Parallel Metal4 output tracks 0.3 um apart over 33 um put 7.3 fF between outp and outn, which counts twice
-   in the differential load. They are 2.1 um apart and cross once (2.0 fF).
+   in the differential load. They are 2.1 um apart and cross once (2.0 fF at the tracks, 4.6 fF over the
+   whole extraction).
 
 Extracted fingers six times slower
    Magic writes each finger as a device, and the tap-1 bench took about seven minutes instead of one. Joining each
    device's fingers into one wide device with ng fingers gave the summer tail 21% less drain capacitance in the
    kit's model, and the tap-1 loop 300 ps instead of 344. Equal fingers are joined with m instead (exact).
+
+Edge fingers left apart
+   The merge joined only fingers with equal diffusions, so each device's edge fingers stayed apart and a half
+   had 127 devices against 89 on its schematic, 10% of the lane's device evaluations. The junctions are linear
+   in area and perimeter, so fingers of one width and length are joined with the mean of each diffusion, which
+   keeps the totals; the tap-1 loop moved by 0.2 ps and a half has 85 devices.
+
+Dump gates left open in the redraw
+   The first redrawn GDS with the summer's dump inverters failed LVS with 85 nets against 74: the eleven dump
+   gates were apart from their inverters' drains, because each Metal3 riser from an inverter's pmos drain had a
+   via2 at the gate end only. Both ends have one.
 
 Planted tap-1 polarity no longer reached margin_long
    Once the lane simulated the extraction, the fault that swaps the tap-1 gates in summer.spice left the
@@ -381,25 +441,6 @@ Lane script at a corner that is not locked
    by name in the locked limits. Under signoff it now takes the process, supply and temperature of a corner
    that is not locked from ``$SIGNOFF_PROCESS``, ``$SIGNOFF_VDD`` and ``$SIGNOFF_TEMP``.
 
-Open: tap DAC sources in triode at ss, -40 C
-   summer_dac_saturation is -26.5 mV at ss, 1.14 V, -40 C with every tap bit dumped (tap codes 0). A dumped
-   bit's source sits two stacked gate voltages (the vref diode and the dump switch) below vdd, 0.099 V against
-   a vdsat of 0.126 V, because both thresholds rise by about 0.1 V in the cold. Raising vref is no way out: at
-   ff, 125 C a steered bit's dump switch is only 27 mV below threshold and bit 5 leaks 44 of its 191 uA. Driving
-   each dump switch from the complement of its tap bit, with vref and its diodes removed, gave +244 to +440 mV
-   at seven corners in hand operating-point runs. It changes the drawn summer, and is not done yet.
-
-Open: threshold reach at ss, -40 C and at ss with bcs passives
-   thr_headroom is 1.147 at ss, -40 C and 1.183 at ss with bcs passives, against 1.2. The threshold legs' gates
-   sit at vdd and the slicer pair's at the summer's output common mode, so the reach follows their difference,
-   0.231 and 0.226 V there against 0.272 V at ss. Legs and dummy widened from 0.33 to 0.39 um gave 1.27 at ss,
-   -40 C in a hand run of the threshold bench; this changes the drawn slicer, and is not done yet.
-
-CTLE input device in triode at ff, 125 C
-   At ff, 1.14 V, 125 C the CTLE bench's own saturation margins are -11.2 mV at the top code and -35.7 mV at the
-   bottom, the input device on the +200 mV side being in triode. Both peaking rows hold there, and no row
-   judges the margin.
-
 Model and logic
 ---------------
 
@@ -424,13 +465,16 @@ Open: CTLE dead zone
    the extracted dfe_half; at 2816 the long channel stopped at code 2 with 0.132 UI of margin. The item stays
    in ``signoff/pending``.
 
-Open: model eye on the short channel
-   On the short channel at tt the model's eye is 17% above the transistors' (469 against 401 mV) at CTLE code
-   0. Sampled levels of the CI run of 34dd306, sorted by the run of equal bits before each sample, show why:
-   the transistors give 273 mV after a transition and 223, 202, 203 and 204 mV after runs of two to five,
-   where the model gives 252, 249, 241, 248 and 251 mV. The level stops growing after three equal bits, so the
-   CTLE and summer compress the short channel's low-frequency swing at the lowest peaking code, which a linear
-   pulse response can't show. The long channel shows the same trend with less swing, from 3 mV above the model
-   after a transition to 18 mV below it after runs of five, and its eye agrees within 3%. The model keeps no
-   compression term yet, and the item stays in ``signoff/pending``.
+Model eye on the short channel
+   The linear model's eye was 17% above the transistors' on the short channel at tt (469 against 401 mV), and
+   the transistors' level stopped growing after three equal bits, because the summer's main pair saturates
+   near 265 mV, 36% below its small-signal gain at the pads' full level, while the CTLE compresses 2%. A dc
+   transfer deck runs beside the block decks, and the comparison linearises the cursors through the summer's
+   transfer, superposes them and compresses the sum before the taps; the error is 2.3% on the same run's data.
 
+Open: training on compressed levels
+   Trained on a word model with the summer's compression, the long channel stopped at CTLE code 6 instead of 12
+   (three seeds) with 0.175 UI of model margin at tt, because the CTLE's sign-sign statistic is taken at dlev,
+   where the summer compresses cursor 3 but not the noise or the taps. The word model and the margin stay
+   linear until the CTLE statistic or the summer's linear range is changed; the item is in
+   ``signoff/pending``.
