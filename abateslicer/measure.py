@@ -237,3 +237,65 @@ def setup_hold(t, data, clock, level, edge, t0, t1):
     if setups.size == 0 or holds.size == 0:
         raise MeasureError("the data never changes around the clock edges")
     return float(setups.min()), float(holds.min())
+
+
+def _longest_stretch(t, v, level):
+    """Longest time that v stays at or above level, with each stretch ended where v crosses level."""
+    above = v >= level
+    if not above.any():
+        return 0.0
+    change = np.diff(above.astype(int))
+    starts = np.flatnonzero(change == 1) + 1
+    ends = np.flatnonzero(change == -1)
+    if above[0]:
+        starts = np.concatenate(([0], starts))
+    if above[-1]:
+        ends = np.concatenate((ends, [v.size - 1]))
+
+    begin = t[starts].astype(float)
+    inner = starts > 0
+    i = starts[inner]
+    begin[inner] = t[i - 1] + (level - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1])
+    finish = t[ends].astype(float)
+    inner = ends < v.size - 1
+    j = ends[inner]
+    finish[inner] = t[j] + (level - v[j]) * (t[j + 1] - t[j]) / (v[j + 1] - v[j])
+    return float(np.max(finish - begin))
+
+
+def held_excursion(t, v, low, high, hold, t0, t1):
+    """Largest distance beyond low or high that v keeps for at least hold seconds in [t0, t1], or 0 if none.
+
+    An edge's overshoot that lasts less than hold does not count; a level held longer does.
+    """
+    t, v = _waveform(t, v)
+    if not (np.isfinite(low) and np.isfinite(high) and low < high):
+        raise MeasureError(f"rails {low} and {high} V are not an increasing pair")
+    if not (np.isfinite(hold) and hold > 0):
+        raise MeasureError("hold must be a time above zero")
+    times, values = _span(t, v, t0, t1)
+    if hold > t1 - t0:
+        raise MeasureError(f"hold {hold} s is longer than the window {t1 - t0} s")
+
+    # bisect on the level: the longest stretch beyond it only shortens as it moves out
+    worst = 0.0
+    for beyond in (values - high, low - values):
+        if _longest_stretch(times, beyond, 0.0) < hold:
+            continue
+        inside, outside = 0.0, float(beyond.max())
+        while outside - inside > 1e-7:
+            middle = 0.5 * (inside + outside)
+            if _longest_stretch(times, beyond, middle) >= hold:
+                inside = middle
+            else:
+                outside = middle
+        worst = max(worst, inside)
+    return worst
+
+
+def worst_excursion(t, signals, low, high, hold, t0, t1):
+    """(held excursion, name) of the signal that keeps the largest one, from a mapping of names to values."""
+    if not signals:
+        raise MeasureError("no signals")
+    found = [(held_excursion(t, v, low, high, hold, t0, t1), name) for name, v in signals.items()]
+    return max(found, key=lambda item: item[0])

@@ -456,3 +456,93 @@ def test_setup_hold_needs_edges_and_data():
         measure.setup_hold(t, np.zeros_like(t), clock, 0.5, "rise", 2e-9, 14e-9)
     with pytest.raises(MeasureError):
         measure.setup_hold(t, data, np.zeros_like(t), 0.5, "rise", 2e-9, 14e-9)
+
+
+# held excursion beyond the rails
+
+RAIL = 1.2
+HOLD = 400e-12
+
+
+def plateau(level, spike=0.0):
+    """At the rail, then 0.6 ns at level with a 100 ps triangular spike on top, then back at the rail."""
+    t = np.array([0.0, 1e-9, 1.05e-9, 1.2e-9, 1.25e-9, 1.3e-9, 1.65e-9, 1.7e-9, 3e-9])
+    v = np.array([RAIL, RAIL, level, level, level + spike, level, level, RAIL, RAIL])
+    return t, v
+
+
+def test_held_excursion_of_a_plateau_above_vdd():
+    t, v = plateau(RAIL + 0.08, spike=0.3)
+    assert measure.held_excursion(t, v, 0.0, RAIL, HOLD, 0.0, 3e-9) == pytest.approx(0.08, abs=1e-6)
+
+
+def test_held_excursion_of_a_plateau_below_vss():
+    t, v = plateau(RAIL + 0.08, spike=0.3)
+    assert measure.held_excursion(t, RAIL - v, 0.0, RAIL, HOLD, 0.0, 3e-9) == pytest.approx(0.08, abs=1e-6)
+
+
+def test_held_excursion_counts_a_short_hold_on_the_spike():
+    # the spike is 0.3 V high and 100 ps wide at its base; a 50 ps hold keeps its upper half
+    t, v = plateau(RAIL + 0.08, spike=0.3)
+    assert measure.held_excursion(t, v, 0.0, RAIL, 50e-12, 0.0, 3e-9) == pytest.approx(0.08 + 0.15, abs=1e-6)
+
+
+def test_held_excursion_ignores_an_overshoot_shorter_than_the_hold():
+    t = np.array([0.0, 1e-9, 1.1e-9, 1.2e-9, 3e-9])
+    v = np.array([RAIL, RAIL, RAIL + 0.3, RAIL, RAIL])
+    assert measure.held_excursion(t, v, 0.0, RAIL, HOLD, 0.0, 3e-9) == 0.0
+
+
+def test_held_excursion_inside_the_rails_is_zero():
+    t, v = plateau(RAIL - 0.08)
+    assert measure.held_excursion(t, v, 0.0, RAIL, HOLD, 0.0, 3e-9) == 0.0
+
+
+def test_held_excursion_reads_only_the_window():
+    t, v = plateau(RAIL + 0.08)
+    assert measure.held_excursion(t, v, 0.0, RAIL, HOLD, 1.8e-9, 3e-9) == 0.0
+
+
+@pytest.mark.parametrize("first, second", [(RAIL + 0.03, -0.06), (-0.06, RAIL + 0.03)])
+def test_held_excursion_takes_the_larger_side(first, second):
+    t = np.array([0.0, 1e-9, 1.01e-9, 1.8e-9, 1.81e-9, 2e-9, 2.01e-9, 2.8e-9, 2.81e-9, 4e-9])
+    v = np.array([RAIL, RAIL, first, first, RAIL, RAIL, second, second, RAIL, RAIL])
+    assert measure.held_excursion(t, v, 0.0, RAIL, HOLD, 0.0, 4e-9) == pytest.approx(0.06, abs=1e-6)
+
+
+@pytest.mark.parametrize("names", [("a", "b"), ("b", "a")])
+def test_worst_excursion_picks_the_largest_signal(names):
+    t, small = plateau(RAIL + 0.05)
+    _, large = plateau(RAIL + 0.08)
+    signals = {names[0]: small, names[1]: large}
+    value, name = measure.worst_excursion(t, signals, 0.0, RAIL, HOLD, 0.0, 3e-9)
+    assert value == pytest.approx(0.08, abs=1e-6)
+    assert name == names[1]
+
+
+@pytest.mark.parametrize("low, high, hold, t0, t1", [
+    (RAIL, 0.0, HOLD, 0.0, 3e-9),
+    (0.0, np.nan, HOLD, 0.0, 3e-9),
+    (0.0, RAIL, 0.0, 0.0, 3e-9),
+    (0.0, RAIL, -HOLD, 0.0, 3e-9),
+    (0.0, RAIL, 2e-9, 1.5e-9, 3e-9),
+    (0.0, RAIL, HOLD, 0.0, 4e-9),
+])
+def test_held_excursion_bad_settings_raise(low, high, hold, t0, t1):
+    t, v = plateau(RAIL + 0.08)
+    with pytest.raises(MeasureError):
+        measure.held_excursion(t, v, low, high, hold, t0, t1)
+
+
+def test_held_excursion_garbled_waveform_raises():
+    t, v = plateau(RAIL + 0.08)
+    with pytest.raises(MeasureError):
+        measure.held_excursion(t, np.where(t > 2e-9, np.nan, v), 0.0, RAIL, HOLD, 0.0, 3e-9)
+    with pytest.raises(MeasureError):
+        measure.held_excursion(t, v[:-1], 0.0, RAIL, HOLD, 0.0, 3e-9)
+
+
+def test_worst_excursion_without_signals_raises():
+    t, _ = plateau(RAIL)
+    with pytest.raises(MeasureError):
+        measure.worst_excursion(t, {}, 0.0, RAIL, HOLD, 0.0, 3e-9)
