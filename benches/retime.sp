@@ -1,4 +1,4 @@
-* retime: setup, hold and race margins of demux4 and clkdiv on an ideal clock
+* retime: setup, hold and race margins and held rail excursions of demux4 and clkdiv on an ideal clock
 .include ../circuits/bias.spice
 .include ../circuits/slicer.spice
 .include ../circuits/demux4.spice
@@ -88,6 +88,8 @@ cw_word word_clk 0 60f
 .control
 set num_threads=1
 set numdgt=15
+set wr_singlescale
+set wr_vecnames
 
 * latches of each demux and of the dividers, and the capture of each demux output on both word_clk edges
 set nodes = ( clk clkb clk_div2 clk_div4 word_clk )
@@ -97,6 +99,7 @@ set pgates = ( )
 set ngates = ( )
 set stages = ( )
 set kinds = ( )
+set latches = ( )
 set blocks = ( xdmde xdmdo xdmee xdmeo )
 set datas = ( dep dop eep eop )
 set firsts = ( clk clkb clk clkb )
@@ -126,6 +129,8 @@ while block le 4
   set stages = ( $stages div4 word word word word )
   set kinds = ( $kinds hold $second hold race hold race race hold race hold race race hold race hold race race )
   set kinds = ( $kinds hold hold hold hold )
+  set latches = ( $latches {$i}.dn {$i}.r {$i}.xm {$i}.x {$i}.ym {$i}.ys {$i}.yn {$i}.q2m {$i}.q0m {$i}.q0s )
+  set latches = ( $latches {$i}.q3m {$i}.q1m {$i}.q1s q{$h}0 q{$h}1 q{$h}2 q{$h}3 )
   let block = block + 1
 end
 set nodes = ( $nodes xdiv.m2 xdiv.s2 xdiv.m4 xdiv.s4 xdiv.m8 xdiv.s8 )
@@ -135,9 +140,10 @@ set pgates = ( $pgates clk clkb xdiv.s2 clk_div2 xdiv.s4 clk_div4 )
 set ngates = ( $ngates clkb clk clk_div2 xdiv.s2 clk_div4 xdiv.s4 )
 set stages = ( $stages toggle2 toggle2 toggle4 toggle4 toggle8 toggle8 )
 set kinds = ( $kinds hold race hold race hold race )
+set latches = ( $latches xdiv.m2 xdiv.s2 xdiv.m4 xdiv.s4 xdiv.m8 xdiv.s8 )
 
 * keep only these nodes, because every vector in the plot slows each command of the measures below
-save $nodes
+save $nodes vdd
 run
 
 * rising and falling crossings of each node at vdd/2, between sentinels at -1 s and 1 s
@@ -269,5 +275,9 @@ end
 let value = 1e12 * smallest
 echo "min_margin_ps = $&value"
 echo "complement_errors = $&errors"
+
+* held excursion of every latch node beyond the rails, worked out in Python from these waveforms
+wrdata latch.txt vdd $latches
+shell PYTHONPATH="$ROOT" "$ROOT/.venv/bin/python" -m abateslicer.latch_figures
 .endc
 .end
