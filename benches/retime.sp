@@ -114,17 +114,21 @@ while block le 4
   set second = $seconds[$&block]
   set nodes = ( $nodes $d {$i}.dn {$i}.r {$i}.xm {$i}.x {$i}.ym {$i}.ys {$i}.yn {$i}.y {$i}.xn {$i}.q2m {$i}.q0m )
   set nodes = ( $nodes {$i}.q0s {$i}.q3m {$i}.q1m {$i}.q1s {$i}.ck1b {$i}.ck2b {$i}.ck_div2b {$i}.ck_div4b )
+  set nodes = ( $nodes {$i}.ck_div2_late {$i}.ck_div2b_late {$i}.ck_div2_later {$i}.ck_div4_late )
+  set nodes = ( $nodes {$i}.ck_div4b_late {$i}.ck_div4_later )
   set nodes = ( $nodes q{$h}0 q{$h}1 q{$h}2 q{$h}3 )
   set inputs = ( $inputs $d {$i}.dn {$i}.r {$i}.xm {$i}.r {$i}.ym {$i}.ys {$i}.y {$i}.q2m {$i}.yn {$i}.q0m )
   set inputs = ( $inputs {$i}.q0s {$i}.x {$i}.q3m {$i}.xn {$i}.q1m {$i}.q1s q{$h}0 q{$h}1 q{$h}2 q{$h}3 )
   set outputs = ( $outputs {$i}.dn {$i}.r {$i}.xm {$i}.x {$i}.ym {$i}.ys {$i}.yn {$i}.q2m q{$h}2 {$i}.q0m )
   set outputs = ( $outputs {$i}.q0s q{$h}0 {$i}.q3m q{$h}3 {$i}.q1m {$i}.q1s q{$h}1 q{$h}0 q{$h}1 q{$h}2 q{$h}3 )
-  set pgates = ( $pgates $ck1 clk clk_div2 {$i}.ck_div2b {$i}.ck_div2b clk_div2 {$i}.ck_div2b clk_div4 )
-  set pgates = ( $pgates {$i}.ck_div4b {$i}.ck_div4b clk_div4 {$i}.ck_div4b clk_div4 {$i}.ck_div4b )
-  set pgates = ( $pgates {$i}.ck_div4b clk_div4 {$i}.ck_div4b word_clk word_clk word_clk word_clk )
-  set ngates = ( $ngates {$i}.ck1b {$i}.ck2b {$i}.ck_div2b clk_div2 clk_div2 {$i}.ck_div2b clk_div2 )
-  set ngates = ( $ngates {$i}.ck_div4b clk_div4 clk_div4 {$i}.ck_div4b clk_div4 {$i}.ck_div4b clk_div4 )
-  set ngates = ( $ngates clk_div4 {$i}.ck_div4b clk_div4 word_clk word_clk word_clk word_clk )
+  set pgates = ( $pgates $ck1 clk {$i}.ck_div2_late {$i}.ck_div2b {$i}.ck_div2b_late {$i}.ck_div2_late )
+  set pgates = ( $pgates {$i}.ck_div2b {$i}.ck_div4_late {$i}.ck_div4b {$i}.ck_div4b_late {$i}.ck_div4_late )
+  set pgates = ( $pgates {$i}.ck_div4b {$i}.ck_div4_late {$i}.ck_div4b {$i}.ck_div4b_late {$i}.ck_div4_late )
+  set pgates = ( $pgates {$i}.ck_div4b word_clk word_clk word_clk word_clk )
+  set ngates = ( $ngates {$i}.ck1b {$i}.ck2b {$i}.ck_div2b_late clk_div2 {$i}.ck_div2_later )
+  set ngates = ( $ngates {$i}.ck_div2b_late clk_div2 {$i}.ck_div4b_late clk_div4 {$i}.ck_div4_later )
+  set ngates = ( $ngates {$i}.ck_div4b_late clk_div4 {$i}.ck_div4b_late clk_div4 {$i}.ck_div4_later )
+  set ngates = ( $ngates {$i}.ck_div4b_late clk_div4 word_clk word_clk word_clk word_clk )
   set stages = ( $stages retime retime div2 div2 div2 div2 div2 div4 div4 div4 div4 div4 div4 div4 div4 div4 )
   set stages = ( $stages div4 word word word word )
   set kinds = ( $kinds hold $second hold race hold race race hold race hold race race hold race hold race race )
