@@ -31,10 +31,9 @@ def latch_nodes(blocks, outputs, divider):
     return names
 
 
-def excursion(table, nodes, start=START, hold=HOLD):
-    """(worst held excursion in volts, node) beyond 0 V and the bench's supply."""
+def excursion(table, nodes, vdd, start=START, hold=HOLD):
+    """(worst held excursion in volts, node) beyond 0 V and vdd, over the named columns of a waveform table."""
     t = table["time"]
-    vdd = float(np.median(table["vdd"]))
     return measure.worst_excursion(t, {node: table[node] for node in nodes}, 0.0, vdd, hold, start, t[-1])
 
 
@@ -49,7 +48,7 @@ def main(argv=None):
     nodes = latch_nodes(arguments.blocks, arguments.outputs, arguments.divider)
     try:
         table = ngspice.read_table(Path(arguments.dir) / WAVEFORMS, ["time", "vdd", *nodes])
-        value, node = excursion(table, nodes)
+        value, node = excursion(table, nodes, float(np.median(table["vdd"])))
     except (ngspice.SimulationError, measure.MeasureError) as error:
         print(f"latch_figures: {error}", file=sys.stderr)
         return 1
