@@ -13,10 +13,10 @@ xpcd4 ck_div4b ck_div4 vdd vdd sg13_lv_pmos w=1.05u l=0.13u ; delay tt inv wn=0.
 xncd4 ck_div4b ck_div4 vss vss sg13_lv_nmos w=0.7u l=0.13u ; delay tt inv wn=0.7 (71 ps)
 
 * delayed clocks of the masters
-* A master opens on the _late pair, two inverters after its slave has closed on both devices, so a same-edge
-* race rests on these inverters and not on a slow master. The first latch of the y, q0 and q1 chains opens its
-* nmos on _later, two inverters after the second latch has closed; its pmos opens on _b_late with no skew and
-* is slowed instead.
+* Each master opens on ck_div2_late and ck_div2b_late (ck_div4_late and ck_div4b_late), two inverters after
+* its slave has closed on both devices, so a same-edge race rests on these inverters and not on a slow master.
+* The first latch of the y, q0 and q1 chains opens its nmos on the _later clock, two inverters after the
+* second latch has closed. Its pmos opens on the _b_late clock with no skew and is slowed instead.
 xpcd2l ck_div2_late ck_div2b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; smallest balanced inverter, 0.8 um of clock gates, about 20 ps at ff
 xncd2l ck_div2_late ck_div2b vss vss sg13_lv_nmos w=0.2u l=0.13u ; smallest balanced inverter, 0.8 um of clock gates, about 20 ps at ff
 xpcd2bl ck_div2b_late ck_div2_late vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; as xpcd2l, 1 um of clock gates
@@ -43,7 +43,7 @@ xn2d r_n dn vss vss sg13_lv_nmos w=1.5u l=0.13u ; delay tt inv wn=1.5 (cin 7.2 f
 
 * first 1:2 stage
 * Every clock device is the narrowest, because the charge that it leaves on a floating node when it turns off
-* must stay under 50 mV; the data devices set each node's capacitance and the latch's speed.
+* must stay under 50 mV. The data devices set each node's capacitance and the latch's speed.
 xpxmd xm_p r vdd vdd sg13_lv_pmos w=0.6u l=0.13u ; delay tt inv wn=0.4 (cin 2 fF on r), fast, because the race rests on the late clocks
 xpxmc xm ck_div2_late xm_p vdd sg13_lv_pmos w=0.15u l=0.13u ; narrowest clock device
 xnxmc xm ck_div2b_late xm_n vss sg13_lv_nmos w=0.15u l=0.13u ; narrowest clock device
