@@ -277,7 +277,7 @@ def held_excursion(t, v, low, high, hold, t0, t1):
     if hold > t1 - t0:
         raise MeasureError(f"hold {hold} s is longer than the window {t1 - t0} s")
 
-    # bisect on the level: the longest stretch beyond it only shortens as it moves out
+    # bisect on the level, since the longest stretch beyond it only shortens as the level moves out
     worst = 0.0
     for beyond in (values - high, low - values):
         if _longest_stretch(times, beyond, 0.0) < hold:
