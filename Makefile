@@ -17,8 +17,13 @@ all: test
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# the test command of CI: unit tests, then every sign-off configuration, whole
-test: unit signoff
+# the test command of CI: the unit tests and every sign-off configuration, whole, side by side
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
+
+.PHONY: $(SIGNOFF_RUNS)
+test: .venv/done $(EXTRACTED)
+	@$(MAKE) --no-print-directory -j $(words unit $(SIGNOFF_RUNS)) unit $(SIGNOFF_RUNS)
+	@echo "signoff/pending:"; cat signoff/pending
 
 unit: .venv/done
 	$(PYTHON) -m pytest -q tests
@@ -48,6 +53,9 @@ signoff: .venv/done $(EXTRACTED)
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending
 
+$(SIGNOFF_RUNS): signoff-%: .venv/done $(EXTRACTED)
+	signoff run signoff/$*.toml
+
 # the long-channel lane at the typical corner, with every figure printed
 lane: .venv/done $(EXTRACTED)
 	signoff sim signoff/abateslicer.toml lane_long --corner tt
@@ -62,18 +70,19 @@ lane-short: .venv/done $(EXTRACTED)
 blocks: .venv/done $(EXTRACTED)
 	signoff sim signoff/abateslicer.toml blocks --corner tt
 
-# block benches and the tap-1 loop at the crossings of signoff/crossed/corners.toml, nominal, outside CI
+# block benches, the tap-1 loop and the long-channel lane at the crossings of signoff/crossed/corners.toml,
+# nominal, outside CI; one target and one folder under build/crossed for each bench (make -k -j4 crossed)
 CROSSED := ss_cold,ss_cold_1v26,ff_hot,ss_bcs,ff_wcs
+CROSSED_BENCHES := ctle slicer dcc retime blocks lane_long
 
-crossed: .venv/done $(EXTRACTED)
-	@status=0; \
-	for bench in ctle slicer dcc; do \
-		signoff sim signoff/crossed/abateslicer.toml $$bench --corner $(CROSSED) --samples 0 -j 1 \
-			--out build/crossed/$$bench || status=1; \
-	done; \
-	signoff sim signoff/crossed/dfe_half.toml tap1 --corner $(CROSSED) -j 1 --out build/crossed/tap1 || status=1; \
-	signoff sim signoff/crossed/abateslicer.toml blocks --corner $(CROSSED) -j 1 --out build/crossed/blocks || status=1; \
-	exit $$status
+.PHONY: $(CROSSED_BENCHES:%=crossed-%) crossed-tap1
+crossed: $(CROSSED_BENCHES:%=crossed-%) crossed-tap1
+
+$(CROSSED_BENCHES:%=crossed-%): crossed-%: .venv/done $(EXTRACTED)
+	signoff sim signoff/crossed/abateslicer.toml $* --corner $(CROSSED) --samples 0 -j 1 --out build/crossed/$*
+
+crossed-tap1: .venv/done $(EXTRACTED)
+	signoff sim signoff/crossed/dfe_half.toml tap1 --corner $(CROSSED) -j 1 --out build/crossed/tap1
 
 # lane_long with tt devices at the four crossings of supply and temperature and at both ends of the bench
 # clock duty, outside CI; one target and one folder under build/signoff/range for each point (make -k -j3 range)

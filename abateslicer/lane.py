@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from abateslicer import measure, model, netlist, ngspice, prbs, stimulus, training, wordmodel
+from abateslicer import latch_figures, measure, model, netlist, ngspice, prbs, stimulus, training, wordmodel
 from abateslicer.ngspice import SimulationError
 
 ROOT = ngspice.ROOT
@@ -268,9 +268,23 @@ def run_lane(context, figures, channel, codes, sample_phase, clock_delay, pulse,
     table = ngspice.read_table(folder / "lane.txt", ["time", "pad", "even", "odd", "clk", "clkb", "supply"])
     try:
         lane_figures(table, context.vdd, bits_sent, sample_phase, pulse, taps, pad_pulse, transfer, figures)
+        latch_excursion(folder / "latch.txt", context.vdd, figures)
     finally:
         (folder / "figures.json").write_text(json.dumps(figures.values, indent=1))
     return table
+
+
+LATCH_NODES = latch_figures.latch_nodes([f"xlane.xdm{half}" for half in ("de", "do", "ee", "eo")],
+                                         [f"q{half}{bit}" for half in ("de", "do", "ee", "eo") for bit in range(4)],
+                                         "xlane.xdiv")
+
+
+def latch_excursion(path, vdd, figures):
+    """Largest level beyond vdd or vss that a demux4 or clkdiv latch node holds, over the counted bits."""
+    table = ngspice.read_table(path, ["time", *LATCH_NODES])
+    value, node = latch_figures.excursion(table, LATCH_NODES, vdd, start=TX_START + SETTLING)
+    figures["latch_excursion_mv"] = 1e3 * value
+    Path(path).with_name("latch_worst.txt").write_text(f"{node} {1e3 * value:.2f} mV\n")
 
 
 def failed_lane(vdd, figures):
@@ -278,6 +292,7 @@ def failed_lane(vdd, figures):
     figures["errors"] = COUNTED_BITS
     figures["bits"] = COUNTED_BITS
     figures["eye_mv"] = -1e3 * vdd
+    figures["latch_excursion_mv"] = 1e3 * vdd
     no_margins(figures)
 
 

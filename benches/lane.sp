@@ -62,6 +62,21 @@ set wr_vecnames
 wrdata lane.txt pad even odd clk clkb ck supply v(word_clk) v(qde0) v(qde1) v(qde2) v(qde3) v(qdo0) v(qdo1) v(qdo2) v(qdo3)
 + v(xlane.dep) v(xlane.dop) v(xlane.xdmde.r) v(xlane.xdmdo.r) v(xlane.xdmde.x) v(xlane.xdmde.y) v(xlane.xdmdo.x) v(xlane.xdmdo.y)
 + v(xlane.clk_div2) v(xlane.clk_div4)
+
+* every latch node of the four demux4 and the divider, for their held excursion beyond the rails
+set latches = ( )
+foreach block xdmde xdmdo xdmee xdmeo
+  foreach node dn r xm x ym ys yn q2m q0m q0s q3m q1m q1s
+    set latches = ( $latches xlane.{$block}.{$node} )
+  end
+end
+foreach half de do ee eo
+  set latches = ( $latches q{$half}0 q{$half}1 q{$half}2 q{$half}3 )
+end
+foreach node m2 s2 m4 s4 m8 s8
+  set latches = ( $latches xlane.xdiv.{$node} )
+end
+wrdata latch.txt $latches
 rusage traniter tranpoints equations
 .endc
 .end

@@ -120,7 +120,8 @@ every figure printed:
 
     make lane
 
-The second runs the tests as CI does (unit tests, then `signoff run` on each configuration in `signoff/`, whole):
+The second runs the tests as CI does (the unit tests and `signoff run` on each configuration in `signoff/`, whole,
+side by side):
 
     make test
 
@@ -136,7 +137,9 @@ The second runs the tests as CI does (unit tests, then `signoff run` on each con
 | `make logic` | the cocotb regression of rx_ctrl around the model, and its reset test |
 | `make flow` | rx_ctrl through ORFS on ihp-sg13g2 and OpenSTA at the slow and fast corners, in `build/flow` |
 | `make range` | lane_long with tt devices at the four crossings of supply and temperature and at 45% and 55% clock duty |
-| `make crossed` | the block benches and the tap-1 bench at the crossed process, supply, temperature and passive corners |
+| `make crossed` | the block benches, the tap-1 bench and lane_long at the crossed process, supply, temperature and passive corners |
+| `make drift` | lane_long with tt devices trained at one end of the temperature range and run at the other |
+| `make timestep` | lane_long and lane_short with tt devices at 1.14 V and 125 C, at five bench clock duties each |
 | `make power` | the supply power of each block of rx_lane, from the lane_long run at tt of the last `make signoff` |
 | `make plots` | eyes, margin scans and training traces of both channels from the last `make signoff` |
 | `make results LABEL=... LOG=...` | the results table above, from the last `make signoff` and its log |
