@@ -48,12 +48,6 @@ Open: timestep too small at tt, 1.14 V and 125 C
    point on this revision (both code levels, both dfe_half netlists, maximum steps of 19 to 21 ps) and one
    lane_short deck ran to the end, so no deck, option or circuit was changed, and the cause is not found.
 
-Open: demux node x above the rail
-   While it holds a one, the first slave output ``x`` of demux4 sits 100 to 120 mV above vdd at every corner,
-   because its pmos clock device turns off one local inverter after the nmos one and its charge lands on the
-   floating node. Gear gives the same level. A clocked keeper on x cut the time above the rail from 11.5% to
-   1.4% in a demux bench without changing its time steps; about 20 other latch nodes do the same, so none has one.
-
 Summer
 ------
 
@@ -375,8 +369,9 @@ Operating point of the whole lane
 
 Master-slave races below 150 ps
    The retime bench judges every latch of the four demux4 blocks and clkdiv on an ideal clock. Its smallest
-   figure is a same-edge race: 70 ps at tt (66 ps worst of 20 samples), 93 at ss and 52 at ff, the first 1:2
-   slave at every corner. The retiming hold sets the slicer's decision against the retiming latch closing one
+   figure was a same-edge race, 70 ps at tt (66 ps worst of 20 samples), 93 at ss and 52 at ff, the first 1:2
+   slave at every corner; with the delayed master clocks it is latch 1's hold against the slicer, 72, 97 and 58
+   ps nominal (69, 92 and 54 ps worst of 20 samples at tt, ss and ff). The retiming hold sets the slicer's decision against the retiming latch closing one
    inverter after the same clk edge, each 1:2 race a master opening against its slave closing on one local
    clock node, and each divider hold a master closing against its own slave's new output. Both sides of each
    race are a few gates on one edge, so they track over process, supply and temperature, and the plan's 150 ps
@@ -392,9 +387,32 @@ Lane retiming hold read on the data slicers only
    all four demux blocks, with the error slicers at threshold code 0, their fastest.
 
 First 1:2 master spread at ss
-   Over 20 samples at ss, outside sign-off, the div2 setup ranged from 127.5 to 233.9 ps (180.4 nominal) and
-   the first 1:2 race from 67.0 to 96.5 ps. Doubling the master's 0.15/0.2 um pull-up raised the worst setup to
-   183 ps but cut the worst ff race from 48.9 to 41.8 ps, under the floor, so demux4 is unchanged.
+   Over 20 samples at ss, outside sign-off, the div2 setup ranged from 127.5 to 233.9 ps (180.4 nominal), and
+   doubling the master's 0.15/0.2 um pull-up cut the worst ff race from 48.9 to 41.8 ps, because setup and race
+   hung on one slow pull-up whose delay spreads about three times from ff to ss, with no clock skew behind the
+   race. Three small inverters a divided clock let each master open two inverters after its slave has closed,
+   and the masters' data devices are short: the div2 setup is 284.9 ps worst of 20 at ss and the first 1:2 race
+   63.5 ps worst of 20 at ff (retime bench, schematic).
+
+Latch nodes beyond the rails
+   demux4's first slave output x held 100 to 130 mV above vdd, and most of the 74 latch nodes of demux4 and
+   clkdiv held 50 to 167 mV beyond a rail for 400 ps, because the clock device that turns off last left its
+   channel charge on a 2 to 6 fF node and the slow masters' long data devices added theirs. Every demux4 clock
+   device is narrowed (0.15 um in most latches), each node is loaded by wider data devices in the next latch,
+   and clkdiv's clock devices are no wider than their data devices: no node holds more than 42 mV at the three
+   corners and five crossings (retime bench, nominal).
+
+Latch 1 data nmos at ff and 125 C
+   Once latch 2's clock devices were narrowed, dn held 52 mV below ground at ff, 1.14 V, 125 C, because the
+   0.15/0.8 um data nmos, turning off as the slicer output fell, pulled dn_n far enough below ground to open
+   the hot clock device. It is 0.15/0.5 um (39 mV there), and the odd retiming race falls from 152 to 126 ps at
+   ff.
+
+Two delayed inverters a clock
+   With two delayed inverters a clock and every master's pull-up opening unskewed, the div2 setup fell to 115
+   ps at ss and q1s held 58 mV at ff, because the slow pull-up that the unskewed side needs also sets the setup.
+   A third, later inverter is kept, so only the first latch of each three-latch chain has an unskewed, slowed
+   pull-up.
 
 No pattern source in ngspice 45
    ``pat()`` in a voltage source stopped the deck with "unknown parameter (pat)". The retime bench writes its 32
@@ -404,6 +422,12 @@ First bits of PRBS7 left outputs still
    In the first 32 bits of PRBS7 some of the eight bit positions of a capture held one value, so their demux
    outputs never moved. The bench uses bits 28 to 59, where every position takes both values, and voids any
    latch whose input does not move both ways.
+
+Held excursion defined over 400 ps
+   A peak beyond a rail counted every edge's overshoot, which any CMOS gate shows. A node's level counts when it
+   stays beyond the rail without a break for 400 ps: a held level stays until the latch opens again, at least
+   one UI later, while an edge and its coupling die out within a few gate delays. On the mended design the ff
+   figure is the same for any hold from 100 to 400 ps.
 
 Measures slowed by the saved vectors
    With every node saved (2009 vectors) each measure took about 3 ms and the measures 80 s at tt. The deck saves
