@@ -5,7 +5,8 @@ The lane plan was reviewed before design work by reviewers who had only the spec
 locked limits. They worked concrete cases through it by reading and arithmetic; nothing was simulated in the
 review. Each fault they could show is listed below with its severity, the fix now in the design, and the test or
 run that covers it. A second reading of the plan added the cases in the second table, and the review of the
-first lane, which read the landed circuits, benches and model and one sign-off run, added the third. "Pending"
+first lane, which read the landed circuits, benches and model and one sign-off run, added the third, and the
+review of the signed-off lane, which ran it at the crossings of its ranges and timed its CI, the fourth. "Pending"
 names the part that will bring the test; every pending item is also listed in ``signoff/pending``.
 
 Findings of the first review
@@ -228,3 +229,55 @@ Review of the first lane
      - Bench blocks prints ``summer_tail_margin_mv``, ``summer_pair_margin_mv`` and ``summer_dac_margin_mv`` at
        every corner, over pads at vcm +/- 200 mV and CTLE and tap codes at both ends; the project's rows
        ``summer_tail_saturation``, ``summer_pair_saturation`` and ``summer_dac_saturation`` hold them above 0.
+
+Review of the signed-off lane
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - At ss devices, 1.14 V and -40 C the summer's dumped DAC sources were in triode (-26.5 mV) and the
+       threshold reached 1.147 times the largest main cursor (1.183 at ss with bcs passives); at ff devices,
+       1.14 V and 125 C the CTLE input pair was in triode (-11.2 and -35.7 mV) with the pads at vcm +/- 200 mV.
+     - serious
+     - Each dump switch is driven by the complement of its tap bit from a minimum inverter, and vref is gone;
+       the threshold legs and their dummy are 0.39 um wide; the CTLE tails are 18 times their diode and vcm is
+       0.76 vdd. dfe_half is redrawn with the new summer and slicer.
+     - ``make crossed`` at the five crossings, recorded in the datasheet; the project's rows
+       ``ctle_saturation_top`` and ``ctle_saturation_bottom`` (bench ctle, every corner) beside
+       ``summer_dac_saturation`` and ``thr_headroom`` (bench blocks, every corner).
+   * - 22
+     - The lane cost 2.2 to 2.5 CPU s a bit in CI against 1.0 to 1.25 for the first lane, and CI took 3,187 to
+       3,223 s against its 30 minutes.
+     - serious
+     - The time points and Newton iterations a bit are those of the first lane; the rise came from the
+       extraction's unmerged edge fingers (127 devices a half against 89), from a slower host, and from more
+       processes than cores in CI. The merge joins every finger, the lane stops 12 ns after its counted bits,
+       blocks and lanes run only the decks whose figures they print, the flow starts first, and the unit tests
+       and both configurations run side by side.
+     - The lane benches print ``cpu_s_per_bit``, ``time_points_per_bit``, ``iterations_per_bit`` and
+       ``cpu_ms_per_iteration``; ``.ci/run`` prints its wall and CPU time; both are in the datasheet.
+   * - 23
+     - demux4's first slave node sat 100 to 120 mV above vdd while it held a one, and about 20 other latch
+       nodes of demux4 and clkdiv did the same, at every corner.
+     - minor
+     - Every demux4 clock device is the narrowest that its latch allows, each node is loaded by the next
+       latch's wider data devices, and clkdiv's clock devices are no wider than their data devices.
+     - The lane benches and the retime bench print ``latch_excursion_mv``, the largest level that any latch
+       node holds beyond a rail for 400 ps, held to 50 mV by the project's rows ``latch_excursion`` (lane_long,
+       every corner) and ``latch_excursion_retime`` (retime, every corner).
+   * - 24
+     - retime_margin ran its 20 mismatch samples at tt only; at ss under mismatch the first 1:2 setup fell to
+       127.5 ps, and the wider pull-up that mended it cut the ff race to 41.8 ps.
+     - minor
+     - Each master of demux4 opens on clocks delayed by two small inverters after its slave closes, so the race
+       rests on those inverters and the masters' data devices are short.
+     - The project's rows ``retime_margin`` (20 samples at tt) and ``retime_margin_corners`` (tt, ss and ff,
+       nominal); 20 samples at ss and at ff outside CI, recorded in the datasheet.
