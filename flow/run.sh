@@ -30,7 +30,9 @@ make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
 make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
 EOF
 
-# synthesis to extraction
+# synthesis to extraction; a make that runs this script in parallel passes its job server down in MAKEFLAGS,
+# and ORFS's makefile stops on a missing floorplan SDC under it
+unset MAKEFLAGS MFLAGS MAKELEVEL
 make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
     > "$work/flow.log" 2>&1 || { tail -n 20 "$work/flow.log" >&2; fail "ORFS stopped, see $work/flow.log"; }
 
