@@ -17,12 +17,14 @@ all: test
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# the test command of CI: the unit tests and every sign-off configuration, whole, side by side
+# the test command of CI: the unit tests and every sign-off configuration, whole, side by side, with the ORFS
+# build of rx_ctrl started at once beside them; signoff starts its benches in the order of the locked rows,
+# which puts the flow bench after some eighty runs, and the bench then times the build that it waited for
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 
-.PHONY: $(SIGNOFF_RUNS)
+.PHONY: $(SIGNOFF_RUNS) routed
 test: .venv/done $(EXTRACTED)
-	@$(MAKE) --no-print-directory -j $(words unit $(SIGNOFF_RUNS)) unit $(SIGNOFF_RUNS)
+	@$(MAKE) --no-print-directory -j $(words routed unit $(SIGNOFF_RUNS)) routed unit $(SIGNOFF_RUNS)
 	@echo "signoff/pending:"; cat signoff/pending
 
 unit: .venv/done
@@ -127,9 +129,13 @@ $(TIMESTEP:%=timestep-%): timestep-%: .venv/done $(EXTRACTED)
 logic: .venv/done
 	$(PYTHON) -m abateslicer.logic
 
-# rx_ctrl routed by ORFS on ihp-sg13g2 and timed at the slow and fast corners, in build/flow
+# rx_ctrl routed by ORFS on ihp-sg13g2 (built again only when its sources changed) and timed at the slow and
+# fast corners, in build/flow; routed stops after the build
 flow:
 	flow/run.sh build/flow
+
+routed:
+	flow/run.sh --build
 
 # cursor tables of both channels at tt for the logic bench, from a blocks run outside signoff
 cases: .venv/done $(EXTRACTED)

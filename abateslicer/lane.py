@@ -21,7 +21,7 @@ from pathlib import Path
 
 import numpy as np
 
-from abateslicer import latch_figures, measure, model, netlist, ngspice, prbs, stimulus, training, wordmodel
+from abateslicer import latch_figures, measure, model, netlist, ngspice, prbs, shared, stimulus, training, wordmodel
 from abateslicer.ngspice import SimulationError
 
 ROOT = ngspice.ROOT
@@ -50,7 +50,7 @@ class Context:
     process and sets its own. Under signoff a corner that is not locked (a crossing) brings its own.
     """
 
-    def __init__(self, corner, folder, header, cells, vdd=None, temp=None, duty=0.5):
+    def __init__(self, corner, folder, header, cells, vdd=None, temp=None, duty=0.5, shared=None):
         locked = ngspice.corners().get(corner)
         if locked is None and (vdd is None or temp is None):
             raise ValueError(f"corner {corner} is not locked, and its supply or temperature is not given")
@@ -63,14 +63,18 @@ class Context:
         self.folder = Path(folder)
         self.header = Path(header)
         self.cells = Path(cells)
+        # decks and trainings that other benches of the same sign-off run may need alike (abateslicer.shared)
+        self.shared = None if shared is None else Path(shared)
 
     @classmethod
     def from_arguments(cls, arguments):
         if os.environ.get("SIGNOFF_HEADER"):
             environment = {name: os.environ.get(f"SIGNOFF_{name.upper()}") for name in ("vdd", "temp", "duty")}
-            return cls(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+            # signoff gives each bench and corner a folder two levels below the run's: the store goes there
+            folder = Path(os.environ["SIGNOFF_DIR"])
+            return cls(os.environ["SIGNOFF_CORNER"], folder, os.environ["SIGNOFF_HEADER"],
                        os.environ["SIGNOFF_NETLIST"], environment["vdd"], environment["temp"],
-                       environment["duty"] or 0.5)
+                       environment["duty"] or 0.5, folder.parent.parent / "shared")
         name = [arguments.bench, arguments.corner]
         if arguments.vdd is not None:
             name.append(f"{arguments.vdd:g}v")
@@ -97,7 +101,7 @@ class Context:
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
         header.write_text(retemper(self.header.read_text(), temp))
-        return Context(self.corner, folder, header, self.cells, self.vdd, temp, self.duty)
+        return Context(self.corner, folder, header, self.cells, self.vdd, temp, self.duty, self.shared)
 
     def netlists(self):
         """Where each cell and level comes from: the bench's netlist (a layout's extraction or the cell's
@@ -123,9 +127,27 @@ class Context:
         (folder / "setup.spice").write_text(self.setup(channel))
         (folder / "netlists.txt").write_text("".join(f"{name} {source}\n" for name, source in self.netlists().items()))
         (folder / "stimulus.spice").write_text(stimulus_text)
-        started = _child_cpu()
-        ngspice.run((ROOT / "benches" / f"{deck}.sp").read_text(), folder, deck)
-        return folder, _child_cpu() - started
+        text = (ROOT / "benches" / f"{deck}.sp").read_text()
+
+        def run():
+            started = _child_cpu()
+            ngspice.run(text, folder, deck)
+            return _child_cpu() - started
+
+        # signoff's netlist names the bench in a comment line; comments are left out of the key
+        inputs = [shared.without_comments((folder / name).read_text())
+                  for name in ("setup.spice", "netlists.txt", "stimulus.spice")]
+        key = shared.key_of("deck", deck, text, ngspice.spiceinit_text(), *inputs)
+        cpu, ran = shared.once(self.shared, key, folder, run)
+        return folder, cpu if ran else 0.0
+
+    def train(self, table_path, name, seed):
+        """rx_ctrl trained on the model of table_path in the folder name (abateslicer.training)."""
+        rtl_text = "".join(path.read_text() for path in sorted((ROOT / "rtl").glob("*.sv")))
+        key = shared.key_of("train", Path(table_path).read_text(), str(seed), rtl_text)
+        result, _ = shared.once(self.shared, key, self.folder / name,
+                                lambda: training.train(table_path, self.folder / name, seed=seed))
+        return result
 
 
 def header_at(corner, vdd=None, temp=None):
@@ -581,18 +603,18 @@ def characterise(context, figures, channels, cases=None, lane=False):
     then the centre of the eye with the trained codes held. The summer's saturation margins are figures of the
     blocks bench, and the clock path's delay places the clock of a lane run.
     """
-    # the pulse decks, the longest runs, go beside the other block runs, one ngspice thread each
-    with ThreadPoolExecutor(len(channels) * len(PULSE_CODES)) as pool:
+    # every block deck at once, one ngspice thread each: the pulse decks, the longest, beside the tap deck and
+    # the threshold deck that follows it, the clock path (lanes) or the summer's operating points (blocks), and
+    # the transfer deck
+    with ThreadPoolExecutor(len(channels) * len(PULSE_CODES) + 3) as pool:
         jobs = {(channel, codes[0]): pool.submit(pulse_responses, context, channel, codes)
                 for channel in channels for codes in PULSE_CODES}
+        side = pool.submit(clock_path if lane else summer_margins, context, figures)
+        transfer_job = pool.submit(front_end_transfer, context, figures)
         tap1, tap2 = tap_weights(context, figures)
-        if lane:
-            delay = clock_path(context, figures)
-        else:
-            summer_margins(context, figures)
-            delay = None
         thr_codes, thr_levels, trim_step = thresholds(context, figures, figures["summer_cm_taps_0_v"])
-        transfer = front_end_transfer(context, figures)
+        delay = side.result()  # the clock path's delay for a lane, None for blocks
+        transfer = transfer_job.result()
         responses = {}
         for channel in channels:
             pulses, pad = {}, None
@@ -620,7 +642,7 @@ def characterise(context, figures, channels, cases=None, lane=False):
     # training on the model in Icarus, both channels at once; each in a process of its own, because the cocotb
     # runner takes the simulator's python path from sys.path
     with ProcessPoolExecutor(len(channels)) as pool:
-        jobs = {channel: pool.submit(training.train, path, context.folder / f"train_{channel}", seed=TRAIN_SEED)
+        jobs = {channel: pool.submit(context.train, path, f"train_{channel}", TRAIN_SEED)
                 for channel, (_, path) in tables.items()}
         runs = {channel: job.result() for channel, job in jobs.items()}
 

@@ -1,10 +1,18 @@
 #!/usr/bin/env bash
+# rx_ctrl through ORFS on ihp-sg13g2, then OpenSTA at the slow and fast corners: flow/run.sh [--build] [out]
+#
+# The routed design is built in build/flow under a lock, and again only when the RTL, the flow's
+# configuration, the SDC or this script changed (a hash of their text), so that make test can start the build
+# beside the sign-off runs, in which the flow bench comes late, and the bench times what it built. --build
+# stops after the build. The timing and the figures go to out (the bench's folder, or build/flow).
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-work=$(realpath -m "${1:-${SIGNOFF_DIR:-$root/build/flow}}")
+build_only=0
+if [ "${1:-}" = "--build" ]; then build_only=1; shift; fi
+out=$(realpath -m "${1:-${SIGNOFF_DIR:-$root/build/flow}}")
+work=$root/build/flow
 export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
-started=$(date +%s.%N)
 
 fail() { echo "flow: $*" >&2; exit 1; }
 
@@ -18,11 +26,20 @@ metric() {
 }
 
 [ -f "$FLOW_HOME/Makefile" ] || fail "no ORFS in $FLOW_HOME"
-mkdir -p "$work"
-rm -rf "$work"/{logs,objects,reports,results}
+mkdir -p "$work" "$out"
+results=$work/results/ihp-sg13g2/rx_ctrl/base
+reports=$work/reports/ihp-sg13g2/rx_ctrl/base
+logs=$work/logs/ihp-sg13g2/rx_ctrl/base
+inputs=$(cd "$root" && { echo "$FLOW_HOME"; cat rtl/*.sv flow/config.mk flow/rx_ctrl.sdc flow/run.sh; } | sha256sum | cut -c1-24)
 
-# tracks on the cells' grid of 0.48 um sites and 0.42 um row tracks
-cat > "$work/make_tracks.tcl" <<'EOF'
+build() {
+    rm -f "$work/inputs.sha"
+    rm -rf "$work"/{logs,objects,reports,results}
+    local started
+    started=$(date +%s.%N)
+
+    # tracks on the cells' grid of 0.48 um sites and 0.42 um row tracks
+    cat > "$work/make_tracks.tcl" <<'EOF'
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }
@@ -30,15 +47,30 @@ make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
 make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
 EOF
 
-# synthesis to extraction; a make that runs this script in parallel passes its job server down in MAKEFLAGS,
-# and ORFS's makefile stops on a missing floorplan SDC under it
-unset MAKEFLAGS MFLAGS MAKELEVEL
-make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-    > "$work/flow.log" 2>&1 || { tail -n 20 "$work/flow.log" >&2; fail "ORFS stopped, see $work/flow.log"; }
+    # synthesis to extraction; a make that runs this script in parallel passes its job server down in
+    # MAKEFLAGS, and ORFS's makefile stops on a missing floorplan SDC under it
+    unset MAKEFLAGS MFLAGS MAKELEVEL
+    make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+        > "$work/flow.log" 2>&1 || { tail -n 20 "$work/flow.log" >&2; fail "ORFS stopped, see $work/flow.log"; }
 
-results=$work/results/ihp-sg13g2/rx_ctrl/base
-reports=$work/reports/ihp-sg13g2/rx_ctrl/base
-logs=$work/logs/ihp-sg13g2/rx_ctrl/base
+    # the build's wall and CPU time, ORFS and its children
+    times > "$work/times.txt"
+    awk -v start="$started" -v end="$(date +%s.%N)" 'BEGIN { printf "%.0f\n", end - start }' > "$work/wall_s.txt"
+    echo "$inputs" > "$work/inputs.sha"
+}
+
+# one build at a time; a caller that waited finds it done
+exec 9> "$work/.lock"
+flock 9
+if [ "$(cat "$work/inputs.sha" 2>/dev/null)" = "$inputs" ] && [ -f "$results/6_final.spef" ]; then
+    echo "flow: the routed design in $work is built from these sources; not built again" >&2
+    built=0
+else
+    build
+    built=1
+fi
+flock -u 9
+[ "$build_only" = 1 ] && exit 0
 
 # timing, one corner a session
 for corner in slow fast; do
@@ -46,7 +78,7 @@ for corner in slow fast; do
         slow) liberty=sg13g2_stdcell_slow_1p08V_125C.lib ;;
         fast) liberty=sg13g2_stdcell_fast_1p32V_m40C.lib ;;
     esac
-    sta -no_init -no_splash -exit /dev/stdin > "$work/sta_$corner.log" 2>&1 <<EOF || fail "OpenSTA stopped at $corner, see $work/sta_$corner.log"
+    sta -no_init -no_splash -exit /dev/stdin > "$out/sta_$corner.log" 2>&1 <<EOF || fail "OpenSTA stopped at $corner, see $out/sta_$corner.log"
 read_liberty $FLOW_HOME/platforms/ihp-sg13g2/lib/$liberty
 read_verilog $results/6_final.v
 link_design rx_ctrl
@@ -66,12 +98,12 @@ foreach {check flag} {setup -max hold -min} {
 }
 EOF
     for check in setup hold; do
-        figure "${check}_slack_${corner}_ns" "$(sed -n "s/^${check}_slack = //p" "$work/sta_$corner.log")"
+        figure "${check}_slack_${corner}_ns" "$(sed -n "s/^${check}_slack = //p" "$out/sta_$corner.log")"
     done
-done | tee "$work/slack.txt"
+done | tee "$out/slack.txt"
 
 for check in setup hold; do
-    figure "${check}_slack_ns" "$(sed -n "s/^${check}_slack_[a-z]*_ns = //p" "$work/slack.txt" | sort -g | head -n 1)"
+    figure "${check}_slack_ns" "$(sed -n "s/^${check}_slack_[a-z]*_ns = //p" "$out/slack.txt" | sort -g | head -n 1)"
 done
 
 # detailed route and cells
@@ -80,8 +112,8 @@ figure route_violations "$(grep -c '^violation type' "$reports/5_route_drc.rpt" 
 figure cells "$(metric "$logs/6_report.json" finish__design__instance__count__stdcell)"
 figure area_um2 "$(metric "$logs/6_report.json" finish__design__instance__area__stdcell)"
 
-# whole script, children included
-times > "$work/times.txt"
-figure wall_s "$(awk -v start="$started" -v end="$(date +%s.%N)" 'BEGIN { printf "%.0f", end - start }')"
+# the build's wall and CPU time (ORFS and its children), and whether this call built it
+figure built "$built"
+figure wall_s "$(cat "$work/wall_s.txt")"
 figure cpu_s "$(awk 'NR == 2 { split($1, user, /[ms]/); split($2, kernel, /[ms]/)
     printf "%.0f", 60 * (user[1] + kernel[1]) + user[2] + kernel[2] }' "$work/times.txt")"

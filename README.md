@@ -121,7 +121,8 @@ every figure printed:
     make lane
 
 The second runs the tests as CI does (the unit tests and `signoff run` on each configuration in `signoff/`, whole,
-side by side):
+side by side, with the ORFS build of rx_ctrl started at once beside them, so that the flow bench, which signoff
+starts late in the order of the locked rows, times a build that ran beside the lanes):
 
     make test
 
@@ -135,7 +136,7 @@ side by side):
 | `make lane` | the lane at tt over the long channel, every figure printed (`make lane-short` for the short one) |
 | `make tap1` | dfe_half drawn, checked and extracted, and its tap-1 bench on two extracted halves at tt |
 | `make logic` | the cocotb regression of rx_ctrl around the model, and its reset test |
-| `make flow` | rx_ctrl through ORFS on ihp-sg13g2 and OpenSTA at the slow and fast corners, in `build/flow` |
+| `make flow` | rx_ctrl through ORFS on ihp-sg13g2 and OpenSTA at the slow and fast corners, in `build/flow`; the build runs again only when the RTL, flow configuration, SDC or script changed (`make routed` stops after it) |
 | `make range` | lane_long with tt devices at the four crossings of supply and temperature and at 45% and 55% clock duty |
 | `make crossed` | the block benches, the tap-1 bench and lane_long at the crossed process, supply, temperature and passive corners |
 | `make drift` | lane_long with tt devices trained at one end of the temperature range and run at the other |
