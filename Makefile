@@ -8,7 +8,7 @@ GDS := build/gds/dfe_half.gds
 EXTRACTED := build/extracted/dfe_half_merged.spice
 LEAVES := bias rx_term ctle summer slicer demux4 clkdiv dcc
 
-.PHONY: all test unit gds extract layout signoff lane lane-short blocks tap1 layout-plot logic flow range crossed drift timestep cases channels tables plots power results clean
+.PHONY: all test unit gds extract layout signoff lane lane-short blocks tap1 layout-plot logic flow routed range crossed drift timestep retime-mismatch cases channels tables plots power results clean
 
 all: test
 
@@ -101,6 +101,10 @@ range: $(RANGE:%=range-%)
 
 $(RANGE:%=range-%): range-%: .venv/done $(EXTRACTED)
 	signoff sim signoff/abateslicer.toml lane_long --corner tt $(addprefix --at ,$(range_$*)) --out build/signoff/range/$*
+
+# the retime bench with 20 mismatch samples at ss and at ff, where CI runs it nominal, outside CI
+retime-mismatch: .venv/done
+	signoff sim signoff/abateslicer.toml retime --corner ss,ff --out build/signoff/retime_mismatch
 
 # lane_long with tt devices trained at one end of the temperature range and run at the other, outside CI: the
 # codes, sampling phase and clock placement come from the blocks and training at train_temp

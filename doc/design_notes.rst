@@ -441,6 +441,13 @@ Detailed routing took most of the flow
    about half the core, and detailed routing needed 18 of the flow's 27 minutes on two cores, three full passes
    leaving 800 or more Metal2 shorts and spacing faults. At 30% and a density of 0.40 it takes 10 to 11.
 
+Metal2 crowded, Metal4 empty
+   With a global-routing adjustment of 0.3 on every layer, global routing used 27% of Metal2's capacity and
+   1.8% of Metal4's, and detailed routing left 2074 faults after its first pass, mostly Metal2 shorts and
+   spacing, and spent 1735 CPU s in four passes. Adjustments of 0.6 on Metal2, 0.4 on Metal3 and 0.2 above
+   leave 1417 after the first pass and none after the fourth, in 850 CPU s, with the same 6183 cells, a worst
+   setup slack of 2.564 ns (2.520 before) and hold slack of 0.093 ns (0.104).
+
 CPU time not read
    The first run routed and timed rx_ctrl but stopped at its last figure: the awk program that adds up the
    shell's child times named an array ``system``, which is awk's built-in function. The array was renamed.
@@ -452,6 +459,41 @@ No figures under sign-off
 Reset port without an input delay
    OpenSTA's check_setup reported rst_ni as an input without set_input_delay, although the port is a false
    path. The SDC gives it a zero delay on word_clk beside the false path, and check_setup is clean.
+
+Run time of CI
+--------------
+
+Flow bench started after eighty runs
+   Listing the flow bench first changed nothing: signoff starts its runs in the order of the locked rows, and
+   the flow's rows come after the lanes, the 69 slicer and dcc runs and the blocks bench, so the ORFS build began
+   832 s into the run and ended after the lanes. ``make test`` now starts the build at once beside the sign-off
+   runs, under a lock and keyed by a hash of its sources, and the flow bench times what it finds built.
+
+Parallel make broke ORFS
+   With ``make test`` running its goals side by side, ORFS stopped at once with "No rule to make target
+   2_1_floorplan.sdc", because it inherited the outer make's job server in MAKEFLAGS. The flow script unsets
+   MAKEFLAGS, MFLAGS and MAKELEVEL before it calls ORFS.
+
+Block decks run twice
+   At each corner the lane bench and the blocks bench simulated the same pulse, tap, threshold and transfer
+   decks and trained rx_ctrl on the same cursor table (16 long-channel pulse codes alone are about 200 CPU s). A
+   deck or training whose inputs hash alike (comment lines aside, since signoff's netlist names its bench) now
+   runs once a sign-off run, under a lock, and the other bench gets a copy; the blocks figures at tt are the
+   same to the last digit as those of the runs apart.
+
+Block decks one after another
+   The lane script ran its tap, clock path, threshold and transfer decks in turn beside the pulse decks, 410 s
+   before the training could start where the pulse decks needed 280. They now run at once, the threshold deck
+   after the tap deck whose common mode it takes.
+
+Lane CPU a bit above the first lane's
+   The first lane cost 1.0 to 1.25 CPU s a bit. Time points (52.5 a bit) and Newton iterations (187 to 196 a bit)
+   are the same now as on that revision, run again on the same stimulus; the cost is in each iteration, about
+   14.5 us a MOS device: 720 devices on the first lane, 804 now (the extraction's joined fingers, the summer's
+   local inverters and the demux's delayed clocks), and a host that now takes 10.3 ms an iteration on the old
+   revision's deck, where the first lane's runs took 5 to 6. Under load the same deck took 17% more CPU with
+   more processes than cores, and none more with eight on eight cores. A maximum step of 40 ps saved 24% but
+   moved the figures by 3.5 ps and 3 mV, and was not kept.
 
 Crossed corners
 ---------------

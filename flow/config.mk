@@ -28,9 +28,8 @@ export CTS_BUF_DISTANCE = 100
 # routing tracks on the cells' grid, written into the work folder by run.sh
 export MAKE_TRACKS = $(WORK_HOME)/make_tracks.tcl
 
-# an empty FASTROUTE_TCL makes the flow apply this adjustment in place of the platform's 0.05
-export FASTROUTE_TCL            =
-export ROUTING_LAYER_ADJUSTMENT = 0.3
+# global routing keeps more of Metal2 free, where the cells' pins are reached, and moves wires up to Metal4
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # decap cells break rule M1.b
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2 sg13g2_fill_4 sg13g2_fill_8

@@ -2,9 +2,10 @@
 # rx_ctrl through ORFS on ihp-sg13g2, then OpenSTA at the slow and fast corners: flow/run.sh [--build] [out]
 #
 # The routed design is built in build/flow under a lock, and again only when the RTL, the flow's
-# configuration, the SDC or this script changed (a hash of their text), so that make test can start the build
-# beside the sign-off runs, in which the flow bench comes late, and the bench times what it built. --build
-# stops after the build. The timing and the figures go to out (the bench's folder, or build/flow).
+# configuration, its global-routing script, the SDC or this script changed (a hash of their text), so that
+# make test can start the build beside the sign-off runs, in which the flow bench comes late, and the bench
+# times what it built. --build stops after the build. The timing and the figures go to out (the bench's
+# folder, or build/flow).
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -30,7 +31,7 @@ mkdir -p "$work" "$out"
 results=$work/results/ihp-sg13g2/rx_ctrl/base
 reports=$work/reports/ihp-sg13g2/rx_ctrl/base
 logs=$work/logs/ihp-sg13g2/rx_ctrl/base
-inputs=$(cd "$root" && { echo "$FLOW_HOME"; cat rtl/*.sv flow/config.mk flow/rx_ctrl.sdc flow/run.sh; } | sha256sum | cut -c1-24)
+inputs=$(cd "$root" && { echo "$FLOW_HOME"; cat rtl/*.sv flow/config.mk flow/fastroute.tcl flow/rx_ctrl.sdc flow/run.sh; } | sha256sum | cut -c1-24)
 
 build() {
     rm -f "$work/inputs.sha"
