@@ -43,10 +43,12 @@ Pulse baseline kicked by the slicers' SR latches
    and resolved near 0.9 ns, inside the window that the baseline is taken from. The deck holds both latches
    set with .ic.
 
-Open: timestep too small at tt, 1.14 V and 125 C
+Timestep too small at tt, 1.14 V and 125 C, not met again
    A lane deck of an earlier revision stopped at 94.8 ns on ``vdd#branch`` there. Ten lane_long decks at that
-   point on this revision (both code levels, both dfe_half netlists, maximum steps of 19 to 21 ps) and one
-   lane_short deck ran to the end, so no deck, option or circuit was changed, and the cause is not found.
+   point on a later revision (both code levels, both dfe_half netlists, maximum steps of 19 to 21 ps) and one
+   lane_short deck ran to the end, and so did the ten runs of ``make timestep`` on 2d3cdf7 (lane_long and
+   lane_short at 45, 47.5, 50, 52.5 and 55% bench clock duty, dfe_half extracted, 0 errors in each). No deck,
+   option or circuit was changed for it, and the cause of the first stop is not found.
 
 Summer
 ------
