@@ -626,10 +626,18 @@ is not found (see the open items).
 Crossed corners
 ~~~~~~~~~~~~~~~
 
-``make crossed`` runs the block benches (ctle, slicer, dcc, blocks) and the tap-1 bench once at the crossings of
-the ranges that the locked corners leave out. The figures come from those runs on 2026-12-21, outside CI,
-nominal (no mismatch). Three figures miss their rows, marked "miss"; the design notes give the causes and the
-fixes found, which change the drawn dfe_half and are not made yet.
+``make crossed`` runs the block benches (ctle, slicer, dcc, retime, blocks), the tap-1 bench and lane_long once
+at the crossings of the ranges that the locked corners leave out: ss devices at -40 C at 1.14 and 1.26 V, ff
+devices at 1.14 V and 125 C, ss devices with bcs passives and ff devices with wcs passives at their corners'
+supply and temperature. All runs are nominal (no mismatch) and outside CI, on 2026-12-21: the ctle, slicer,
+dcc, blocks and tap-1 benches on the design of 92335eb (``make crossed-ctle`` and the others, which run the
+same cells as now), retime with ``make crossed-retime`` on 2d3cdf7, and lane_long on a705112 with ``signoff
+sim signoff/crossed/abateslicer.toml lane_long --corner ss_cold,ss_cold_1v26,ff_hot,ss_bcs,ff_wcs --samples 0
+-j 5`` (the target's command with five runs at once). dfe_half is extracted in the tap-1 bench, blocks and
+lane_long. Every row of the project's own holds at every crossing, and the lane carries PRBS7 without an error
+at each. One specification row misses there, marked "miss": the long channel's model margin at ff devices,
+1.14 V and 125 C is 0.140 UI against 0.15, where the earlier crossed run, before the summer, slicer and CTLE changes that mended the other crossings (among them 13% less CTLE gain), gave 0.224;
+rx_ctrl trained the CTLE to code 4 there, and the item stands in the open items.
 
 .. list-table::
    :header-rows: 1
@@ -641,83 +649,208 @@ fixes found, which change the drawn dfe_half and are not made yet.
      - ss devices, bcs passives
      - ff devices, wcs passives
    * - ctle_peaking_top, dB (at least 6)
-     - 9.66
-     - 9.93
-     - 7.83
-     - 7.65
-     - 10.00
+     - 9.3
+     - 9.61
+     - 7.71
+     - 7.45
+     - 9.81
    * - ctle_peaking_bottom, dB (at most 1)
-     - 0.307
-     - 0.316
-     - 0.139
-     - 0.146
-     - 0.281
+     - 0.263
+     - 0.279
+     - 0.117
+     - 0.114
+     - 0.256
+   * - ctle_saturation_top, mV (at least 0)
+     - 42.9
+     - 112
+     - 90.2
+     - 69.9
+     - 177
+   * - ctle_saturation_bottom, mV (at least 0)
+     - 72.6
+     - 137
+     - 68.6
+     - 95.1
+     - 175
    * - trim_range, mV (at least 40)
-     - 42.0
-     - 41.4
-     - 56.6
-     - 49.9
-     - 59.5
-   * - duty_error_corners, % (at most 2)
-     - 0.032
-     - 0.030
+     - 41.5
+     - 41.5
+     - 56.4
+     - 49.5
+     - 59.4
+   * - duty_error_corners, % (at most 2, worst of 45, 50, 55% in)
+     - 0.0323
+     - 0.03
      - 0.027
-     - 0.031
-     - 0.022
-   * - dcc_settling, ns (at most 40)
+     - 0.0311
+     - 0.0217
+   * - dcc_settling, ns (at most 40, worst of 45 and 55% in)
      - 10.3
      - 11.9
-     - 7.5
-     - 8.7
-     - 9.7
+     - 7.49
+     - 8.65
+     - 9.69
    * - tap1_loop, ps (at most 650, dfe_half extracted)
-     - 437
-     - 368
-     - 307
-     - 425
-     - 296
+     - 433.6
+     - 364.8
+     - 316
+     - 427.2
+     - 293.9
+   * - retime_margin_corners, ps (at least 45)
+     - 96.15
+     - 74.78
+     - 71.89
+     - 97.79
+     - 58.87
+   * - latch_excursion_retime, mV (at most 50)
+     - 37.41
+     - 39.21
+     - 39.07
+     - 33.28
+     - 41.96
    * - margin_long, UI (at least 0.15, model)
-     - 0.259
-     - 0.279
-     - 0.224
-     - 0.246
-     - 0.278
+     - 0.235
+     - 0.257
+     - 0.14, miss
+     - 0.241
+     - 0.263
    * - margin_short, UI (at least 0.15, model)
      - 0.421
+     - 0.423
+     - 0.419
+     - 0.417
      - 0.424
-     - 0.420
-     - 0.420
-     - 0.425
    * - summer_headroom, V (at least 0.84)
-     - 0.889
-     - 0.983
-     - 0.871
-     - 0.907
-     - 0.935
+     - 0.88
+     - 0.974
+     - 0.866
+     - 0.901
+     - 0.924
    * - summer_tail_saturation, mV (at least 0)
-     - 179
-     - 253
-     - 179
-     - 145
-     - 273
+     - 217.8
+     - 300.9
+     - 235.7
+     - 187.8
+     - 336.2
    * - summer_pair_saturation, mV (at least 0)
-     - 257
-     - 254
-     - 106
-     - 209
-     - 142
+     - 191.3
+     - 177.3
+     - 42.03
+     - 160.1
+     - 51.47
    * - summer_dac_saturation, mV (at least 0)
-     - -26.5, miss
-     - 62.3
-     - 188
-     - 38.1
-     - 213
+     - 186.8
+     - 282.4
+     - 229.2
+     - 147.3
+     - 357.3
    * - thr_headroom (at least 1.2)
-     - 1.147, miss
-     - 1.213
-     - 1.535
-     - 1.183, miss
-     - 1.580
+     - 1.572
+     - 1.62
+     - 1.889
+     - 1.576
+     - 1.924
+   * - prbs_long, bit errors of 256 (at most 0, transistors)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - eye at the slicer input, mV (eye_long_ss: at least 60 at ss)
+     - 256.8
+     - 302.8
+     - 132.7
+     - 177.6
+     - 315.2
+   * - model_eye_agreement, % (at most 20)
+     - 0.22
+     - 0.12
+     - 2.8
+     - 0.27
+     - 0.023
+   * - energy, pJ/bit (at most 25)
+     - 4.95
+     - 6.1
+     - 6.49
+     - 5.57
+     - 7.16
+   * - word_capture_setup, ps (at least 1000)
+     - 3237
+     - 3237
+     - 3231
+     - 3251
+     - 3226
+   * - word_capture_hold, ps (at least 1000)
+     - 3002
+     - 3036
+     - 3067
+     - 2987
+     - 3092
+   * - demux_div2_setup, ps (at least 150)
+     - 536.3
+     - 599.6
+     - 589
+     - 468
+     - 663.9
+   * - demux_div2_hold, ps (at least 150)
+     - 663.5
+     - 693.6
+     - 713.4
+     - 664.6
+     - 728.4
+   * - latch_excursion, mV (at most 50)
+     - 40.9
+     - 43.3
+     - 39.9
+     - 35.7
+     - 43.5
+
+
+Before the summer, slicer, CTLE and demux were changed, three crossings missed: summer_dac_saturation -26.5 mV
+and thr_headroom 1.147 at ss, 1.14 V, -40 C, thr_headroom 1.183 with bcs passives, and the CTLE input pair at
+-11.2 and -35.7 mV of vds - vdsat at ff, 1.14 V, 125 C (the earlier crossed runs); the design notes give each cause and
+fix.
+
+Temperature after training
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make drift`` trains at one end of the temperature range and runs the lane at the other, with tt devices at
+1.20 V: the blocks, the model and the training run at the training temperature and place the codes, the
+sampling phase and the bench clock, and the transistor lane (dfe_half extracted) then runs at the other
+temperature with those codes held. Runs of a705112 on 2026-12-21, outside CI. The model's figures are those of
+the training temperature, so its eye differs from the transistors' by the drift itself (31.5% and 25.6%), not
+by the model's error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trained at, run at (tt, 1.20 V)
+     - -40 C, 125 C
+     - 125 C, -40 C
+   * - Bit errors of 256 compared (transistors)
+     - 0
+     - 0
+   * - Eye at the slicer input, mV (transistors)
+     - 191.8
+     - 234.5
+   * - Timing margin at an estimated 1e-12 at the training temperature, UI (model)
+     - 0.257
+     - 0.204
+   * - Trained CTLE, tap 1, tap 2, thr
+     - 9, 12, 9, 10
+     - 6, 14, 10, 7
+   * - Energy, pJ/bit (transistors)
+     - 6.54
+     - 6.06
+   * - Word capture setup / hold, ps (transistors)
+     - 3239 / 3041
+     - 3234 / 3051
+   * - div2 setup / hold, ps (transistors)
+     - 564 / 703
+     - 624 / 701
+   * - Latch node excursion beyond the rails, mV (transistors)
+     - 38.0
+     - 39.1
 
 Retiming under mismatch
 -----------------------
