@@ -677,7 +677,7 @@ TABLE_NOTE = ("Cursor tables of the {channel} channel at {corner}: the response 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="abateslicer.lane")
-    parser.add_argument("bench", choices=["blocks", "tap1", "lane_long", "lane_short"])
+    parser.add_argument("bench", choices=["blocks", "taps", "tap1", "lane_long", "lane_short"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--cells", nargs="+", help="netlists of the cells in place of circuits/, extractions among them")
     parser.add_argument("--cases", help="folder that gets a copy of the cursor tables (blocks only)")
@@ -695,6 +695,8 @@ def main(argv=None):
     try:
         if arguments.bench == "tap1":
             figures["loop_ps"] = tap1_loop(context)
+        elif arguments.bench == "taps":
+            tap_weights(context, figures)
         elif arguments.bench == "blocks":
             characterise(context, figures, ["long", "short"], arguments.cases)
         else:

@@ -488,6 +488,13 @@ Block decks one after another
    before the training could start where the pulse decks needed 280. They now run at once, the threshold deck
    after the tap deck whose common mode it takes.
 
+Planted tap-1 swap judged on the blocks bench
+   The summer's tap-1 polarity fault was judged on margin_long, so its check ran the blocks bench at three
+   corners, two at a time on the two cores that signoff gives each of the three faults, and the faults took
+   487 s of the 2001 s of CI (CI run of 4a7f008). The taps bench, the tap deck alone, prints the signed weight
+   of each tap at full code, which the swap turns from +165 to -165 mV at tt, and the fault is judged on the
+   row tap1_polarity; tap2_polarity holds tap 2 alike.
+
 Lane CPU a bit above the first lane's
    The first lane cost 1.0 to 1.25 CPU s a bit. Time points (52.5 a bit) and Newton iterations (187 to 196 a bit)
    are the same now as on that revision, run again on the same stimulus; the cost is in each iteration, about

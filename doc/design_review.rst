@@ -103,8 +103,9 @@ Findings of the first review
      - Every bench prints its figures when the circuit fails, as magnitudes where a worst is judged.
      - ``tests/test_lane.py`` runs the lane figures on a stopped lane; each [[fault]] entry turns a printed
        figure into a miss (the dcc detector swap fails ``duty_error_corners``, the summer's tap-1 polarity
-       fails ``margin_long``, the inverted tap-1 update fails ``logic_failures``); a training that ends in the
-       fail state prints its status and a margin of 0 UI.
+       fails ``tap1_polarity``, and ``margin_long`` at 0 UI with it in the CI run of 4a7f008, where that was
+       its row; the inverted tap-1 update fails ``logic_failures``); a training that ends in the fail state
+       prints its status and a margin of 0 UI.
    * - 13
      - With 6 dB of peaking on a skin-dominated cable, the residual ISI beyond two taps leaves 0.097 UI of
        timing margin.
@@ -260,8 +261,11 @@ Review of the signed-off lane
      - The time points and Newton iterations a bit are those of the first lane; the rise came from the
        extraction's unmerged edge fingers (127 devices a half against 89), from a slower host, and from more
        processes than cores in CI. The merge joins every finger, the lane stops 12 ns after its counted bits,
-       blocks and lanes run only the decks whose figures they print, the flow starts first, and the unit tests
-       and both configurations run side by side.
+       blocks and lanes run only the decks whose figures they print and share those that they both need in a
+       sign-off run, a lane's block decks run at once, ``make test`` starts the ORFS build of rx_ctrl beside the
+       sign-off runs (signoff starts the flow bench late, in the order of the locked rows), detailed routing
+       takes half its CPU time with Metal2 kept freer, and the unit tests and both configurations run side by
+       side.
      - The lane benches print ``cpu_s_per_bit``, ``time_points_per_bit``, ``iterations_per_bit`` and
        ``cpu_ms_per_iteration``; ``.ci/run`` prints its wall and CPU time; both are in the datasheet.
    * - 23
