@@ -26,6 +26,7 @@ KIND = {
     "lane_short": "transistors, dfe_half extracted",
     "blocks": "model on blocks with dfe_half extracted",
     "tap1": "dfe_half extracted",
+    "taps": "schematic",
     "ctle": "schematic",
     "slicer": "schematic",
     "dcc": "schematic",
