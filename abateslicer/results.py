@@ -38,7 +38,7 @@ KIND = {
 # rows of the blocks bench measured on a block alone, not on the model
 ROW_KIND = {name: "schematic" for name in ("summer_headroom", "summer_tail_saturation", "summer_pair_saturation",
                                            "summer_dac_saturation")}
-ROW_KIND["model_eye_agreement"] = "model against transistors"
+ROW_KIND["model_eye_agreement"] = ROW_KIND["model_eye_agreement_short"] = "model against transistors"
 
 
 def rows(config, path=None):

@@ -2,7 +2,7 @@ abateslicer datasheet
 =====================
 
 abateslicer is one NRZ receive lane at 1.25 Gb/s in IHP SG13G2 1.2 V CMOS, from the pads to a 16-bit word at
-78.125 MHz. The pads are terminated with 50 ohm a side to a bypassed common mode near 0.78 vdd. One
+78.125 MHz. The pads are terminated with 50 ohm a side to a bypassed common mode near 0.76 vdd. One
 source-degenerated CTLE stage feeds two half-rate current-mode summers, each with two direct DFE taps. Each
 half has a data and an error slicer (StrongARM with SR latch, offset trim and threshold DACs) and a 1:4 CMOS
 demux per slicer. The 625 MHz half-rate bench clock is corrected for duty cycle on chip by an offset-corrector
@@ -410,8 +410,9 @@ Performance
 -----------
 
 The sign-off figures of every row, at every corner that it names, are in the README's results table. The lane
-runs below are lane_long and lane_short at tt in the CI run of 1f66f74 (``.ci/run`` on a clean clone, 2026-12-21),
-with dfe_half extracted, and the codes that rx_ctrl trained on the model fitted at tt in the same bench.
+runs below are lane_long and lane_short at tt in the CI run of 5341231 (``.ci/run`` on a clean clone,
+2026-12-21), with dfe_half extracted, and the codes that rx_ctrl trained on the model fitted at tt in the same
+run.
 
 .. list-table::
    :header-rows: 1
@@ -423,43 +424,48 @@ with dfe_half extracted, and the codes that rx_ctrl trained on the model fitted 
      - 69,671
      - 66,087
    * - CTLE code
-     - 12
+     - 11
      - 0
    * - tap1 and tap2 codes
-     - 7 and 6
-     - 15 and 5
+     - 8 and 6
+     - 14 and 4
    * - thr code (dlev, mV)
-     - 14 (195)
-     - 17 (234)
+     - 9 (164)
+     - 13 (235)
    * - Main cursor at the sampling instant, mV (model)
-     - 183
-     - 249
+     - 168
+     - 240
    * - Sampling instant after the start of a bit, ps
-     - 6385
-     - 960
+     - 6400
+     - 970
    * - Bit errors in 256 compared bits (dfe_half extracted)
      - 0
      - 0
    * - Eye at the slicer input, mV (dfe_half extracted)
-     - 293.5
-     - 401.4
-   * - Same eye from the model, mV
-     - 285.2
-     - 469.5
+     - 267.0
+     - 404.4
+   * - Same eye from the model, with the front end's compression, mV
+     - 265.4
+     - 410.8
+   * - Same eye from the linear model, mV
+     - 261.9
+     - 452.8
    * - Worst-case (peak-distortion) eye of the model, mV
-     - 220.6
-     - 459.4
+     - 202.5
+     - 442.5
    * - Timing margin at an estimated 1e-12, UI (model)
-     - 0.281
-     - 0.424
+     - 0.275
+     - 0.422
    * - Supply energy, pJ/bit (dfe_half extracted)
-     - 6.87
-     - 6.93
+     - 6.22
+     - 6.23
 
-On the short channel the model's eye is 17% above the transistors' in this run. The transistors' level stops
-growing after three equal bits, where the linear model's keeps growing, so the CTLE and summer compress that
-channel's low-frequency swing at CTLE code 0. No row judges that channel's agreement, and the item is in the
-open items.
+The transistors' level on the short channel stops growing after three equal bits, where a linear model's keeps
+growing, because the CTLE and the summer compress that channel's low-frequency swing at CTLE code 0. The model
+takes that compression for the lane comparison from a dc transfer deck of the CTLE and of the summer at the
+corner (bench transfer), and its short-channel eye lies 1.6% from the transistors' (row
+model_eye_agreement_short, at most 20%) against 12% for the linear model. The margin and the word model that
+rx_ctrl trains on stay linear (see the open items).
 
 At ss and ff the long channel's lane and both channels' training run in the same sign-off run (nominal, no
 mismatch); the short channel's lane runs at tt only.
@@ -474,23 +480,23 @@ mismatch); the short channel's lane runs at tt only.
      - Short: margin, UI (model)
      - Long: bit errors, eye mV (transistors)
    * - tt
-     - 69,671; 12, 7, 6, 14
-     - 66,087; 0, 15, 5, 17
-     - 0.281
-     - 0.424
-     - 0, 293.5
-   * - ss
-     - 68,135; 9, 9, 8, 13
-     - 66,087; 1, 10, 4, 21
-     - 0.250
-     - 0.426
-     - 0, 271.6
-   * - ff
-     - 69,671; 12, 9, 8, 11
-     - 66,087; 0, 16, 4, 15
+     - 69,671; 11, 8, 6, 9
+     - 66,087; 0, 14, 4, 13
      - 0.275
-     - 0.423
-     - 0, 264.2
+     - 0.422
+     - 0, 267.0
+   * - ss
+     - 67,111; 7, 12, 8, 9
+     - 66,066; 0, 12, 4, 15
+     - 0.235
+     - 0.421
+     - 0, 231.5
+   * - ff
+     - 67,111; 7, 16, 11, 8
+     - 66,087; 0, 14, 4, 12
+     - 0.216
+     - 0.422
+     - 0, 198.6
 
 The timing margins are estimates of the model: peak-distortion analysis of the pulse response at the trained
 CTLE code with the trained tap weights held while only the phase moves, with Q = 7.03 for 1e-12, 2 ps rms
@@ -539,9 +545,9 @@ The sign-off corners put the supply and temperature ends together with the proce
 lane_long with tt devices at the four crossings of supply and temperature, and at 45% and 55% bench clock duty
 (1.20 V, 25 C). At each point the block runs, the model, the training in Icarus and the transistor lane (dfe_half
 extracted) all run at that point, and the clock path's block run uses the same input duty, because the
-corrected clock's edges move with it. The figures come from those runs on 2026-12-21, outside CI (one
-``signoff sim signoff/abateslicer.toml lane_long --corner tt --at ...`` a point). Every point ended trained and
-met every row that lane_long feeds.
+corrected clock's edges move with it. The figures come from ``make range`` on 4a7f008 (2026-12-21), outside CI
+(one ``signoff sim signoff/abateslicer.toml lane_long --corner tt --at ...`` a point). Every point ended trained
+and met every row that lane_long feeds, latch_excursion among them.
 
 .. list-table::
    :header-rows: 1
@@ -561,67 +567,76 @@ met every row that lane_long feeds.
      - 0
      - 0
    * - Eye at the slicer input, mV (transistors)
-     - 288.3
-     - 233.0
-     - 327.3
-     - 203.5
-     - 292.5
-     - 292.5
+     - 230.6
+     - 169.6
+     - 281.0
+     - 171.4
+     - 267.1
+     - 267.1
    * - Timing margin at an estimated 1e-12, UI (model)
-     - 0.267
-     - 0.251
-     - 0.289
-     - 0.222
-     - 0.281
-     - 0.281
+     - 0.239
+     - 0.180
+     - 0.270
+     - 0.188
+     - 0.275
+     - 0.275
    * - Energy, pJ/bit (transistors)
-     - 5.96
-     - 6.66
-     - 7.33
-     - 8.06
-     - 6.87
-     - 6.88
+     - 5.44
+     - 5.98
+     - 6.64
+     - 7.19
+     - 6.22
+     - 6.22
    * - Word capture setup / hold, ps (transistors)
-     - 3152 / 3161
-     - 3161 / 3150
-     - 3167 / 3162
-     - 3171 / 3152
-     - 3165 / 3156
-     - 3164 / 3157
+     - 3234 / 3037
+     - 3241 / 3028
+     - 3232 / 3064
+     - 3237 / 3052
+     - 3238 / 3045
+     - 3238 / 3045
    * - div2 setup / hold, ps (transistors)
-     - 586 / 661
-     - 517 / 659
-     - 633 / 688
-     - 549 / 679
-     - 588 / 673
-     - 587 / 674
+     - 602 / 688
+     - 540 / 692
+     - 642 / 712
+     - 583 / 711
+     - 599 / 701
+     - 599 / 702
+   * - Latch node excursion beyond the rails, mV (transistors)
+     - 38.4
+     - 38.6
+     - 40.7
+     - 42.0
+     - 40.2
+     - 40.1
    * - Clock path delay, ps (clock block run)
-     - 578
      - 577
-     - 548
-     - 557
-     - 524
-     - 604
+     - 576
+     - 547
+     - 556
+     - 523
+     - 603
    * - Trained CTLE, tap 1, tap 2, thr
-     - 11, 9, 7, 14
-     - 10, 9, 7, 12
-     - 12, 6, 6, 13
-     - 7, 14, 10, 10
-     - 12, 7, 6, 14
-     - 12, 7, 6, 14
+     - 8, 14, 10, 9
+     - 5, 15, 10, 7
+     - 10, 10, 7, 10
+     - 5, 16, 10, 7
+     - 11, 8, 6, 9
+     - 11, 8, 6, 9
    * - Words to trained
-     - 69,180
-     - 68,668
-     - 69,671
-     - 67,111
+     - 67,644
+     - 66,108
+     - 68,647
+     - 66,087
      - 69,671
      - 69,671
 
 The lane places its bench clock from the clock path delay of its own point, so across 45% to 55% input duty the
 slicers still sample within 2 ps of the eye centre. The model's margin holds the 2% duty budget whatever the
 bench duty, so it reads the same at both duties. A lane deck of an earlier revision stopped with "timestep too
-small" at 1.14 V and 125 C; ten decks at that point on this revision ran to the end, and the cause of that stop
-is not found (see the open items).
+small" at 1.14 V and 125 C. ``make timestep`` on 2d3cdf7 ran lane_long and lane_short there at 45, 47.5, 50, 52.5
+and 55% bench clock duty (dfe_half extracted, outside CI, 2026-12-21): all ten ran to the end with 0 errors,
+eyes of 169.6 mV (long) and 373.5 mV (short) at every duty, and 1.86 to 2.22 CPU s a bit with the ten side by
+side on eight cores. The cause of the first stop is not found; no deck, option or circuit was changed for it.
 
 Crossed corners
 ~~~~~~~~~~~~~~~
@@ -858,11 +873,11 @@ Retiming under mismatch
 The retime bench runs the four demux4 blocks and clkdiv of the lane on an ideal 625 MHz clock with 80 ps
 edges, fed by four schematic slicers that decide a repeated piece of PRBS7 at 130 and 220 mV, with the lane's
 loads. Each latch is judged on both of its clock devices at vdd/2: setup, hold, and the race, which is the hold
-of a slave whose master opens on the same edge. The figures are in ps (setup / hold / race), from ``signoff sim
-signoff/abateslicer.toml retime`` at tt with 20 mismatch samples and at ss and ff nominal, outside CI on
-2026-12-21. The row ``retime_margin`` holds the smallest figure to 45 ps over the 20 samples at tt, which gave
-66.1 ps worst in the CI run of 1f66f74; its ss and ff nominal runs are outside CI so far (see the open items).
-The design notes give the reasoning for that floor.
+of a slave whose master opens on the same edge. The figures are in ps (setup / hold / race), the smallest of
+each stage's latches. tt comes from the CI run of 4a7f008 (the row ``retime_margin``, 20 mismatch samples, and
+``retime_margin_corners``, nominal), ss and ff from ``make retime-mismatch`` on 4a7f008, outside CI (20 samples
+and nominal at each), both on 2026-12-21. The row ``latch_excursion_retime`` holds every latch node of demux4
+and clkdiv within 50 mV of the rails. The design notes give the reasoning for the 45 ps floor.
 
 .. list-table::
    :header-rows: 1
@@ -871,62 +886,92 @@ The design notes give the reasoning for that floor.
      - tt, nominal
      - tt, worst of 20 samples
      - ss, nominal
+     - ss, worst of 20 samples
      - ff, nominal
+     - ff, worst of 20 samples
    * - retime (slicer to retiming latches)
-     - 453 / 73 / 201
-     - 427 / 70 / 179
-     - 247 / 97 / 252
-     - 562 / 58 / 148
+     - 458 / 73 / 167
+     - 440 / 70 / 157
+     - 274 / 98 / 227
+     - 236 / 93 / 214
+     - 556 / 59 / 126
+     - 540 / 55 / 119
    * - first 1:2 (div2)
-     - 407 / 638 / 70
-     - 369 / 628 / 66
-     - 180 / 569 / 93
-     - 524 / 680 / 52
+     - 505 / 576 / 92
+     - 484 / 570 / 86
+     - 315 / 486 / 127
+     - 285 / 476 / 119
+     - 588 / 640 / 66
+     - 569 / 638 / 63
    * - second 1:2 (div4)
-     - 1338 / 1429 / 117
-     - 1302 / 1418 / 110
-     - 1197 / 1363 / 183
-     - 1407 / 1481 / 84
+     - 1527 / 1320 / 103
+     - 1503 / 1306 / 97
+     - 1453 / 1223 / 150
+     - 1417 / 1203 / 140
+     - 1543 / 1403 / 73
+     - 1529 / 1393 / 68
    * - outputs at both word_clk edges
-     - 3167 / 3157
-     - 3147 / 3143
-     - 3155 / 3132
-     - 3173 / 3173
+     - 3239 / 3045
+     - 3213 / 3025
+     - 3252 / 2987
+     - 3215 / 2957
+     - 3227 / 3092
+     - 3208 / 3078
    * - clkdiv divide by 2
-     - 625 / 143 / 127
-     - 612 / 139 / 122
-     - 543 / 195 / 192
-     - 669 / 110 / 92
+     - 627 / 156 / 124
+     - 615 / 153 / 116
+     - 545 / 214 / 189
+     - 523 / 211 / 175
+     - 669 / 120 / 91
+     - 657 / 117 / 85
    * - clkdiv divide by 4
-     - 1412 / 152 / 136
-     - 1399 / 144 / 132
-     - 1316 / 211 / 214
-     - 1457 / 113 / 96
+     - 1412 / 144 / 129
+     - 1402 / 130 / 120
+     - 1317 / 198 / 206
+     - 1294 / 179 / 189
+     - 1458 / 107 / 94
+     - 1445 / 98 / 88
    * - clkdiv word clock
-     - 3005 / 158 / 136
-     - 2993 / 149 / 128
-     - 2913 / 223 / 214
-     - 3052 / 110 / 98
-   * - smallest (row retime_margin)
-     - 69.9
-     - 66.1
-     - 93.2
-     - 52.3
+     - 3042 / 165 / 129
+     - 3029 / 151 / 121
+     - 2969 / 232 / 205
+     - 2946 / 212 / 191
+     - 3081 / 115 / 95
+     - 3072 / 105 / 90
+   * - smallest (rows retime_margin, retime_margin_corners)
+     - 73.2
+     - 69.7
+     - 98.0
+     - 93.4
+     - 58.8
+     - 54.6
+   * - latch node excursion beyond the rails, mV (row latch_excursion_retime)
+     - 36.8
+     - 41.8
+     - 33.3
+     - 38.7
+     - 42.0
+     - 46.4
 
 Every figure under the plan's 150 ps is a race between two transitions of one clock edge, which track over
-the corners. Twenty samples at ss and at ff, also outside CI, gave a smallest figure of 67.0 and 48.9 ps; at ss
-the first 1:2 setup then ranged from 127.5 to 233.9 ps (180.4 nominal).
+the corners. Each master of demux4 opens on clocks delayed two small inverters after its slave closes, which
+holds the first 1:2 setup at ss to 285 ps over 20 samples (127.5 ps before the masters were delayed) while the
+first 1:2 race at ff stays at 63 ps or more over 20 samples.
 
 Routed logic
 ------------
 
-rx_ctrl goes through the stock OpenROAD flow (ORFS, platform ihp-sg13g2) from its RTL by ``flow/run.sh``, which
-CI runs as the bench flow beside the lane benches. The flow repairs timing at the platform's slow (1.08 V,
+rx_ctrl goes through the stock OpenROAD flow (ORFS, platform ihp-sg13g2) from its RTL by ``flow/run.sh``. ``make
+test`` starts the build at once beside the sign-off runs, and CI's bench flow times the build that it finds (the
+build runs again only when the RTL, the flow's configuration, its global-routing script, the SDC or the script
+change). Global routing leaves 60% of Metal2's capacity, 40% of Metal3's and 20% above unused, which keeps
+detailed routing off the crowded Metal2 (see the design notes). The flow repairs timing at the platform's slow (1.08 V,
 125 C) and fast (1.32 V, -40 C) Liberty corners, and the script then times the routed design with OpenSTA at
 each corner alone, with the flow's extracted parasitics, a propagated clock and a 5% derate on cell delays both
 ways. The SDC (``flow/rx_ctrl.sdc``) clocks word_clk at 12.8 ns and takes the demux outputs' input delays from
-the lane: against each edge of word_clk, at most 3.245 ns and at least 3.130 ns, from the latest and earliest
-demux output transitions of lane_long at ss (word_setup_ps 3155 and word_hold_ps 3130, CI run of 34dd306). The
+the lane: against each edge of word_clk, at most 3.174 ns and at least 2.987 ns, from the latest and earliest
+demux output transitions of lane_long over tt, ss and ff (word_setup_ps 3226 at ff and word_hold_ps 2987 at ss,
+CI run of 5341231; the demux's delayed clocks moved them from 3155 and 3130 at ss). The
 register port, the codes and the other outputs get half the period outside the block, and rst_ni is a false
 path into its synchroniser.
 
@@ -937,24 +982,26 @@ path into its synchroniser.
      - Slow
      - Fast
    * - Setup slack, ns (5% derate)
-     - 2.520
-     - 3.442
+     - 2.562
+     - 3.513
    * - Hold slack, ns (5% derate)
-     - 0.286
-     - 0.104
+     - 0.285
+     - 0.100
    * - Detailed-route violations
      - 0
      -
    * - Standard cells, fill excluded
-     - 6183
+     - 6186
      -
    * - Cell area, um2
-     - 93,256
+     - 93,425
      -
 
-Figures of the bench flow in the CI run of 1f66f74 (2026-12-21), where the flow took 1348 s and 2093 CPU s on
-two cores beside the lane benches; ``signoff sim signoff/abateslicer.toml flow`` alone, the same day, gave the
-same figures in 1009 s. Two clean runs in different folders gave identical databases at every stage.
+Figures of ``make flow`` on CI3_COMMIT (2026-12-21), outside CI, where the build took 958 s and 1679 CPU s on two cores
+beside two lane runs; the CI run of CI3_COMMIT gave CI3_FLOW. In the CI runs of 4a7f008 and 5341231, with the
+earlier demux window in the SDC, the build took 1201 and 1481 s and 1455 and 1754 CPU s beside the sign-off runs
+(2093 CPU s in the CI run of 1f66f74, before the routing adjustment). Two clean runs in different folders gave
+identical databases at every stage (an earlier revision of the flow).
 
 Drawn block
 -----------
@@ -977,13 +1024,15 @@ TopMetal1 over the summer's current sources. The other blocks are not drawn.
    * - Size
      - 37.00 x 87.70 um (3244.9 um2)
    * - Devices matched by LVS (fingers and parallel halves merged)
-     - 93, 31 ports
+     - 112, 31 ports
    * - DRC errors (the kit's KLayout deck, antenna and density rules not run)
      - 0
    * - Wiring capacitance of the whole block (extracted, capacitance only)
-     - 665.8 fF
+     - 639.9 fF
 
-Figures from ``signoff run signoff/dfe_half.toml`` in the CI run of 1f66f74 (2026-12-21).
+Figures from ``signoff run signoff/dfe_half.toml`` in the CI run of 4a7f008 (2026-12-21). The summer's dump
+switches, now driven by a minimum inverter in each DAC slice, and the slicer's wider threshold legs are in this
+drawing; the vref generator and its capacitor are gone.
 
 The wiring capacitance of the nets in the tap-1 path, every extracted capacitor on the net, to ground and to
 other nets (``python -m abateslicer.extracted wiring`` on the extraction of that run):
@@ -1000,15 +1049,15 @@ other nets (``python -m abateslicer.extracted wiring`` on the extraction of that
      - d1n
      - 1.73
    * - qp
-     - 11.80
+     - 11.79
      - qn
-     - 11.64
+     - 11.63
    * - outp
      - 22.58
      - outn
      - 22.91
    * - tap-1 tail (xsum_t1)
-     - 9.54
+     - 9.55
      - clk
      - 8.19
 
@@ -1022,13 +1071,13 @@ tap-1 step, with two dfe_half wired as in the lane and rx_lane's estimated cross
      - tt
      - ss
      - ff
-   * - dfe_half extracted (``signoff run signoff/dfe_half.toml``, CI run of 1f66f74)
-     - 343
-     - 438
-     - 278
-   * - Schematic (``signoff sim signoff/dfe_half.toml tap1 --schematic``, same day, outside CI)
+   * - dfe_half extracted (``signoff run signoff/dfe_half.toml``, CI run of 4a7f008)
+     - 342
+     - 440
+     - 277
+   * - Schematic (``signoff sim signoff/dfe_half.toml tap1 --schematic`` on 5341231, same day, outside CI)
      - 280
-     - 356
+     - 359
      - 227
 
 Magic writes the extraction finger by finger. ``make extract`` joins equal fingers between the same nets into
@@ -1043,7 +1092,7 @@ times faster, and the configurations simulate that netlist.
 Supply
 ------
 
-The lane draws 8.59 mW at tt with the clock path, 6.87 pJ/bit over 800 ps a bit (lane_long at tt, long channel,
+The lane draws 7.77 mW at tt with the clock path, 6.22 pJ/bit over 800 ps a bit (lane_long at tt, long channel,
 trained codes). The split by block comes from ``make power``, which runs the lane deck of that run again on the
 same stimulus with a zero-volt source in each block's supply and averages each over the 256 counted bits. The
 blocks add up to the whole supply less the 50 uA reference current.
@@ -1054,45 +1103,101 @@ blocks add up to the whole supply less the 50 uA reference current.
    * - Block (instance in rx_lane)
      - Power at tt, uW
    * - rx_term (term), common-mode divider
-     - 402
+     - 435
    * - ctle
-     - 3283
+     - 2279
    * - dfe_half, even and odd (summer and data slicer each)
-     - 1331 and 1331
+     - 1398 and 1398
    * - error slicers, even and odd
-     - 119 and 119
+     - 128 and 129
    * - demux4 of the data slicers, even and odd
-     - 21 and 20
+     - 24 and 23
    * - demux4 of the error slicers, even and odd
-     - 6 and 6
+     - 11 and 11
    * - dcc
-     - 1231
+     - 1227
    * - clkdiv
-     - 69
+     - 56
    * - bias
      - 595
    * - reference current (bench source from vdd)
      - 60
    * - Whole supply
-     - 8593
+     - 7774
 
-Figures of ``make power`` on the lane_long run at tt of the CI run of 34dd306 (2026-12-21), outside CI; the
-lane's energy row of that run is the same 6.87 pJ/bit. The logic's power is not included.
+Figures of ``make power`` on the lane_long run at tt of the CI run of 5341231 (2026-12-21), outside CI; the
+lane's energy row of that run is the same 6.22 pJ/bit (6.87 before the CTLE's tails were cut to 18 times their
+diode). The logic's power is not included.
 
 Simulation cost
 ---------------
 
-rx_lane holds 800 MOS devices with dfe_half extracted (each half's equal fingers joined into one device with
-m, 127 devices a half against 89 on its schematic). In the CI run of 1f66f74, with the benches side by side on
-eight cores beside the routed-logic flow and the retime bench's samples, lane_long cost 2.53, 2.47 and 2.56 CPU s
-a bit at tt, ss and ff and lane_short 2.22 at tt, at a 20 ps maximum step, against a budget of 2 (1.98 to 2.30
-in the CI run before, whose figures were the same); the run before the layout, on the schematic, cost 2.12 to
-2.13, and the first lane's runs 1.0 to 1.25. A 60 ns run of the lane deck with the earlier summer and slicer
-and the same stimulus took the same CPU time as the design of the time (141 against 140 s), so the rise before
-the layout did not come from the circuit changes; its cause is not found. The whole of ``.ci/run`` took 3223 s
-on eight cores: 2230 s of rows in the lane's configuration, whose last bench to end was the flow (1348 s on two
-cores), 726 s of planted faults, and about 110 s for the drawn block's configuration, against the 30 minutes
-aimed for. Both items are in the open items.
+rx_lane holds 804 MOS devices with dfe_half extracted (each half's fingers of one width and length joined into
+one device with m, 85 devices a half). The lane transient runs 333 bits at a 20 ps maximum step: 52.6 time points
+and 196 Newton iterations a bit on lane_long at tt, as many as on the first lane, whose runs cost 1.0 to 1.25 CPU
+s a bit at 720 devices. An iteration costs about 14.5 us a device on this host, which takes 10.3 ms an iteration
+on the first lane's own deck where it took 5 to 6 then.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CPU s a bit
+     - lane_long tt
+     - lane_long ss
+     - lane_long ff
+     - lane_short tt
+   * - CI run of 5341231
+     - 2.81
+     - 2.83
+     - 3.08
+     - 2.44
+   * - CI run of 4a7f008
+     - 2.52
+     - 2.59
+     - 2.90
+     - 2.21
+   * - Alone (``make lane`` on 5341231, outside CI, beside ``make power`` and the ORFS build)
+     - 2.69
+     -
+     -
+     -
+
+In CI every lane and blocks bench runs its block decks at once (pulse responses, taps, thresholds, clock path,
+transfer), and a deck or training that the lanes and blocks of one sign-off run need alike runs once and is
+copied to the others; the ORFS build of rx_ctrl starts beside the sign-off runs, and the planted tap-1 swap is
+judged on the taps bench. ``.ci/run`` on a clean clone took:
+
+.. list-table::
+   :header-rows: 1
+
+   * - CI run
+     - Wall, s
+     - CPU, s (user and system of .ci/run and its children)
+     - Rows of the lane's configuration, s
+     - Planted faults, s
+   * - 1f66f74 (before these changes)
+     - 3223
+     - not recorded
+     - 2230
+     - 726
+   * - 4a7f008
+     - 2001
+     - 13,795
+     - 1466
+     - 487
+   * - 5341231
+     - 1881
+     - 14,035
+     - 1744
+     - 95
+
+The same lane_long deck at tt cost 2.29 CPU s a bit (11.7 ms an iteration) alone on an idle machine earlier the
+same day, and 2.69 (13.7 ms) in the run of the table with three other processes on the eight cores.
+
+Both 4a7f008 and 5341231 miss the 30 minutes aimed for and the 200 CPU minutes (12,000 s) allowed. 5341231
+did less work than 4a7f008 (the tap-1 fault on the taps bench in place of three blocks runs) and took more CPU:
+the same unit tests took 234 s against 159 and the ORFS build 1754 CPU s against 1455, so the host's own load
+moves the figure by a tenth or more. Both items are in the open items.
 
 Open items
 ----------
@@ -1110,24 +1215,14 @@ below is that file at this revision.
    * - ``ctle_dead_zone``
      - the sign-sign statistic of cursor 3 does not scale with its size, so one dead zone separates the channels thinly: at the reset value 2304 the short channel trained to CTLE code 3 at tt before the layout and to codes 0, 1 and 0 at tt, ss and ff in the last CI run (the logic bench holds it to at most 3), while 2816 stopped the long channel at code 2 with 0.132 UI of model margin (logic bench, scratch copy); CTLE adaptation needs a statistic that weighs cursor 3 against the main cursor
    * - ``lane_cpu_budget``
-     - the lane costs 2.47 to 2.56 CPU s a bit for lane_long and 2.22 for lane_short in the last CI run (1f66f74, 2026-12-21, the benches side by side with the flow and the retime samples on 8 cores; 1.98 to 2.30 in the run before), with dfe_half extracted (800 MOS devices against 724 on the schematic), against the 2 planned and the 1.0 to 1.25 of the first lane; a 60 ns run with the earlier summer and slicer on the same stimulus took the same time as the design of the time, and the cause of the rise before the layout is not found
+     - lane_long costs 2.81, 2.83 and 3.08 CPU s a bit at tt, ss and ff and lane_short 2.44 at tt in the CI run of 5341231 (2.52, 2.59, 2.90 and 2.21 in the CI run of 4a7f008, the same work on a less loaded host), and 2.69 alone at tt (make lane on 5341231 beside make power and the ORFS build, load about 4 on 8 cores; 2.29 on an idle machine earlier the same day), against the 2 planned: the time points (52.6 a bit) and Newton iterations (196 a bit) are those of the first lane, which cost 1.0 to 1.25; an iteration costs about 14.5 us a MOS device, 804 devices against 720, on a host that takes 10.3 ms an iteration on the first lane's deck where it took 5 to 6, and more processes than cores in CI add 10 to 25%
    * - ``ci_wall_time``
-     - CI took 3223 s on 8 cores (.ci/run on a clean clone of 1f66f74, 2026-12-21) against the 30 minutes aimed for: 2230 s of rows of the lane's configuration, whose last bench was the ORFS flow of rx_ctrl (1348 s and 2093 CPU s on two cores, started beside the lane runs), 726 s of its planted faults, and about 110 s for the drawn dfe_half's configuration
-   * - ``short_model_agreement``
-     - on the short channel the model's eye is 17% above the transistors' at tt in the last CI run (469 against 401 mV, CTLE code 0); the transistors' level stops growing after three equal bits (203 mV against the model's 241 to 251), so the CTLE and summer compress that channel's low-frequency swing, which the linear pulse-response model has no term for; no row judges it
-   * - ``crossed_summer_dac_saturation``
-     - at ss devices, 1.14 V, -40 C (make crossed, outside CI, 2026-12-21) summer_dac_saturation is -26.5 mV against at least 0: a dumped tap bit's source sits two gate voltages below vdd; driving each dump switch from the complement of its tap bit gave +244 to +440 mV in hand runs, and changes the drawn summer, which is not redone yet
-   * - ``crossed_thr_headroom``
-     - thr_headroom is 1.147 at ss devices, 1.14 V, -40 C and 1.183 at ss devices with bcs passives (make crossed, outside CI, 2026-12-21) against at least 1.2: the threshold reach follows vdd less the summer's output common mode; legs widened from 0.33 to 0.39 um gave 1.27 in a hand run, and change the drawn slicer, which is not redone yet
-   * - ``crossed_ctle_input_triode``
-     - at ff devices, 1.14 V, 125 C the CTLE bench's own saturation margins are -11.2 mV (top code) and -35.7 mV (bottom code), the input device on the +200 mV side in triode; both peaking rows hold there and no row judges the margin
-   * - ``lane_timestep_tt_1v14_125c``
-     - a lane deck of an earlier revision stopped with "timestep too small" at 94.8 ns at tt devices, 1.14 V, 125 C; ten lane_long decks and one lane_short deck at that point on this revision ran to the end (make range), so the cause is not found
-   * - ``demux_node_above_rail``
-     - demux4's first slave output x sits 100 to 120 mV above vdd while it holds a one, at every corner, from its pmos clock device's charge on the floating node; a clocked keeper cut the time above the rail from 11.5% to 1.4% in a demux bench, and about 20 other latch nodes of demux4 and clkdiv do the same, so none has a keeper yet
-   * - ``retime_ss_mismatch``
-     - the retime bench's mismatch samples run at tt only; 20 samples at ss outside sign-off gave a first 1:2 setup of 127.5 to 233.9 ps (180.4 nominal), under the 150 ps of the plan, and a wider pull-up that mended it cut the worst ff race to 41.8 ps, under the row's 45 ps
-   * - ``retime_corners``
-     - the row retime_margin runs the retime bench's 20 mismatch samples at tt only (66.1 ps worst in CI); its ss and ff nominal runs (93.2 and 52.3 ps against the 45 ps floor, signoff sim, 2026-12-21) are outside CI, and a row for every corner, nominal, is not in the configuration yet
+     - CI took 1881 s on 8 cores (.ci/run on a clean clone of 5341231, 2026-12-21; 2001 s for 4a7f008, 3223 s for 1f66f74) against the 30 minutes aimed for: 1744 s of rows of the lane's configuration, which end with lane_long at ff (457 s of block decks and training with every lane's decks at once, then 333 bits at 3.08 CPU s a bit) and the retime bench's 23 runs, which signoff starts after the benches of the locked rows (1057 to 1743 s); beside them the ORFS build of rx_ctrl took 1481 s on two cores; then 95 s of planted faults
+   * - ``ci_cpu_time``
+     - CI's CPU time (user and system of .ci/run and its children) was 14035 s, 234 CPU minutes, for 5341231 and 13795 s for 4a7f008, against the 200 allowed: the four lane transients take about 3,700 s (333 bits each at 2.4 to 3.1 CPU s a bit), the block decks of three corners and two channels about 2,700 (16 CTLE codes of pulse response at each, taps, thresholds, clock path, transfer and six trainings, each run once since the benches share them), the ORFS build 1754, the slicer, dcc and retime benches' 95 runs about 3,700, and the unit tests, the drawn block's configuration and the faults about 1,300 (estimates from the runs' figures and wall times); the second run did less work than the first and took more CPU, so the host's load moves the figure by a tenth or more; no bench, row or sample was dropped to meet it
+   * - ``word_model_compression``
+     - the word model that rx_ctrl trains on is linear, while the summer's main pair compresses 36% at the pads' full level (transfer deck at tt); trained on a word model with that compression (scratch copies of the tt tables in Icarus, three seeds), the long channel stopped at CTLE code 6 with taps 13 and 9 and 0.175 UI of model margin at tt against code 12 and 0.281 UI on the linear model, because the sign-sign CTLE statistic taken at dlev sees cursor 3 compressed while the noise and the taps are not; it waits for a CTLE statistic that weighs cursor 3 against the main cursor (ctle_dead_zone) or a wider linear range in the summer
+   * - ``crossed_margin_long_ff_hot``
+     - at the crossing of ff devices, 1.14 V and 125 C (make crossed-blocks, outside CI) the long channel's model margin is 0.140 UI against margin_long's 0.15, where the earlier crossed run, before the summer, slicer and CTLE changes that mended the other crossings (among them 13% less CTLE gain), gave 0.224; rx_ctrl trained the CTLE to code 4 with tap 1 at 17, and the transistor lane carries PRBS7 there with 0 errors and a 132.7 mV eye (lane_long at that crossing); the cause of the low trained code is not analysed (see ctle_dead_zone)
 
 .. end of open items

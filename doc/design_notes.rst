@@ -458,6 +458,12 @@ No figures under sign-off
    ``signoff sim`` read none of the lines, because the script printed ``flow.setup_slack_ns`` and signoff adds
    the bench's name itself. The script prints ``setup_slack_ns`` and the other names without the prefix.
 
+Input window of an earlier demux
+   The SDC took the demux outputs' window from lane_long at ss on an earlier revision (word setup 3155 ps, hold
+   3130 ps). With the demux's delayed clocks the earliest output transition comes 2987 ps after a word_clk edge
+   at ss, 143 ps before the SDC's minimum input delay. The window now comes from the smallest setup and hold
+   over tt, ss and ff of the CI run of 5341231 (3226 ps at ff, 2987 ps at ss).
+
 Reset port without an input delay
    OpenSTA's check_setup reported rst_ni as an input without set_input_delay, although the port is a false
    path. The SDC gives it a zero delay on word_clk beside the false path, and check_setup is clean.

@@ -8,11 +8,12 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
 # demux outputs, captured on both edges of word_clk
-# window from lane_long at ss in .ci/run on a clean clone of 34dd306 (2026-12-21), word_setup_ps 3155 and word_hold_ps 3130
-set_input_delay -clock word_clk -max [expr {6.400 - 3.155}] $demux_inputs
-set_input_delay -clock word_clk -min 3.130 $demux_inputs
-set_input_delay -clock word_clk -clock_fall -add_delay -max [expr {6.400 - 3.155}] $demux_inputs
-set_input_delay -clock word_clk -clock_fall -add_delay -min 3.130 $demux_inputs
+# window from lane_long at tt, ss and ff in .ci/run on a clean clone of 5341231 (2026-12-21): the smallest
+# word_setup_ps, 3226 at ff, and the smallest word_hold_ps, 2987 at ss
+set_input_delay -clock word_clk -max [expr {6.400 - 3.226}] $demux_inputs
+set_input_delay -clock word_clk -min 2.987 $demux_inputs
+set_input_delay -clock word_clk -clock_fall -add_delay -max [expr {6.400 - 3.226}] $demux_inputs
+set_input_delay -clock word_clk -clock_fall -add_delay -min 2.987 $demux_inputs
 
 # register port and lane controls
 # each synchronous port gets half the period outside the block, with zero minimum delay
