@@ -75,7 +75,7 @@ blocks: .venv/done $(EXTRACTED)
 # block benches, the tap-1 loop and the long-channel lane at the crossings of signoff/crossed/corners.toml,
 # nominal, outside CI; one target and one folder under build/crossed for each bench (make -k -j4 crossed)
 CROSSED := ss_cold,ss_cold_1v26,ff_hot,ss_bcs,ff_wcs
-CROSSED_BENCHES := ctle slicer dcc retime blocks lane_long
+CROSSED_BENCHES := ctle slicer dcc retime taps blocks lane_long
 
 .PHONY: $(CROSSED_BENCHES:%=crossed-%) crossed-tap1
 crossed: $(CROSSED_BENCHES:%=crossed-%) crossed-tap1

@@ -473,7 +473,7 @@ Run time of CI
 
 Flow bench started after eighty runs
    Listing the flow bench first changed nothing: signoff starts its runs in the order of the locked rows, and
-   the flow's rows come after the lanes, the 69 slicer and dcc runs and the blocks bench, so the ORFS build began
+   the flow's rows come after the lanes, the 72 slicer and dcc runs and the blocks bench, so the ORFS build began
    832 s into the run and ended after the lanes. ``make test`` now starts the build at once beside the sign-off
    runs, under a lock and keyed by a hash of its sources, and the flow bench times what it finds built.
 
@@ -509,6 +509,13 @@ Lane CPU a bit above the first lane's
    revision's deck, where the first lane's runs took 5 to 6. Under load the same deck took 17% more CPU with
    more processes than cores, and none more with eight on eight cores. A maximum step of 40 ps saved 24% but
    moved the figures by 3.5 ps and 3 mV, and was not kept.
+
+Open: CI above its CPU time, and at its 30 minutes
+   With these changes CI took 2001 s and 13,795 CPU s (4a7f008), then 1881 s and 14,035 CPU s (5341231) with
+   less work, and 1698 s and 12,730 CPU s (f1000b4) with the same benches, against 1800 s and 12,000 CPU s: the
+   unit tests took 159, 234 and 199 s, and the same lane deck at tt cost 2.69 CPU s a bit beside three processes
+   where it had cost 2.29 alone, so the host's own load moves both figures by a tenth or more. No bench, row or
+   sample was dropped; the items are in ``signoff/pending``.
 
 Crossed corners
 ---------------
