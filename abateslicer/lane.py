@@ -120,8 +120,12 @@ class Context:
             lines.append(f".subckt channel inp inn outp outn\nx1 inp inn outp outn channel_{channel}\n.ends channel\n")
         return "\n".join(lines)
 
-    def simulate(self, deck, name, stimulus_text, channel=None):
-        """Run benches/<deck>.sp in its own folder with this context's setup and the given stimulus."""
+    def simulate(self, deck, name, stimulus_text, channel=None, share=True):
+        """Run benches/<deck>.sp in its own folder with this context's setup and the given stimulus.
+
+        A deck that another bench of the run may need alike goes through the run's store; share=False is for
+        the decks that only one bench runs (the lane and the tap-1 loop), whose waveforms would only be copied.
+        """
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "setup.spice").write_text(self.setup(channel))
@@ -134,6 +138,8 @@ class Context:
             ngspice.run(text, folder, deck)
             return _child_cpu() - started
 
+        if not (share and self.shared):
+            return folder, run()
         # signoff's netlist names the bench in a comment line; comments are left out of the key
         inputs = [shared.without_comments((folder / name).read_text())
                   for name in ("setup.spice", "netlists.txt", "stimulus.spice")]
@@ -277,7 +283,7 @@ def run_lane(context, figures, channel, codes, sample_phase, clock_delay, pulse,
     figures["mos_devices"] = netlist.mos_count(context.setup(), "rx_lane")
     text = lane_stimulus(context, codes, sample_phase, clock_delay, bits_sent, stop)
     try:
-        folder, cpu = context.simulate("lane", f"lane_{channel}", text, channel=channel)
+        folder, cpu = context.simulate("lane", f"lane_{channel}", text, channel=channel, share=False)
     except SimulationError:
         failed_lane(context.vdd, figures)
         raise
@@ -577,7 +583,7 @@ def tap1_loop(context):
         f"ven en 0 pwl(0 0 {EN_TIME:g} 0 {EN_TIME + 50e-12:g} {vdd:g})",
         f".tran 5p {TAP1_RUN:g} 0 10p",
     ]) + "\n"
-    folder, _ = context.simulate("tap1", "tap1", text)
+    folder, _ = context.simulate("tap1", "tap1", text, share=False)
     table = ngspice.read_table(folder / "tap1.txt", ["time", "odd", "v(clk)"])
     t, odd = table["time"], table["odd"]
     loops = []

@@ -887,7 +887,7 @@ The retime bench runs the four demux4 blocks and clkdiv of the lane on an ideal 
 edges, fed by four schematic slicers that decide a repeated piece of PRBS7 at 130 and 220 mV, with the lane's
 loads. Each latch is judged on both of its clock devices at vdd/2: setup, hold, and the race, which is the hold
 of a slave whose master opens on the same edge. The figures are in ps (setup / hold / race), the smallest of
-each stage's latches. tt comes from the CI run of 4a7f008 (the row ``retime_margin``, 20 mismatch samples, and
+each stage's latches, all on the schematic. tt comes from the CI run of 4a7f008 (the row ``retime_margin``, 20 mismatch samples, and
 ``retime_margin_corners``, nominal), ss and ff from ``make retime-mismatch`` on 4a7f008, outside CI (20 samples
 and nominal at each), both on 2026-12-21. The row ``latch_excursion_retime`` holds every latch node of demux4
 and clkdiv within 50 mV of the rails. The design notes give the reasoning for the 45 ps floor.
@@ -1107,7 +1107,7 @@ Supply
 ------
 
 The lane draws 7.77 mW at tt with the clock path, 6.22 pJ/bit over 800 ps a bit (lane_long at tt, long channel,
-trained codes). The split by block comes from ``make power``, which runs the lane deck of that run again on the
+trained codes; transistors, dfe_half extracted). The split by block comes from ``make power``, which runs the lane deck of that run again on the
 same stimulus with a zero-volt source in each block's supply and averages each over the 256 counted bits. The
 blocks add up to the whole supply less the 50 uA reference current.
 
@@ -1239,7 +1239,7 @@ below is that file at this revision.
    * - Item
      - Reason
    * - ``ctle_dead_zone``
-     - the sign-sign statistic of cursor 3 does not scale with its size, so one dead zone separates the channels thinly: at the reset value 2304 the short channel trained to CTLE code 3 at tt before the layout and to codes 0, 1 and 0 at tt, ss and ff in the last CI run (the logic bench holds it to at most 3), while 2816 stopped the long channel at code 2 with 0.132 UI of model margin (logic bench, scratch copy); CTLE adaptation needs a statistic that weighs cursor 3 against the main cursor
+     - the sign-sign statistic of cursor 3 does not scale with its size, so one dead zone separates the channels thinly: at the reset value 2304 the short channel trained to CTLE code 3 at tt before the layout and to code 0 at tt, ss and ff in the CI run of f1000b4 (0, 1 and 0 in that of 1f66f74; the logic bench holds it to at most 3), while 2816 stopped the long channel at code 2 with 0.132 UI of model margin (logic bench, scratch copy); CTLE adaptation needs a statistic that weighs cursor 3 against the main cursor
    * - ``lane_cpu_budget``
      - lane_long costs 2.61, 2.52 and 2.89 CPU s a bit at tt, ss and ff and lane_short 2.28 at tt in the CI run of f1000b4 (2.81 to 3.08 and 2.44 in the run of 5341231 with the same benches), and 2.69 at tt with make lane on 5341231 beside make power and the ORFS build (2.29 alone on an idle machine earlier the same day), against the 2 planned: the time points (52.6 a bit) and Newton iterations (196 a bit) are those of the first lane, which cost 1.0 to 1.25; an iteration costs about 14.5 us a MOS device, 804 devices against 720, on a host that takes 10.3 ms an iteration on the first lane's deck where it took 5 to 6, and more processes than cores in CI add 10 to 25%
    * - ``ci_wall_time``
@@ -1247,7 +1247,7 @@ below is that file at this revision.
    * - ``ci_cpu_time``
      - CI's CPU time (user and system of .ci/run and its children) was 12730 s, 212 CPU minutes, in its last run (f1000b4), 14035 s for 5341231 with the same benches and 13795 s for 4a7f008, against the 200 allowed: the four lane transients take about 3,400 s (333 bits each at 2.3 to 3.1 CPU s a bit), the block decks of three corners and two channels about 2,700 (16 CTLE codes of pulse response at each, taps, thresholds, clock path, transfer and six trainings, each run once since the benches share them), the ORFS build about 1,600, the slicer, dcc and retime benches' 95 runs about 3,700, and the unit tests, the drawn block's configuration and the faults about 1,300 (estimates from the runs' figures and wall times); no bench, row or sample was dropped to meet it
    * - ``word_model_compression``
-     - the word model that rx_ctrl trains on is linear, while the summer's main pair compresses 36% at the pads' full level (transfer deck at tt); trained on a word model with that compression (scratch copies of the tt tables in Icarus, three seeds), the long channel stopped at CTLE code 6 with taps 13 and 9 and 0.175 UI of model margin at tt against code 12 and 0.281 UI on the linear model, because the sign-sign CTLE statistic taken at dlev sees cursor 3 compressed while the noise and the taps are not; it waits for a CTLE statistic that weighs cursor 3 against the main cursor (ctle_dead_zone) or a wider linear range in the summer
+     - the word model that rx_ctrl trains on is linear, while the summer's main pair compresses 28.9% at the pads' full level (transfer deck at tt, CI run of f1000b4; 36% on the revision of 1f66f74); trained on a word model with that revision's compression (scratch copies of its tt tables in Icarus, three seeds), the long channel stopped at CTLE code 6 with taps 13 and 9 and 0.175 UI of model margin at tt against code 12 and 0.281 UI on the linear model, a trial not repeated on this revision, because the sign-sign CTLE statistic taken at dlev sees cursor 3 compressed while the noise and the taps are not; it waits for a CTLE statistic that weighs cursor 3 against the main cursor (ctle_dead_zone) or a wider linear range in the summer
    * - ``crossed_margin_long_ff_hot``
      - at the crossing of ff devices, 1.14 V and 125 C (make crossed-blocks, outside CI) the long channel's model margin is 0.140 UI against margin_long's 0.15, where the earlier crossed run, before the summer, slicer and CTLE changes that mended the other crossings (among them 13% less CTLE gain), gave 0.224; rx_ctrl trained the CTLE to code 4 with tap 1 at 17, and the transistor lane carries PRBS7 there with 0 errors and a 132.7 mV eye (lane_long at that crossing); the cause of the low trained code is not analysed (see ctle_dead_zone)
 
