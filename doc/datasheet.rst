@@ -410,7 +410,7 @@ Performance
 -----------
 
 The sign-off figures of every row, at every corner that it names, are in the README's results table. The lane
-runs below are lane_long and lane_short at tt in the CI run of f1000b4 (``.ci/run`` on a clean clone,
+runs below are lane_long and lane_short at tt in the CI run of 3016759 (``.ci/run`` on a clean clone,
 2026-12-21), with dfe_half extracted, and the codes that rx_ctrl trained on the model fitted at tt in the same
 run.
 
@@ -1010,8 +1010,8 @@ path into its synchroniser.
      - 93,425
      -
 
-Figures of the bench flow in the CI run of f1000b4 (2026-12-21), where the build took 1322 s and 1570 CPU s on
-two cores beside the sign-off runs; ``make flow`` on the same sources, outside CI, gave the same figures (958 s
+Figures of the bench flow in the CI runs of f1000b4 and 3016759 (2026-12-21), where the build took 1322 and 1118 s
+and 1570 and 1350 CPU s on two cores beside the sign-off runs; ``make flow`` on the same sources, outside CI, gave the same figures (958 s
 and 1679 CPU s beside two lane runs). In the CI runs of 4a7f008 and 5341231, with the earlier demux window in
 the SDC, the build took 1201 and 1481 s and 1455 and 1754 CPU s (2093 CPU s in the CI run of 1f66f74, before the
 routing adjustment). Two clean runs in different folders gave
@@ -1161,6 +1161,11 @@ on the first lane's own deck where it took 5 to 6 then.
      - lane_long ss
      - lane_long ff
      - lane_short tt
+   * - CI run of 3016759
+     - 2.37
+     - 2.39
+     - 2.64
+     - 2.08
    * - CI run of f1000b4
      - 2.61
      - 2.52
@@ -1215,15 +1220,20 @@ judged on the taps bench. ``.ci/run`` on a clean clone took:
      - 12,730
      - 1568
      - 78
+   * - 3016759 (the lane and tap-1 decks no longer copied into the shared store)
+     - 1503
+     - 11,233
+     - 1391
+     - 75
 
 The same lane_long deck at tt cost 2.29 CPU s a bit (11.7 ms an iteration) alone on an idle machine earlier the
 same day, and 2.69 (13.7 ms) in the run of the table with three other processes on the eight cores.
 
-The last run, f1000b4, ends within the 30 minutes aimed for (1698 s) and takes 12,730 CPU s, 212 CPU minutes,
-above the 200 allowed (12,000 s). 5341231, with the same benches, took 1881 s and 14,035 CPU s, and did less work
-than 4a7f008 (the tap-1 fault on the taps bench in place of three blocks runs) while taking more CPU: the same
-unit tests took 234 s against 159 and 199, so the host's own load moves both figures by a tenth or more. Both
-items stay in the open items.
+The last run, 3016759, ends within the 30 minutes aimed for (1503 s) and the 200 CPU minutes allowed (11,233 s,
+187 minutes). The margin is thin against the host's own load: f1000b4 took 1698 s and 12,730 CPU s, and
+5341231, with the same benches, 1881 s and 14,035 CPU s, more than 4a7f008 with more work (the same unit tests
+took 159 to 234 s). 3016759 differs from f1000b4 only in no longer copying each lane's 39 MB of waveforms into
+the shared store; how much of its lower figure comes from that and how much from the host was not measured.
 
 Open items
 ----------
@@ -1241,11 +1251,7 @@ below is that file at this revision.
    * - ``ctle_dead_zone``
      - the sign-sign statistic of cursor 3 does not scale with its size, so one dead zone separates the channels thinly: at the reset value 2304 the short channel trained to CTLE code 3 at tt before the layout and to code 0 at tt, ss and ff in the CI run of f1000b4 (0, 1 and 0 in that of 1f66f74; the logic bench holds it to at most 3), while 2816 stopped the long channel at code 2 with 0.132 UI of model margin (logic bench, scratch copy); CTLE adaptation needs a statistic that weighs cursor 3 against the main cursor
    * - ``lane_cpu_budget``
-     - lane_long costs 2.61, 2.52 and 2.89 CPU s a bit at tt, ss and ff and lane_short 2.28 at tt in the CI run of f1000b4 (2.81 to 3.08 and 2.44 in the run of 5341231 with the same benches), and 2.69 at tt with make lane on 5341231 beside make power and the ORFS build (2.29 alone on an idle machine earlier the same day), against the 2 planned: the time points (52.6 a bit) and Newton iterations (196 a bit) are those of the first lane, which cost 1.0 to 1.25; an iteration costs about 14.5 us a MOS device, 804 devices against 720, on a host that takes 10.3 ms an iteration on the first lane's deck where it took 5 to 6, and more processes than cores in CI add 10 to 25%
-   * - ``ci_wall_time``
-     - CI took 1698 s on 8 cores in its last run (.ci/run on a clean clone of f1000b4, 2026-12-21), within the 30 minutes, but 1881 s in the run before with the same benches (5341231) and 2001 s for 4a7f008 (3223 s for 1f66f74), so the host's load moves it across the aim: the rows of the lane's configuration end with lane_long at ff (block decks with every lane's decks at once, then 333 bits at about 3 CPU s a bit) and the retime bench's 23 runs, which signoff starts after the benches of the locked rows; beside them the ORFS build of rx_ctrl takes 1200 to 1480 s on two cores; then 78 to 95 s of planted faults
-   * - ``ci_cpu_time``
-     - CI's CPU time (user and system of .ci/run and its children) was 12730 s, 212 CPU minutes, in its last run (f1000b4), 14035 s for 5341231 with the same benches and 13795 s for 4a7f008, against the 200 allowed: the four lane transients take about 3,400 s (333 bits each at 2.3 to 3.1 CPU s a bit), the block decks of three corners and two channels about 2,700 (16 CTLE codes of pulse response at each, taps, thresholds, clock path, transfer and six trainings, each run once since the benches share them), the ORFS build about 1,600, the slicer, dcc and retime benches' 95 runs about 3,700, and the unit tests, the drawn block's configuration and the faults about 1,300 (estimates from the runs' figures and wall times); no bench, row or sample was dropped to meet it
+     - lane_long costs 2.37, 2.39 and 2.64 CPU s a bit at tt, ss and ff and lane_short 2.08 at tt in the CI run of 3016759 (2.52 to 3.08 and 2.21 to 2.44 in the three CI runs before it, with the same lane decks), and 2.69 at tt with make lane on 5341231 beside make power and the ORFS build (2.29 alone on an idle machine earlier the same day), against the 2 planned: the time points (52.6 a bit) and Newton iterations (196 a bit) are those of the first lane, which cost 1.0 to 1.25; an iteration costs about 14.5 us a MOS device, 804 devices against 720, on a host that takes 10.3 ms an iteration on the first lane's deck where it took 5 to 6, and more processes than cores in CI add 10 to 25%
    * - ``word_model_compression``
      - the word model that rx_ctrl trains on is linear, while the summer's main pair compresses 28.9% at the pads' full level (transfer deck at tt, CI run of f1000b4; 36% on the revision of 1f66f74); trained on a word model with that revision's compression (scratch copies of its tt tables in Icarus, three seeds), the long channel stopped at CTLE code 6 with taps 13 and 9 and 0.175 UI of model margin at tt against code 12 and 0.281 UI on the linear model, a trial not repeated on this revision, because the sign-sign CTLE statistic taken at dlev sees cursor 3 compressed while the noise and the taps are not; it waits for a CTLE statistic that weighs cursor 3 against the main cursor (ctle_dead_zone) or a wider linear range in the summer
    * - ``crossed_margin_long_ff_hot``

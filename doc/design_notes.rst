@@ -510,12 +510,17 @@ Lane CPU a bit above the first lane's
    more processes than cores, and none more with eight on eight cores. A maximum step of 40 ps saved 24% but
    moved the figures by 3.5 ps and 3 mV, and was not kept.
 
-Open: CI above its CPU time, and at its 30 minutes
+CI time moved with the host
    With these changes CI took 2001 s and 13,795 CPU s (4a7f008), then 1881 s and 14,035 CPU s (5341231) with
    less work, and 1698 s and 12,730 CPU s (f1000b4) with the same benches, against 1800 s and 12,000 CPU s: the
    unit tests took 159, 234 and 199 s, and the same lane deck at tt cost 2.69 CPU s a bit beside three processes
    where it had cost 2.29 alone, so the host's own load moves both figures by a tenth or more. No bench, row or
-   sample was dropped; the items are in ``signoff/pending``.
+   sample was dropped.
+
+Lane waveforms copied into the shared store
+   The store kept a copy of every deck's folder, the lane's 39 MB of waveforms and the tap-1 loop's among them,
+   though no other bench runs those decks. They now run outside the store; the next CI run (3016759) took
+   1503 s and 11,233 CPU s with the same figures.
 
 Crossed corners
 ---------------
