@@ -6,9 +6,9 @@ export FLOW_HOME ?= /opt/orfs/flow
 RUNS ?= build/signoff/abateslicer/spec
 GDS := build/gds/dfe_half.gds
 EXTRACTED := build/extracted/dfe_half_merged.spice
-LEAVES := bias rx_term ctle summer slicer demux4 clkdiv dcc
+LEAVES := bias rx_term ctle summer slicer demux4 clkdiv dcc qgen pi
 
-.PHONY: all test unit gds extract layout signoff lane lane-short blocks tap1 layout-plot logic flow routed range crossed drift timestep retime-mismatch cases channels tables plots power results clean
+.PHONY: all test unit gds extract layout signoff lane lane-short blocks tap1 layout-plot logic flow routed range crossed drift timestep retime-mismatch pi-duty55 lane-stepped cases channels tables plots power results clean
 
 all: test
 
@@ -128,6 +128,16 @@ timestep: $(TIMESTEP:%=timestep-%)
 $(TIMESTEP:%=timestep-%): timestep-%: .venv/done $(EXTRACTED)
 	signoff sim signoff/abateslicer.toml lane_$(word 1,$(subst _, ,$*)) --corner tt --at vdd=1.14 --at temp=125 \
 		--at duty=$(word 2,$(subst _, ,$*)) --out build/signoff/timestep/$*
+
+# the interpolator sweep with the bench clock at 55% duty at every corner (CI runs it at 45%), outside CI
+pi-duty55: .venv/done
+	signoff sim signoff/abateslicer.toml pi --corner tt,ss,ff --at duty=0.55 --out build/signoff/pi_duty55
+
+# lane_long at tt with the data interpolator code one step later every four words while PRBS7 flows, outside CI
+# and outside signoff, in build/lane; a .param step_codes in the models header left the lane without supply
+# current at its operating point, so the stepping is an option of the script and not a signoff parameter
+lane-stepped: .venv/done $(EXTRACTED)
+	$(PYTHON) -m abateslicer.lane lane_long --corner tt --step-codes --cells $(LEAVES:%=circuits/%.spice) $(EXTRACTED)
 
 # the cocotb regression of rx_ctrl around the model, and the reset test
 logic: .venv/done

@@ -1,13 +1,15 @@
 """Lane script: block simulations, the model, and the transistor lane.
 
-    python -m abateslicer.lane blocks|lane_long|lane_short [--corner tt] [--cells FILE]
-        [--vdd 1.14] [--temp 125] [--duty 0.45] [--train-temp -40]
+    python -m abateslicer.lane blocks|taps|tap1|pi|lane_long|lane_short [--corner tt] [--cells FILE]
+        [--vdd 1.14] [--temp 125] [--duty 0.55] [--train-temp -40] [--step-codes]
 
 Under signoff the corner, header and cell netlist come from $SIGNOFF_*, and the supply, temperature, bench
-clock duty and training temperature from $SIGNOFF_VDD, $SIGNOFF_TEMP, $SIGNOFF_DUTY and $SIGNOFF_TRAIN_TEMP
-(`--at`); outside it, from the options, the locked corner and the project's circuits (or --cells). With a
-training temperature, a lane run takes its codes, sampling phase and clock placement from the blocks and the
-training at that temperature, and then runs the transistor lane at its own.
+clock duty and training temperature from $SIGNOFF_VDD, $SIGNOFF_TEMP, $SIGNOFF_DUTY and
+$SIGNOFF_TRAIN_TEMP (`--at`); outside it, from the options, the locked corner and the
+project's circuits (or --cells). The bench clock starts at a phase drawn from a fixed seed for the run's name,
+and the interpolator codes place the sample. With a training temperature, a lane run takes its codes and
+interpolator codes from the blocks and the training at that temperature, and then runs the transistor lane at
+its own.
 """
 
 import argparse
@@ -16,26 +18,36 @@ import os
 import re
 import resource
 import sys
+import zlib
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from abateslicer import latch_figures, measure, model, netlist, ngspice, prbs, shared, stimulus, training, wordmodel
+from abateslicer import (latch_figures, measure, model, netlist, ngspice, pi_sweep, prbs, shared, stimulus, training,
+                         wordmodel)
 from abateslicer.ngspice import SimulationError
 
 ROOT = ngspice.ROOT
 UI = stimulus.UI
-CELLS = ["bias", "rx_term", "ctle", "summer", "slicer", "demux4", "clkdiv", "dcc"]
+CELLS = ["bias", "rx_term", "ctle", "summer", "slicer", "demux4", "clkdiv", "dcc", "qgen", "pi"]
 LEVELS = ["dfe_half", "rx_lane"]
 
-SETTLING = 50e-9
+# qgen locks and both duty-cycle loops settle within 90 ns of the start at every corner
+SETTLING = 90e-9
 COUNTED_BITS = 256
+WORD_BITS = 16
+STEP_WORDS = 4
+STEPS_BEFORE = 2
+MAX_STEP = 40e-12
 # the last counted bit reaches the logic within a word_clk half period and one capture after the counted UIs
 TAIL = 12e-9
 TX_START = 1e-9
 EN_TIME = 6e-9
 RSTB_TIME = 10e-9
+# the low end of the bench clock's range, where the interpolator sweep of the pi bench runs as well
+BENCH_DUTY = 0.45
 
 
 def _child_cpu():
@@ -50,7 +62,7 @@ class Context:
     process and sets its own. Under signoff a corner that is not locked (a crossing) brings its own.
     """
 
-    def __init__(self, corner, folder, header, cells, vdd=None, temp=None, duty=0.5, shared=None):
+    def __init__(self, corner, folder, header, cells, vdd=None, temp=None, duty=BENCH_DUTY, shared=None):
         locked = ngspice.corners().get(corner)
         if locked is None and (vdd is None or temp is None):
             raise ValueError(f"corner {corner} is not locked, and its supply or temperature is not given")
@@ -74,13 +86,13 @@ class Context:
             folder = Path(os.environ["SIGNOFF_DIR"])
             return cls(os.environ["SIGNOFF_CORNER"], folder, os.environ["SIGNOFF_HEADER"],
                        os.environ["SIGNOFF_NETLIST"], environment["vdd"], environment["temp"],
-                       environment["duty"] or 0.5, folder.parent.parent / "shared")
+                       environment["duty"] or BENCH_DUTY, folder.parent.parent / "shared")
         name = [arguments.bench, arguments.corner]
         if arguments.vdd is not None:
             name.append(f"{arguments.vdd:g}v")
         if arguments.temp is not None:
             name.append(f"{arguments.temp:g}c")
-        if arguments.duty != 0.5:
+        if arguments.duty != BENCH_DUTY:
             name.append(f"duty{100 * arguments.duty:g}")
         if getattr(arguments, "train_temp", None) is not None:
             name.append(f"trained{arguments.train_temp:g}c")
@@ -198,13 +210,14 @@ class Figures:
 
 # lane run
 
-def lane_stimulus(context, codes, sample_phase, clock_delay, bits_sent, stop):
-    """Sources of one lane run: transmitter, clock placed for the wanted phase, enables and codes."""
+def lane_stimulus(context, codes, placement, bits_sent, stop, steps=()):
+    """Sources of one lane run: transmitter, clock at its seeded phase, enables and codes.
+
+    steps lists (time, data code) changes of the data interpolator code while the bits flow.
+    """
     vdd = context.vdd
-    # first clock edge within one period of 1 ns, in phase with the wanted sampling instants
-    first_rise = 1e-9 + (TX_START + sample_phase - clock_delay - 1e-9) % (2 * UI)
     tx = stimulus.transmitter(bits_sent, TX_START)
-    ck = stimulus.clock(first_rise, stop, context.duty)
+    ck = stimulus.clock(FIRST_RISE + placement.clock_phase, stop, context.duty)
     text = [
         stimulus.pwl("vtxp", "txpe", tx),
         stimulus.pwl("vtxn", "txne", stimulus.mirror(tx, 0.0)),
@@ -213,9 +226,11 @@ def lane_stimulus(context, codes, sample_phase, clock_delay, bits_sent, stop):
         "vcal cal 0 0",
         f"ven en 0 pwl(0 0 {EN_TIME:g} 0 {EN_TIME + 50e-12:g} {vdd:g})",
         f"vrstb rstb 0 pwl(0 0 {RSTB_TIME:g} 0 {RSTB_TIME + 50e-12:g} {vdd:g})",
-        stimulus.code_sources(codes, vdd),
-        f".tran 5p {stop:g} 0 20p",
+        stimulus.code_sources(codes, vdd, ["pi_data"] if steps else []),
     ]
+    if steps:
+        text.append(stimulus.stepped_code("pi_data", steps, vdd))
+    text.append(f".tran 5p {stop:g} 0 {MAX_STEP:g}")
     return "\n".join(text) + "\n"
 
 
@@ -276,14 +291,27 @@ def demux_margins(table, vdd, t0, t1, figures):
         figures[f"{stage}_hold_ps"] = 1e12 * min(hold for _, hold in margins)
 
 
-def run_lane(context, figures, channel, codes, sample_phase, clock_delay, pulse, taps, pad_pulse, transfer):
+def code_steps(first_code, start, stop):
+    """The data code one step later every STEP_WORDS words from start, beginning STEPS_BEFORE steps early."""
+    times = np.arange(start, stop, STEP_WORDS * WORD_BITS * UI)
+    return [(float(time), (first_code + index - STEPS_BEFORE) % PI_CODES) for index, time in enumerate(times)]
+
+
+def run_lane(context, figures, channel, trained, step_codes=False):
     bits_total = int((SETTLING + COUNTED_BITS * UI + TAIL) / UI)
     bits_sent = prbs.prbs7(bits_total)
     stop = TX_START + bits_total * UI
+    counting = TX_START + SETTLING
     figures["mos_devices"] = netlist.mos_count(context.setup(), "rx_lane")
-    text = lane_stimulus(context, codes, sample_phase, clock_delay, bits_sent, stop)
+    placement = trained.placement
+    steps = code_steps(placement.data_code, counting, stop) if step_codes else ()
+    if steps:
+        # the first code holds through the settling
+        steps[0] = (0.0, steps[0][1])
+    text = lane_stimulus(context, trained.codes, placement, bits_sent, stop, steps)
+    name = f"lane_{channel}_stepped" if step_codes else f"lane_{channel}"
     try:
-        folder, cpu = context.simulate("lane", f"lane_{channel}", text, channel=channel, share=False)
+        folder, cpu = context.simulate("lane", name, text, channel=channel, share=False)
     except SimulationError:
         failed_lane(context.vdd, figures)
         raise
@@ -295,15 +323,34 @@ def run_lane(context, figures, channel, codes, sample_phase, clock_delay, pulse,
     figures["cpu_ms_per_iteration"] = 1e3 * cpu / statistics["iterations"]
     table = ngspice.read_table(folder / "lane.txt", ["time", "pad", "even", "odd", "clk", "clkb", "supply"])
     try:
-        lane_figures(table, context.vdd, bits_sent, sample_phase, pulse, taps, pad_pulse, transfer, figures)
-        latch_excursion(folder / "latch.txt", context.vdd, figures)
+        if step_codes:
+            stepped_figures(table, context.vdd, bits_sent, counting, steps, figures)
+        else:
+            lane_figures(table, context.vdd, bits_sent, trained, figures)
+            latch_excursion(folder / "latch.txt", context.vdd, figures)
     finally:
         (folder / "figures.json").write_text(json.dumps(figures.values, indent=1))
     return table
 
 
-LATCH_NODES = latch_figures.latch_nodes([f"xlane.xdm{half}" for half in ("de", "do", "ee", "eo")],
-                                         [f"q{half}{bit}" for half in ("de", "do", "ee", "eo") for bit in range(4)],
+def stepped_figures(table, vdd, bits_sent, counting, steps, figures):
+    """Errors and the narrowest clk or clkb pulse while the data code steps."""
+    compare_received(table, vdd, bits_sent, counting, figures)
+    figures["code_steps"] = sum(1 for time, _ in steps if time >= counting)
+    figures["first_code"] = steps[0][1]
+    figures["last_code"] = steps[-1][1]
+    t = table["time"]
+    window = (counting, counting + COUNTED_BITS * UI)
+    try:
+        narrowest = min(measure.narrowest_pulse(t, table[name], vdd / 2, *window) for name in ("clk", "clkb"))
+    except measure.MeasureError:
+        narrowest = 0.0
+    figures["narrowest_clock_pulse_ps"] = 1e12 * narrowest
+
+
+DEMUXES = ("de", "do", "ee", "eo", "xe", "xo")
+LATCH_NODES = latch_figures.latch_nodes([f"xlane.xdm{half}" for half in DEMUXES],
+                                         [f"q{half}{bit}" for half in DEMUXES for bit in range(4)],
                                          "xlane.xdiv")
 
 
@@ -330,16 +377,25 @@ def no_margins(figures):
         figures[f"{stage}_hold_ps"] = 0.0
 
 
-def lane_figures(table, vdd, bits_sent, sample_phase, pulse, taps, pad_pulse, transfer, figures):
+def lane_figures(table, vdd, bits_sent, trained, figures):
     """Every figure of a lane run; a stopped clock or a closed eye gives failing values, never a gap.
 
     The model's levels carry the summer's compression (transfer), and the linear model's eye is printed beside
     them.
     """
+    placement = trained.placement
+    sample_phase = placement.sample_phase
+    pulse = trained.table.pulse(trained.codes["ctle"])
+    taps = wordmodel.tap_weights(trained.table, trained.codes)
+    pad_pulse, transfer = trained.pad, trained.transfer
     t = table["time"]
     counting = TX_START + SETTLING
     window = (counting, counting + COUNTED_BITS * UI)
     compare_received(table, vdd, bits_sent, counting, figures)
+    figures["pi_data_code"] = placement.data_code
+    figures["pi_edge_code"] = placement.edge_code
+    figures["clock_phase_ps"] = 1e12 * placement.clock_phase
+    figures["phase_error_model_ps"] = abs(1e12 * placement.phase_error)
 
     # eye at the slicer inputs on the slicer clock edges, and the model on the same bits and phases
     instants = sampling_instants(table, vdd, sample_phase, bits_sent, counting)
@@ -351,6 +407,8 @@ def lane_figures(table, vdd, bits_sent, sample_phase, pulse, taps, pad_pulse, tr
             levels.append(model.prbs_levels(pulse, phase, bits_sent, taps, index, transfer))
             linear.append(model.prbs_levels(pulse, phase, bits_sent, taps, index))
         figures[f"sample_phase_{half}_ps"] = 1e12 * phase
+    measured = np.mean([phase for _, _, phase in instants.values()])
+    figures["phase_error_ps"] = abs(1e12 * ((measured - trained.opening.phase + UI / 2) % UI - UI / 2))
     bits = np.concatenate(bits)
     if 0 < bits.sum() < bits.size:
         eye = measure.eye_opening(np.concatenate(values), bits)
@@ -368,11 +426,14 @@ def lane_figures(table, vdd, bits_sent, sample_phase, pulse, taps, pad_pulse, tr
     figures["eye_model_linear_mv"] = 1e3 * eye_linear
     figures["eye_error_pct"] = 100 * abs(eye_model - eye) / max(abs(eye), 1e-3)
 
-    # clock path from its static start: a stopped clock never settles and has a duty error of 50%
+    # clock path from its static start: a stopped clock never settles and has a duty error of 50%, and so has
+    # the time from en to the clock's first cycle
     try:
         times, errors = measure.cycle_spacing_errors(t, table["clk"], table["clkb"], vdd / 2)
         if t[-1] - times[-1] > 2 * 2 * UI:
             raise measure.MeasureError("the clock stopped before the end of the run")
+        if times[0] > EN_TIME:
+            times, errors = np.concatenate(([EN_TIME], times)), np.concatenate(([0.5], errors))
         settling = measure.settling_time(times, errors, 0.0, DUTY_LIMIT, EN_TIME)
         counted = (times >= window[0]) & (times <= window[1])
         duty = float(np.mean(errors[counted])) if counted.any() else 0.5
@@ -391,8 +452,69 @@ def lane_figures(table, vdd, bits_sent, sample_phase, pulse, taps, pad_pulse, tr
     energy = measure.energy_between(t, table["supply"] * vdd, *window)
     figures["energy_pj_per_bit"] = 1e12 * energy / COUNTED_BITS
 
+    # edge samples against the bits on either side of them, and the model's on the ctle output
+    edge_figures(table, vdd, bits_sent, counting, trained, figures)
+
     # baseline shift at the pads: measured less the linear prediction from the sent bits
     figures["pad_offset_mv"] = 1e3 * pad_offset(t, table["pad"], pad_pulse, bits_sent, TX_START, counting)
+
+
+EDGE_ORDERS = {"odd first": [f"v(q{half}{bit})" for bit in range(4) for half in ("xo", "xe")],
+               "even first": [f"v(q{half}{bit})" for bit in range(4) for half in ("xe", "xo")]}
+EDGE_SEARCH = 24
+
+
+def edge_stream(table, vdd, counting, order):
+    t = table["time"]
+    edges = measure.crossings(t, table["v(word_clk)"], vdd / 2, "both")
+    samples = np.array([measure.sample(t, table[name], edges) for name in order])
+    stream = (samples.T.reshape(-1) > vdd / 2).astype(int)
+    return stream[np.repeat(edges, len(order)) >= counting][:COUNTED_BITS]
+
+
+def align_edges(stream, bits_sent):
+    """Offset of the edge stream into the sent bits, the edge after bit n being compared with bits n and n + 1:
+    the offset at which the edges agree best with the bits where no transition lies between them."""
+    best = None
+    for offset in range(len(bits_sent) - stream.size - 1):
+        before = bits_sent[offset:offset + stream.size]
+        after = bits_sent[offset + 1:offset + 1 + stream.size]
+        steady = before == after
+        if not steady.any():
+            continue
+        agreement = float(np.mean(stream[steady] == before[steady]))
+        if best is None or agreement > best[0]:
+            best = (agreement, offset)
+    if best is None:
+        raise measure.MeasureError("no steady bit pairs to align the edge samples with")
+    return best
+
+
+def edge_figures(table, vdd, bits_sent, counting, trained, figures):
+    """Share of transitions whose edge sample equals the earlier bit, from the edge demux outputs in the order
+    that matches the bits best, and the same share from the model's ctle output at the edge phase."""
+    found = None
+    try:
+        for order in EDGE_ORDERS.values():
+            stream = edge_stream(table, vdd, counting, order)
+            agreement, offset = align_edges(stream, bits_sent)
+            if found is None or agreement > found[0]:
+                found = (agreement, offset, stream)
+    except measure.MeasureError:
+        found = None
+    if found is None:
+        figures["edge_steady_agreement_pct"] = 0.0
+        figures["edge_early_share_pct"] = 0.0
+    else:
+        agreement, offset, stream = found
+        before = bits_sent[offset:offset + stream.size]
+        after = bits_sent[offset + 1:offset + 1 + stream.size]
+        moved = before != after
+        figures["edge_steady_agreement_pct"] = 100 * agreement
+        figures["edge_early_share_pct"] = 100 * float(np.mean(stream[moved] == before[moved])) if moved.any() else 0.0
+    indices = np.arange(64, 192)
+    figures["edge_early_share_model_pct"] = 100 * model.early_share(trained.ctle, trained.placement.edge_phase,
+                                                                     bits_sent, indices)
 
 
 def pad_offset(t, pad, pad_pulse, bits_sent, start, stop):
@@ -405,7 +527,6 @@ def pad_offset(t, pad, pad_pulse, bits_sent, start, stop):
 
 PULSE_START = 1e-9
 PULSE_RECORD = 26e-9
-CLOCK_RUN = 60e-9
 DUTY_LIMIT = 0.02
 
 
@@ -424,15 +545,16 @@ def pulse_responses(context, channel, codes):
             + f".csparam first={codes[0]}\n.csparam last={codes[-1]}\n"
             + f".tran 5p {PULSE_START + PULSE_RECORD:g} 0 20p\n")
     folder, _ = context.simulate("pulse", f"pulse_{channel}_{codes[0]}", text, channel=channel)
-    pulses, pad = {}, None
+    pulses, ctle, pad = {}, {}, None
     for code in codes:
-        table = ngspice.read_table(folder / f"pulse_{code}.txt", ["time", "out", "pad"])
+        table = ngspice.read_table(folder / f"pulse_{code}.txt", ["time", "out", "pad", "ctle"])
         t = table["time"]
-        baseline = measure.mean_between(t, table["out"], 0.5 * PULSE_START, PULSE_START)
-        pulses[code] = model.Pulse(t - PULSE_START, table["out"] - baseline)
+        for name, found in (("out", pulses), ("ctle", ctle)):
+            baseline = measure.mean_between(t, table[name], 0.5 * PULSE_START, PULSE_START)
+            found[code] = model.Pulse(t - PULSE_START, table[name] - baseline)
         if code == 0:
             pad = model.Pulse(t - PULSE_START, table["pad"])
-    return pulses, pad
+    return pulses, ctle, pad
 
 
 def tap_weights(context, figures, ctle_code=8):
@@ -495,32 +617,6 @@ def front_end_transfer(context, figures):
     figures["summer_gain"] = summer.gain_v_per_v
     figures["summer_limit_mv"] = 1e3 * (summer.output_v[-1] - summer.offset_v)
     return summer
-
-
-def clock_path(context, figures):
-    """Delay and duty error of the clock path with the lane's loads, and the loop's settling from en."""
-    vdd = context.vdd
-    first_rise = 1e-9
-    ck = stimulus.clock(first_rise, CLOCK_RUN, context.duty)
-    text = "\n".join([
-        stimulus.pwl("vckp", "ckpe", ck),
-        stimulus.pwl("vckn", "ckne", stimulus.mirror(ck, stimulus.CLOCK_COMMON_MODE)),
-        f"ven en 0 pwl(0 0 {EN_TIME:g} 0 {EN_TIME + 50e-12:g} {vdd:g})",
-        f"vrstb rstb 0 pwl(0 0 {RSTB_TIME:g} 0 {RSTB_TIME + 50e-12:g} {vdd:g})",
-        f".tran 5p {CLOCK_RUN:g} 0 20p",
-    ]) + "\n"
-    folder, _ = context.simulate("clock", "clock", text)
-    table = ngspice.read_table(folder / "clock.txt", ["time", "ck", "v(clk)", "v(clkb)"])
-    t = table["time"]
-    window = (CLOCK_RUN - 20e-9, CLOCK_RUN - 1e-9)
-    delay = measure.delay(t, table["ck"], table["v(clk)"], 0.0, vdd / 2, "rise", "rise", *window)
-    duty = measure.edge_spacing_error(t, table["v(clk)"], table["v(clkb)"], vdd / 2, *window)
-    times, errors = measure.cycle_spacing_errors(t, table["v(clk)"], table["v(clkb)"], vdd / 2)
-    settling = measure.settling_time(times, errors, 0.0, DUTY_LIMIT, EN_TIME)
-    figures["clock_delay_ps"] = 1e12 * delay
-    figures["clock_duty_error_pct"] = 100 * duty
-    figures["clock_settling_ns"] = 1e9 * settling
-    return delay
 
 
 TAP1_RUN = 30e-9
@@ -602,37 +698,119 @@ def tap1_loop(context):
     return 1e12 * max(loops) if loops else 1e12 * 2 * UI
 
 
-def characterise(context, figures, channels, cases=None, lane=False):
-    """Block simulations, the model fitted to them, and the codes that rx_ctrl trains on it for each channel.
+@dataclass
+class Placement:
+    """Where the lane samples: the bench clock's seeded phase, the interpolator codes and the phases they give."""
 
-    The model's own choice of codes only places the phase at which the logic trains; the sampling instant is
-    then the centre of the eye with the trained codes held. The summer's saturation margins are figures of the
-    blocks bench, and the clock path's delay places the clock of a lane run.
+    clock_phase: float
+    data_code: int
+    edge_code: int
+    sample_phase: float
+    edge_phase: float
+    phase_error: float
+
+
+@dataclass
+class Trained:
+    table: object
+    codes: dict
+    opening: model.Opening
+    placement: Placement
+    pad: model.Pulse
+    ctle: model.Pulse
+    transfer: model.Transfer
+
+
+def bench_clock_phase(channel, corner):
+    """First rising crossing of the bench clock after FIRST_RISE, drawn from a fixed seed for each run's name."""
+    seed = [CLOCK_SEED, zlib.crc32(f"{channel} {corner}".encode())]
+    return float(np.random.default_rng(seed).uniform(0, 2 * UI))
+
+
+def place(phases, clock_phase, centre):
+    """Data code whose sampling instant lies nearest the eye centre, modulo one UI, and the edge code half a UI
+    later; phases are the delays of every code from the bench clock's rising crossing to clk rising."""
+    instants = FIRST_RISE + clock_phase + np.asarray(phases) - TX_START
+    data_code, error = model.nearest_instant(centre, instants, UI)
+    edge_code = (data_code + EDGE_CODES) % PI_CODES
+    edge_delay = (instants[edge_code] - instants[data_code]) % (2 * UI)
+    return Placement(clock_phase, data_code, edge_code, centre + error, centre + error + edge_delay, error)
+
+
+def sweep_parts():
+    size = PI_CODES // PI_PARTS
+    return [(first, first + size - 1) for first in range(0, PI_CODES, size)]
+
+
+def interpolator_phases(context, folders):
+    """Delay of every code through qgen, pi and dcc (s, one period unwrapped) and its duty error (%), from the
+    sweep's parts."""
+    phases, duties = [], []
+    for (first, last), folder in zip(sweep_parts(), folders):
+        part_phases, part_duties = pi_sweep.phases(folder, context.vdd, first, last)
+        phases += list(part_phases)
+        duties += list(part_duties)
+    return 1e-12 * pi_sweep.unwrapped(phases), np.array(duties)
+
+
+def submit_sweep(context, pool):
+    return [pool.submit(context.simulate, "pi", f"pi_{first}",
+                        pi_sweep.stimulus(context.vdd, context.duty, first, last))
+            for first, last in sweep_parts()]
+
+
+def interpolator(context, figures):
+    """The interpolator sweep's figures, and its code table in the bench folder."""
+    with ThreadPoolExecutor(PI_PARTS) as pool:
+        folders = [job.result()[0] for job in submit_sweep(context, pool)]
+    phases, duties = interpolator_phases(context, folders)
+    lines = ["code phase_ps duty_error_pct"]
+    lines += [f"{code} {1e12 * phase:.2f} {duty:.4f}" for code, (phase, duty) in enumerate(zip(phases, duties))]
+    (context.folder / "pi_phases.txt").write_text("\n".join(lines) + "\n")
+    for name, value in pi_sweep.figures(1e12 * phases, duties).items():
+        figures[name] = value
+    parts = [pi_sweep.output_figures(folder, first, last) for folder, (first, last) in zip(folders, sweep_parts())]
+    figures["supply_ua"] = 1e6 * float(np.mean([current for current, *_ in parts]))
+    figures["output_cm_min_v"] = min(low for _, low, _, _ in parts)
+    figures["output_cm_max_v"] = max(high for _, _, high, _ in parts)
+    figures["output_swing_min_mvppd"] = 1e3 * min(swing for *_, swing in parts)
+
+
+def characterise(context, figures, channels, cases=None, lane=False):
+    """Block simulations, the model fitted to them, the codes that rx_ctrl trains on it for each channel, and
+    the interpolator codes that place the sample nearest the centre of the eye with the trained codes held.
+
+    The model's own choice of codes only places the phase at which the logic trains. The summer's saturation
+    margins are figures of the blocks bench.
     """
-    # every block deck at once, one ngspice thread each: the pulse decks, the longest, beside the tap deck and
-    # the threshold deck that follows it, the clock path (lanes) or the summer's operating points (blocks), and
+    # every block deck at once, one ngspice thread each: the pulse decks, the longest, beside the interpolator
+    # sweep, the tap deck and the threshold deck that follows it, the summer's operating points (blocks) and
     # the transfer deck
-    with ThreadPoolExecutor(len(channels) * len(PULSE_CODES) + 3) as pool:
+    with ThreadPoolExecutor(len(channels) * len(PULSE_CODES) + PI_PARTS + 2) as pool:
         jobs = {(channel, codes[0]): pool.submit(pulse_responses, context, channel, codes)
                 for channel in channels for codes in PULSE_CODES}
-        side = pool.submit(clock_path if lane else summer_margins, context, figures)
+        sweep = submit_sweep(context, pool)
+        side = None if lane else pool.submit(summer_margins, context, figures)
         transfer_job = pool.submit(front_end_transfer, context, figures)
         tap1, tap2 = tap_weights(context, figures)
         thr_codes, thr_levels, trim_step = thresholds(context, figures, figures["summer_cm_taps_0_v"])
-        delay = side.result()  # the clock path's delay for a lane, None for blocks
+        if side is not None:
+            side.result()
         transfer = transfer_job.result()
         responses = {}
         for channel in channels:
-            pulses, pad = {}, None
+            pulses, ctle, pad = {}, {}, None
             for codes in PULSE_CODES:
-                part, part_pad = jobs[(channel, codes[0])].result()
+                part, part_ctle, part_pad = jobs[(channel, codes[0])].result()
                 pulses.update(part)
+                ctle.update(part_ctle)
                 pad = part_pad if part_pad is not None else pad
-            responses[channel] = (pulses, pad)
+            responses[channel] = (pulses, ctle, pad)
+        phases, duties = interpolator_phases(context, [job.result()[0] for job in sweep])
 
     tables, peaks = {}, []
     for channel in channels:
-        pulses, pad = responses[channel]
+        pulses = responses[channel][0]
         peaks += [float(pulse.v.max()) for pulse in pulses.values()]
         own = model.choose(pulses, tap1, tap2, wordmodel.OFFSET_BUDGET_V, wordmodel.DUTY_SPACING_S)
         figures[f"model_phase_{channel}_ps"] = 1e12 * own.phase
@@ -652,22 +830,31 @@ def characterise(context, figures, channels, cases=None, lane=False):
                 for channel, (_, path) in tables.items()}
         runs = {channel: job.result() for channel, job in jobs.items()}
 
-    # the eye with every trained code held
+    # the eye with every trained code held, sampled at the interpolator code nearest its centre
+    figures["pi_duty_error_pct"] = float(np.max(np.abs(duties)))
     results = {}
     for channel in channels:
         table, trained = tables[channel][0], runs[channel]
-        codes = trained["codes"]
+        codes = dict(trained["codes"])
         opening = wordmodel.trained_opening(table, codes)
+        placement = place(phases, bench_clock_phase(channel, context.corner), opening.phase)
+        codes.update(pi_data=placement.data_code, pi_edge=placement.edge_code, trim_xe=0, trim_xo=0)
         figures[f"train_status_{channel}"] = trained["status"]
         figures[f"words_to_trained_{channel}"] = trained["words_to_trained"]
-        for name in ("ctle", "tap1", "tap2", "thr", "trim_de", "trim_do", "trim_ee", "trim_eo"):
+        for name in ("ctle", "tap1", "tap2", "thr", "trim_de", "trim_do", "trim_ee", "trim_eo", "pi_data", "pi_edge"):
             figures[f"{name}_code_{channel}"] = codes[name]
-        figures[f"margin_{channel}_ui"] = opening.margin_ui if trained["status"] == 0 else 0.0
+        trained_ok = trained["status"] == 0
+        figures[f"margin_{channel}_ui"] = (model.margin_at(opening, placement.sample_phase, table.duty_spacing_s)
+                                           if trained_ok else 0.0)
+        figures[f"margin_centre_{channel}_ui"] = opening.margin_ui if trained_ok else 0.0
         figures[f"eye_centre_{channel}_ps"] = 1e12 * opening.phase
+        figures[f"clock_phase_{channel}_ps"] = 1e12 * placement.clock_phase
+        figures[f"phase_error_{channel}_ps"] = abs(1e12 * placement.phase_error)
         figures[f"eye_worst_{channel}_mv"] = 1e3 * opening.eye
         figures[f"main_cursor_{channel}_mv"] = 1e3 * float(table.pulse(codes["ctle"]).at(opening.phase))
         figures[f"dlev_{channel}_mv"] = 1e3 * (table.threshold_v(codes["thr"]) - table.thr_v[0])
-        results[channel] = (table, codes, opening, responses[channel][1], delay, transfer)
+        pulses, ctle, pad = responses[channel]
+        results[channel] = Trained(table, codes, opening, placement, pad, ctle[codes["ctle"]], transfer)
 
     # the threshold's reach over the largest main cursor of either channel at this corner
     if len(channels) == 2:
@@ -676,6 +863,11 @@ def characterise(context, figures, channels, cases=None, lane=False):
 
 
 TRAIN_SEED = 1
+CLOCK_SEED = 1
+FIRST_RISE = 1e-9
+PI_CODES = 128
+PI_PARTS = 2
+EDGE_CODES = PI_CODES // 4
 TABLE_NOTE = ("Cursor tables of the {channel} channel at {corner}: the response at the slicer input for every CTLE "
               "code on a 10 ps grid, tap weights, thresholds and trim step. Generated by make cases (the blocks "
               "bench at {corner} with the leaf cells of circuits/ and the extracted dfe_half); do not edit.")
@@ -683,14 +875,16 @@ TABLE_NOTE = ("Cursor tables of the {channel} channel at {corner}: the response 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="abateslicer.lane")
-    parser.add_argument("bench", choices=["blocks", "taps", "tap1", "lane_long", "lane_short"])
+    parser.add_argument("bench", choices=["blocks", "taps", "tap1", "pi", "lane_long", "lane_short"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--cells", nargs="+", help="netlists of the cells in place of circuits/, extractions among them")
     parser.add_argument("--cases", help="folder that gets a copy of the cursor tables (blocks only)")
     parser.add_argument("--vdd", type=float, help="supply in place of the corner's, V")
     parser.add_argument("--temp", type=float, help="temperature in place of the corner's, C")
-    parser.add_argument("--duty", type=float, default=0.5, help="bench clock duty, 0.45 for 45%%")
+    parser.add_argument("--duty", type=float, default=BENCH_DUTY, help="bench clock duty, 0.55 for 55%%")
     parser.add_argument("--train-temp", type=float, help="temperature of the blocks and the training, C (lanes)")
+    parser.add_argument("--step-codes", action="store_true",
+                        help="step the data interpolator code while the bits flow (lanes)")
     arguments = parser.parse_args(argv)
     train_temp = os.environ.get("SIGNOFF_TRAIN_TEMP") if os.environ.get("SIGNOFF_HEADER") else arguments.train_temp
     context = Context.from_arguments(arguments)
@@ -703,6 +897,8 @@ def main(argv=None):
             figures["loop_ps"] = tap1_loop(context)
         elif arguments.bench == "taps":
             tap_weights(context, figures)
+        elif arguments.bench == "pi":
+            interpolator(context, figures)
         elif arguments.bench == "blocks":
             characterise(context, figures, ["long", "short"], arguments.cases)
         else:
@@ -711,9 +907,8 @@ def main(argv=None):
             if train_temp is not None:
                 figures["train_temp_c"] = float(train_temp)
                 trainer = context.at_temperature(float(train_temp), "trained")
-            table, codes, opening, pad, delay, transfer = characterise(trainer, figures, [channel], lane=True)[channel]
-            run_lane(context, figures, channel, codes, opening.phase, delay, table.pulse(codes["ctle"]),
-                     wordmodel.tap_weights(table, codes), pad, transfer)
+            trained = characterise(trainer, figures, [channel], lane=True)[channel]
+            run_lane(context, figures, channel, trained, arguments.step_codes)
     finally:
         figures.print()
 

@@ -206,6 +206,15 @@ def cycle_spacing_errors(t, clk, clkb, level):
     return ends, errors
 
 
+def narrowest_pulse(t, v, level, t0, t1):
+    """Shortest time between neighbouring crossings of level on [t0, t1], high or low; a waveform that crosses
+    fewer than twice there has no pulse."""
+    found = _crossings_in(t, v, level, "both", t0, t1)
+    if found.size < 2:
+        raise MeasureError(f"{found.size} crossings of {level:g} on the window, too few for a pulse")
+    return float(np.min(np.diff(found)))
+
+
 def delay(t, a, b, level_a, level_b, edge_a, edge_b, t0, t1):
     """Mean time from each crossing of a in the window to the next crossing of b."""
     t, a, b = _waveform(t, a, b)

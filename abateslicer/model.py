@@ -223,6 +223,35 @@ def horizontal_opening(pulse, taps, offset, duty_spacing):
     return Opening(-1, centre, tuple(taps), (-1, -1), worst_eye(pulse, centre, taps), edge_left, edge_right, margin)
 
 
+def margin_at(opening, phase, duty_spacing):
+    """Timing margin when the sample sits at phase instead of the eye centre, in UI."""
+    if opening.margin_ui <= 0:
+        return 0.0
+    half_width = min(phase - opening.left, opening.right - phase)
+    return max(0.0, (half_width - Q_1E12 * JITTER_RMS - duty_spacing) / UI)
+
+
+def nearest_instant(target, instants, period):
+    """Code whose instant lies nearest target modulo period, and its signed distance from target."""
+    errors = (np.asarray(instants) - target + period / 2) % period - period / 2
+    code = int(np.argmin(np.abs(errors)))
+    return code, float(errors[code])
+
+
+def early_share(ctle_pulse, phase, bits, indices):
+    """Share of transitions whose edge sample, taken on the ctle output at phase after bit n, equals bit n.
+
+    The edge slicers see no dfe and no threshold, so each sample is the sign of the linear superposition.
+    """
+    indices = np.asarray(indices)
+    bits = np.asarray(bits)
+    levels = prbs_levels(ctle_pulse, phase, bits, (0.0, 0.0), indices)
+    moved = bits[indices] != bits[indices + 1]
+    if not moved.any():
+        raise ModelError("no transitions among the bits")
+    return float(np.mean((levels[moved] > 0) == (bits[indices][moved] == 1)))
+
+
 def _zero(x, y, a, b):
     return x[a] + (x[b] - x[a]) * (0 - y[a]) / (y[b] - y[a])
 

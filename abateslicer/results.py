@@ -31,6 +31,8 @@ KIND = {
     "slicer": "schematic",
     "dcc": "schematic",
     "retime": "schematic",
+    "qgen": "schematic",
+    "pi": "schematic",
     "logic": "RTL on the model",
     "flow": "routed netlist",
 }

@@ -8,9 +8,11 @@ TX_SWING = 0.4
 CLOCK_SWING = 0.2
 CLOCK_COMMON_MODE = 0.8
 
-WIDTHS = {"ctle": 4, "tap1": 6, "tap2": 5, "thr": 5}
-PORTS = {"ctle": "ctle{}", "tap1": "tap1_{}", "tap2": "tap2_{}", "thr": "thr{}"}
-TRIMS = {"trim_de": "trde{}", "trim_do": "trdo{}", "trim_ee": "tree{}", "trim_eo": "treo{}"}
+WIDTHS = {"ctle": 4, "tap1": 6, "tap2": 5, "thr": 5, "pi_data": 7, "pi_edge": 7}
+PORTS = {"ctle": "ctle{}", "tap1": "tap1_{}", "tap2": "tap2_{}", "thr": "thr{}", "pi_data": "pid{}",
+         "pi_edge": "pie{}"}
+TRIMS = {"trim_de": "trde{}", "trim_do": "trdo{}", "trim_ee": "tree{}", "trim_eo": "treo{}",
+         "trim_xe": "trxe{}", "trim_xo": "trxo{}"}
 
 
 def pwl(name, node, points):
@@ -74,10 +76,25 @@ def sign_magnitude(value):
     return bit_levels(abs(value), 6) + [1 if value < 0 else 0]
 
 
-def code_sources(codes, vdd):
-    """Static CMOS levels on every code port of rx_lane."""
+def stepped_code(name, steps, vdd, edge=50e-12):
+    """PWL sources on the bits of one code that take each (time, code) of steps in turn, with linear edges."""
+    width = WIDTHS[name]
+    lines = []
+    for bit in range(width):
+        levels = [vdd * bit_levels(code, width)[bit] for _, code in steps]
+        points = [(0.0, levels[0])]
+        for (time, _), before, after in zip(steps[1:], levels, levels[1:]):
+            points += [(time, before), (time + edge, after)]
+        lines.append(pwl(f"v{PORTS[name].format(bit)}", PORTS[name].format(bit), points).rstrip())
+    return "\n".join(lines) + "\n"
+
+
+def code_sources(codes, vdd, stepped=()):
+    """Static CMOS levels on every code port of rx_lane, except the codes named in stepped."""
     lines = []
     for name, width in WIDTHS.items():
+        if name in stepped:
+            continue
         for bit, level in enumerate(bit_levels(codes[name], width)):
             port = PORTS[name].format(bit)
             lines.append(f"v{port} {port} 0 {vdd * level:g}")

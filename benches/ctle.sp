@@ -5,7 +5,7 @@
 vdd vdd 0 {vdd}
 vsense vdd vddctle 0
 iref vdd iref 50u
-xbias iref ib_ctle ib_sume ib_sumo ib_slde ib_sldo ib_slee ib_sleo ib_dcc vdd 0 bias
+xbias iref ib_ctle ib_sume ib_sumo ib_slde ib_sldo ib_slee ib_sleo ib_dcc ib_x1 ib_x2 ib_x3 ib_x4 ib_x5 ib_x6 vdd 0 bias
 rsume ib_sume 0 1k
 rsumo ib_sumo 0 1k
 rslde ib_slde 0 1k

@@ -11,7 +11,7 @@
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 iref vddb iref 50u
-xbias iref ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib_dcc vddb 0 bias
+xbias iref ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib_dcc ib_x1 ib_x2 ib_x3 ib_x4 ib_x5 ib_x6 vddb 0 bias
 rb0 ib0 0 1k
 rb1 ib1 0 1k
 rb2 ib2 0 1k

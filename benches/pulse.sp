@@ -1,4 +1,4 @@
-* pulse response at the slicer input: transmitter, channel, rx_term, ctle, summer and two slicer loads
+* pulse response at the slicer and edge slicer inputs: transmitter, channel, rx_term, ctle, summer and the slicer loads
 .include setup.spice
 .include stimulus.spice
 
@@ -7,7 +7,7 @@
 
 vdd vdd 0 {vdd}
 iref vdd iref 50u
-xbias iref ib_ctle ib_sum ib_sl1 ib_sl2 ib_n1 ib_n2 ib_n3 ib_dcc vdd 0 bias
+xbias iref ib_ctle ib_sum ib_sl1 ib_sl2 ib_n1 ib_n2 ib_n3 ib_dcc ib_x1 ib_x2 ib_x3 ib_x4 ib_x5 ib_x6 vdd 0 bias
 rn1 ib_n1 0 1k
 rn2 ib_n2 0 1k
 rn3 ib_n3 0 1k
@@ -40,9 +40,13 @@ cw_outp outp 0 5f
 cw_outn outn 0 5f
 xsl2 outp outn 0 q2p q2n 0 0 0 0 0 0 0 0 0 0 0 0 ib_sl2 vdd 0 slicer
 
+* both edge slicers on the ctle outputs, clocks low
+xedgee ctp ctn 0 xep xen 0 0 0 0 0 0 0 0 0 0 0 0 ib_x5 vdd 0 slicer
+xedgeo ctp ctn 0 xop xon 0 0 0 0 0 0 0 0 0 0 0 0 ib_x6 vdd 0 slicer
+
 * both sr latches are held set through the operating point, so tap 2's idle pair is not at mid rail
 * and neither latch flips during the baseline, as they did at ff under a nodeset
-.ic v(q1p)={vdd} v(q1n)=0 v(q2p)={vdd} v(q2n)=0
+.ic v(q1p)={vdd} v(q1n)=0 v(q2p)={vdd} v(q2n)=0 v(xep)={vdd} v(xen)=0 v(xop)={vdd} v(xon)=0
 
 .control
 set num_threads=1
@@ -58,7 +62,8 @@ while code <= last
   let out = v(outp) - v(outn)
   let cm = (v(outp) + v(outn))/2
   let pad = v(padp) - v(padn)
-  wrdata pulse_{$&code}.txt out cm pad
+  let ctle = v(ctp) - v(ctn)
+  wrdata pulse_{$&code}.txt out cm pad ctle
   destroy
   let code = code + 1
 end

@@ -7,7 +7,7 @@
 
 vdd vdd 0 {vdd}
 iref vdd iref 50u
-xbias iref ib_ctle ib_sume ib_sumo ib_slicer ib_sldo ib_slee ib_sleo ib_dcc vdd 0 bias
+xbias iref ib_ctle ib_sume ib_sumo ib_slicer ib_sldo ib_slee ib_sleo ib_dcc ib_x1 ib_x2 ib_x3 ib_x4 ib_x5 ib_x6 vdd 0 bias
 rspare1 ib_ctle 0 1k
 rspare2 ib_sume 0 1k
 rspare3 ib_sumo 0 1k

@@ -4,7 +4,7 @@
 
 vdd vdd 0 {vdd}
 iref vdd iref 50u
-xbias iref ib_n0 ib_sume ib_sumo ib_slde ib_sldo ib_slee ib_sleo ib_dcc vdd 0 bias
+xbias iref ib_n0 ib_sume ib_sumo ib_slde ib_sldo ib_slee ib_sleo ib_dcc ib_x1 ib_x2 ib_x3 ib_x4 ib_x5 ib_x6 vdd 0 bias
 rn0 ib_n0 0 1k
 
 * bench clock, 50 ohm a side

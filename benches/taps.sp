@@ -4,7 +4,7 @@
 
 vdd vdd 0 {vdd}
 iref vdd iref 50u
-xbias iref ib_ctle ib_sum ib_sl1 ib_sl2 ib_n1 ib_n2 ib_n3 ib_dcc vdd 0 bias
+xbias iref ib_ctle ib_sum ib_sl1 ib_sl2 ib_n1 ib_n2 ib_n3 ib_dcc ib_x1 ib_x2 ib_x3 ib_x4 ib_x5 ib_x6 vdd 0 bias
 rn1 ib_n1 0 1k
 rn2 ib_n2 0 1k
 rn3 ib_n3 0 1k

@@ -4,7 +4,7 @@
 
 vdd vdd 0 {vdd}
 iref vdd iref 50u
-xbias iref ib_n0 ib_n1 ib_n2 ib_sl ib_n3 ib_n4 ib_n5 ib_n6 vdd 0 bias
+xbias iref ib_n0 ib_n1 ib_n2 ib_sl ib_n3 ib_n4 ib_n5 ib_n6 ib_x1 ib_x2 ib_x3 ib_x4 ib_x5 ib_x6 vdd 0 bias
 rn0 ib_n0 0 1k
 rn1 ib_n1 0 1k
 rn2 ib_n2 0 1k

@@ -32,15 +32,20 @@ Block diagram
                                             qde    qdo        qee    qeo
                                             └──────┴────┬─────┴──────┘
                                                         ▼ 16 bits
-    ckp, ckn ── dcc ── clk, clkb ── clkdiv ── word_clk ─► rx_ctrl ─► data_o[15:0], registers
-                offset corrector,                        capture, sequencer, offset
-                duty detector, OTA                       calibration, SS-LMS, PRBS7
-                                                            │
-                    cal, en, CTLE, tap 1, tap 2, thr and trim codes to rx_lane
-    iref ── bias ── tail currents of the CTLE, summers, slicers and dcc
+    ckp, ckn ── qgen ──┬── pi (pid) ── dcc ── clk, clkb ── clkdiv ── word_clk ─► rx_ctrl ─► data_o[15:0]
+                ph0,   │                 offset corrector,               capture, sequencer, offset
+                ph90,  │                 duty detector, OTA              calibration, SS-LMS, PRBS7
+                ph180, └── pi (pie) ── dcc ── eclk, eclkb                   │
+                ph270                           │          cal, en, CTLE, tap, thr and
+                                                ▼          trim codes to rx_lane
+    ctle outputs ── edge slicers, even and odd ── demux4 demux4 ── qxe, qxo (16 edge bits a word)
+    iref ── bias ── tail currents of the CTLE, summers, slicers, qgen, interpolators and dcc
 
 The analog lane (rx_lane) and the logic (rx_ctrl) are separate blocks. rx_lane's code ports take rx_ctrl's
-registered outputs as static CMOS levels, and rx_ctrl takes the sixteen demux outputs and word_clk.
+registered outputs as static CMOS levels, and rx_ctrl takes the sixteen demux outputs and word_clk. The
+interpolator codes and the edge slicers' trims are not driven by rx_ctrl yet, and rx_ctrl does not read the
+edge bits: in every lane run below the bench sets both interpolator codes from the model and holds the edge
+trims at zero.
 
 Operating conditions
 --------------------
@@ -91,7 +96,8 @@ Ports of rx_lane
      - high opens the CTLE's series input switches and ties its gates to vcm (offset calibration)
    * - en
      - in
-     - high runs the duty-cycle loop; low presets its detector and integrator
+     - high runs qgen's delay-locked line and both duty-cycle loops; low holds the line at its shortest delay
+       and presets the loops' detectors and integrators
    * - rstb
      - in
      - low holds the dividers and word_clk low
@@ -108,12 +114,22 @@ Ports of rx_lane
    * - thr4..thr0
      - in
      - threshold of both error slicers (+dlev), unsigned, 13 to 16 mV a code up to code 24
+   * - pid6..pid0, pie6..pie0
+     - in
+     - phase codes of the data and edge interpolators, 128 codes a period (12.5 ps a code), a higher code
+       later; bits 6..5 select the quadrant and bits 4..0 the blend
+   * - trxe6..0, trxo6..0
+     - in
+     - offset trim of the even and odd edge slicers, coded as the other trims
    * - qde0..3, qdo0..3
      - out
      - data bits of the even and odd halves, four each, q0 the oldest
    * - qee0..3, qeo0..3
      - out
      - error bits of the even and odd halves
+   * - qxe0..3, qxo0..3
+     - out
+     - edge bits: qxe samples the crossing after each even bit, qxo the crossing after each odd bit
    * - word_clk
      - out
      - 78.125 MHz word clock

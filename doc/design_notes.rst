@@ -571,3 +571,20 @@ Open: training on compressed levels
    where the summer compresses cursor 3 but not the noise or the taps. The word model and the margin stay
    linear until the CTLE statistic or the summer's linear range is changed; the item is in
    ``signoff/pending``.
+
+Lane unpowered by a header parameter
+   The first code-stepping lane run drew 50 uA from its supply, the bias mirror's gate sat at 9 mV and no clock
+   ran, on circuits that carried PRBS7 without the parameter. ``signoff sim --at step_codes=1`` writes
+   ``.param step_codes=1.0`` into the models header, and that line alone left the lane's operating point
+   unpowered (the same deck with and without it, 12 ns). The stepping is an option of the lane script, run by
+   ``make lane-stepped`` outside signoff.
+
+Clock that starts after en
+   The first lane with qgen and the interpolator printed a duty error of 50% and a settling time equal to the
+   run, because its first clk cycle came 11.5 ns after en and the settling measure needs a cycle at en. The
+   time from en to the first cycle now counts as unsettled, as in the dcc bench.
+
+Edge demux on the wrong clocks
+   The edge samples were first retimed on the clocks of the data half 400 ps after them, whose first latch
+   closes 150 ps after an edge sample changes. Each edge demux now takes the clocks of the data half sampled
+   400 ps before it, which capture 950 ps after the change and 650 ps before the next, as the data halves do.

@@ -17,6 +17,24 @@ def summer(gain=1.25, limit=0.27):
     return model.Transfer(v, limit * np.tanh(gain * v / limit))
 
 
+class StubTable:
+    """The two things that lane_figures asks of a cursor table: a pulse and the tap weights."""
+
+    def __init__(self, taps):
+        self.tap1_v, self.tap2_v = [taps[0]], [taps[1]]
+
+    def pulse(self, code):
+        return pulse()
+
+
+def trained(phase, taps=(0.0, 0.0), transfer=None, centre=None):
+    centre = phase if centre is None else centre
+    placement = lane.Placement(0.3e-9, 17, 49, phase, phase + UI / 2, phase - centre)
+    opening = model.Opening(-1, centre, taps, (-1, -1), 0.2, centre - 0.3 * UI, centre + 0.3 * UI, 0.2)
+    codes = {"ctle": 0, "tap1": 0, "tap2": 0}
+    return lane.Trained(StubTable(taps), codes, opening, placement, pulse(), pulse(), transfer or summer())
+
+
 def test_pad_offset_finds_a_known_baseline_shift():
     bits = prbs.prbs7(120)
     t = np.arange(0, 90e-9, 10e-12)
@@ -73,7 +91,7 @@ def stopped_lane(stop=300e-9):
     quiet = np.zeros_like(t)
     table = {"time": t, "pad": quiet, "even": quiet, "odd": quiet, "clk": quiet, "clkb": VDD + quiet,
              "supply": 1e-3 + quiet, "v(word_clk)": quiet}
-    for name in ["qde", "qdo"]:
+    for name in ["qde", "qdo", "qxe", "qxo"]:
         for bit in range(4):
             table[f"v({name}{bit})"] = quiet
     for net in ["dep", "dop", "xdmde.r", "xdmdo.r", "xdmde.x", "xdmde.y", "xdmdo.x", "xdmdo.y", "clk_div2", "clk_div4"]:
@@ -84,7 +102,7 @@ def stopped_lane(stop=300e-9):
 def test_a_stopped_lane_prints_every_figure_as_a_failure():
     bits = prbs.prbs7(360)
     figures = lane.Figures()
-    lane.lane_figures(stopped_lane(), VDD, bits, 3e-9, pulse(), (0.0, 0.0), pulse(), summer(), figures)
+    lane.lane_figures(stopped_lane(), VDD, bits, trained(3e-9), figures)
     values = figures.values
     assert values["errors"] == lane.COUNTED_BITS and values["bits"] == lane.COUNTED_BITS
     assert values["eye_mv"] < 0
@@ -92,7 +110,9 @@ def test_a_stopped_lane_prints_every_figure_as_a_failure():
     assert values["dcc_settling_ns"] == pytest.approx(1e9 * (300e-9 - lane.EN_TIME), rel=1e-3)
     assert values["word_setup_ps"] == 0 and values["retime_hold_ps"] == 0
     assert values["energy_pj_per_bit"] == pytest.approx(1.2e-3 * UI * 1e12, rel=1e-6)
-    for name in ["eye_model_mv", "eye_model_linear_mv", "eye_error_pct", "pad_offset_mv", "latency_bits"]:
+    assert values["edge_early_share_pct"] == 0 and values["edge_steady_agreement_pct"] == 0
+    for name in ["eye_model_mv", "eye_model_linear_mv", "eye_error_pct", "pad_offset_mv", "latency_bits",
+                 "edge_early_share_model_pct", "phase_error_ps", "pi_data_code"]:
         assert name in values
 
 
@@ -100,7 +120,7 @@ def test_a_lane_table_without_its_columns_fails():
     table = stopped_lane()
     del table["v(word_clk)"]
     with pytest.raises(KeyError):
-        lane.lane_figures(table, VDD, prbs.prbs7(360), 3e-9, pulse(), (0.0, 0.0), pulse(), summer(), lane.Figures())
+        lane.lane_figures(table, VDD, prbs.prbs7(360), trained(3e-9), lane.Figures())
 
 
 def test_a_clock_that_stops_midway_never_settles():
@@ -111,7 +131,7 @@ def test_a_clock_that_stops_midway_never_settles():
     table["clk"] = np.where(running & (phase < 0.5), VDD, 0.0)
     table["clkb"] = np.where(running & (phase >= 0.5), VDD, 0.0)
     figures = lane.Figures()
-    lane.lane_figures(table, VDD, prbs.prbs7(360), 3e-9, pulse(), (0.0, 0.0), pulse(), summer(), figures)
+    lane.lane_figures(table, VDD, prbs.prbs7(360), trained(3e-9), figures)
     assert figures["dcc_settling_ns"] == pytest.approx(1e9 * (300e-9 - lane.EN_TIME), rel=1e-3)
     assert figures["duty_error_pct"] == 50
 
@@ -140,7 +160,7 @@ def test_the_model_eye_of_a_lane_run_carries_the_summer_compression():
     phase, taps, transfer = 3e-9, (0.05, 0.0), summer()
     table = running_lane(bits, phase, lambda index: model.prbs_levels(pulse(), phase, bits, taps, index, transfer))
     figures = lane.Figures()
-    lane.lane_figures(table, VDD, bits, phase, pulse(), taps, pulse(), transfer, figures)
+    lane.lane_figures(table, VDD, bits, trained(phase, taps, transfer), figures)
     assert figures["sample_phase_even_ps"] == pytest.approx(3000.0, abs=0.01)
     assert figures["eye_error_pct"] == pytest.approx(0.0, abs=1e-3)
 
@@ -293,7 +313,7 @@ def test_the_context_takes_supply_temperature_and_duty_from_signoff(monkeypatch,
     monkeypatch.delenv("SIGNOFF_DUTY")
     monkeypatch.setenv("SIGNOFF_VDD", "1.14")
     context = lane.Context.from_arguments(None)
-    assert (context.vdd, context.duty) == (1.14, 0.5)
+    assert (context.vdd, context.duty) == (1.14, lane.BENCH_DUTY)
     locked = lane.Context("ss", tmp_path, "header.spice", "cells.spice")
     assert (locked.vdd, locked.temp) == (1.14, 125.0)
     with pytest.raises(ValueError):
@@ -308,14 +328,13 @@ def test_a_crossing_that_is_not_locked_brings_its_own_supply_and_temperature(tmp
 
 
 class RecordingContext:
-    """Keeps the stimulus of the first deck, then stops the bench as a failed run would."""
-
     def __init__(self, vdd, duty):
-        self.vdd, self.duty, self.text = vdd, duty, None
+        self.vdd, self.duty = vdd, duty
 
-    def simulate(self, deck, name, text, channel=None):
-        self.text = text
-        raise lane.SimulationError("stopped after the stimulus")
+
+CODES = {"ctle": 12, "tap1": 7, "tap2": 6, "thr": 14, "trim_de": -1, "trim_do": 0, "trim_ee": 2, "trim_eo": 0,
+         "trim_xe": 0, "trim_xo": -3, "pi_data": 77, "pi_edge": 109}
+PLACEMENT = lane.Placement(0.5e-9, 77, 109, 6.4e-9, 6.8e-9, 3e-12)
 
 
 def clock_duty(text):
@@ -326,29 +345,64 @@ def clock_duty(text):
     rises = measure.crossings(t, v, 0.8, "rise")
     falls = measure.crossings(t, v, 0.8, "fall")
     falls = falls[falls > rises[0]]
-    return np.mean(falls[:8] - rises[:8]) / (2 * UI)
+    return rises[0], np.mean(falls[:8] - rises[:8]) / (2 * UI)
 
 
-def test_the_bench_clock_duty_reaches_the_lane_and_clock_decks():
-    codes = {"ctle": 12, "tap1": 7, "tap2": 6, "thr": 14, "trim_de": 0, "trim_do": 0, "trim_ee": 0, "trim_eo": 0}
+def test_the_bench_clock_keeps_its_duty_and_seeded_phase():
     for duty in (0.45, 0.55):
-        context = RecordingContext(1.2, duty)
-        text = lane.lane_stimulus(context, codes, 6.4e-9, 0.56e-9, prbs.prbs7(40), 30e-9)
-        assert clock_duty(text) == pytest.approx(duty, abs=1e-3)
-        with pytest.raises(lane.SimulationError):
-            lane.clock_path(context, lane.Figures())
-        assert clock_duty(context.text) == pytest.approx(duty, abs=1e-3)
+        text = lane.lane_stimulus(RecordingContext(1.2, duty), CODES, PLACEMENT, prbs.prbs7(40), 30e-9)
+        first, found = clock_duty(text)
+        assert found == pytest.approx(duty, abs=1e-3)
+        assert first == pytest.approx(lane.FIRST_RISE + PLACEMENT.clock_phase, abs=1e-13)
 
 
 def test_codes_and_enables_of_the_lane_follow_the_supply_of_the_point():
-    codes = {"ctle": 12, "tap1": 7, "tap2": 6, "thr": 14, "trim_de": -1, "trim_do": 0, "trim_ee": 2, "trim_eo": 0}
-    text = lane.lane_stimulus(RecordingContext(1.14, 0.5), codes, 6.4e-9, 0.56e-9, prbs.prbs7(40), 30e-9)
+    text = lane.lane_stimulus(RecordingContext(1.14, 0.5), CODES, PLACEMENT, prbs.prbs7(40), 30e-9)
     levels = [float(line.split()[-1]) for line in text.splitlines()
-              if line.startswith(("vctle", "vtap", "vthr", "vtr"))]
-    assert len(levels) == 4 + 6 + 5 + 5 + 4 * 7 and set(levels) == {0.0, 1.14}
+              if line.startswith(("vctle", "vtap", "vthr", "vtr", "vpid", "vpie"))]
+    assert len(levels) == 4 + 6 + 5 + 5 + 6 * 7 + 2 * 7 and set(levels) == {0.0, 1.14}
+    pid = {line.split()[0]: float(line.split()[-1]) for line in text.splitlines() if line.startswith("vpid")}
+    assert sum(1 << bit for bit in range(7) if pid[f"vpid{bit}"] > 0) == 77
     for source in ("ven en", "vrstb rstb"):
         line = next(line for line in text.splitlines() if line.startswith(source))
         assert line.endswith(" 1.14)")
+
+
+def test_the_bench_clock_phase_is_seeded_by_the_run_and_stays_within_a_period():
+    phases = {lane.bench_clock_phase(channel, corner) for channel in ("long", "short") for corner in ("tt", "ss")}
+    assert len(phases) == 4 and all(0 <= phase < 2 * UI for phase in phases)
+    assert lane.bench_clock_phase("long", "tt") == lane.bench_clock_phase("long", "tt")
+
+
+def test_placement_takes_the_code_nearest_the_centre_modulo_one_ui():
+    phases = 1.3e-9 + 12.5e-12 * np.arange(lane.PI_CODES)
+    clock_phase, centre = 0.41e-9, 6.3e-9
+    placement = lane.place(phases, clock_phase, centre)
+    instants = lane.FIRST_RISE + clock_phase + phases - lane.TX_START
+    distances = np.abs((instants - centre + UI / 2) % UI - UI / 2)
+    assert distances[placement.data_code] == pytest.approx(distances.min())
+    assert abs(placement.phase_error) <= 6.25e-12 + 1e-15
+    assert placement.edge_code == (placement.data_code + 32) % 128
+    assert placement.edge_phase - placement.sample_phase == pytest.approx(UI / 2, abs=1e-15)
+    assert placement.sample_phase == pytest.approx(centre + placement.phase_error)
+
+
+def test_code_steps_move_the_data_code_one_step_every_four_words():
+    steps = lane.code_steps(5, 51e-9, 300e-9)
+    times = [time for time, _ in steps]
+    assert np.allclose(np.diff(times), 4 * 16 * UI)
+    assert [code for _, code in steps][:4] == [3, 4, 5, 6]
+    assert lane.code_steps(1, 0.0, 200e-9)[0][1] == 127
+
+
+def test_a_stepped_code_reaches_its_bits_at_each_step():
+    steps = [(0.0, 5), (50e-9, 6), (100e-9, 127)]
+    text = lane.stimulus.stepped_code("pi_data", steps, 1.2)
+    for bit, levels in ((0, (1, 0, 1)), (1, (0, 1, 1)), (6, (0, 0, 1))):
+        block = text.split(f"vpid{bit} pid{bit} 0 pwl(")[1].split(")")[0]
+        values = np.array([float(word) for word in block.replace("+", " ").split()]).reshape(-1, 2)
+        found = np.interp([25e-9, 75e-9, 150e-9], values[:, 0], values[:, 1])
+        assert np.allclose(found, 1.2 * np.array(levels))
 
 
 HEADER = "* tt\n.lib models mos_tt\n.temp 25\n.param vdd=1.2\n"
@@ -365,3 +419,52 @@ def test_retemper_refuses_a_header_without_or_with_two_temperatures():
         lane.retemper(HEADER.replace(".temp 25\n", ""), 125)
     with pytest.raises(ValueError):
         lane.retemper(HEADER + ".temp 27\n", 125)
+
+
+def test_edges_align_on_steady_pairs_and_give_the_early_share():
+    bits = prbs.prbs7(400)
+    rng = np.random.default_rng(3)
+    offset = 37
+    before, after = bits[offset:offset + 256], bits[offset + 1:offset + 257]
+    stream = np.where(rng.random(256) < 0.7, before, after)
+    agreement, found = lane.align_edges(stream, bits)
+    assert (agreement, found) == (1.0, offset)
+    moved = before != after
+    share = np.mean(stream[moved] == before[moved])
+    assert 0.6 < share < 0.8
+
+
+def test_the_model_early_share_follows_the_edge_phase():
+    bits = prbs.prbs7(300)
+    index = np.arange(64, 192)
+    crossing = 3e-9 + UI / 2
+    assert model.early_share(pulse(), crossing - 150e-12, bits, index) > 0.9
+    assert model.early_share(pulse(), crossing + 150e-12, bits, index) < 0.1
+
+
+def test_a_clock_that_starts_after_en_settles_from_en():
+    coarse = stopped_lane()
+    t = np.round(np.arange(0, 300e-9, 5e-12), 15)
+    table = {name: np.interp(t, coarse["time"], values) for name, values in coarse.items()}
+    table["time"] = t
+    start = 20e-9
+    phase = np.round(((t - start) / (2 * UI)) % 1.0, 6)
+    running = t >= start
+    table["clk"] = np.where(running & (phase < 0.5), VDD, 0.0)
+    table["clkb"] = np.where(running & (phase >= 0.5), VDD, 0.0)
+    figures = lane.Figures()
+    lane.lane_figures(table, VDD, prbs.prbs7(360), trained(3e-9), figures)
+    assert figures["duty_error_pct"] < 1
+    assert 1e9 * (start - lane.EN_TIME) < figures["dcc_settling_ns"] < 1e9 * (start - lane.EN_TIME) + 4
+
+
+def test_a_stepped_run_drives_the_data_code_from_its_steps_alone():
+    steps = [(0.0, 76), (60e-9, 77), (111.2e-9, 78)]
+    text = lane.lane_stimulus(RecordingContext(1.2, 0.45), CODES, PLACEMENT, prbs.prbs7(40), 30e-9, steps)
+    assert text.count("vpid0 ") == 1 and "vpid0 pid0 0 pwl(" in text
+    assert text.count("vpie0 ") == 1
+
+
+def test_the_sweep_parts_cover_every_code_once():
+    codes = [code for first, last in lane.sweep_parts() for code in range(first, last + 1)]
+    assert codes == list(range(lane.PI_CODES))
