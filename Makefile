@@ -130,7 +130,7 @@ $(TIMESTEP:%=timestep-%): timestep-%: .venv/done $(EXTRACTED)
 		--at duty=$(word 2,$(subst _, ,$*)) --out build/signoff/timestep/$*
 
 # the interpolator sweep with the bench clock at 55% duty at every corner (CI runs it at 45%), outside CI
-pi-duty55: .venv/done
+pi-duty55: .venv/done $(EXTRACTED)
 	signoff sim signoff/abateslicer.toml pi --corner tt,ss,ff --at duty=0.55 --out build/signoff/pi_duty55
 
 # lane_long at tt with the data interpolator code one step later every four words while PRBS7 flows, outside CI

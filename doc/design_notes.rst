@@ -572,19 +572,80 @@ Open: training on compressed levels
    linear until the CTLE statistic or the summer's linear range is changed; the item is in
    ``signoff/pending``.
 
+Clock phase generator (qgen)
+----------------------------
+
+Line stopped at long delays
+   At ff the line stopped near 1.4 ns, because a starved stage can only delay an edge by about half the
+   narrower pulse and its rise and fall ramps differed. Header and footer currents are balanced, and a series
+   rppd before each output driver sets part of the delay with passives, so ff reaches 1.9 ns.
+
+Shortest delay too long at ss
+   A resistor-degenerated control converter ran out of headroom at ss, where the shortest line was 1.55 ns
+   against the 1.6 ns period. The footers now take the control directly and a replica biases the headers;
+   the shortest line at ss is 1.23 ns.
+
+Charge pump sawtooth
+   Pump sources switched at their own sources recharged those nodes every cycle, leaving 7 to 15 mV of
+   sawtooth on the control and 20 to 60 ps of static phase error. The sources stay on and are steered, the
+   dump node is held near the control, and the pump path closes before the dump opens.
+
+False lock at ff
+   A ripple filter and twice the pump gain overshot at ff and stopped the line, and ph0, then a controlled
+   stage, stopped with it, so the detector held the shortest delay. ph0 has a plain driver, the filter is gone
+   and the gain is back to one.
+
+Slow lock at ss
+   Long-channel pump references gave ss a ninth of ff's loop gain and 60 ns to lock. A short-channel reference,
+   whose current rises faster with the control, locks ss in 24 ns.
+
+Operating point at ss, 1.14 V, -40 C
+   The operating point failed on the detector's stacked nodes, which float while the clock is static. The
+   qgen and pi benches set ``rshunt``, as the lane bench already did.
+
+Phase interpolator (pi)
+-----------------------
+
+Strobe that never opened at ss
+   A self-biased inverter on outp had too little gain for a +/-0.1 V output and lagged by 300 ps, and at ss its
+   window never opened. The strobe now comes from a resistor-loaded nmos pair, two inverters and a pulse NAND.
+
+Strobe window from an RC delay
+   The closing signal, delayed through an RC, never reached full swing within half a period, so the window
+   barely opened. It now rises fast and falls through a weak pull-down, so every window starts fully open.
+
+Pair switched on from no current
+   A pair whose tail had carried no current floated 0.45 V high and took 2.6 ns to come down, which gave steps
+   of 3.5 and 23 ps. Each tail keeps about 4 uA through 100 kohm, and opposite pairs cancel it.
+
+Glitch from code 63 to 64
+   The quadrant latches wrote more slowly than the blend latches, so the output reversed for a moment and clk
+   lost an edge. Every latch is sized for its own load, so all bits land together.
+
+Set/reset latches stuck at ss and 55%
+   All phases sit high at the operating point, and at ss qgen's phases are only about 42% high, too short an
+   overlap for 1 um stacks. The stacks are 2 um and the latch pmos 0.3 um.
+
+Open: mixed code at the strobe
+   At ss a code change within about 50 ps of the strobe's closing edge is held mixed for one period, because
+   a rising bit written through the latch gate's nmos alone stays below threshold; the dcc then rings for
+   several codes. The pi rows at ss are in ``signoff/pending``; the code needs a second latch stage that takes
+   it away from the strobe.
+
+Lane with the interpolators
+---------------------------
+
 Lane unpowered by a header parameter
-   The first code-stepping lane run drew 50 uA from its supply, the bias mirror's gate sat at 9 mV and no clock
-   ran, on circuits that carried PRBS7 without the parameter. ``signoff sim --at step_codes=1`` writes
-   ``.param step_codes=1.0`` into the models header, and that line alone left the lane's operating point
-   unpowered (the same deck with and without it, 12 ns). The stepping is an option of the lane script, run by
-   ``make lane-stepped`` outside signoff.
+   The first code-stepping lane drew 50 uA and no clock ran, because ``signoff sim --at step_codes=1`` writes
+   ``.param step_codes=1.0`` into the models header, which alone left the operating point unpowered (the same
+   12 ns deck with and without it). ``make lane-stepped`` passes the stepping to the script, outside signoff.
 
 Clock that starts after en
    The first lane with qgen and the interpolator printed a duty error of 50% and a settling time equal to the
-   run, because its first clk cycle came 11.5 ns after en and the settling measure needs a cycle at en. The
-   time from en to the first cycle now counts as unsettled, as in the dcc bench.
+   run, because its first clk cycle came 11.5 ns after en. The time from en to the first cycle now counts as
+   unsettled, as in the dcc bench, and the lane settles 90 ns before it counts bits, against 50 ns before.
 
 Edge demux on the wrong clocks
-   The edge samples were first retimed on the clocks of the data half 400 ps after them, whose first latch
-   closes 150 ps after an edge sample changes. Each edge demux now takes the clocks of the data half sampled
-   400 ps before it, which capture 950 ps after the change and 650 ps before the next, as the data halves do.
+   Retimed on the clocks of the data half sampled 400 ps after them, the edge samples would have reached a
+   closing latch 150 ps after they change. Each edge demux takes the clocks of the data half sampled 400 ps
+   before it, which capture 950 ps after the change and 650 ps before the next.

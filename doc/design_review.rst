@@ -285,3 +285,61 @@ Review of the signed-off lane
        rests on those inverters and the masters' data devices are short.
      - The project's rows ``retime_margin`` (20 samples at tt) and ``retime_margin_corners`` (tt, ss and ff,
        nominal); 20 samples at ss and at ff outside CI, recorded in the datasheet.
+
+Review of the CDR mode
+----------------------
+
+The sections Range and CDR mode of the plan were read by a reviewer who had no part in them, with the
+specification, the plan, the earlier findings and the lane's measured figures, by reading and arithmetic
+only. The plan carries each fix. The CDR loop in rx_ctrl is not built yet, so the rows that name it are
+pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The long channel at ss has 80 ps above the 0.15 UI limit, and 25 ps interpolator steps (37.5 ps at the
+       step limit) take 75 to 112 ps of it in placement and dither.
+     - blocking for the CDR mode
+     - A 7-bit interpolator, 128 codes a period and 12.5 ps a step; the CDR's excursion is taken off the
+       margin as its peak, and only the 2 ps of random jitter is multiplied by Q.
+     - The project's rows ``pi_step_max``, ``pi_step_min``, ``pi_monotonic``, ``pi_inl`` and ``pi_duty``
+       (bench pi, every code at tt, ss and ff with the bench clock at 45%; ``make pi-duty55`` at 55%);
+       ``margin_long`` and ``margin_short`` at the interpolator code nearest the eye centre, every corner. The
+       ss rows of pi are pending (the mixed-code event of the design notes). The +/-300 ppm case of the logic
+       bench comes with the CDR loop and is not built.
+   * - 26
+     - A delay line made 20% short at ss starts at 667 to 810 ps at ff, inside the high time of a 55% input,
+       and a detector that pairs a line edge with its own launching edge holds it at its stop.
+     - serious
+     - While en is low the control holds the shortest delay; after en the detector ignores the first input
+       edge and compares each line edge with the input edge one period after its launching edge.
+     - Bench qgen from en at tt, ss and ff with the input at 45% and 55%, printing the locked delay, the four
+       spacings and the time to lock, held by the project's rows ``qgen_spacing`` (400 +/- 10 ps) and
+       ``qgen_lock`` (1 us).
+   * - 27
+     - The CPU budget assumed 1.2 s a bit for about 1,100 devices, cheaper per device than anything measured.
+     - serious
+     - The budget is rebuilt from the measured cost; the code-stepping lane and the interpolator sweep at 55%
+       are make targets; the lane transient takes a 40 ps maximum step, and the sweep's decks are shared by
+       the pi bench, the blocks bench and the lanes of one sign-off run.
+     - CI's wall and CPU time and the lane's CPU s a bit alone and in CI, in the datasheet.
+   * - 28
+     - The section Range read as if the threshold legs were already sized for the slow, cold crossing.
+     - serious
+     - The section states the mends as required, with the DAC sources and threshold legs sized at that
+       crossing and the benches printing both figures there.
+     - ``make crossed`` at ss, 1.14 V, -40 C, recorded in the datasheet (finding 21).
+   * - 29
+     - The plan's sequencer table gave a common-mode wait of 50 us while the design waits 57,472 words (735 us).
+     - minor
+     - The plan now gives the design's default, five time constants of the coupling capacitors through
+       rx_term's worst resistance; the design was right.
+     - The logic bench's case ``sequencer_waits``, which counts the words of the common-mode wait against
+       the register's default and five time constants; ``tests/test_logic.py`` checks the default.
