@@ -135,9 +135,11 @@ pi-duty55: .venv/done $(EXTRACTED)
 
 # lane_long at tt with the data interpolator code one step later every four words while PRBS7 flows, outside CI
 # and outside signoff, in build/lane; a .param step_codes in the models header left the lane without supply
-# current at its operating point, so the stepping is an option of the script and not a signoff parameter
+# current at its operating point, so the stepping is an option of the script and not a signoff parameter; at
+# the lanes' 40 ps largest step the run stopped with "timestep too small" at 82 ns, before its first step
 lane-stepped: .venv/done $(EXTRACTED)
-	$(PYTHON) -m abateslicer.lane lane_long --corner tt --step-codes --cells $(LEAVES:%=circuits/%.spice) $(EXTRACTED)
+	$(PYTHON) -m abateslicer.lane lane_long --corner tt --step-codes --max-step 20 --cells $(LEAVES:%=circuits/%.spice) \
+		$(EXTRACTED)
 
 # the cocotb regression of rx_ctrl around the model, and the reset test
 logic: .venv/done

@@ -210,7 +210,7 @@ class Figures:
 
 # lane run
 
-def lane_stimulus(context, codes, placement, bits_sent, stop, steps=()):
+def lane_stimulus(context, codes, placement, bits_sent, stop, steps=(), max_step=None):
     """Sources of one lane run: transmitter, clock at its seeded phase, enables and codes.
 
     steps lists (time, data code) changes of the data interpolator code while the bits flow.
@@ -230,7 +230,7 @@ def lane_stimulus(context, codes, placement, bits_sent, stop, steps=()):
     ]
     if steps:
         text.append(stimulus.stepped_code("pi_data", steps, vdd))
-    text.append(f".tran 5p {stop:g} 0 {MAX_STEP:g}")
+    text.append(f".tran 5p {stop:g} 0 {max_step or MAX_STEP:g}")
     return "\n".join(text) + "\n"
 
 
@@ -297,7 +297,7 @@ def code_steps(first_code, start, stop):
     return [(float(time), (first_code + index - STEPS_BEFORE) % PI_CODES) for index, time in enumerate(times)]
 
 
-def run_lane(context, figures, channel, trained, step_codes=False):
+def run_lane(context, figures, channel, trained, step_codes=False, max_step=None):
     bits_total = int((SETTLING + COUNTED_BITS * UI + TAIL) / UI)
     bits_sent = prbs.prbs7(bits_total)
     stop = TX_START + bits_total * UI
@@ -308,7 +308,7 @@ def run_lane(context, figures, channel, trained, step_codes=False):
     if steps:
         # the first code holds through the settling
         steps[0] = (0.0, steps[0][1])
-    text = lane_stimulus(context, trained.codes, placement, bits_sent, stop, steps)
+    text = lane_stimulus(context, trained.codes, placement, bits_sent, stop, steps, max_step)
     name = f"lane_{channel}_stepped" if step_codes else f"lane_{channel}"
     try:
         folder, cpu = context.simulate("lane", name, text, channel=channel, share=False)
@@ -885,6 +885,7 @@ def main(argv=None):
     parser.add_argument("--train-temp", type=float, help="temperature of the blocks and the training, C (lanes)")
     parser.add_argument("--step-codes", action="store_true",
                         help="step the data interpolator code while the bits flow (lanes)")
+    parser.add_argument("--max-step", type=float, help="largest time step of the lane transient, ps (lanes)")
     arguments = parser.parse_args(argv)
     train_temp = os.environ.get("SIGNOFF_TRAIN_TEMP") if os.environ.get("SIGNOFF_HEADER") else arguments.train_temp
     context = Context.from_arguments(arguments)
@@ -908,7 +909,8 @@ def main(argv=None):
                 figures["train_temp_c"] = float(train_temp)
                 trainer = context.at_temperature(float(train_temp), "trained")
             trained = characterise(trainer, figures, [channel], lane=True)[channel]
-            run_lane(context, figures, channel, trained, arguments.step_codes)
+            run_lane(context, figures, channel, trained, arguments.step_codes,
+                     arguments.max_step and 1e-12 * arguments.max_step)
     finally:
         figures.print()
 

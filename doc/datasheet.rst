@@ -178,6 +178,325 @@ A 16-bit word is two consecutive captures, the earlier one in bits 0 to 7 and th
 word bit 0 is the first bit received. The error bits follow the same order with qeo and qee. The lane bench
 compares the received bits in this order with the bits sent, searching only the latency.
 
+Clock path
+----------
+
+qgen buffers the bench clock and drives a delay-locked line of four current-starved stages. ph0 is the
+buffered clock and ph90, ph180 and ph270 are the outputs of the first three stages; the fourth stage's output
+goes to a phase-frequency detector with a dummy load equal to a phase output's. The detector compares rising
+edges only, so the bench clock's duty does not enter the phases, and it drives a charge pump onto the
+stages' control. While en is low the control holds the shortest delay (1.23 ns at ss, below the 1.6 ns
+period); after en the detector ignores the first input edge and pairs each line edge with the input edge one
+period after the edge that launched it, so a line that starts short at ff is not read as late. The longest
+delay reaches 1.9 ns at ff.
+
+Each interpolator (pi) rebuilds two clocks of 50% duty from the phases' rising edges, filters them into slow
+ramps and blends two neighbouring phases in four nmos pairs on shared rppd loads. pi[6:5] selects the quadrant
+and pi[4:0] steers a current DAC of one fixed unit and five binary bits between the leading and the trailing
+pair, so 128 codes span one period and a higher code is later. The code passes through latches that a strobe,
+taken from the block's own output about 300 ps after its rising crossing, opens once a period; while en is low
+the latches are transparent, so the block starts from any state. A dcc after each interpolator makes the CMOS
+clocks: clk and clkb for the data and error slicers, demux and dividers, eclk and eclkb for the edge slicers.
+
+The edge code is the data code plus 32 (400 ps). The edge slicers are the slicer cell on the CTLE outputs with
+the threshold at zero; qxe samples the crossing after each even bit on eclk and qxo the crossing after each odd
+bit on eclkb. Each edge demux4 takes the clocks of the data half sampled 400 ps before it, so the edge bits
+leave in the data bits' order: in a capture, qxo0 qxe0 qxo1 qxe1 and so on, each the crossing after the data
+bit of the same position (read off lane_long at tt of the CI run of d98e939, where this order and the data's
+latency agree with the sent bits at every pair of equal bits).
+
+The figures below come from the CI run of d98e939 (``.ci/run`` on a clean clone, 2026-12-21), nominal at every
+corner. qgen's bench starts from en with the bench clock at 45% and 55% duty:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, input duty
+     - Locked delay, ps
+     - Spacings, ps
+     - Largest spacing error, ps
+     - Lock from en, ns
+   * - tt, 45%
+     - 1593.4
+     - 398.1 / 398.4 / 398.8 / 404.6
+     - 4.60
+     - 13.1
+   * - tt, 55%
+     - 1593.9
+     - 398.7 / 398.9 / 398.8 / 403.6
+     - 3.61
+     - 11.7
+   * - ss, 45%
+     - 1604.7
+     - 402.3 / 400.9 / 401.1 / 395.8
+     - 4.22
+     - 24.4
+   * - ss, 55%
+     - 1605.8
+     - 403.0 / 401.3 / 401.4 / 394.3
+     - 5.75
+     - 24.6
+   * - ff, 45%
+     - 1604.9
+     - 399.0 / 401.2 / 402.1 / 397.7
+     - 2.29
+     - 8.3
+   * - ff, 55%
+     - 1604.5
+     - 399.8 / 401.7 / 401.6 / 396.9
+     - 3.10
+     - 10.0
+
+The interpolator sweep runs the bench clock through qgen, one interpolator and a dcc with 100 fF on each
+slicer clock (estimated, as in the dcc bench) and the other interpolator's input capacitance on the phases,
+holds the first code for 129.6 ns and every other code for three periods, and reads the phase of clk's last
+rise and the duty error of the period that ends there. CI runs it with the bench clock at 45%, in two parts of
+64 codes side by side; the pi bench, the blocks bench and the lanes of a corner share the same decks. The
+phase of every eighth code after code 0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt, ps after code 0
+     - ss
+     - ff
+   * - 0
+     - 0.0
+     - 0.0
+     - 0.0
+   * - 8
+     - 98.4
+     - 107.0
+     - 95.2
+   * - 16
+     - 210.9
+     - 213.9
+     - 215.0
+   * - 24
+     - 312.8
+     - 310.3
+     - 319.8
+   * - 32
+     - 394.8
+     - 397.7
+     - 398.1
+   * - 40
+     - 493.6
+     - 504.0
+     - 491.5
+   * - 48
+     - 609.2
+     - 612.8
+     - 610.2
+   * - 56
+     - 714.8
+     - 712.1
+     - 716.7
+   * - 64
+     - 799.9
+     - 799.7
+     - 800.0
+   * - 72
+     - 898.5
+     - 906.6
+     - 895.4
+   * - 80
+     - 1010.8
+     - 1013.3
+     - 1015.3
+   * - 88
+     - 1113.3
+     - 1110.9
+     - 1120.6
+   * - 96
+     - 1195.3
+     - 1197.3
+     - 1198.4
+   * - 104
+     - 1294.1
+     - 1304.9
+     - 1291.6
+   * - 112
+     - 1409.6
+     - 1434.1
+     - 1410.5
+   * - 120
+     - 1515.0
+     - 1511.2
+     - 1517.3
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interpolator sweep
+     - tt
+     - ss
+     - ff
+   * - Phase of code 0 after the bench clock, ps
+     - 771.0
+     - 997.9
+     - 591.3
+   * - Largest step, ps
+     - 15.2
+     - 36.25
+     - 15.42
+   * - Smallest step, ps
+     - 8.609
+     - -13.99
+     - 8.463
+   * - Steps that move the clock earlier
+     - 0
+     - 1
+     - 0
+   * - Integral error, ps
+     - 13.17
+     - 26.59
+     - 17.9
+   * - Largest duty error at clk, %
+     - 0.2115
+     - 3.185
+     - 0.6409
+   * - pi supply current, uA
+     - 386.5
+     - 343.3
+     - 441.1
+   * - pi output common mode, V
+     - 0.853 to 0.866
+     - 0.791 to 0.816
+     - 0.907 to 0.917
+   * - Smallest pi output swing, mVppd
+     - 492.9
+     - 381.5
+     - 599.8
+
+At ss the code change from 111 to 112 lands within about 50 ps of the strobe's closing edge, and the blend
+holds a mixed code for one period; the dcc rings for several codes after it, which gives the largest and
+smallest steps, the integral error and the duty error of the ss column. Away from that event the ss steps lie
+between 9.9 and 16.6 ps (the interpolator's development sweep of the same netlist, four parts). The pi rows at ss
+are in ``signoff/pending``.
+
+``make pi-duty55`` runs the same sweep with the bench clock at 55% (on d98e939, outside CI, 2026-12-21):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench clock at 55%
+     - tt
+     - ss
+     - ff
+   * - Largest step, ps
+     - 16.07
+     - 44.78
+     - 20.11
+   * - Smallest step, ps
+     - 9.02
+     - -16.48
+     - 8.44
+   * - Steps that move the clock earlier
+     - 0
+     - 1
+     - 0
+   * - Integral error, ps
+     - 13.69
+     - 20.38
+     - 16.44
+   * - Largest duty error at clk, %
+     - 0.52
+     - 3.67
+     - 0.87
+
+At ss the same event falls on the change from 96 to 97. At ff the step from code 10 to 11 is 20.1 ps, over the
+18.75 ps limit, with 0.43% of duty error at that code; its cause is not analysed. The rows are judged at 45% in
+CI, so neither miss gates it; both are in ``signoff/pending``.
+
+Placing the sample
+~~~~~~~~~~~~~~~~~~
+
+Every lane run starts the bench clock at a phase drawn from a fixed seed for the run's name, within one
+period after 1 ns. The lane script adds each code's phase from the sweep of its corner and picks the data code
+whose sampling instant lies nearest the centre of the eye with every trained code held, modulo one UI; the
+edge code is 32 codes later. The model's phase error is the distance of that instant from the centre; the
+measured one is the mean of the even and odd sampling phases of the lane run against the same centre. The
+margin is the model's timing margin with the sample at the chosen code (at the centre in parentheses). The
+share of transitions whose edge sample equals the earlier bit is read from the edge demux outputs, aligned to
+the sent bits where no transition lies between two bits (100% agreement there in every run), and the model's
+share comes from the pulse response at the CTLE output at the edge phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Bench clock phase, ps
+     - Data and edge codes
+     - Eye centre, ps (model)
+     - Phase error of the code, ps (model)
+     - Phase error measured, ps
+     - Margin at the code, UI (at the centre)
+     - Edge samples equal to the earlier bit, % (model)
+     - Bit errors, eye mV
+     - CPU s a bit
+   * - lane_long at tt
+     - 922.9
+     - 56, 88
+     - 6406.1
+     - 2.5
+     - 2.8
+     - 0.271 (0.274)
+     - 55.0 (10.9)
+     - 0, 265.3
+     - 2.28
+   * - lane_long at ss
+     - 526.2
+     - 8, 40
+     - 6432.1
+     - 1.0
+     - 3.3
+     - 0.233 (0.234)
+     - 63.1 (32.8)
+     - 0, 227.6
+     - 1.98
+   * - lane_long at ff
+     - 1572.3
+     - 81, 113
+     - 6399.6
+     - 5.9
+     - 9.9
+     - 0.207 (0.215)
+     - 27.9 (45.3)
+     - 0, 196.4
+     - 2.45
+   * - lane_short at tt
+     - 1371.5
+     - 99, 3
+     - 976.0
+     - 3.3
+     - 6.4
+     - 0.417 (0.422)
+     - 44.6 (0.0)
+     - 0, 396.1
+     - 2.14
+
+The model's edge share misses the lane's by 17 to 44 points: its edge sample falls on the steep part of the
+crossing, where a few ps move the share by tens of points, and the model's CTLE output carries the load of one
+summer, where the lane's carries two. The cause is not analysed further; the edge samples are not used by the
+logic yet.
+
+Code changes under traffic
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make lane-stepped`` runs lane_long at tt with the data interpolator code two steps below its chosen code
+through the settling, then one step later every four words (51.2 ns) while PRBS7 flows; the bench changes the
+code pins at times that are not aligned to the interpolator's output, and the edge code stays where it was.
+On d98e939 (outside CI and signoff, 2026-12-21, at a 20 ps largest step) the code went from 54 to 58 in four
+steps over the 256 counted bits, with 0 bit errors, and the narrowest high or low pulse of clk and clkb over
+those bits was 792.1 ps, so no step left a runt at clkdiv. The run took 2.45 CPU s a bit beside the 55%
+interpolator sweep for part of its time. At the lanes' 40 ps step the same run stopped with "timestep too
+small" on an ESD diode of rx_term at 82 ns, before its first step, and gave no figure.
+
+The lane's own cost alone was measured once, on an earlier revision of the interpolator with 50 ns of
+settling (1436 devices, 40 ps): 2.54 CPU s a bit at tt beside the two block designers' runs, outside CI.
+
 Logic (rx_ctrl)
 ---------------
 
@@ -426,9 +745,9 @@ Performance
 -----------
 
 The sign-off figures of every row, at every corner that it names, are in the README's results table. The lane
-runs below are lane_long and lane_short at tt in the CI run of 3016759 (``.ci/run`` on a clean clone,
-2026-12-21), with dfe_half extracted, and the codes that rx_ctrl trained on the model fitted at tt in the same
-run.
+runs below are lane_long and lane_short at tt in the CI run of d98e939 (``.ci/run`` on a clean clone,
+2026-12-21), with dfe_half extracted, the codes that rx_ctrl trained on the model fitted at tt in the same run,
+and the interpolator codes of the section on placing the sample.
 
 .. list-table::
    :header-rows: 1
@@ -448,39 +767,39 @@ run.
    * - thr code (dlev, mV)
      - 9 (164)
      - 13 (235)
-   * - Main cursor at the sampling instant, mV (model)
+   * - Main cursor at the eye centre, mV (model)
      - 168
      - 240
-   * - Sampling instant after the start of a bit, ps
-     - 6400
-     - 970
+   * - Sampling instant after the start of a bit, even and odd half, ps (transistors)
+     - 6409.9 and 6407.9
+     - 970.6 and 968.7
    * - Bit errors in 256 compared bits (dfe_half extracted)
      - 0
      - 0
    * - Eye at the slicer input, mV (dfe_half extracted)
-     - 267.0
-     - 404.4
+     - 265.3
+     - 396.1
    * - Same eye from the model, with the front end's compression, mV
-     - 265.4
+     - 265.5
      - 410.8
    * - Same eye from the linear model, mV
-     - 261.9
-     - 452.8
+     - 261.7
+     - 453.7
    * - Worst-case (peak-distortion) eye of the model, mV
-     - 202.5
-     - 442.5
-   * - Timing margin at an estimated 1e-12, UI (model)
-     - 0.275
-     - 0.422
+     - 202.1
+     - 442.7
+   * - Timing margin at an estimated 1e-12 at the interpolator code, UI (model)
+     - 0.271
+     - 0.417
    * - Supply energy, pJ/bit (dfe_half extracted)
-     - 6.22
-     - 6.23
+     - 8.84
+     - 8.85
 
 The transistors' level on the short channel stops growing after three equal bits, where a linear model's keeps
 growing, because the CTLE and the summer compress that channel's low-frequency swing at CTLE code 0. The model
 takes that compression for the lane comparison from a dc transfer deck of the CTLE and of the summer at the
-corner (bench transfer), and its short-channel eye lies 1.6% from the transistors' (row
-model_eye_agreement_short, at most 20%) against 12% for the linear model. The margin and the word model that
+corner (bench transfer), and its short-channel eye lies 3.7% from the transistors' (row
+model_eye_agreement_short, at most 20%) against 14.5% for the linear model. The margin and the word model that
 rx_ctrl trains on stay linear (see the open items).
 
 At ss and ff the long channel's lane and both channels' training run in the same sign-off run (nominal, no
@@ -498,28 +817,28 @@ mismatch); the short channel's lane runs at tt only.
    * - tt
      - 69,671; 11, 8, 6, 9
      - 66,087; 0, 14, 4, 13
-     - 0.275
-     - 0.422
-     - 0, 267.0
+     - 0.271
+     - 0.417
+     - 0, 265.3
    * - ss
-     - 67,111; 7, 12, 8, 9
-     - 66,066; 0, 12, 4, 15
-     - 0.235
-     - 0.421
-     - 0, 231.5
+     - 67,111; 7, 12, 9, 10
+     - 66,066; 0, 13, 4, 15
+     - 0.233
+     - 0.415
+     - 0, 227.6
    * - ff
      - 67,111; 7, 16, 11, 8
-     - 66,087; 0, 14, 4, 12
-     - 0.216
-     - 0.422
-     - 0, 198.6
+     - 66,087; 0, 14, 4, 11
+     - 0.207
+     - 0.417
+     - 0, 196.4
 
 The timing margins are estimates of the model: peak-distortion analysis of the pulse response at the trained
 CTLE code with the trained tap weights held while only the phase moves, with Q = 7.03 for 1e-12, 2 ps rms
 jitter, 1 mV rms noise, the residual-offset limit of 12 mV (the slicer bench measures at most 0.69 mV over 20
 samples at tt, so this is conservative) and the 2% duty-error limit applied as the full spacing between even and
-odd samples. The sampling instant is the centre of that eye, and the lane's bench clock is placed there less
-the clock path delay of the same corner.
+odd samples. The eye centre is the phase farthest from both edges of that eye; the margin is taken at the
+phase of the interpolator code nearest it, and the margin at the centre itself is printed beside it.
 
 The plots below are written by ``make plots`` from the lane_long and lane_short runs at tt of the CI run
 named above (``python -m abateslicer.plots``).
@@ -538,8 +857,8 @@ named above (``python -m abateslicer.plots``).
 .. figure:: img/margin_long_tt.png
 
    Worst-case half opening of the long channel's model against phase at tt with the trained codes held, and
-   the threshold of offset and Q times the noise for 1e-12. The margin is the distance from the sampling
-   instant to the nearer crossing.
+   the threshold of offset and Q times the noise for 1e-12, centred on the eye centre, with the margin there;
+   the lane samples at the interpolator code nearest the centre (placing the sample).
 
 .. figure:: img/margin_short_tt.png
 
@@ -556,6 +875,11 @@ named above (``python -m abateslicer.plots``).
 
 Operation over the range
 ------------------------
+
+The runs of this section and of the three after it (crossed corners, temperature after training and retiming
+under mismatch) were made before the CDR clock path, with the bench clock
+placed at the eye centre less the clock path delay; they name their revisions and were not repeated on
+d98e939.
 
 The sign-off corners put the supply and temperature ends together with the process ends. ``make range`` runs
 lane_long with tt devices at the four crossings of supply and temperature, and at 45% and 55% bench clock duty
@@ -1122,10 +1446,11 @@ times faster, and the configurations simulate that netlist.
 Supply
 ------
 
-The lane draws 7.77 mW at tt with the clock path, 6.22 pJ/bit over 800 ps a bit (lane_long at tt, long channel,
-trained codes; transistors, dfe_half extracted). The split by block comes from ``make power``, which runs the lane deck of that run again on the
-same stimulus with a zero-volt source in each block's supply and averages each over the 256 counted bits. The
-blocks add up to the whole supply less the 50 uA reference current.
+The lane draws 11.05 mW at tt with the clock path, 8.84 pJ/bit over 800 ps a bit (lane_long at tt, long
+channel, trained codes; transistors, dfe_half extracted). The split by block comes from ``make power``, which
+runs the lane deck of that run again on the same stimulus with a zero-volt source in each block's supply and
+averages each over the 256 counted bits. The blocks add up to the whole supply less the 50 uA reference
+current.
 
 .. list-table::
    :header-rows: 1
@@ -1137,37 +1462,51 @@ blocks add up to the whole supply less the 50 uA reference current.
    * - ctle
      - 2279
    * - dfe_half, even and odd (summer and data slicer each)
-     - 1398 and 1398
+     - 1398 and 1399
    * - error slicers, even and odd
-     - 128 and 129
+     - 128 and 128
+   * - edge slicers, even and odd
+     - 135 and 135
    * - demux4 of the data slicers, even and odd
-     - 24 and 23
+     - 23 and 23
    * - demux4 of the error slicers, even and odd
-     - 11 and 11
-   * - dcc
-     - 1227
+     - 11 and 10
+   * - demux4 of the edge slicers, even and odd
+     - 20 and 19
+   * - qgen
+     - 507
+   * - interpolators, data and edge
+     - 466 and 465
+   * - dcc of the data clock and of the edge clock
+     - 1244 and 1108
    * - clkdiv
-     - 56
+     - 61
    * - bias
-     - 595
+     - 991
    * - reference current (bench source from vdd)
      - 60
    * - Whole supply
-     - 7774
+     - 11045
 
-Figures of ``make power`` on the lane_long run at tt of the CI run of 5341231 (2026-12-21), outside CI; the
-lane's energy row of that run is the same 6.22 pJ/bit. Before the CTLE, summer and demux changes of this
-revision the lane drew 8.59 mW (6.87 pJ/bit); the CTLE, with its tails cut to 18 times their diode, now draws
-1004 uW less. The logic's power is not included.
+Figures of ``make power`` on the lane_long run at tt of the CI run of 738c88d (2026-12-21), outside CI; that
+commit's circuits are those of d98e939, and the lane's energy row of both runs is 8.84 pJ/bit. Before the CDR
+clock path the lane drew 7.77 mW (6.22 pJ/bit); qgen, the two interpolators, the second dcc, the edge slicers
+and their demux add 2.86 mW, and the bias cell's six new mirrors 0.40 mW. The plan's estimate for the CDR
+blocks was 3.2 mW (qgen 0.6, two interpolators 1.0, second dcc 1.2, edge slicers and demux 0.4). The logic's
+power is not included.
 
 Simulation cost
 ---------------
 
-rx_lane holds 804 MOS devices with dfe_half extracted (each half's fingers of one width and length joined into
-one device with m, 85 devices a half). The lane transient runs 333 bits at a 20 ps maximum step: 52.6 time points
-and 196 Newton iterations a bit on lane_long at tt, as many as on the first lane, whose runs cost 1.0 to 1.25 CPU
-s a bit at 720 devices. An iteration costs about 14.5 us a device on this host, which takes 10.3 ms an iteration
-on the first lane's own deck where it took 5 to 6 then.
+rx_lane holds 1438 MOS devices with dfe_half extracted, 634 more than before the CDR clock path (qgen 82, two
+interpolators of 110, a second dcc of 54, two edge slicers of 44 and two demux4 of 92, and six bias mirrors).
+The lane transient runs 370 bits (90 ns of settling, 256 counted bits and 12 ns for the last of them to reach
+the logic) at a 40 ps largest step, where it ran 333 bits at 20 ps. On lane_long at tt of 10c38ca, before the
+clock path, 40 ps moved no figure by more than 2.3 mV (the latch excursion) or 2.0 ps (the sampling phases),
+the eye by 0.1 mV and the energy by 0.02%, and took 20% less CPU (1.41 against 1.75 CPU s a bit; 37.7 against
+52.6 time points and 158 against 196 Newton iterations a bit), on this host beside two or three other
+processes, outside CI. ``make lane-stepped`` runs at 20 ps, because at 40 ps its run stopped with "timestep too
+small" on an ESD diode of rx_term at 82 ns, before its first step.
 
 .. list-table::
    :header-rows: 1
@@ -1177,7 +1516,12 @@ on the first lane's own deck where it took 5 to 6 then.
      - lane_long ss
      - lane_long ff
      - lane_short tt
-   * - CI run of 3016759
+   * - CI run of d98e939 (1438 devices, 40 ps)
+     - 2.28
+     - 1.98
+     - 2.45
+     - 2.14
+   * - CI run of 3016759 (804 devices, 20 ps)
      - 2.37
      - 2.39
      - 2.64
@@ -1197,16 +1541,15 @@ on the first lane's own deck where it took 5 to 6 then.
      - 2.59
      - 2.90
      - 2.21
-   * - Alone (``make lane`` on 5341231, outside CI, beside ``make power`` and the ORFS build)
-     - 2.69
-     -
-     -
-     -
 
-In CI every lane and blocks bench runs its block decks at once (pulse responses, taps, thresholds, clock path,
-transfer), and a deck or training that the lanes and blocks of one sign-off run need alike runs once and is
-copied to the others; the ORFS build of rx_ctrl starts beside the sign-off runs, and the planted tap-1 swap is
-judged on the taps bench. ``.ci/run`` on a clean clone took:
+In the CI run of d98e939 the lanes took 43.1, 37.2, 46.0 and 46.0 time points and 192, 157, 219 and 201 Newton
+iterations a bit, and 11.9, 12.6, 11.2 and 10.6 ms an iteration. The lane alone is given with the
+code-stepping run below.
+
+Every lane and blocks bench runs its block decks at once (pulse responses, taps, thresholds, transfer and the
+interpolator sweep in two parts), and a deck or training that the lanes, blocks and pi benches of one sign-off
+run need alike runs once and is copied to the others; the ORFS build of rx_ctrl starts beside the sign-off
+runs. ``.ci/run`` on a clean clone took:
 
 .. list-table::
    :header-rows: 1
@@ -1216,7 +1559,7 @@ judged on the taps bench. ``.ci/run`` on a clean clone took:
      - CPU, s (user and system of .ci/run and its children)
      - Rows of the lane's configuration, s
      - Planted faults, s
-   * - 1f66f74 (before these changes)
+   * - 1f66f74
      - 3223
      - not recorded
      - 2230
@@ -1231,25 +1574,28 @@ judged on the taps bench. ``.ci/run`` on a clean clone took:
      - 14,035
      - 1744
      - 95
-   * - f1000b4 (the SDC's new window, so the ORFS build ran again; the benches as in 5341231)
+   * - f1000b4
      - 1698
      - 12,730
      - 1568
      - 78
-   * - 3016759 (the lane and tap-1 decks no longer copied into the shared store)
+   * - 3016759
      - 1503
      - 11,233
      - 1391
      - 75
+   * - d98e939 (the CDR clock path; beside ``make power`` and ``make lane-stepped`` for part of its run)
+     - 1999
+     - 10,056
+     - 1552
+     - 423
 
-The same lane_long deck at tt cost 2.29 CPU s a bit (11.7 ms an iteration) alone on an idle machine earlier the
-same day, and 2.69 (13.7 ms) in the run of the table with three other processes on the eight cores.
-
-The last run, 3016759, ends within the 30 minutes aimed for (1503 s) and the 200 CPU minutes allowed (11,233 s,
-187 minutes). The margin is thin against the host's own load: f1000b4 took 1698 s and 12,730 CPU s, and
-5341231, with the same benches, 1881 s and 14,035 CPU s, more than 4a7f008 with more work (the same unit tests
-took 159 to 234 s). 3016759 differs from f1000b4 only in no longer copying each lane's 39 MB of waveforms into
-the shared store; how much of its lower figure comes from that and how much from the host was not measured.
+The run of d98e939 is within the 200 CPU minutes (168) and 199 s over the 30 minutes aimed for. In the run of
+the same circuits at 738c88d, which stopped on the quadrant swap's row before its pending entry existed (1877
+s, CPU time not recorded), the lane transients started about 11 minutes in, after the interpolator sweep
+(two parts of 437 ns at a 10 ps largest step beside the pulse decks), and lane_long at ff, the slowest, takes
+about 15 minutes (2.45 CPU s a bit over 370 bits). The planted faults take 423 s against 75 s before, because
+the quadrant swap's row needs the sweep at every corner.
 
 Open items
 ----------
@@ -1267,10 +1613,24 @@ below is that file at this revision.
    * - ``ctle_dead_zone``
      - the sign-sign statistic of cursor 3 does not scale with its size, so one dead zone separates the channels thinly: at the reset value 2304 the short channel trained to CTLE code 3 at tt before the layout and to code 0 at tt, ss and ff in the CI run of f1000b4 (0, 1 and 0 in that of 1f66f74; the logic bench holds it to at most 3), while 2816 stopped the long channel at code 2 with 0.132 UI of model margin (logic bench, scratch copy); CTLE adaptation needs a statistic that weighs cursor 3 against the main cursor
    * - ``lane_cpu_budget``
-     - lane_long costs 2.37, 2.39 and 2.64 CPU s a bit at tt, ss and ff and lane_short 2.08 at tt in the CI run of 3016759 (2.52 to 3.08 and 2.21 to 2.44 in the three CI runs before it, with the same lane decks), and 2.69 at tt with make lane on 5341231 beside make power and the ORFS build (2.29 alone on an idle machine earlier the same day), against the 2 planned: the time points (52.6 a bit) and Newton iterations (196 a bit) are those of the first lane, which cost 1.0 to 1.25; an iteration costs about 14.5 us a MOS device, 804 devices against 720, on a host that takes 10.3 ms an iteration on the first lane's deck where it took 5 to 6, and more processes than cores in CI add 10 to 25%
+     - lane_long costs 2.28, 1.98 and 2.45 CPU s a bit at tt, ss and ff and lane_short 2.14 at tt in the CI run of d98e939, with 1438 MOS devices (the CDR clock path added 634) at a 40 ps largest step, against the 2 planned for 800 devices; at 20 ps the lane before the clock path cost 2.08 to 2.64 in CI (3016759): the time points and Newton iterations a bit are those of the first lane, an iteration costs 11 to 12.6 ms, about 8 us a device, and more processes than cores in CI add 10 to 25%
    * - ``word_model_compression``
      - the word model that rx_ctrl trains on is linear, while the summer's main pair compresses 28.9% at the pads' full level (transfer deck at tt, CI run of f1000b4; 36% on the revision of 1f66f74); trained on a word model with that revision's compression (scratch copies of its tt tables in Icarus, three seeds), the long channel stopped at CTLE code 6 with taps 13 and 9 and 0.175 UI of model margin at tt against code 12 and 0.281 UI on the linear model, a trial not repeated on this revision, because the sign-sign CTLE statistic taken at dlev sees cursor 3 compressed while the noise and the taps are not; it waits for a CTLE statistic that weighs cursor 3 against the main cursor (ctle_dead_zone) or a wider linear range in the summer
    * - ``crossed_margin_long_ff_hot``
      - at the crossing of ff devices, 1.14 V and 125 C (make crossed-blocks, outside CI) the long channel's model margin is 0.140 UI against margin_long's 0.15, where the earlier crossed run, before the summer, slicer and CTLE changes that mended the other crossings (among them 13% less CTLE gain), gave 0.224; rx_ctrl trained the CTLE to code 4 with tap 1 at 17, and the transistor lane carries PRBS7 there with 0 errors and a 132.7 mV eye (lane_long at that crossing); the cause of the low trained code is not analysed (see ctle_dead_zone)
+   * - ``abateslicer:spec:pi_step_max``
+     - at ss a code change of the sweep (111 to 112 with the bench clock at 45%) lands within about 50 ps of the strobe's closing edge, a rising code bit written through the latch gate's nmos alone stays below threshold for a period, the blend holds a mixed code and the dcc rings for some codes after it: 36.3 ps at code 112 against 18.75 (pi bench at ss, CI run of d98e939); tt 15.2 and ff 17.5 ps; the code latches need a second stage that takes the code away from the strobe
+   * - ``abateslicer:spec:pi_step_min``
+     - the same event at ss: -14.0 ps at code 114 against 6.25 (same run); tt 8.6 and ff 8.5 ps
+   * - ``abateslicer:spec:pi_monotonic``
+     - the same event at ss: one step that moves the clock earlier (code 114, same run); none at tt and ff
+   * - ``abateslicer:spec:pi_inl``
+     - the same event at ss: 26.6 ps against 25 (same run); tt 13.2 and ff 18.0 ps
+   * - ``abateslicer:spec:pi_duty``
+     - the same event at ss: 3.18% at code 113 against 2 (same run); tt 0.21% and ff 0.64%
+   * - ``abateslicer:faults:pi_quadrant_swap``
+     - spec:pi_monotonic already fails at ss without the fault (abateslicer:spec:pi_monotonic), so signoff cannot judge the planted swap of the 90 and 180 degree clocks; the swap, swept at tt in the interpolator's development runs, gave 57 steps that move the clock earlier and stopped the clock at some codes
+   * - ``pi_step_ff_duty55``
+     - with the bench clock at 55% (make pi-duty55 on d98e939, outside CI) the step from code 10 to 11 at ff is 20.1 ps against pi_step_max's 18.75, with 0.43% of duty error at that code, and ss repeats the mixed-code event at the change from 96 to 97 (44.8 and -16.5 ps, 3.67%); tt holds (9.0 to 16.1 ps, 13.7 ps integral error); the cause at ff is not analysed
 
 .. end of open items

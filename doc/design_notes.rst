@@ -649,3 +649,9 @@ Edge demux on the wrong clocks
    Retimed on the clocks of the data half sampled 400 ps after them, the edge samples would have reached a
    closing latch 150 ps after they change. Each edge demux takes the clocks of the data half sampled 400 ps
    before it, which capture 950 ps after the change and 650 ps before the next.
+
+Timestep too small in the code-stepping lane
+   The code-stepping lane at the lanes' 40 ps largest step stopped with "timestep too small" on an ESD diode of
+   rx_term at 82 ns, before its first code step. ``make lane-stepped`` runs at 20 ps, where it ran to the end;
+   the cause at 40 ps is not analysed, and the CI lanes at 40 ps ran to the end at every corner.
+
