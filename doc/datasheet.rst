@@ -188,7 +188,8 @@ edges only, so the bench clock's duty does not enter the phases, and it drives a
 stages' control. While en is low the control holds the shortest delay (1.23 ns at ss, below the 1.6 ns
 period); after en the detector ignores the first input edge and pairs each line edge with the input edge one
 period after the edge that launched it, so a line that starts short at ff is not read as late. The longest
-delay reaches 1.9 ns at ff.
+delay reaches 1.9 ns at ff (both ends from sweeps of the control on the line alone, made while qgen was
+designed on this netlist, outside CI).
 
 Each interpolator (pi) rebuilds two clocks of 50% duty from the phases' rising edges, filters them into slow
 ramps and blends two neighbouring phases in four nmos pairs on shared rppd loads. pi[6:5] selects the quadrant
