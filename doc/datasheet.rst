@@ -1590,8 +1590,14 @@ runs. ``.ci/run`` on a clean clone took:
      - 10,056
      - 1552
      - 423
+   * - d3ac8da (the same circuits and benches, alone on the machine)
+     - 1729
+     - 9244
+     - 1333
+     - 373
 
-The run of d98e939 is within the 200 CPU minutes (168) and 199 s over the 30 minutes aimed for. In the run of
+The run of d98e939 is within the 200 CPU minutes (168) and 199 s over the 30 minutes aimed for; the run of
+d3ac8da, with nothing else on the machine, took 1729 s and 154 CPU minutes, within both. In the run of
 the same circuits at 738c88d, which stopped on the quadrant swap's row before its pending entry existed (1877
 s, CPU time not recorded), the lane transients started about 11 minutes in, after the interpolator sweep
 (two parts of 437 ns at a 10 ps largest step beside the pulse decks), and lane_long at ff, the slowest, takes
