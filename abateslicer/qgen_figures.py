@@ -5,14 +5,11 @@
 The folder and supply default to $SIGNOFF_DIR and $SIGNOFF_VDD.
 """
 
-import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from abateslicer import measure, ngspice
+from abateslicer import measure, post
 
 WAVEFORMS = "qgen.txt"
 PHASES = ["v(ph0)", "v(ph90)", "v(ph180)", "v(ph270)"]
@@ -112,21 +109,7 @@ def figures(table, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    arguments = parser.parse_args(argv)
-    if not arguments.dir or arguments.vdd is None:
-        parser.error("no folder or supply: give --dir and --vdd, or run under signoff")
-    try:
-        table = ngspice.read_table(Path(arguments.dir) / WAVEFORMS, COLUMNS)
-        values = figures(table, float(arguments.vdd))
-    except (ngspice.SimulationError, measure.MeasureError) as error:
-        print(f"qgen_figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return post.main("qgen_figures", __doc__.split("\n")[0], WAVEFORMS, COLUMNS, figures, argv)
 
 
 if __name__ == "__main__":
