@@ -461,7 +461,6 @@ def lane_figures(table, vdd, bits_sent, trained, figures):
 
 EDGE_ORDERS = {"odd first": [f"v(q{half}{bit})" for bit in range(4) for half in ("xo", "xe")],
                "even first": [f"v(q{half}{bit})" for bit in range(4) for half in ("xe", "xo")]}
-EDGE_SEARCH = 24
 
 
 def edge_stream(table, vdd, counting, order):

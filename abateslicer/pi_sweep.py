@@ -10,9 +10,6 @@ import numpy as np
 from abateslicer import measure, ngspice
 from abateslicer.stimulus import CLOCK_COMMON_MODE, UI, clock, mirror, pwl
 
-ROOT = ngspice.ROOT
-CELLS = ["bias", "qgen", "pi", "dcc"]
-DECK = "pi"
 WAVEFORMS = "pi.txt"
 COLUMNS = ["time", "ck", "v(clk)", "v(clkb)", "v(outp)", "v(outn)", "supply"]
 
