@@ -8,7 +8,7 @@ GDS := build/gds/dfe_half.gds
 EXTRACTED := build/extracted/dfe_half_merged.spice
 LEAVES := bias rx_term ctle summer slicer demux4 clkdiv dcc qgen pi
 
-.PHONY: all test unit gds extract layout signoff lane lane-short blocks tap1 layout-plot logic flow routed range crossed drift timestep retime-mismatch pi-duty55 lane-stepped cases channels tables plots power results clean
+.PHONY: all test unit gds extract layout signoff lane lane-short blocks tap1 layout-plot logic flow range crossed drift timestep retime-mismatch pi-duty55 lane-stepped cases channels tables plots power results clean
 
 all: test
 
@@ -17,14 +17,12 @@ all: test
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# the test command of CI: the unit tests and every sign-off configuration, whole, side by side, with the ORFS
-# build of rx_ctrl started at once beside them; signoff starts its benches in the order of the locked rows,
-# which puts the flow bench after some eighty runs, and the bench then times the build that it waited for
+# the test command of CI: the unit tests and every sign-off configuration, whole, side by side
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 
-.PHONY: $(SIGNOFF_RUNS) routed
+.PHONY: $(SIGNOFF_RUNS)
 test: .venv/done $(EXTRACTED)
-	@$(MAKE) --no-print-directory -j $(words routed unit $(SIGNOFF_RUNS)) routed unit $(SIGNOFF_RUNS)
+	@$(MAKE) --no-print-directory -j $(words unit $(SIGNOFF_RUNS)) unit $(SIGNOFF_RUNS)
 	@echo "signoff/pending:"; cat signoff/pending
 
 unit: .venv/done
@@ -135,23 +133,17 @@ pi-duty55: .venv/done $(EXTRACTED)
 
 # lane_long at tt with the data interpolator code one step later every four words while PRBS7 flows, outside CI
 # and outside signoff, in build/lane; a .param step_codes in the models header left the lane without supply
-# current at its operating point, so the stepping is an option of the script and not a signoff parameter; at
-# the lanes' 40 ps largest step the run stopped with "timestep too small" at 82 ns, before its first step
+# current at its operating point, so the stepping is an option of the script and not a signoff parameter
 lane-stepped: .venv/done $(EXTRACTED)
-	$(PYTHON) -m abateslicer.lane lane_long --corner tt --step-codes --max-step 20 --cells $(LEAVES:%=circuits/%.spice) \
-		$(EXTRACTED)
+	$(PYTHON) -m abateslicer.lane lane_long --corner tt --step-codes --cells $(LEAVES:%=circuits/%.spice) $(EXTRACTED)
 
 # the cocotb regression of rx_ctrl around the model, and the reset test
 logic: .venv/done
 	$(PYTHON) -m abateslicer.logic
 
-# rx_ctrl routed by ORFS on ihp-sg13g2 (built again only when its sources changed) and timed at the slow and
-# fast corners, in build/flow; routed stops after the build
+# rx_ctrl routed by ORFS on ihp-sg13g2 and timed at the slow and fast corners, built anew in build/flow
 flow:
 	flow/run.sh build/flow
-
-routed:
-	flow/run.sh --build
 
 # cursor tables of both channels at tt for the logic bench, from a blocks run outside signoff
 cases: .venv/done $(EXTRACTED)

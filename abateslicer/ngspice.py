@@ -3,6 +3,8 @@
 import os
 import re
 import subprocess
+import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -59,10 +61,22 @@ def spiceinit_text():
     return "".join(f"osdi '{osdi / name}'\n" for name in names)
 
 
-def run(deck, folder, name="run", timeout_s=None):
+REFERENCE = re.compile(rb"Reference value :\s*([-+0-9.eE]+)[\r\n]")
+
+
+def run(deck, folder, name="run", timeout_s=None, progress=None, progress_every_s=60.0):
     """Write deck into folder and run ngspice on it in batch mode, one thread.
 
     Returns the log. Raises SimulationError when ngspice fails or reports an error.
+    """
+    return run_timed(deck, folder, name, timeout_s, progress, progress_every_s)[0]
+
+
+def run_timed(deck, folder, name="run", timeout_s=None, progress=None, progress_every_s=60.0):
+    """run(), returning the log and the CPU seconds of this ngspice process alone.
+
+    progress(t) is called with the simulated time of the analysis, from the reference values that ngspice
+    prints as it goes, at most once every progress_every_s seconds.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -71,20 +85,59 @@ def run(deck, folder, name="run", timeout_s=None):
     path.write_text(deck)
     env = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
     env.pop("SPICE_USERINIT_DIR", None)
+    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=env, stdin=subprocess.DEVNULL,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    outputs = {"stdout": [], "stderr": []}
+    reported = [time.monotonic()]
+
+    def drain(stream, chunks):
+        tail = b""
+        while data := stream.read1(65536):
+            chunks.append(data)
+            if progress is None:
+                continue
+            tail = (tail + data)[-256:]
+            if time.monotonic() - reported[0] >= progress_every_s:
+                found = REFERENCE.findall(tail)
+                if found:
+                    reported[0] = time.monotonic()
+                    progress(float(found[-1]))
+
+    readers = [threading.Thread(target=drain, args=(getattr(process, key), chunks), daemon=True)
+               for key, chunks in outputs.items()]
+    for reader in readers:
+        reader.start()
+    killed = []
+
+    def kill():
+        killed.append(True)
+        process.kill()
+
+    timer = threading.Timer(timeout_s, kill) if timeout_s else None
+    if timer:
+        timer.start()
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True,
-                              text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{path} ran past {timeout_s} s") from error
-    log = done.stdout + done.stderr
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        if timer:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    for reader in readers:
+        reader.join()
+    process.stdout.close()
+    process.stderr.close()
+    log = "".join(b"".join(outputs[key]).decode(errors="replace") for key in ("stdout", "stderr"))
+    log = log.replace("\r\n", "\n").replace("\r", "\n")
     (folder / f"{name}.log").write_text(log)
+    if killed:
+        raise SimulationError(f"{path} ran past {timeout_s} s")
     failed = [line for line in log.splitlines()
               if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
               or "could not find" in line.lower() or "timestep too small" in line.lower()]
-    if done.returncode != 0 or failed:
-        detail = failed[0] if failed else f"exit code {done.returncode}"
+    if process.returncode != 0 or failed:
+        detail = failed[0] if failed else f"exit code {process.returncode}"
         raise SimulationError(f"{path}: {detail}")
-    return log
+    return log, usage.ru_utime + usage.ru_stime
 
 
 STATISTICS = {"points": "Transient timepoints", "iterations": "Transient iterations",

@@ -1,8 +1,10 @@
-"""Phase and duty error of every interpolator code, from the bench clock through qgen, pi and dcc.
+"""Phase and duty error of interpolator codes, from the bench clock through qgen, pi and dcc.
 
-The pi bench and the lane benches run the sweep through abateslicer.lane, in parts side by side.
+The pi bench sweeps every code; the blocks bench and the lanes sweep the codes around their samples
+(abateslicer.placement). Each runs its decks in its own folder.
 """
 
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,9 +25,13 @@ EN_TIME = 5e-9
 CODE_EDGE = 50e-12
 STOPPED = 0.5
 
+# qgen locks within 25 ns of en at every corner; the dcc's loop starts after that, on a steady interpolator
+# output, and settles within 0.2 ps in 40 ns, where with both started at en it still rang past 95 ns at ss
+DCC_EN_TIME = EN_TIME + 30e-9
+
 # the first code is held while qgen locks and then dcc settles, and the first change comes 0.6 ns after a bench
 # clock rise; the output moves a step a code, so the changes meet every point of the output period
-SETTLING = 129.6e-9
+SETTLING = 75.2e-9
 
 # a change reaches the blend at the next strobe, up to a period later, and the slicer clock about a period and
 # the dcc delay after that; with three periods a code, the last clk rise before the next change plus half a
@@ -39,9 +45,16 @@ def code_ends(count):
     return SETTLING + HOLD * np.arange(count)
 
 
-def _check_codes(first_code, last_code):
-    if not 0 <= first_code < last_code < CODES:
-        raise ValueError(f"codes {first_code} to {last_code} are not two or more within 0 to {CODES - 1}")
+def successive(first_code, count):
+    """count codes from first_code on, each a step after the one before, 127 followed by 0."""
+    return [(first_code + index) % CODES for index in range(count)]
+
+
+def _check_codes(codes):
+    if not codes or len(codes) > CODES or not all(0 <= code < CODES for code in codes):
+        raise ValueError(f"codes {codes} are not one to {CODES} codes within 0 to {CODES - 1}")
+    if any((after - before) % CODES != 1 for before, after in zip(codes, codes[1:])):
+        raise ValueError(f"codes {codes} do not follow each other a step apart")
 
 
 def _code_sources(codes, vdd):
@@ -61,16 +74,17 @@ def _code_sources(codes, vdd):
     return lines
 
 
-def stimulus(vdd, duty, first_code, last_code):
-    """Bench clock, en, the code pins stepping from first_code to last_code, and the transient."""
-    _check_codes(first_code, last_code)
-    codes = list(range(first_code, last_code + 1))
+def stimulus(vdd, duty, codes):
+    """Bench clock, the enables of qgen and pi and of the dcc, the code pins stepping through codes, and the
+    transient."""
+    _check_codes(codes)
     stop = code_ends(len(codes))[-1] + MARGIN + 0.1e-9
     ck = clock(CLOCK_START, stop, duty)
     lines = [
         pwl("vckp", "ckpe", ck).rstrip(),
         pwl("vckn", "ckne", mirror(ck, CLOCK_COMMON_MODE)).rstrip(),
         f"ven en 0 pwl(0 0 {EN_TIME:g} 0 {EN_TIME + 50e-12:g} {vdd:g})",
+        f"vendcc en_dcc 0 pwl(0 0 {DCC_EN_TIME:g} 0 {DCC_EN_TIME + 50e-12:g} {vdd:g})",
         *_code_sources(codes, vdd),
         f".tran 5p {stop:g} 0 10p",
     ]
@@ -102,17 +116,18 @@ def _measured_edges(t, clk, clkb, ref, level, ends):
     return np.array(phases), np.array(errors)
 
 
-def phases(folder, vdd, first_code, last_code):
-    """(phase ps, duty error %) of each code from first_code to last_code in one run's folder.
+def phases(folder, vdd, count):
+    """(phase ps, duty error %) of each of the count codes of one run's folder.
 
     The phase is the delay from the bench clock's rising crossing to the rise of clk, unwrapped across the
     codes; the duty error is the clk to clkb rise spacing against half a period, as a magnitude.
     """
-    _check_codes(first_code, last_code)
+    if count < 1:
+        raise ValueError("a run holds one code or more")
     table = ngspice.read_table(Path(folder) / WAVEFORMS, COLUMNS)
     t = table["time"]
     ref = measure.crossings(t, table["ck"], 0.0, "rise")
-    ends = code_ends(last_code - first_code + 1)
+    ends = code_ends(count)
     delays, errors = _measured_edges(t, table["v(clk)"], table["v(clkb)"], ref, vdd / 2, ends)
     return 1e12 * np.unwrap(delays, period=PERIOD), 100 * errors
 
@@ -147,11 +162,11 @@ def figures(phases_ps, duty_errors_pct):
     }
 
 
-def output_figures(folder, first_code, last_code):
+def output_figures(folder, count):
     """Supply current after settling, and the output common mode and smallest swing at the measured periods."""
     table = ngspice.read_table(Path(folder) / WAVEFORMS, COLUMNS)
     t = table["time"]
-    ends = code_ends(last_code - first_code + 1)
+    ends = code_ends(count)
     current = measure.mean_between(t, table["supply"], SETTLING, ends[-1])
     commons, swings = [], []
     for end in ends:
@@ -160,3 +175,48 @@ def output_figures(folder, first_code, last_code):
         difference = table["v(outp)"][inside] - table["v(outn)"][inside]
         swings.append(difference.max() - difference.min())
     return current, min(commons), max(commons), min(swings)
+
+
+# runs of successive codes, each a deck of its own, side by side; the pi bench sweeps every code in one deck, so
+# that every step between neighbouring codes is made, and the benches that place a sample sweep only the codes
+# around it (abateslicer.placement)
+
+def submit(context, pool, runs):
+    """Start a deck for each list of successive codes in runs; returns (codes, job) of each."""
+    return [(codes, pool.submit(context.simulate, "pi", f"pi_{codes[0]}_{codes[-1]}",
+                                stimulus(context.vdd, context.duty, codes)))
+            for codes in runs]
+
+
+def collect(jobs, vdd):
+    """Delay (s) and duty error (%) of every code of the jobs of submit(), by code, and the folder of each run.
+
+    A code met in two runs keeps its first reading.
+    """
+    delays, duties, folders = {}, {}, []
+    for codes, job in jobs:
+        folder, _ = job.result()
+        run_phases, run_duties = phases(folder, vdd, len(codes))
+        for code, phase, duty in zip(codes, run_phases, run_duties):
+            delays.setdefault(code, 1e-12 * phase)
+            duties.setdefault(code, float(duty))
+        folders.append((codes, folder))
+    return delays, duties, folders
+
+
+def bench(context, printed):
+    """The pi bench: every code in one deck, the sweep's figures, and its code table in the bench's folder."""
+    with context.stages.stage("interpolator sweep"), ThreadPoolExecutor(1) as pool:
+        delays, duties, folders = collect(submit(context, pool, [successive(0, CODES)]), context.vdd)
+    phase_ps = unwrapped([1e12 * delays[code] for code in range(CODES)])
+    duty_pct = np.array([duties[code] for code in range(CODES)])
+    lines = ["code phase_ps duty_error_pct"]
+    lines += [f"{code} {phase:.2f} {duty:.4f}" for code, (phase, duty) in enumerate(zip(phase_ps, duty_pct))]
+    (context.folder / "pi_phases.txt").write_text("\n".join(lines) + "\n")
+    for name, value in figures(phase_ps, duty_pct).items():
+        printed[name] = value
+    outputs = [output_figures(folder, len(codes)) for codes, folder in folders]
+    printed["supply_ua"] = 1e6 * float(np.mean([current for current, *_ in outputs]))
+    printed["output_cm_min_v"] = min(low for _, low, _, _ in outputs)
+    printed["output_cm_max_v"] = max(high for _, _, high, _ in outputs)
+    printed["output_swing_min_mvppd"] = 1e3 * min(swing for *_, swing in outputs)

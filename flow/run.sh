@@ -1,18 +1,14 @@
 #!/usr/bin/env bash
-# rx_ctrl through ORFS on ihp-sg13g2, then OpenSTA at the slow and fast corners: flow/run.sh [--build] [out]
+# rx_ctrl through ORFS on ihp-sg13g2, then OpenSTA at the slow and fast corners: flow/run.sh [out]
 #
-# The routed design is built in build/flow under a lock, and again only when the RTL, the flow's
-# configuration, its global-routing script, the SDC or this script changed (a hash of their text), so that
-# make test can start the build beside the sign-off runs, in which the flow bench comes late, and the bench
-# times what it built. --build stops after the build. The timing and the figures go to out (the bench's
-# folder, or build/flow).
+# The routed design is built from the sources in out/orfs at every call, and the wall and CPU figures are
+# those of that build. The timing reports and the figures go to out (the bench's folder under signoff, or
+# build/flow).
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-build_only=0
-if [ "${1:-}" = "--build" ]; then build_only=1; shift; fi
 out=$(realpath -m "${1:-${SIGNOFF_DIR:-$root/build/flow}}")
-work=$root/build/flow
+work=$out/orfs
 export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
 
 fail() { echo "flow: $*" >&2; exit 1; }
@@ -27,20 +23,15 @@ metric() {
 }
 
 [ -f "$FLOW_HOME/Makefile" ] || fail "no ORFS in $FLOW_HOME"
-mkdir -p "$work" "$out"
+rm -rf "$work"
+mkdir -p "$work"
 results=$work/results/ihp-sg13g2/rx_ctrl/base
 reports=$work/reports/ihp-sg13g2/rx_ctrl/base
 logs=$work/logs/ihp-sg13g2/rx_ctrl/base
-inputs=$(cd "$root" && { echo "$FLOW_HOME"; cat rtl/*.sv flow/config.mk flow/fastroute.tcl flow/rx_ctrl.sdc flow/run.sh; } | sha256sum | cut -c1-24)
+started=$(date +%s.%N)
 
-build() {
-    rm -f "$work/inputs.sha"
-    rm -rf "$work"/{logs,objects,reports,results}
-    local started
-    started=$(date +%s.%N)
-
-    # tracks on the cells' grid of 0.48 um sites and 0.42 um row tracks
-    cat > "$work/make_tracks.tcl" <<'EOF'
+# tracks on the cells' grid of 0.48 um sites and 0.42 um row tracks
+cat > "$work/make_tracks.tcl" <<'EOF'
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }
@@ -48,30 +39,15 @@ make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
 make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
 EOF
 
-    # synthesis to extraction; a make that runs this script in parallel passes its job server down in
-    # MAKEFLAGS, and ORFS's makefile stops on a missing floorplan SDC under it
-    unset MAKEFLAGS MFLAGS MAKELEVEL
-    make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-        > "$work/flow.log" 2>&1 || { tail -n 20 "$work/flow.log" >&2; fail "ORFS stopped, see $work/flow.log"; }
+# synthesis to extraction; a make that runs this script in parallel passes its job server down in MAKEFLAGS,
+# and ORFS's makefile stops on a missing floorplan SDC under it
+unset MAKEFLAGS MFLAGS MAKELEVEL
+make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+    > "$work/flow.log" 2>&1 || { tail -n 20 "$work/flow.log" >&2; fail "ORFS stopped, see $work/flow.log"; }
 
-    # the build's wall and CPU time, ORFS and its children
-    times > "$work/times.txt"
-    awk -v start="$started" -v end="$(date +%s.%N)" 'BEGIN { printf "%.0f\n", end - start }' > "$work/wall_s.txt"
-    echo "$inputs" > "$work/inputs.sha"
-}
-
-# one build at a time; a caller that waited finds it done
-exec 9> "$work/.lock"
-flock 9
-if [ "$(cat "$work/inputs.sha" 2>/dev/null)" = "$inputs" ] && [ -f "$results/6_final.spef" ]; then
-    echo "flow: the routed design in $work is built from these sources; not built again" >&2
-    built=0
-else
-    build
-    built=1
-fi
-flock -u 9
-[ "$build_only" = 1 ] && exit 0
+# the build's wall and CPU time, ORFS and its children
+times > "$work/times.txt"
+wall=$(awk -v start="$started" -v end="$(date +%s.%N)" 'BEGIN { printf "%.0f\n", end - start }')
 
 # timing, one corner a session
 for corner in slow fast; do
@@ -113,8 +89,7 @@ figure route_violations "$(grep -c '^violation type' "$reports/5_route_drc.rpt" 
 figure cells "$(metric "$logs/6_report.json" finish__design__instance__count__stdcell)"
 figure area_um2 "$(metric "$logs/6_report.json" finish__design__instance__area__stdcell)"
 
-# the build's wall and CPU time (ORFS and its children), and whether this call built it
-figure built "$built"
-figure wall_s "$(cat "$work/wall_s.txt")"
+# the build's wall and CPU time, ORFS and its children
+figure wall_s "$wall"
 figure cpu_s "$(awk 'NR == 2 { split($1, user, /[ms]/); split($2, kernel, /[ms]/)
     printf "%.0f", 60 * (user[1] + kernel[1]) + user[2] + kernel[2] }' "$work/times.txt")"

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from abateslicer import lane, measure, model, prbs
+from abateslicer import characterise, lane, measure, model, placement, prbs
 
 UI = lane.UI
 VDD = 1.2
@@ -29,10 +29,10 @@ class StubTable:
 
 def trained(phase, taps=(0.0, 0.0), transfer=None, centre=None):
     centre = phase if centre is None else centre
-    placement = lane.Placement(0.3e-9, 17, 49, phase, phase + UI / 2, phase - centre)
+    placed = placement.Placement(0.3e-9, 17, 49, phase, phase + UI / 2, phase - centre)
     opening = model.Opening(-1, centre, taps, (-1, -1), 0.2, centre - 0.3 * UI, centre + 0.3 * UI, 0.2)
     codes = {"ctle": 0, "tap1": 0, "tap2": 0}
-    return lane.Trained(StubTable(taps), codes, opening, placement, pulse(), pulse(), transfer or summer())
+    return characterise.Trained(StubTable(taps), codes, opening, placed, pulse(), pulse(), transfer or summer())
 
 
 def test_pad_offset_finds_a_known_baseline_shift():
@@ -170,161 +170,10 @@ def test_the_model_eye_of_a_lane_run_carries_the_summer_compression():
     assert figures["eye_model_linear_mv"] > 1.1 * figures["eye_model_mv"]
 
 
-def transfer_table(path, ctle_gain=0.8, cubic=0.3, gain=1.25, limit=0.27):
-    pad = np.round(np.arange(-0.6, 0.6001, 0.01), 6)
-    ctle = ctle_gain * (pad - cubic * pad ** 3)
-    write_table(path, {"pad": pad, "ctle": ctle, "out": limit * np.tanh(gain * ctle / limit)})
-
-
-def test_front_end_transfer_gives_each_stage_its_compression(tmp_path):
-    transfer_table(tmp_path / "transfer.txt")
-    figures = lane.Figures()
-    summer_transfer = lane.front_end_transfer(FakeContext(tmp_path), figures)
-    assert figures["ctle_compression_pct"] == pytest.approx(100 * 0.3 * 0.4 ** 2, abs=0.05)
-    summer_input = 0.8 * (0.4 - 0.3 * 0.4 ** 3)
-    expected = 100 * (1 - 0.27 * np.tanh(1.25 * summer_input / 0.27) / (1.25 * summer_input))
-    assert figures["summer_compression_pct"] == pytest.approx(expected, abs=0.1)
-    assert figures["summer_gain"] == pytest.approx(1.25, rel=2e-3)
-    assert figures["summer_limit_mv"] == pytest.approx(270 * np.tanh(1.25 * 0.8 * (0.6 - 0.3 * 0.6 ** 3) / 0.27),
-                                                       abs=0.1)
-    assert model.compressed_v(0.27, summer_transfer) == pytest.approx(0.27 * np.tanh(1.0), rel=2e-3)
-
-    # the stages swapped in the table give the other stage the compression
-    transfer_table(tmp_path / "transfer.txt", cubic=-0.3)
-    assert lane.front_end_transfer(FakeContext(tmp_path), figures) is not None
-    assert figures["ctle_compression_pct"] == pytest.approx(-100 * 0.3 * 0.4 ** 2, abs=0.05)
-
-
-def test_a_missing_or_garbled_transfer_fails(tmp_path):
-    (tmp_path / "transfer.txt").write_text("pad ctle\n0 0\n0.1 0.08\n")
-    with pytest.raises(lane.SimulationError):
-        lane.front_end_transfer(FakeContext(tmp_path), lane.Figures())
-    transfer_table(tmp_path / "transfer.txt", gain=-1.25)
-    with pytest.raises(lane.SimulationError):
-        lane.front_end_transfer(FakeContext(tmp_path), lane.Figures())
-    (tmp_path / "transfer.txt").unlink()
-    with pytest.raises(lane.SimulationError):
-        lane.front_end_transfer(FakeContext(tmp_path), lane.Figures())
-
-
 def test_a_lane_that_ngspice_could_not_finish_still_prints_failing_figures():
     figures = lane.Figures()
     lane.failed_lane(VDD, figures)
     assert figures["errors"] == lane.COUNTED_BITS and figures["eye_mv"] < 0 and figures["word_hold_ps"] == 0
-
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([np.atleast_1d(columns[name]) for name in names])
-    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.15g}" for x in row) for row in rows) + "\n")
-
-
-def threshold_table(path, level, rate=1.5e-3 / 1.6e-9):
-    """A ramp of rate V/s past level, sampled by a 625 MHz clock, q high from the first edge above level."""
-    t = np.arange(0, 200e-9, 10e-12)
-    clock = VDD * ((t % 1.6e-9) < 0.8e-9)
-    vin = level - 0.05 + rate * t
-    edges = measure.crossings(t, clock, VDD / 2, "rise")
-    first = edges[np.interp(edges, t, vin) > level][0]
-    q = np.where(t > first + 0.3e-9, 0.6, -0.6)
-    write_table(path, {"time": t, "vin": vin, "q": q, "v(clk)": clock})
-
-
-def test_threshold_level_is_the_midpoint_of_the_deciding_edges(tmp_path):
-    for level in (0.0123, 0.2871):
-        threshold_table(tmp_path / "ramp.txt", level)
-        step = 1.5e-3
-        assert lane.threshold_level(tmp_path / "ramp.txt", VDD) == pytest.approx(level, abs=step)
-    (tmp_path / "bad.txt").write_text("time vin q\n0 1 2\n")
-    with pytest.raises(lane.SimulationError):
-        lane.threshold_level(tmp_path / "bad.txt", VDD)
-
-
-class FakeContext:
-    def __init__(self, folder):
-        self.folder = folder
-
-    def simulate(self, deck, name, text):
-        return self.folder, 0.0
-
-
-def test_summer_margins_take_the_worst_of_every_point_in_either_order(tmp_path):
-    names = [name for group in lane.SUMMER_GROUPS.values() for name in group] + ["cm"]
-    for low in (0.011, -0.004):
-        for index, (polarity, code, taps) in enumerate(
-                [(p, c, t) for p in (1, -1) for c in (0, 15) for t in (0, 1)]):
-            values = {name: 0.2 for name in names}
-            # the lowest dac bit is worst at the last point in one pass and at the first in the other
-            if (index == 7) == (low > 0):
-                values["dac1_0"] = low
-            values["pair_n"] = 0.15 + 0.001 * index
-            write_table(tmp_path / f"op_{polarity}_{code}_{taps}.txt", values)
-        figures = lane.Figures()
-        lane.summer_margins(FakeContext(tmp_path), figures)
-        assert figures["summer_dac_margin_mv"] == pytest.approx(1e3 * low)
-        assert figures["summer_pair_margin_mv"] == pytest.approx(150.0)
-        assert figures["summer_tail_margin_mv"] == pytest.approx(200.0)
-    (tmp_path / "op_1_0_0.txt").write_text("tail pair_p\n0.1 0.2\n")
-    with pytest.raises(lane.SimulationError):
-        lane.summer_margins(FakeContext(tmp_path), lane.Figures())
-
-
-def test_a_drawn_block_in_the_netlist_replaces_its_schematic(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* models\n")
-    cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt slicer a b\n.ends slicer\n.SUBCKT dfe_half a b\nc1 a b 1f\n.ends dfe_half\n")
-    context = lane.Context("tt", tmp_path, header, cells)
-    sources = context.netlists()
-    assert sources["dfe_half"] == "netlist" and sources["slicer"] == "netlist"
-    assert sources["summer"] == "circuits" and sources["rx_lane"] == "circuits"
-    setup = context.setup()
-    assert setup.count(".subckt dfe_half") == 0 and setup.count(".SUBCKT dfe_half") == 1
-    assert ".subckt summer" in setup and ".subckt rx_lane" in setup
-
-
-def test_the_schematic_levels_come_from_circuits_when_nothing_is_drawn(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* models\n")
-    cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt summer a b\n.ends summer\n")
-    context = lane.Context("tt", tmp_path, header, cells)
-    assert context.netlists()["dfe_half"] == "circuits"
-    assert ".subckt dfe_half" in context.setup()
-
-
-def test_a_point_inside_the_range_keeps_the_corner_process_and_sets_its_own_supply(monkeypatch, tmp_path):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    (tmp_path / "ihp-sg13g2").mkdir()
-    header = lane.header_at("tt", 1.14, 125)
-    assert "mos_tt" in header and ".temp 125\n" in header and ".param vdd=1.14\n" in header
-    assert ".temp 25" not in header and "vdd=1.2" not in header
-    assert ".temp 25\n" in lane.header_at("tt") and ".param vdd=1.2\n" in lane.header_at("tt")
-    cold = lane.header_at("ss", temp=-40)
-    assert ".temp -40\n" in cold and ".param vdd=1.14\n" in cold and "mos_ss" in cold
-
-
-def test_the_context_takes_supply_temperature_and_duty_from_signoff(monkeypatch, tmp_path):
-    for name, value in {"HEADER": "header.spice", "CORNER": "tt", "DIR": str(tmp_path), "NETLIST": "cells.spice",
-                        "VDD": "1.26", "TEMP": "-40", "DUTY": "0.55"}.items():
-        monkeypatch.setenv(f"SIGNOFF_{name}", value)
-    context = lane.Context.from_arguments(None)
-    assert (context.vdd, context.temp, context.duty) == (1.26, -40.0, 0.55)
-    monkeypatch.delenv("SIGNOFF_DUTY")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
-    context = lane.Context.from_arguments(None)
-    assert (context.vdd, context.duty) == (1.14, lane.BENCH_DUTY)
-    locked = lane.Context("ss", tmp_path, "header.spice", "cells.spice")
-    assert (locked.vdd, locked.temp) == (1.14, 125.0)
-    with pytest.raises(ValueError):
-        lane.Context("tt", tmp_path, "header.spice", "cells.spice", duty=55)
-
-
-def test_a_crossing_that_is_not_locked_brings_its_own_supply_and_temperature(tmp_path):
-    crossing = lane.Context("ss_cold", tmp_path, "header.spice", "cells.spice", 1.14, -40)
-    assert (crossing.vdd, crossing.temp) == (1.14, -40.0)
-    with pytest.raises(ValueError):
-        lane.Context("ss_cold", tmp_path, "header.spice", "cells.spice")
 
 
 class RecordingContext:
@@ -334,7 +183,7 @@ class RecordingContext:
 
 CODES = {"ctle": 12, "tap1": 7, "tap2": 6, "thr": 14, "trim_de": -1, "trim_do": 0, "trim_ee": 2, "trim_eo": 0,
          "trim_xe": 0, "trim_xo": -3, "pi_data": 77, "pi_edge": 109}
-PLACEMENT = lane.Placement(0.5e-9, 77, 109, 6.4e-9, 6.8e-9, 3e-12)
+PLACEMENT = placement.Placement(0.5e-9, 77, 109, 6.4e-9, 6.8e-9, 3e-12)
 
 
 def clock_duty(text):
@@ -368,25 +217,6 @@ def test_codes_and_enables_of_the_lane_follow_the_supply_of_the_point():
         assert line.endswith(" 1.14)")
 
 
-def test_the_bench_clock_phase_is_seeded_by_the_run_and_stays_within_a_period():
-    phases = {lane.bench_clock_phase(channel, corner) for channel in ("long", "short") for corner in ("tt", "ss")}
-    assert len(phases) == 4 and all(0 <= phase < 2 * UI for phase in phases)
-    assert lane.bench_clock_phase("long", "tt") == lane.bench_clock_phase("long", "tt")
-
-
-def test_placement_takes_the_code_nearest_the_centre_modulo_one_ui():
-    phases = 1.3e-9 + 12.5e-12 * np.arange(lane.PI_CODES)
-    clock_phase, centre = 0.41e-9, 6.3e-9
-    placement = lane.place(phases, clock_phase, centre)
-    instants = lane.FIRST_RISE + clock_phase + phases - lane.TX_START
-    distances = np.abs((instants - centre + UI / 2) % UI - UI / 2)
-    assert distances[placement.data_code] == pytest.approx(distances.min())
-    assert abs(placement.phase_error) <= 6.25e-12 + 1e-15
-    assert placement.edge_code == (placement.data_code + 32) % 128
-    assert placement.edge_phase - placement.sample_phase == pytest.approx(UI / 2, abs=1e-15)
-    assert placement.sample_phase == pytest.approx(centre + placement.phase_error)
-
-
 def test_code_steps_move_the_data_code_one_step_every_four_words():
     steps = lane.code_steps(5, 51e-9, 300e-9)
     times = [time for time, _ in steps]
@@ -403,22 +233,6 @@ def test_a_stepped_code_reaches_its_bits_at_each_step():
         values = np.array([float(word) for word in block.replace("+", " ").split()]).reshape(-1, 2)
         found = np.interp([25e-9, 75e-9, 150e-9], values[:, 0], values[:, 1])
         assert np.allclose(found, 1.2 * np.array(levels))
-
-
-HEADER = "* tt\n.lib models mos_tt\n.temp 25\n.param vdd=1.2\n"
-
-
-def test_retemper_sets_the_one_temperature_line_and_keeps_the_rest():
-    text = lane.retemper(HEADER, -40)
-    assert ".temp -40\n" in text and ".temp 25" not in text
-    assert text.replace(".temp -40", ".temp 25") == HEADER
-
-
-def test_retemper_refuses_a_header_without_or_with_two_temperatures():
-    with pytest.raises(ValueError):
-        lane.retemper(HEADER.replace(".temp 25\n", ""), 125)
-    with pytest.raises(ValueError):
-        lane.retemper(HEADER + ".temp 27\n", 125)
 
 
 def test_edges_align_on_steady_pairs_and_give_the_early_share():
@@ -463,8 +277,3 @@ def test_a_stepped_run_drives_the_data_code_from_its_steps_alone():
     text = lane.lane_stimulus(RecordingContext(1.2, 0.45), CODES, PLACEMENT, prbs.prbs7(40), 30e-9, steps)
     assert text.count("vpid0 ") == 1 and "vpid0 pid0 0 pwl(" in text
     assert text.count("vpie0 ") == 1
-
-
-def test_the_sweep_parts_cover_every_code_once():
-    codes = [code for first, last in lane.sweep_parts() for code in range(first, last + 1)]
-    assert codes == list(range(lane.PI_CODES))

@@ -81,3 +81,37 @@ def test_statistics_refuse_a_log_that_lacks_or_repeats_a_line():
         ngspice.statistics(RUSAGE + "Circuit Equations = 12\n")
     with pytest.raises(ngspice.SimulationError):
         ngspice.statistics(RUSAGE.replace("68325", "many"))
+
+
+RC = """* rc ladder
+v1 a 0 pulse(0 1 0 10p 10p 0.5n 1n)
+r1 a b 1k
+c1 b 0 1p
+r2 b c 1k
+c2 c 0 1p
+.control
+set num_threads=1
+run
+.endc
+.tran 1p 300n 0 1p
+.end
+"""
+
+
+def test_a_run_reports_its_simulated_time_and_its_own_cpu(tmp_path):
+    heard = []
+    log, cpu = ngspice.run_timed(RC, tmp_path, "rc", progress=heard.append, progress_every_s=0.0)
+    assert heard and heard == sorted(heard) and all(0 <= time <= 300e-9 for time in heard)
+    assert "Reference value" in log and "Reference value" in (tmp_path / "rc.log").read_text()
+    assert cpu > 0
+
+
+def test_a_run_past_its_time_out_fails(tmp_path):
+    with pytest.raises(SimulationError, match="ran past"):
+        ngspice.run(RC.replace("300n", "200u"), tmp_path, "rc", timeout_s=0.5)
+
+
+def test_a_failed_deck_raises_and_keeps_its_log(tmp_path):
+    with pytest.raises(SimulationError):
+        ngspice.run("* broken\nr1 a 0 1k\nx1 a 0 no_such_cell\n.tran 1p 1n\n.end\n", tmp_path, "bad")
+    assert (tmp_path / "bad.log").is_file()

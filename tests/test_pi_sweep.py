@@ -154,7 +154,7 @@ def write_run(folder, delays_ps, clock_stop=None, skew=0.0):
 def test_phases_are_read_at_each_code(tmp_path):
     delays = 700.0 + STEP_PS * np.arange(6)
     write_run(tmp_path, delays)
-    phases, errors = pi_sweep.phases(tmp_path, VDD, 10, 15)
+    phases, errors = pi_sweep.phases(tmp_path, VDD, 6)
     assert phases == pytest.approx(delays, abs=0.05)
     assert errors == pytest.approx(np.zeros(6), abs=1e-3)
 
@@ -162,13 +162,13 @@ def test_phases_are_read_at_each_code(tmp_path):
 def test_phases_unwrap_across_the_bench_clock_edge(tmp_path):
     delays = 1580.0 + STEP_PS * np.arange(4)
     write_run(tmp_path, np.mod(delays, PERIOD_PS))
-    phases, _ = pi_sweep.phases(tmp_path, VDD, 0, 3)
+    phases, _ = pi_sweep.phases(tmp_path, VDD, 4)
     assert phases == pytest.approx(delays, abs=0.05)
 
 
 def test_skew_of_clkb_is_read_as_duty_error(tmp_path):
     write_run(tmp_path, np.full(3, 500.0), skew=16e-12)
-    _, errors = pi_sweep.phases(tmp_path, VDD, 0, 2)
+    _, errors = pi_sweep.phases(tmp_path, VDD, 3)
     assert errors == pytest.approx(np.full(3, 1.0), abs=1e-3)
 
 
@@ -176,7 +176,7 @@ def test_stopped_clock_repeats_its_last_phase_with_a_duty_error_of_half(tmp_path
     delays = 600.0 + STEP_PS * np.arange(6)
     stop = pi_sweep.code_ends(6)[2] + 0.2e-9
     write_run(tmp_path, delays, clock_stop=stop)
-    phases, errors = pi_sweep.phases(tmp_path, VDD, 0, 5)
+    phases, errors = pi_sweep.phases(tmp_path, VDD, 6)
     assert phases[:3] == pytest.approx(delays[:3], abs=0.05)
     assert phases[3:] == pytest.approx(np.full(3, phases[2]))
     assert errors[3:] == pytest.approx(np.full(3, 50.0))
@@ -187,23 +187,24 @@ def test_stopped_clock_repeats_its_last_phase_with_a_duty_error_of_half(tmp_path
 
 def test_clock_that_never_runs_gives_a_full_table(tmp_path):
     write_run(tmp_path, np.full(4, 600.0), clock_stop=0.0)
-    phases, errors = pi_sweep.phases(tmp_path, VDD, 0, 3)
+    phases, errors = pi_sweep.phases(tmp_path, VDD, 4)
     assert phases.shape == (4,)
     assert errors == pytest.approx(np.full(4, 50.0))
 
 
 def test_missing_waveforms_raise(tmp_path):
     with pytest.raises(ngspice.SimulationError):
-        pi_sweep.phases(tmp_path, VDD, 0, 3)
+        pi_sweep.phases(tmp_path, VDD, 4)
 
 
 # stimulus
 
 def test_stimulus_holds_the_first_code_and_steps_the_rest():
-    text = pi_sweep.stimulus(1.2, 0.45, 62, 65)
+    text = pi_sweep.stimulus(1.2, 0.45, [62, 63, 64, 65])
     stop = pi_sweep.code_ends(4)[-1] + pi_sweep.MARGIN + 0.1e-9
     assert f".tran 5p {stop:g} 0 10p" in text
     assert "ven en 0 pwl(0 0 5e-09 0" in text
+    assert "vendcc en_dcc 0 pwl(0 0 3.5e-08 0" in text
 
     # 62 to 65 moves every bit, and pi6 only at the change to 64
     for bit in range(7):
@@ -215,7 +216,7 @@ def test_stimulus_holds_the_first_code_and_steps_the_rest():
 
 
 def test_stimulus_keeps_a_bit_that_never_changes_static():
-    text = pi_sweep.stimulus(1.14, 0.55, 0, 3)
+    text = pi_sweep.stimulus(1.14, 0.55, [0, 1, 2, 3])
     assert "vpi6 pi6 0 0\n" in text
     assert "vpi2 pi2 0 0\n" in text
 
@@ -226,7 +227,19 @@ def test_code_changes_are_not_aligned_to_the_bench_clock():
     assert offsets == pytest.approx(np.full(5, 0.375))
 
 
-@pytest.mark.parametrize("first, last", [(-1, 5), (5, 5), (10, 3), (0, 128)])
-def test_stimulus_rejects_codes_outside_the_range(first, last):
+@pytest.mark.parametrize("codes", [[], [-1, 0], [127, 128], [5, 5], [10, 9], [3, 5], list(range(129))])
+def test_stimulus_rejects_codes_outside_the_range_or_out_of_step(codes):
     with pytest.raises(ValueError):
-        pi_sweep.stimulus(1.2, 0.5, first, last)
+        pi_sweep.stimulus(1.2, 0.5, codes)
+
+
+def test_a_run_of_successive_codes_wraps_from_127_to_0_and_may_hold_one_code():
+    assert pi_sweep.successive(125, 5) == [125, 126, 127, 0, 1]
+    assert pi_sweep.successive(-2, 3) == [126, 127, 0]
+    text = pi_sweep.stimulus(1.2, 0.45, [126, 127, 0, 1])
+    assert "vpi0 pi0 0 pwl(" in text
+    single = pi_sweep.stimulus(1.2, 0.45, [77])
+    stop = pi_sweep.code_ends(1)[-1] + pi_sweep.MARGIN + 0.1e-9
+    assert f".tran 5p {stop:g} 0 10p" in single
+    levels = {line.split()[0]: float(line.split()[-1]) for line in single.splitlines() if line.startswith("vpi")}
+    assert sum(1 << bit for bit in range(7) if levels[f"vpi{bit}"] > 0) == 77
