@@ -15,6 +15,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from abateslicer import ngspice, rtl, term
+from abateslicer.context import cpu_s
 
 ROOT = rtl.ROOT
 TB = ROOT / "tb"
@@ -85,6 +86,7 @@ def main(argv=None):
     print(f"failures = {passed.count(False)}")
     print(f"cases = {len(passed)}")
     print(f"reset_unknown_outputs = {unknown}")
+    print(f"cpu_s = {cpu_s():.1f}")
     return 0
 
 

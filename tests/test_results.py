@@ -33,3 +33,22 @@ def test_rows_follow_a_list_of_includes():
     names = [row["name"] for row in results.rows("dfe_half")]
     assert names[0] == "tap1_loop"
     assert [row["name"] for row in results.rows("crossed/dfe_half")] == names
+
+
+def test_bench_costs_come_from_each_command_log_that_prints_them(tmp_path):
+    for run, text in {"abateslicer/spec/lane_long/tt": "eye_mv = 1\ncpu_s = 2375.26\nwall_s = 1982.7\n",
+                      "abateslicer/spec/logic/tt": "failures = 0\ncpu_s = 410.5\n",
+                      "abateslicer/spec/ctle/tt": "peaking = 3\n"}.items():
+        folder = tmp_path / run
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    costs = results.bench_costs(tmp_path)
+    assert costs["abateslicer/spec/lane_long/tt"] == (2375.26, 1982.7)
+    assert costs["abateslicer/spec/logic/tt"][0] == 410.5 and len(costs) == 2
+    log = tmp_path / "ci.log"
+    log.write_text("ci: wall time 1900 s\nci: cpu time 9000 s (8000 s user, 1000 s system)\n")
+    text = results.cost_table(tmp_path, log)
+    assert "``abateslicer/spec/lane_long/tt``" in text and "     - 6214" in text and "     - 9000" in text
+    log.write_text("ci: wall time 1900 s\n")
+    with pytest.raises(SystemExit):
+        results.cost_table(tmp_path, log)
