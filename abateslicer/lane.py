@@ -35,7 +35,10 @@ COUNTED_BITS = 256
 WORD_BITS = 16
 STEP_WORDS = 4
 STEPS_BEFORE = 2
-MAX_STEP = 40e-12
+# each esd diode's series resistance and junction capacitance make a node of about 0.2 ps, on which the
+# trapezoidal rule rings, losing only a few percent a step at 40 ps, until newton stops on it; at 20 ps every
+# lane run has completed
+MAX_STEP = 20e-12
 # the last counted bit reaches the logic within a word_clk half period and one capture after the counted UIs
 TAIL = 12e-9
 EN_TIME = 6e-9

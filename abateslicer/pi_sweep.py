@@ -39,6 +39,10 @@ SETTLING = 75.2e-9
 HOLD = 3 * PERIOD
 MARGIN = PERIOD / 2
 
+# against 10 ps, a 15 ps largest step moved no step or integral error of the sweep by more than 0.45 ps and no
+# duty error by more than 0.04 points at tt, ss and ff, and took a quarter less CPU
+MAX_STEP = 15e-12
+
 
 def code_ends(count):
     """When each of count successive codes leaves the pins."""
@@ -86,7 +90,7 @@ def stimulus(vdd, duty, codes):
         f"ven en 0 pwl(0 0 {EN_TIME:g} 0 {EN_TIME + 50e-12:g} {vdd:g})",
         f"vendcc en_dcc 0 pwl(0 0 {DCC_EN_TIME:g} 0 {DCC_EN_TIME + 50e-12:g} {vdd:g})",
         *_code_sources(codes, vdd),
-        f".tran 5p {stop:g} 0 10p",
+        f".tran 5p {stop:g} 0 {MAX_STEP:g}",
     ]
     return "\n".join(lines) + "\n"
 

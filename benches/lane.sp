@@ -4,10 +4,8 @@
 
 * the 100 nF coupling capacitors need a looser current tolerance than the default 1 pA, and the operating
 * point needs a path to ground at the demux's dynamic nodes, which float while the clocks are static
-* each esd diode's series resistance and junction capacitance form a node of about 0.2 ps, on which the
-* trapezoidal rule at the 40 ps largest step rings, losing a few percent a step, until a pad edge stops
-* newton; xmu 0.48 damps it as a 20 ps step would, and moves the clock path's delay by 2 ps
-.options abstol=1e-10 rshunt=1e9 xmu=0.48
+* klu solves the channel's thousands of equations in a tenth less time than sparse, within 0.2 ps of its clocks
+.options abstol=1e-10 rshunt=1e9 klu
 
 vdd vdd 0 {vdd}
 

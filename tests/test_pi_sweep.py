@@ -202,7 +202,7 @@ def test_missing_waveforms_raise(tmp_path):
 def test_stimulus_holds_the_first_code_and_steps_the_rest():
     text = pi_sweep.stimulus(1.2, 0.45, [62, 63, 64, 65])
     stop = pi_sweep.code_ends(4)[-1] + pi_sweep.MARGIN + 0.1e-9
-    assert f".tran 5p {stop:g} 0 10p" in text
+    assert f".tran 5p {stop:g} 0 15p" in text.replace("1.5e-11", "15p")
     assert "ven en 0 pwl(0 0 5e-09 0" in text
     assert "vendcc en_dcc 0 pwl(0 0 3.5e-08 0" in text
 
@@ -240,6 +240,6 @@ def test_a_run_of_successive_codes_wraps_from_127_to_0_and_may_hold_one_code():
     assert "vpi0 pi0 0 pwl(" in text
     single = pi_sweep.stimulus(1.2, 0.45, [77])
     stop = pi_sweep.code_ends(1)[-1] + pi_sweep.MARGIN + 0.1e-9
-    assert f".tran 5p {stop:g} 0 10p" in single
+    assert f".tran 5p {stop:g} 0 1.5e-11" in single
     levels = {line.split()[0]: float(line.split()[-1]) for line in single.splitlines() if line.startswith("vpi")}
     assert sum(1 << bit for bit in range(7) if levels[f"vpi{bit}"] > 0) == 77
