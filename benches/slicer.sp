@@ -48,7 +48,8 @@ cw_qn qn 0 30f
 
 .control
 set num_threads=1
-* Every step clocks two edges at a fixed input and reads the sr latch at the end, after the second one.
+* Every step clocks two edges at a fixed input and reads the sr latch at the end, 0.2 ns after the second
+* decision's clock falls (read at 3.6 ns, the 63 runs of tt, ss and ff gave the same figures).
 * qp above qn means the input is above the threshold.
 
 * Loop variables are declared before the first analysis. A let after an analysis would create
@@ -65,27 +66,15 @@ let mag = 0
 let negcode = 0
 let bit = 0
 let j = 0
-let codes = vector(4)
-let thresholds = vector(4)
-
-* raw threshold at trim 0, 11 halvings of +-128 mV
-let low = -0.128
-let high = 0.128
-let k = 0
-while k < 11
-  let vtest = (low + high) / 2
-  alterparam vid = $&vtest
-  reset
-  tran 2p 3.6n 0 10p
-  let last = length(time) - 1
-  if v(qp)[last] > v(qn)[last]
-    let high = vtest
-  else
-    let low = vtest
-  end
-  let k = k + 1
-end
-let raw = (low + high) / 2
+let nhalve = 0
+let attempt = 0
+let moved_low = 0
+let moved_high = 0
+let codes = vector(5)
+let thresholds = vector(5)
+let wlow = vector(5)
+let whigh = vector(5)
+let halvings = vector(5)
 
 * trim search at zero input: largest signed code that still decides high, 7 halvings over -63..63
 alterparam vid = 0
@@ -110,7 +99,7 @@ while k < 7
   let bit = floor(mag / 32) - 2 * floor(mag / 64)
   alterparam m5 = $&bit
   reset
-  tran 2p 3.6n 0 10p
+  tran 2p 3.0n 0 10p
   let last = length(time) - 1
   if v(qp)[last] > v(qn)[last]
     let clow = code
@@ -120,13 +109,32 @@ while k < 7
   let k = k + 1
 end
 
-* thresholds at the two codes around the flip and at both ends of the range
-let codes[0] = clow
-let codes[1] = clow + 1
-let codes[2] = 63
-let codes[3] = -63
+* thresholds: the raw one at code 0, the two codes around the flip and both ends of the range. Each search
+* halves a window that the trim search bounds (the code below the flip decides high at zero input, the one
+* above it low), on the grid of 11 halvings of +-128 mV, so to the same 0.125 mV; a search whose result
+* touches its window's edge runs those 11 halvings again
+let codes[0] = 0
+let wlow[0] = -0.016
+let whigh[0] = 0.016
+let halvings[0] = 8
+let codes[1] = clow
+let wlow[1] = -0.004
+let whigh[1] = 0
+let halvings[1] = 5
+let codes[2] = clow + 1
+let wlow[2] = 0
+let whigh[2] = 0.004
+let halvings[2] = 5
+let codes[3] = 63
+let wlow[3] = 0
+let whigh[3] = 0.128
+let halvings[3] = 10
+let codes[4] = -63
+let wlow[4] = -0.128
+let whigh[4] = 0
+let halvings[4] = 10
 let j = 0
-while j < 4
+while j < 5
   let code = codes[j]
   if code > 63
     let code = 63
@@ -149,33 +157,50 @@ while j < 4
   alterparam m4 = $&bit
   let bit = floor(mag / 32) - 2 * floor(mag / 64)
   alterparam m5 = $&bit
-  let low = -0.128
-  let high = 0.128
-  let k = 0
-  while k < 11
-    let vtest = (low + high) / 2
-    alterparam vid = $&vtest
-    reset
-    tran 2p 3.6n 0 10p
-    let last = length(time) - 1
-    if v(qp)[last] > v(qn)[last]
-      let high = vtest
-    else
-      let low = vtest
+  let low = wlow[j]
+  let high = whigh[j]
+  let nhalve = halvings[j]
+  let attempt = 0
+  while attempt < 2
+    let moved_low = 0
+    let moved_high = 0
+    let k = 0
+    while k < nhalve
+      let vtest = (low + high) / 2
+      alterparam vid = $&vtest
+      reset
+      tran 2p 3.0n 0 10p
+      let last = length(time) - 1
+      if v(qp)[last] > v(qn)[last]
+        let high = vtest
+        let moved_high = 1
+      else
+        let low = vtest
+        let moved_low = 1
+      end
+      let k = k + 1
     end
-    let k = k + 1
+    let attempt = attempt + 1
+    if moved_low = 1 and moved_high = 1
+      let attempt = 2
+    else
+      let low = -0.128
+      let high = 0.128
+      let nhalve = 11
+    end
   end
   let thresholds[j] = (low + high) / 2
   let j = j + 1
 end
+let raw = thresholds[0]
 
 * figures in mV, magnitudes
-let residual = 1000 * min(abs(thresholds[0]), abs(thresholds[1]))
+let residual = 1000 * min(abs(thresholds[1]), abs(thresholds[2]))
 let raw_mv = 1000 * abs(raw)
-let range_mv = 1000 * min(thresholds[2] - raw, raw - thresholds[3])
-let step_mv = 1000 * (thresholds[2] - thresholds[3]) / 126
+let range_mv = 1000 * min(thresholds[3] - raw, raw - thresholds[4])
+let step_mv = 1000 * (thresholds[3] - thresholds[4]) / 126
 let trim_code = clow
-if abs(thresholds[1]) < abs(thresholds[0])
+if abs(thresholds[2]) < abs(thresholds[1])
   let trim_code = clow + 1
 end
 echo "residual_offset_mv = $&residual"

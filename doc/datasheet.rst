@@ -249,10 +249,15 @@ corner. qgen's bench starts from en with the bench clock at 45% and 55% duty:
      - 10.0
 
 The interpolator sweep runs the bench clock through qgen, one interpolator and a dcc with 100 fF on each
-slicer clock (estimated, as in the dcc bench) and the other interpolator's input capacitance on the phases,
-holds the first code for 129.6 ns and every other code for three periods, and reads the phase of clk's last
-rise and the duty error of the period that ends there. CI runs it with the bench clock at 45%, in two parts of
-64 codes side by side; the pi bench, the blocks bench and the lanes of a corner share the same decks. The
+slicer clock (estimated, as in the dcc bench) and the other interpolator's input capacitance on the phases.
+qgen and the interpolator start at en and the dcc's loop 30 ns later, once qgen has locked, so the first code
+is settled within 0.2 ps after 75.2 ns at every corner (with the dcc started at en as well it still rang after
+95 ns at ss). Every other code is held for three periods, and the phase of clk's last rise and the duty error
+of the period that ends there are read, at a 15 ps largest step (against 10 ps it moved no step or integral
+error by more than 0.45 ps, and took a quarter less CPU). The pi bench sweeps all 128 codes in one deck, with
+the bench clock at 45% in CI, so the step from 63 to 64 is made like any other. The phase is read at clk and not at the
+interpolator's output, because the dcc's delay follows the interpolator's output swing (571.3 ps at code 0 and
+587.8 ps at code 16, settled at tt). The
 phase of every eighth code after code 0:
 
 .. list-table::
@@ -415,9 +420,16 @@ Placing the sample
 ~~~~~~~~~~~~~~~~~~
 
 Every lane run starts the bench clock at a phase drawn from a fixed seed for the run's name, within one
-period after 1 ns. The lane script adds each code's phase from the sweep of its corner and picks the data code
-whose sampling instant lies nearest the centre of the eye with every trained code held, modulo one UI; the
-edge code is 32 codes later. The model's phase error is the distance of that instant from the centre; the
+period after 1 ns. The data code is the one whose sampling instant lies nearest the centre of the eye with
+every trained code held, modulo one UI, and the edge code is 32 codes later. Each blocks and lane bench finds it
+from its own runs of the interpolator deck of the pi bench, which it makes only around its samples. Code 0,
+settled alone beside the block decks, gives the clock path's delay; the line of one step a code through it
+predicts the data code, and a window of seven codes around that code and another around its twin half a period
+later (the same instant modulo one UI, on the other slicer clock) are swept after training. A window whose
+nearest code lies at its edge is widened by seven more codes. The lanes then settle the edge code alone where no
+window holds it. The line misses a code's phase by at most twice the integral error (36 ps at ff), so the
+windows hold the nearest code without widening at tt, ss and ff, and the codes placed are those of the whole
+sweep. The model's phase error is the distance of that instant from the centre; the
 measured one is the mean of the even and odd sampling phases of the lane run against the same centre. The
 margin is the model's timing margin with the sample at the chosen code (at the centre in parentheses). The
 share of transitions whose edge sample equals the earlier bit is read from the edge demux outputs, aligned to
@@ -489,11 +501,12 @@ Code changes under traffic
 ``make lane-stepped`` runs lane_long at tt with the data interpolator code two steps below its chosen code
 through the settling, then one step later every four words (51.2 ns) while PRBS7 flows; the bench changes the
 code pins at times that are not aligned to the interpolator's output, and the edge code stays where it was.
-On d98e939 (outside CI and signoff, 2026-12-21, at a 20 ps largest step) the code went from 54 to 58 in four
-steps over the 256 counted bits, with 0 bit errors, and the narrowest high or low pulse of clk and clkb over
-those bits was 792.1 ps, so no step left a runt at clkdiv. The run took 2.45 CPU s a bit beside the 55%
-interpolator sweep for part of its time. At the lanes' 40 ps step the same run stopped with "timestep too
-small" on an ESD diode of rx_term at 82 ns, before its first step, and gave no figure.
+On 7fa3950 (outside CI and signoff, 2026-12-22, at a 40 ps largest step with xmu 0.48 in the lane deck, both
+since dropped) the code went from 54 to 58 in four steps over the 256 counted bits, with 0 bit errors, and the
+narrowest high or low pulse of clk and clkb over those bits was 790.2 ps, so no step left a runt at clkdiv. The
+run took 3.72 CPU s a bit on the machine of that day, beside a lane_long bench. The same run without xmu stopped
+with "timestep too small" at 82.2 ns, before its first step (see the design notes). ``make lane-stepped`` now
+runs at the lanes' 20 ps step, as d98e939's run did, which gave 792.1 ps; it was not run on this revision.
 
 The lane's own cost alone was measured once, on an earlier revision of the interpolator with 50 ns of
 settling (1436 devices, 40 ps): 2.54 CPU s a bit at tt beside the two block designers' runs, outside CI.
@@ -1315,10 +1328,9 @@ first 1:2 race at ff stays at 63 ps or more over 20 samples.
 Routed logic
 ------------
 
-rx_ctrl goes through the stock OpenROAD flow (ORFS, platform ihp-sg13g2) from its RTL by ``flow/run.sh``. ``make
-test`` starts the build at once beside the sign-off runs, and CI's bench flow times the build that it finds (the
-build runs again only when the RTL, the flow's configuration, its global-routing script, the SDC or the script
-change). Global routing leaves 60% of Metal2's capacity, 40% of Metal3's and 20% above unused, which keeps
+rx_ctrl goes through the stock OpenROAD flow (ORFS, platform ihp-sg13g2) from its RTL by ``flow/run.sh``, which
+builds it anew in the bench's own folder at every call; the bench flow is the first that signoff starts, beside
+the lanes, and prints the wall and CPU time of its build. Global routing leaves 60% of Metal2's capacity, 40% of Metal3's and 20% above unused, which keeps
 detailed routing off the crowded Metal2 (see the design notes). The flow repairs timing at the platform's slow (1.08 V,
 125 C) and fast (1.32 V, -40 C) Liberty corners, and the script then times the routed design with OpenSTA at
 each corner alone, with the flow's extracted parasitics, a propagated clock and a 5% derate on cell delays both
@@ -1502,12 +1514,17 @@ Simulation cost
 rx_lane holds 1438 MOS devices with dfe_half extracted, 634 more than before the CDR clock path (qgen 82, two
 interpolators of 110, a second dcc of 54, two edge slicers of 44 and two demux4 of 92, and six bias mirrors).
 The lane transient runs 370 bits (90 ns of settling, 256 counted bits and 12 ns for the last of them to reach
-the logic) at a 40 ps largest step, where it ran 333 bits at 20 ps. On lane_long at tt of 10c38ca, before the
-clock path, 40 ps moved no figure by more than 2.3 mV (the latch excursion) or 2.0 ps (the sampling phases),
-the eye by 0.1 mV and the energy by 0.02%, and took 20% less CPU (1.41 against 1.75 CPU s a bit; 37.7 against
-52.6 time points and 158 against 196 Newton iterations a bit), on this host beside two or three other
-processes, outside CI. ``make lane-stepped`` runs at 20 ps, because at 40 ps its run stopped with "timestep too
-small" on an ESD diode of rx_term at 82 ns, before its first step.
+the logic) at a 20 ps largest step, on ngspice's sparse solver. A 40 ps step, which the CI runs of d98e939 and d3ac8da used,
+lets the trapezoidal rule ring on the ESD diodes' internal nodes until newton stops (design notes): the
+code-stepping lane stopped at 82.2 ns, and with that ringing damped by xmu 0.48 lane_long at ff stopped at
+228.6 ns in the CI run of 4f444b6. On lane_long at tt of 10c38ca, before the clock path, 40 ps had moved no
+figure by more than 2.3 mV (the latch excursion) or 2.0 ps (the sampling phases) against 20 ps and taken 20%
+less CPU (37.7 against 52.6 time points and 158 against 196 Newton iterations a bit). KLU took a tenth off the
+ff deck of 4f444b6 at 20 ps (1558 against 1726 CPU s), but its operating point failed at ss (design notes). The
+lane deck keeps only the nodes that it writes: on the first 30 ns of the ss deck that took 84.9 CPU s against
+88.8 with every node kept, run side by side on 2026-12-22, with byte-identical waveform files. lane_long at ss
+alone on that day (signoff sim, sparse, 20 ps, every node kept) took 1158 CPU s: 212 for its block decks, 25
+for the training, 106 for the placement and about 815 for the transient of 19,775 time points, 2.2 CPU s a bit.
 
 .. list-table::
    :header-rows: 1
@@ -1547,10 +1564,20 @@ In the CI run of d98e939 the lanes took 43.1, 37.2, 46.0 and 46.0 time points an
 iterations a bit, and 11.9, 12.6, 11.2 and 10.6 ms an iteration. The lane alone is given with the
 code-stepping run below.
 
-Every lane and blocks bench runs its block decks at once (pulse responses, taps, thresholds, transfer and the
-interpolator sweep in two parts), and a deck or training that the lanes, blocks and pi benches of one sign-off
-run need alike runs once and is copied to the others; the ORFS build of rx_ctrl starts beside the sign-off
-runs. ``.ci/run`` on a clean clone took:
+Up to d3ac8da and in c85997e, a deck or training that the lanes, blocks and pi benches of one sign-off run
+needed alike ran once and was copied to the others, and the ORFS build of rx_ctrl started beside the sign-off
+runs and was reused while its inputs' hash held. Since 7fa3950 every bench simulates, trains and builds what it
+reports in its own folder: each lane and blocks bench runs its own block decks at once (pulse responses, taps,
+thresholds, transfer and the interpolator's code 0) and then sweeps only the codes around its samples, the pi
+bench sweeps the 128 codes in one deck of 690 ns at a 15 ps largest step, and the flow bench builds rx_ctrl
+anew. The slicer bench's threshold searches halve windows that its trim search bounds (16 mV either side of
+zero for the raw threshold, 4 mV below and above zero at the two codes around the flip, 128 mV above and below
+zero at the two ends of the range), on
+the 0.125 mV grid of the 11 halvings of 256 mV that they replace, and run those 11 halvings where a result
+touches its window's edge; each run ends at 3.0 ns, 0.2 ns after the second decision's clock falls, where it
+ran to 3.6 ns. That is 45 runs a sample where there were 62, 56 where a search falls back, and the 63 runs at
+tt, ss and ff (nominal and 20 samples each) gave the same five figures, to the digit, as before; the tt bench
+took 399 CPU s against 642 (beside other runs, 2026-12-22). ``.ci/run`` on a clean clone took:
 
 .. list-table::
    :header-rows: 1

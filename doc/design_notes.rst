@@ -651,7 +651,28 @@ Edge demux on the wrong clocks
    before it, which capture 950 ps after the change and 650 ps before the next.
 
 Timestep too small in the code-stepping lane
-   The code-stepping lane at the lanes' 40 ps largest step stopped with "timestep too small" on an ESD diode of
-   rx_term at 82 ns, before its first code step. ``make lane-stepped`` runs at 20 ps, where it ran to the end;
-   the cause at 40 ps is not analysed, and the CI lanes at 40 ps ran to the end at every corner.
+   At a 40 ps largest step the code-stepping lane stopped with "timestep too small" on padp's diodevdd_2kv at
+   82.2 ns, before its first code step. Each ESD diode's series resistance (8.3 ohm) and junction capacitance
+   (about 27 fF) make a 0.2 ps node, on which the trapezoidal rule rings, losing only 2 to 4% a step at 40 ps,
+   until newton stops on it. xmu 0.48 damped it and carried that deck past 95 ns, but lane_long at ff stopped
+   the same way at 228.6 ns in the CI run of 4f444b6 (xmu 0.45 moved the clock path's settled delay by 8.5 ps,
+   gear needed 46% more time points). The lanes are back at 20 ps, where that ff deck ran to the end.
+
+KLU's operating point at ss
+   With ``.options klu`` lane_long at ss stopped at t = 0 in .ci/run on a clean clone of b3cdcb5: gmin stepping
+   stalled at padp's diodevdd_2kv, the operating point failed and ngspice gave up with "timestep too small". KLU
+   had taken a tenth off the ff transient; the lanes are back on the sparse solver, which ran lane_long at ss through.
+
+Sharing and reuse between benches
+---------------------------------
+
+The dcc's delay follows the interpolator's swing
+   Taking the sweep's phase at the interpolator output and adding one dcc delay was meant to spare the dcc's
+   settling. The dcc's delay moves with the interpolator's output swing, 571.3 ps at code 0 (645 mVppd) to
+   587.8 ps at code 16 (508 mVppd), each settled at tt, so the sweep keeps the dcc and reads clk.
+
+Carry hidden between sweep parts
+   Swept in two parts, code 64 was read after the second part's settling, so the step from 63 to 64 was never
+   made. The pi bench sweeps every code in one deck; at tt the carry leaves 0.29% of duty error at code 65,
+   the largest of the sweep, against 0.21% at code 6 before.
 

@@ -265,7 +265,7 @@ Review of the signed-off lane
        sign-off run, a lane's block decks run at once, ``make test`` starts the ORFS build of rx_ctrl beside the
        sign-off runs (signoff starts the flow bench late, in the order of the locked rows), detailed routing
        takes half its CPU time with Metal2 kept freer, and the unit tests and both configurations run side by
-       side.
+       side. Finding 35 removed the shared decks and the early ORFS build again.
      - The lane benches print ``cpu_s_per_bit``, ``time_points_per_bit``, ``iterations_per_bit`` and
        ``cpu_ms_per_iteration``; ``.ci/run`` prints its wall and CPU time; both are in the datasheet.
    * - 23
@@ -327,8 +327,8 @@ pending.
      - The CPU budget assumed 1.2 s a bit for about 1,100 devices, cheaper per device than anything measured.
      - serious
      - The budget is rebuilt from the measured cost; the code-stepping lane and the interpolator sweep at 55%
-       are make targets; the lane transient takes a 40 ps maximum step, and the sweep's decks are shared by
-       the pi bench, the blocks bench and the lanes of one sign-off run.
+       are make targets; the lane transient takes a 40 ps maximum step. The sweep's decks were shared by the
+       benches of a sign-off run until finding 35 removed the sharing.
      - CI's wall and CPU time and the lane's CPU s a bit alone and in CI, in the datasheet.
    * - 28
      - The section Range read as if the threshold legs were already sized for the slow, cold crossing.
@@ -343,3 +343,123 @@ pending.
        rx_term's worst resistance; the design was right.
      - The logic bench's case ``sequencer_waits``, which counts the words of the common-mode wait against
        the register's default and five time constants; ``tests/test_logic.py`` checks the default.
+
+Review of the interpolated clock path
+-------------------------------------
+
+The clock path of the CDR mode (qgen, two interpolators, the second dcc, the edge slicers and their demux) was
+read by a reviewer who had no part in it, with one clean-clone CI run of the landed lane, its waveforms and run
+folders, by reading and arithmetic only; the last two findings came from runs of the qgen and pi benches at the
+crossings. A row whose fix is not built yet says so in its last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - The lane cannot leave reset under its own logic: while en is low, qgen holds its shortest delay, the
+       interpolator's half-period latches never set at ss, clk stays still and word_clk never runs, and en comes
+       from a sequencer that advances only on word_clk.
+     - blocking
+     - qgen and both interpolators run from the lane's reset release, and en enables only the two duty-cycle
+       loops.
+     - Not built yet. Planned: a start-up bench at tt, ss and ff that counts word_clk edges from the
+       transistors with en low, held by a row of the project's own.
+   * - 31
+     - Code changes launched on word_clk reach each interpolator at a fixed point of its strobe; within about
+       50 ps of the strobe's closing at a corner every step there is held mixed for a period.
+     - blocking for the CDR
+     - A second code stage that loads the blend half a period from the strobe.
+     - Not built yet. The pi bench's sliding change time meets it at ss (rows ``pi_step_max``,
+       ``pi_step_min``, ``pi_monotonic``, ``pi_inl`` and ``pi_duty``, pending at ss).
+   * - 32
+     - The model and the transistors disagree on where the edge slicers sample (55.0, 63.1 and 27.9% of
+       transitions early in lane_long against 10.9, 32.8 and 45.3% from the model).
+     - serious
+     - The model's edge response from the CTLE output loaded as in the lane.
+     - Not built yet. The lanes print both shares (``edge_early_share_pct``, ``edge_early_share_model_pct``).
+   * - 33
+     - The lane script reads the edge bits in whichever of two orders agrees best with the sent bits, so a
+       swapped edge demux wiring would pass.
+     - serious
+     - One order, the datasheet's, in the lane script and the logic.
+     - Not built yet.
+   * - 34
+     - ff binds the CDR's margin: the long channel's margin at the eye centre is 0.215 UI there, and the
+       sign-sign CTLE adaptation stops several codes short of the best.
+     - serious
+     - CTLE adaptation that trains the long channel to within one code of its best margin.
+     - Not built yet. ``margin_centre_long_ui`` is printed by the blocks and lane benches.
+   * - 35
+     - Benches shared results through a store in the sign-off run's folder, and the flow bench timed a build
+       that ``make test`` started outside signoff and reused by a hash of its inputs.
+     - serious
+     - No store and no reuse: each bench simulates, trains and builds what it reports, in its own folder. The
+       flow bench builds rx_ctrl in its own folder in every run, and the lock's order starts it first. The
+       interpolator sweep enables the dcc's loop once qgen has locked and settles 75.2 ns instead of 129.6 ns,
+       and the pi bench sweeps every code in one deck.
+     - CI's wall and CPU time and the CPU of each bench, in the datasheet's section Simulation cost.
+   * - 36
+     - qgen's fourth spacing misses its row at ss devices with bcs passives (1.14 V, 125 C), a crossing that no
+       bench runs, and ``make crossed`` runs neither qgen nor pi.
+     - minor
+     - qgen's fourth stage matched to the others at that crossing; qgen and pi in ``make crossed``.
+     - Not built yet.
+   * - 37
+     - The interpolator stops loading codes at two crossings of ss devices, because the latch pulse rests on a
+       race between a weak pull-down and a nand threshold.
+     - blocking for the CDR
+     - A code load that rests on no race of a weak device.
+     - Not built yet.
+
+Review of the planned fixes
+---------------------------
+
+The fixes planned for findings 30 to 37 were read by one more reviewer, by reading and arithmetic only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - A second code stage does not make a binary code safe: inside the first stage's aperture each bit
+       resolves on its own, so a carry can load a code far from both.
+     - blocking for the CDR
+     - rx_ctrl drives both codes in Gray code, one step a word at most in every mode; each interpolator decodes
+       the captured Gray code before the stage that loads the blend.
+     - Not built yet. Planned: the interpolator's code-change sweep over one clk period at every carry.
+   * - 39
+     - The planned code-stepping run swept the pin delay in steps of one clk period, so every point met the
+       strobe at the same place.
+     - serious
+     - The pin delay swept over one clk period in steps of 25 ps or less across all four carries of both
+       interpolators; the stepped lane at the worst delay.
+     - Not built yet.
+   * - 40
+     - The loop's latency is about two words in the lane and one in the model.
+     - serious
+     - The clock path's latency measured at tt, ss and ff, and the word model applying each code at it.
+     - Not built yet.
+   * - 41
+     - A bang-bang loop settles on the median crossing, not the mean.
+     - serious
+     - The crossing compared as the median, with the lane's early share bracketed by the model's one step
+       either side.
+     - Not built yet.
+   * - 42
+     - The work orders contradicted the plan (qgen enabled by the sequencer, the sweep holding each code for
+       fewer periods, a start-up bench outside CI's budget).
+     - minor
+     - The orders reissued; only the sweep's settling is cut, and each code keeps its three periods.
+     - The sweep's settling and periods in ``abateslicer/pi_sweep.py``; CI's wall and CPU time in the
+       datasheet.

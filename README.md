@@ -135,15 +135,19 @@ Yosys with read_slang, Magic, Netgen, KLayout, OpenROAD with OpenSTA, OpenROAD-f
 (default `/opt/orfs/flow`) and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). Python packages,
 cocotb, gdstk and the klayout module among them, go into `.venv`. On a fresh machine, two commands are enough.
 The first sets up `.venv`, draws and extracts dfe_half, and runs the lane at tt over the long channel with
-every figure printed:
+every figure printed. It takes about half an hour, and a line on stderr marks the start and end of each stage
+(block decks, model fit, training, lane transient) and the transient's simulated time once a minute:
 
     make lane
 
-The second runs the tests as CI does (the unit tests and `signoff run` on each configuration in `signoff/`, whole,
-side by side, with the ORFS build of rx_ctrl started at once beside them, so that the flow bench, which signoff
-starts late in the order of the locked rows, times a build that ran beside the lanes):
+The second runs the tests as CI does, the unit tests and `signoff run` on each configuration in `signoff/`,
+whole, side by side:
 
     make test
+
+Every bench simulates, trains and builds what it reports in its own folder, in every run, and reads nothing
+that another bench or an earlier run wrote. The flow bench builds rx_ctrl through ORFS itself, and signoff
+starts it first, because the routed-logic rows lead the locked limits.
 
 `.ci/run` installs what the tests use and calls `make test`. Items not met yet are listed with their reasons in
 `signoff/pending`, which `make test` prints.
@@ -155,7 +159,7 @@ starts late in the order of the locked rows, times a build that ran beside the l
 | `make lane` | the lane at tt over the long channel, every figure printed (`make lane-short` for the short one) |
 | `make tap1` | dfe_half drawn, checked and extracted, and its tap-1 bench on two extracted halves at tt |
 | `make logic` | the cocotb regression of rx_ctrl around the model, and its reset test |
-| `make flow` | rx_ctrl through ORFS on ihp-sg13g2 and OpenSTA at the slow and fast corners, in `build/flow`; the build runs again only when the RTL, flow configuration, SDC or script changed (`make routed` stops after it) |
+| `make flow` | rx_ctrl through ORFS on ihp-sg13g2 and OpenSTA at the slow and fast corners, built anew in `build/flow` |
 | `make range` | lane_long with tt devices at the four crossings of supply and temperature and at 45% and 55% clock duty |
 | `make crossed` | the block benches, the tap-1 bench and lane_long at the crossed process, supply, temperature and passive corners |
 | `make retime-mismatch` | the retime bench with 20 mismatch samples at ss and at ff (CI runs them nominal) |
