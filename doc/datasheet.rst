@@ -1632,6 +1632,11 @@ took 399 CPU s against 642 (beside other runs, 2026-12-22). ``.ci/run`` on a cle
      - 11,172
      - 1458
      - 473
+   * - d1fac44 (the same benches as 8ad94bc, on this machine an hour later)
+     - 2370
+     - 13,536
+     - 1722
+     - 618
 
 The run of d98e939 is within the 200 CPU minutes (168) and 199 s over the 30 minutes aimed for; the run of
 d3ac8da, with nothing else on the machine, took 1729 s and 154 CPU minutes, within both. In the run of
@@ -1642,7 +1647,9 @@ about 15 minutes (2.45 CPU s a bit over 370 bits). The planted faults take 423 s
 the quadrant swap's row needs the sweep at every corner.
 
 The run of 8ad94bc, the first in which no bench shares a result, is within the 200 CPU minutes (186) and 158 s
-over the 30 minutes aimed for (pending as ``ci_time``). Its lanes ran from the start beside the flow, blocks and
+over the 30 minutes aimed for; the run of d1fac44, whose benches are the same, took 2370 s and 226 CPU minutes,
+over both, with each lane a fifth dearer (1410 to 1588 CPU s), so the budget holds on this machine only on a
+good hour (pending as ``ci_time``). Its lanes ran from the start beside the flow, blocks and
 pi benches and took 1338 to 1456 s each, of which 1052 to 1161 s were the transient; the planted faults ran
 after the rows. The project CI's run of b3cdcb5 spent 18,200 CPU s on nearly the same benches; which of its
 benches took the difference is not known here. Each command bench of 8ad94bc's run printed its own cost:
@@ -1757,7 +1764,7 @@ below is that file at this revision.
    * - ``lane_cpu_budget``
      - lane_long costs 2.54, 2.40 and 2.62 CPU s a bit at tt, ss and ff and lane_short 2.32 at tt over the 370 bits of its transient (938, 889, 969 and 860 CPU s; 10.3 to 11.6 ms a Newton iteration) in .ci/run on a clean clone of 8ad94bc on this machine, with 1438 MOS devices (the CDR clock path added 634) at a 20 ps largest step on the sparse solver, against the 2 planned for 800 devices; at 40 ps the trapezoidal rule rings on the ESD diodes' 0.2 ps nodes until newton stops (design notes), and at ss the clock path's phase settles within 1 ps only after about 88 ns, so the 90 ns of settling stay
    * - ``ci_time``
-     - .ci/run on a clean clone of 8ad94bc on this machine took 1958 s against the 30 minutes aimed for, and 11,172 CPU s, within the 200 CPU minutes; the project CI's run of b3cdcb5 took 2961 s and 18,200 CPU s, over both, and failed its rows (on a clean clone here its lane_long at ss stopped at t = 0 on KLU's operating point, since dropped); the four lanes take 1188 to 1346 CPU s each and run 1338 to 1456 s, and the planted faults follow the rows, 473 s, most of it the quadrant swap's sweep at three corners
+     - .ci/run on clean clones on this machine took 1958 s and 11,172 CPU s on 8ad94bc and, an hour later with the same benches, 2370 s and 13,536 CPU s on d1fac44 (each lane a fifth dearer), against the 30 minutes aimed for and the 200 CPU minutes (12,000 CPU s); the project CI's run of b3cdcb5 took 2961 s and 18,200 CPU s, over both, and failed its rows (on a clean clone here its lane_long at ss stopped at t = 0 on KLU's operating point, since dropped); the four lanes take 1188 to 1346 CPU s each and run 1338 to 1456 s, and the planted faults follow the rows, 473 s, most of it the quadrant swap's sweep at three corners
    * - ``word_model_compression``
      - the word model that rx_ctrl trains on is linear, while the summer's main pair compresses 28.9% at the pads' full level (transfer deck at tt, CI run of f1000b4; 36% on the revision of 1f66f74); trained on a word model with that revision's compression (scratch copies of its tt tables in Icarus, three seeds), the long channel stopped at CTLE code 6 with taps 13 and 9 and 0.175 UI of model margin at tt against code 12 and 0.281 UI on the linear model, a trial not repeated on this revision, because the sign-sign CTLE statistic taken at dlev sees cursor 3 compressed while the noise and the taps are not; it waits for a CTLE statistic that weighs cursor 3 against the main cursor (ctle_dead_zone) or a wider linear range in the summer
    * - ``crossed_margin_long_ff_hot``
