@@ -508,8 +508,9 @@ run took 3.72 CPU s a bit on the machine of that day, beside a lane_long bench. 
 with "timestep too small" at 82.2 ns, before its first step (see the design notes). ``make lane-stepped`` now
 runs at the lanes' 20 ps step, as d98e939's run did, which gave 792.1 ps; it was not run on this revision.
 
-The lane's own cost alone was measured once, on an earlier revision of the interpolator with 50 ns of
-settling (1436 devices, 40 ps): 2.54 CPU s a bit at tt beside the two block designers' runs, outside CI.
+The lane's own cost alone was measured on an earlier revision of the interpolator with 50 ns of settling (1436
+devices, 40 ps): 2.54 CPU s a bit at tt beside the two block designers' runs, outside CI; lane_long at ss alone
+on 2026-12-22 is given under Simulation cost.
 
 Logic (rx_ctrl)
 ---------------
@@ -1569,12 +1570,12 @@ needed alike ran once and was copied to the others, and the ORFS build of rx_ctr
 runs and was reused while its inputs' hash held. Since 7fa3950 every bench simulates, trains and builds what it
 reports in its own folder: each lane and blocks bench runs its own block decks at once (pulse responses, taps,
 thresholds, transfer and the interpolator's code 0) and then sweeps only the codes around its samples, the pi
-bench sweeps the 128 codes in one deck of 690 ns at a 15 ps largest step, and the flow bench builds rx_ctrl
-anew. The slicer bench's threshold searches halve windows that its trim search bounds (16 mV either side of
-zero for the raw threshold, 4 mV below and above zero at the two codes around the flip, 128 mV above and below
-zero at the two ends of the range), on
-the 0.125 mV grid of the 11 halvings of 256 mV that they replace, and run those 11 halvings where a result
-touches its window's edge; each run ends at 3.0 ns, 0.2 ns after the second decision's clock falls, where it
+bench sweeps the 128 codes in one deck of 690 ns (one deck since 7fa3950, at a 15 ps largest step since
+b3cdcb5), and the flow bench builds rx_ctrl anew. Since 8ad94bc the slicer bench's threshold searches halve
+windows that its trim search bounds (16 mV either side of zero for the raw threshold, 4 mV below and above zero
+at the two codes around the flip, 128 mV above and below zero at the two ends of the range), on the 0.125 mV
+grid of the 11 halvings of 256 mV that they replace, and run those 11 halvings where a result touches its
+window's edge; each run ends at 3.0 ns, 0.2 ns after the second decision's clock falls, where it
 ran to 3.6 ns. That is 45 runs a sample where there were 62, 56 where a search falls back, and the 63 runs at
 tt, ss and ff (nominal and 20 samples each) gave the same five figures, to the digit, as before; the tt bench
 took 399 CPU s against 642 (beside other runs, 2026-12-22). ``.ci/run`` on a clean clone took:
@@ -1649,8 +1650,8 @@ the quadrant swap's row needs the sweep at every corner.
 The run of 8ad94bc, the first in which no bench shares a result, is within the 200 CPU minutes (186) and 158 s
 over the 30 minutes aimed for; the run of d1fac44, whose benches are the same, took 2370 s and 226 CPU minutes,
 over both, with each lane a fifth dearer (1410 to 1588 CPU s), so the budget holds on this machine only on a
-good hour (pending as ``ci_time``). Its lanes ran from the start beside the flow, blocks and
-pi benches and took 1338 to 1456 s each, of which 1052 to 1161 s were the transient; the planted faults ran
+good hour (pending as ``ci_time``). In the run of 8ad94bc the lanes ran from the start beside the flow, blocks
+and pi benches and took 1338 to 1456 s each, of which 1052 to 1161 s were the transient; the planted faults ran
 after the rows. The project CI's run of b3cdcb5 spent 18,200 CPU s on nearly the same benches; which of its
 benches took the difference is not known here. Each command bench of 8ad94bc's run printed its own cost:
 
