@@ -7,6 +7,7 @@ from another bench's folder or from an earlier run.
 import os
 import re
 import resource
+import shutil
 import sys
 import time
 from contextlib import contextmanager
@@ -134,8 +135,10 @@ class Context:
 
         Returns the folder and the run's CPU seconds. progress(t) hears the simulated time about once a minute.
         """
+        # emptied first, so that no waveform of an earlier run outside signoff can stand in for this one's
         folder = self.folder / name
-        folder.mkdir(parents=True, exist_ok=True)
+        shutil.rmtree(folder, ignore_errors=True)
+        folder.mkdir(parents=True)
         (folder / "setup.spice").write_text(self.setup(channel))
         (folder / "netlists.txt").write_text("".join(f"{name} {source}\n" for name, source in self.netlists().items()))
         (folder / "stimulus.spice").write_text(stimulus_text)
