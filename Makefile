@@ -8,7 +8,7 @@ GDS := build/gds/dfe_half.gds
 EXTRACTED := build/extracted/dfe_half_merged.spice
 LEAVES := bias rx_term ctle summer slicer demux4 clkdiv dcc qgen pi
 
-.PHONY: all test unit gds extract layout signoff lane lane-short blocks tap1 layout-plot logic flow range crossed drift timestep retime-mismatch pi-duty55 lane-stepped cases channels tables plots power results clean
+.PHONY: all test unit gds extract layout signoff lane lane-short blocks tap1 layout-plot logic flow range crossed drift timestep retime-mismatch pi-duty55 pi-carry lane-stepped cases channels tables plots power results clean
 
 all: test
 
@@ -73,7 +73,7 @@ blocks: .venv/done $(EXTRACTED)
 # block benches, the tap-1 loop and the long-channel lane at the crossings of signoff/crossed/corners.toml,
 # nominal, outside CI; one target and one folder under build/crossed for each bench (make -k -j4 crossed)
 CROSSED := ss_cold,ss_cold_1v26,ff_hot,ss_bcs,ff_wcs
-CROSSED_BENCHES := ctle slicer dcc retime taps blocks lane_long
+CROSSED_BENCHES := ctle slicer dcc retime qgen pi taps blocks lane_long
 
 .PHONY: $(CROSSED_BENCHES:%=crossed-%) crossed-tap1
 crossed: $(CROSSED_BENCHES:%=crossed-%) crossed-tap1
@@ -131,11 +131,24 @@ $(TIMESTEP:%=timestep-%): timestep-%: .venv/done $(EXTRACTED)
 pi-duty55: .venv/done $(EXTRACTED)
 	signoff sim signoff/abateslicer.toml pi --corner tt,ss,ff --at duty=0.55 --out build/signoff/pi_duty55
 
-# lane_long at tt with the data interpolator code one step later every four words while PRBS7 flows, outside CI
-# and outside signoff, in build/lane; a .param step_codes in the models header left the lane without supply
+# both interpolators stepped across every carry of the code, with the pin change swept over one clk period, at
+# tt, ss and ff, outside CI and outside signoff, in build/lane; one target a corner (make -j3 pi-carry)
+PI_CARRY := tt ss ff
+
+.PHONY: $(PI_CARRY:%=pi-carry-%)
+pi-carry: $(PI_CARRY:%=pi-carry-%)
+
+$(PI_CARRY:%=pi-carry-%): pi-carry-%: .venv/done
+	$(PYTHON) -m abateslicer.lane pi_carry --corner $*
+
+# lane_long at tt with the data interpolator code walked to the nearest carry and stepped across it every word
+# while PRBS7 flows, each change STEP_DELAY_PS after a clk rise (the worst pin delay of make pi-carry at tt),
+# outside CI and outside signoff, in build/lane; a .param in the models header left the lane without supply
 # current at its operating point, so the stepping is an option of the script and not a signoff parameter
+STEP_DELAY_PS ?= 0
 lane-stepped: .venv/done $(EXTRACTED)
-	$(PYTHON) -m abateslicer.lane lane_long --corner tt --step-codes --cells $(LEAVES:%=circuits/%.spice) $(EXTRACTED)
+	$(PYTHON) -m abateslicer.lane lane_long --corner tt --step-delay-ps $(STEP_DELAY_PS) \
+		--cells $(LEAVES:%=circuits/%.spice) $(EXTRACTED)
 
 # the cocotb regression of rx_ctrl around the model, and the reset test
 logic: .venv/done

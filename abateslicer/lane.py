@@ -1,7 +1,7 @@
 """Lane script: the benches blocks, taps, tap1, pi, lane_long and lane_short at one corner.
 
-    python -m abateslicer.lane blocks|taps|tap1|pi|lane_long|lane_short [--corner tt] [--cells FILE]
-        [--vdd 1.14] [--temp 125] [--duty 0.55] [--train-temp -40] [--step-codes]
+    python -m abateslicer.lane blocks|taps|tap1|pi|pi_carry|lane_long|lane_short [--corner tt] [--cells FILE]
+        [--vdd 1.14] [--temp 125] [--duty 0.55] [--train-temp -40] [--step-delay-ps 400]
 
 Under signoff the corner, header and cell netlist come from $SIGNOFF_*, and the supply, temperature, bench
 clock duty and training temperature from $SIGNOFF_VDD, $SIGNOFF_TEMP, $SIGNOFF_DUTY and $SIGNOFF_TRAIN_TEMP
@@ -20,8 +20,8 @@ from pathlib import Path
 
 import numpy as np
 
-from abateslicer import (blocks, characterise, latch_figures, measure, model, netlist, ngspice, pi_sweep, prbs,
-                         stimulus, wordmodel)
+from abateslicer import (blocks, characterise, latch_figures, measure, model, netlist, ngspice, pi_carry, pi_sweep,
+                         prbs, stimulus, wordmodel)
 from abateslicer.context import BENCH_DUTY, Context, Figures, cpu_s
 from abateslicer.ngspice import SimulationError
 from abateslicer.placement import FIRST_RISE, TX_START
@@ -33,8 +33,12 @@ PI_CODES = pi_sweep.CODES
 SETTLING = 90e-9
 COUNTED_BITS = 256
 WORD_BITS = 16
-STEP_WORDS = 4
-STEPS_BEFORE = 2
+# the code-stepping lane walks a step a word from its placed code to the nearest carry, starting while the clock
+# path settles, and then crosses the carry every word at the pin delay given, and at that delay less and more
+# one and two quarter steps, because the line through the placed code predicts a clk rise to half a step
+CARRY_SPAN = 32
+WALK_START = 30e-9
+CARRY_DELAY_OFFSETS = (0.0, -6.25e-12, 6.25e-12, -12.5e-12, 12.5e-12)
 # each esd diode's series resistance and junction capacitance make a node of about 0.2 ps, on which the
 # trapezoidal rule rings, losing only a few percent a step at 40 ps, until newton stops on it; at 20 ps every
 # lane run has completed
@@ -129,23 +133,56 @@ def demux_margins(table, vdd, t0, t1, figures):
         figures[f"{stage}_hold_ps"] = 1e12 * min(hold for _, hold in margins)
 
 
-def code_steps(first_code, start, stop):
-    """The data code one step later every STEP_WORDS words from start, beginning STEPS_BEFORE steps early."""
-    times = np.arange(start, stop, STEP_WORDS * WORD_BITS * UI)
-    return [(float(time), (first_code + index - STEPS_BEFORE) % PI_CODES) for index, time in enumerate(times)]
+def nearest_carry(code):
+    """The carry (c, c + 1) of the interpolator code nearest code, c one of 31, 63, 95 and 127, and the side of it
+    (c or c + 1) that code reaches first."""
+    carries = [CARRY_SPAN * (index + 1) - 1 for index in range(PI_CODES // CARRY_SPAN)]
+    distance = {carry: (carry + 0.5 - code) % PI_CODES for carry in carries}
+    carry = min(carries, key=lambda each: min(distance[each], PI_CODES - distance[each]))
+    side = carry if distance[carry] < PI_CODES / 2 else (carry + 1) % PI_CODES
+    return carry, side
 
 
-def run_lane(context, figures, channel, trained, step_codes=False):
+def carry_steps(placement, start, stop, delay):
+    """(time, data code) changes: from the placed code a step a word to the nearest carry, then across it and
+    back every word until stop; each change comes a delay (cycled through CARRY_DELAY_OFFSETS) after a clk rise,
+    predicted on the line of one step a code through the placed code."""
+    first = placement.data_code
+    carry, side = nearest_carry(first)
+    direction = 1 if (side - first) % PI_CODES < PI_CODES / 2 else -1
+    codes = [first]
+    while codes[-1] != side:
+        codes.append((codes[-1] + direction) % PI_CODES)
+    other = (carry + 1) % PI_CODES if side == carry else carry
+    period = pi_sweep.PERIOD
+    word = WORD_BITS * UI
+    steps = [(0.0, first)]
+    time, index = start, 0
+    while time < stop:
+        if len(codes) > 1:
+            code = codes.pop(1)
+        else:
+            code = other if steps[-1][1] == side else side
+        offset = CARRY_DELAY_OFFSETS[index % len(CARRY_DELAY_OFFSETS)]
+        current = steps[-1][1]
+        shift = ((current - first + PI_CODES / 2) % PI_CODES - PI_CODES / 2) * pi_sweep.STEP_PS * 1e-12
+        rise = TX_START + placement.sample_phase + shift
+        rise += period * np.ceil((time - rise) / period)
+        steps.append((float(rise + delay + offset), code))
+        time += word
+        index += 1
+    return steps
+
+
+def run_lane(context, figures, channel, trained, step_delay=None):
     bits_total = int((SETTLING + COUNTED_BITS * UI + TAIL) / UI)
     bits_sent = prbs.prbs7(bits_total)
     stop = TX_START + bits_total * UI
     counting = TX_START + SETTLING
     figures["mos_devices"] = netlist.mos_count(context.setup(), "rx_lane")
     placement = trained.placement
-    steps = code_steps(placement.data_code, counting, stop) if step_codes else ()
-    if steps:
-        # the first code holds through the settling
-        steps[0] = (0.0, steps[0][1])
+    step_codes = step_delay is not None
+    steps = carry_steps(placement, WALK_START, stop - TAIL, step_delay) if step_codes else ()
     text = lane_stimulus(context, trained.codes, placement, bits_sent, stop, steps)
     name = f"lane_{channel}_stepped" if step_codes else f"lane_{channel}"
 
@@ -167,7 +204,7 @@ def run_lane(context, figures, channel, trained, step_codes=False):
     table = ngspice.read_table(folder / "lane.txt", ["time", "pad", "even", "odd", "clk", "clkb", "supply"])
     try:
         if step_codes:
-            stepped_figures(table, context.vdd, bits_sent, counting, steps, figures)
+            stepped_figures(table, context.vdd, bits_sent, counting, steps, step_delay, figures)
         else:
             lane_figures(table, context.vdd, bits_sent, trained, figures)
             latch_excursion(folder / "latch.txt", context.vdd, figures)
@@ -176,12 +213,17 @@ def run_lane(context, figures, channel, trained, step_codes=False):
     return table
 
 
-def stepped_figures(table, vdd, bits_sent, counting, steps, figures):
-    """Errors and the narrowest clk or clkb pulse while the data code steps."""
+def stepped_figures(table, vdd, bits_sent, counting, steps, step_delay, figures):
+    """Errors, the narrowest clk or clkb pulse and the carry crossings while the data code steps."""
     compare_received(table, vdd, bits_sent, counting, figures)
-    figures["code_steps"] = sum(1 for time, _ in steps if time >= counting)
+    counted = [(time, code) for time, code in steps if time >= counting]
+    crossings = [time for (_, before), (time, after) in zip(steps, steps[1:])
+                 if time >= counting and before // CARRY_SPAN != after // CARRY_SPAN]
+    figures["code_steps"] = len(counted)
+    figures["carry_crossings"] = len(crossings)
     figures["first_code"] = steps[0][1]
-    figures["last_code"] = steps[-1][1]
+    figures["carry_code"] = nearest_carry(steps[0][1])[0]
+    figures["step_delay_ps"] = 1e12 * step_delay
     t = table["time"]
     window = (counting, counting + COUNTED_BITS * UI)
     try:
@@ -367,7 +409,7 @@ def pad_offset(t, pad, pad_pulse, bits_sent, start, stop):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="abateslicer.lane")
-    parser.add_argument("bench", choices=["blocks", "taps", "tap1", "pi", "lane_long", "lane_short"])
+    parser.add_argument("bench", choices=["blocks", "taps", "tap1", "pi", "pi_carry", "lane_long", "lane_short"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--cells", nargs="+", help="netlists of the cells in place of circuits/, extractions among them")
     parser.add_argument("--cases", help="folder that gets a copy of the cursor tables (blocks only)")
@@ -375,8 +417,9 @@ def main(argv=None):
     parser.add_argument("--temp", type=float, help="temperature in place of the corner's, C")
     parser.add_argument("--duty", type=float, default=BENCH_DUTY, help="bench clock duty, 0.55 for 55%%")
     parser.add_argument("--train-temp", type=float, help="temperature of the blocks and the training, C (lanes)")
-    parser.add_argument("--step-codes", action="store_true",
-                        help="step the data interpolator code while the bits flow (lanes)")
+    parser.add_argument("--step-delay-ps", type=float,
+                        help="walk the data interpolator code to the nearest carry and cross it every word, this "
+                             "long after a clk rise, while the bits flow (lanes)")
     arguments = parser.parse_args(argv)
     train_temp = os.environ.get("SIGNOFF_TRAIN_TEMP") if os.environ.get("SIGNOFF_HEADER") else arguments.train_temp
     context = Context.from_arguments(arguments)
@@ -394,6 +437,8 @@ def main(argv=None):
                 blocks.tap_weights(context, figures)
         elif arguments.bench == "pi":
             pi_sweep.bench(context, figures)
+        elif arguments.bench == "pi_carry":
+            pi_carry.bench(context, figures)
         elif arguments.bench == "blocks":
             characterise.characterise(context, figures, ["long", "short"], arguments.cases)
         else:
@@ -403,7 +448,8 @@ def main(argv=None):
                 figures["train_temp_c"] = float(train_temp)
                 trainer = context.at_temperature(float(train_temp), "trained")
             trained = characterise.characterise(trainer, figures, [channel], lane=True)[channel]
-            run_lane(context, figures, channel, trained, arguments.step_codes)
+            step_delay = None if arguments.step_delay_ps is None else 1e-12 * arguments.step_delay_ps
+            run_lane(context, figures, channel, trained, step_delay)
     finally:
         # the bench's own cost: this process and every simulation and training that it ran
         figures["cpu_s"] = cpu_s()

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from abateslicer import measure, ngspice
-from abateslicer.stimulus import CLOCK_COMMON_MODE, UI, clock, mirror, pwl
+from abateslicer.stimulus import CLOCK_COMMON_MODE, UI, clock, gray, mirror, pwl
 
 WAVEFORMS = "pi.txt"
 COLUMNS = ["time", "ck", "v(clk)", "v(clkb)", "v(outp)", "v(outn)", "supply"]
@@ -33,10 +33,11 @@ DCC_EN_TIME = EN_TIME + 30e-9
 # clock rise; the output moves a step a code, so the changes meet every point of the output period
 SETTLING = 75.2e-9
 
-# a change reaches the blend at the next strobe, up to a period later, and the slicer clock about a period and
-# the dcc delay after that; with three periods a code, the last clk rise before the next change plus half a
-# period, and the period that ends at it, belong to the code alone
-HOLD = 3 * PERIOD
+# a change is captured within a period, reaches the blend half a period later and the slicer clock a period and
+# the dcc delay after that, and the dcc's loop takes up the step of the edge that moves first; with four periods
+# a code, the last clk rise before the next change plus half a period, and the period that ends at it, belong
+# to the code alone and are settled at every corner (with three, the carries at ss still moved)
+HOLD = 4 * PERIOD
 MARGIN = PERIOD / 2
 
 # against 10 ps, a 15 ps largest step moved no step or integral error of the sweep by more than 0.45 ps and no
@@ -65,7 +66,7 @@ def _code_sources(codes, vdd):
     ends = code_ends(len(codes))
     lines = []
     for bit in range(BITS):
-        levels = [vdd * ((code >> bit) & 1) for code in codes]
+        levels = [vdd * ((gray(code) >> bit) & 1) for code in codes]
         if len(set(levels)) == 1:
             lines.append(f"vpi{bit} pi{bit} 0 {levels[0]:g}")
             continue

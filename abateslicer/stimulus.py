@@ -11,6 +11,8 @@ CLOCK_COMMON_MODE = 0.8
 WIDTHS = {"ctle": 4, "tap1": 6, "tap2": 5, "thr": 5, "pi_data": 7, "pi_edge": 7}
 PORTS = {"ctle": "ctle{}", "tap1": "tap1_{}", "tap2": "tap2_{}", "thr": "thr{}", "pi_data": "pid{}",
          "pi_edge": "pie{}"}
+# the interpolators take their codes in Gray code, so that neighbouring codes differ in one pin
+GRAY = {"pi_data", "pi_edge"}
 TRIMS = {"trim_de": "trde{}", "trim_do": "trdo{}", "trim_ee": "tree{}", "trim_eo": "treo{}",
          "trim_xe": "trxe{}", "trim_xo": "trxo{}"}
 
@@ -69,6 +71,18 @@ def bit_levels(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
+def gray(value):
+    """The Gray code of value: neighbouring values differ in one bit."""
+    if value < 0:
+        raise ValueError(f"code {value} is negative")
+    return value ^ (value >> 1)
+
+
+def pin_levels(name, value):
+    """The levels of a code's pins, bit 0 first: the code itself, or its Gray code for an interpolator."""
+    return bit_levels(gray(value) if name in GRAY else value, WIDTHS[name])
+
+
 def sign_magnitude(value):
     """A 7-bit signed trim: bit 6 is the sign, bits 5 to 0 the magnitude."""
     if not -63 <= value <= 63:
@@ -81,7 +95,7 @@ def stepped_code(name, steps, vdd, edge=50e-12):
     width = WIDTHS[name]
     lines = []
     for bit in range(width):
-        levels = [vdd * bit_levels(code, width)[bit] for _, code in steps]
+        levels = [vdd * pin_levels(name, code)[bit] for _, code in steps]
         points = [(0.0, levels[0])]
         for (time, _), before, after in zip(steps[1:], levels, levels[1:]):
             points += [(time, before), (time + edge, after)]
@@ -95,7 +109,7 @@ def code_sources(codes, vdd, stepped=()):
     for name, width in WIDTHS.items():
         if name in stepped:
             continue
-        for bit, level in enumerate(bit_levels(codes[name], width)):
+        for bit, level in enumerate(pin_levels(name, codes[name])):
             port = PORTS[name].format(bit)
             lines.append(f"v{port} {port} 0 {vdd * level:g}")
     for name, port in TRIMS.items():

@@ -1,4 +1,4 @@
-* pi: 7-bit phase interpolator, quadrant select and 32-step blend of the qgen phases
+* pi: 7-bit phase interpolator, quadrant select and 32-step blend of the qgen phases; pi6 to pi0 take Gray code
 
 .subckt pi ph0 ph90 ph180 ph270 pi6 pi5 pi4 pi3 pi2 pi1 pi0 en outp outn ibias vdd vss
 
@@ -102,81 +102,272 @@ xwl3 lead cb3 s3 vss sg13_lv_nmos w=2u l=0.13u ; matched to xwt3
 xwt4 trail c4 s4 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; 16 units, 20 mV at ss
 xwl4 lead cb4 s4 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to xwt4
 
-* code latches
-* each bit follows its pin while en is low and is otherwise refreshed once a period; the latch gates, storage
-* nodes and feedback are scaled alike, and the weak feedback restores a level that the strobe leaves part-way
-* (bit 0 has none, because a unit left split for a period costs less than a step)
-* a code whose bits change within about 50 ps of the strobe closing can be held mixed for one period, so the
-* logic should change the code away from the strobe
-xln0 c0 sn pi0 vss sg13_lv_nmos w=1u l=0.13u ; write time near 20 ps on 10 fF
-xlp0 c0 sp pi0 vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
-xin0 cb0 c0 vss vss sg13_lv_nmos w=0.6u l=0.13u ; fast, so the feedback lets go as the latch gate writes
+* blend latches
+* each bit takes the decoder's output for five gates after zb falls, half a period after the capture, when the
+* decoder has long settled; the latch gates and storage nodes are scaled alike, and each node holds its level on
+* its own capacitance until the next load a period later
+xln0 c0 l3 d0 vss sg13_lv_nmos w=1u l=0.13u ; write time near 20 ps on 10 fF
+xlp0 c0 l3b d0 vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
+xin0 cb0 c0 vss vss sg13_lv_nmos w=0.6u l=0.13u ; drives the two switch gates of bit 0
 xip0 cb0 c0 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; wp = 1.5 wn
 xcs0 c0 vss cap_cmim w=2.2u l=2.2u ; 7 fF, brings c0 to the 10 fF of c4, so every latch has the same time constant
-xln1 c1 sn pi1 vss sg13_lv_nmos w=1u l=0.13u ; matched to xln0
-xlp1 c1 sp pi1 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xlp0
+xln1 c1 l3 d1 vss sg13_lv_nmos w=1u l=0.13u ; matched to xln0
+xlp1 c1 l3b d1 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xlp0
 xin1 cb1 c1 vss vss sg13_lv_nmos w=0.6u l=0.13u ; matched to xin0
 xip1 cb1 c1 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; matched to xip0
 xcs1 c1 vss cap_cmim w=2.2u l=2.2u ; as xcs0, less the larger switch gate
-xkp1 c1 cb1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; with xkn1 a weak inverter back onto c1, which restores the level the latch gate leaves
-xkn1 c1 cb1 vss vss sg13_lv_nmos w=0.3u l=0.5u ; as xkp1
-xln2 c2 sn pi2 vss sg13_lv_nmos w=1u l=0.13u ; matched to xln0
-xlp2 c2 sp pi2 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xlp0
+xln2 c2 l3 d2 vss sg13_lv_nmos w=1u l=0.13u ; matched to xln0
+xlp2 c2 l3b d2 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xlp0
 xin2 cb2 c2 vss vss sg13_lv_nmos w=0.6u l=0.13u ; matched to xin0
 xip2 cb2 c2 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; matched to xip0
 xcs2 c2 vss cap_cmim w=2.1u l=2.1u ; as xcs0, less the larger switch gate
-xkp2 c2 cb2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; matched to xkp1
-xkn2 c2 cb2 vss vss sg13_lv_nmos w=0.3u l=0.5u ; matched to xkn1
-xln3 c3 sn pi3 vss sg13_lv_nmos w=1u l=0.13u ; matched to xln0
-xlp3 c3 sp pi3 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xlp0
+xln3 c3 l3 d3 vss sg13_lv_nmos w=1u l=0.13u ; matched to xln0
+xlp3 c3 l3b d3 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xlp0
 xin3 cb3 c3 vss vss sg13_lv_nmos w=0.6u l=0.13u ; matched to xin0
 xip3 cb3 c3 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; matched to xip0
 xcs3 c3 vss cap_cmim w=1.8u l=1.8u ; as xcs0, less the larger switch gate
-xkp3 c3 cb3 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; matched to xkp1
-xkn3 c3 cb3 vss vss sg13_lv_nmos w=0.3u l=0.5u ; matched to xkn1
-xln4 c4 sn pi4 vss sg13_lv_nmos w=1u l=0.13u ; matched to xln0
-xlp4 c4 sp pi4 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xlp0
+xln4 c4 l3 d4 vss sg13_lv_nmos w=1u l=0.13u ; matched to xln0
+xlp4 c4 l3b d4 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xlp0
 xin4 cb4 c4 vss vss sg13_lv_nmos w=1u l=0.13u ; as xin0, with the larger switch gate
 xip4 cb4 c4 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
-xkp4 c4 cb4 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; matched to xkp1
-xkn4 c4 cb4 vss vss sg13_lv_nmos w=0.3u l=0.5u ; matched to xkn1
-xln5 c5 sn pi5 vss sg13_lv_nmos w=2u l=0.13u ; write time near 20 ps on the 25 fF of two tree gates
-xlp5 c5 sp pi5 vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; wp = 1.5 wn
+xln5 c5 l3 d5 vss sg13_lv_nmos w=2u l=0.13u ; write time near 20 ps on the 25 fF of two tree gates
+xlp5 c5 l3b d5 vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; wp = 1.5 wn
 xin5 cb5 c5 vss vss sg13_lv_nmos w=1.5u l=0.13u ; drives two tree gates as c5 does
 xip5 cb5 c5 vdd vdd sg13_lv_pmos w=2.25u l=0.13u ; wp = 1.5 wn
-xkp5 c5 cb5 vdd vdd sg13_lv_pmos w=0.6u l=0.5u ; twice xkp1 for the tree gates
-xkn5 c5 cb5 vss vss sg13_lv_nmos w=0.6u l=0.5u ; as xkp5
-xln6 c6 sn pi6 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; write time near 20 ps on the 50 fF of four tree gates
-xlp6 c6 sp pi6 vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; wp = 1.5 wn
+xln6 c6 l3 q6 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; write time near 20 ps on the 50 fF of four tree gates
+xlp6 c6 l3b q6 vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; wp = 1.5 wn
 xin6 cb6 c6 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ; drives four tree gates as c6 does
 xip6 cb6 c6 vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=3 ; wp = 1.5 wn
-xkp6 c6 cb6 vdd vdd sg13_lv_pmos w=1.2u l=0.5u ; twice xkp5
-xkn6 c6 cb6 vss vss sg13_lv_nmos w=1.2u l=0.5u ; as xkp6
 
 * output sense
-xsp z outn stail vss sg13_lv_nmos w=2u l=0.13u ; gmid tt nmos l=0.13 gm/id=11.9 (id/w 12.2 uA/um) at the crossing
-xsn vdd outp stail vss sg13_lv_nmos w=2u l=0.13u ; matched to xsp, loads outp as xsp loads outn
-xst stail ibias vss vss sg13_lv_nmos w=6u l=0.5u ng=12 ; 12 units, 50 uA
-xrz vdd z vss rppd w=0.5u l=38u ; 20 kohm, z swings from vdd down to about 0.35 V
-xnza zb z vss vss sg13_lv_nmos w=0.5u l=0.13u ; delay tt inv wn=0.5 (71 ps)
-xpza zb z vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
-xnzb sq zb vss vss sg13_lv_nmos w=2u l=0.13u ; delay tt inv wn=2 (64 ps), into the nand
-xpzb sq zb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; wp = 1.5 wn
+* a current-mode converter, as the dcc's, turns the output into z, high while outp is above outn, with its
+* crossing at the output's crossing at every corner, so that sq is high for half a period
+xsp da outp stail vss sg13_lv_nmos w=4u l=0.13u ng=2 ; gmid tt nmos l=0.13 gm/id=11.9 (id/w 12.2 uA/um) at the crossing
+xsn db outn stail vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to xsp, loads outn as xsp loads outp
+xst stail ibias vss vss sg13_lv_nmos w=12u l=0.5u ng=24 ; 24 units, 100 uA, so that z slews fast against its 12 fF
+xpda da da vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; gmid tt pmos l=0.13 gm/id=11 (id/w 8.3 uA/um) at the whole tail
+xpdb db db vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; matched to xpda
+xpmb mb db vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; 1:1 copy of xpdb
+xnmb mb mb vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ; gmid tt nmos l=0.13 gm/id=10.8 (id/w 16.7 uA/um)
+xpoz z da vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; 1:1 copy of xpda, pulls z up while outp leads
+xnoz z mb vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ; 1:1 copy of xnmb, pulls z down while outn leads
+xpez z en vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; holds z high against xnoz's 100 uA while en is low, which opens every latch
 
-* strobe
-* the latches open when sq rises, about 300 ps after the rising crossing of outp, and close when r, its
-* complement, has fallen through the nand threshold; r rises fast and falls slowly through a small pull-down,
-* so it is always fully high when sq rises and the window does not depend on the duty of sq
-xnsb r sq vss vss sg13_lv_nmos w=0.3u l=0.13u ; weak, r falls in about 200 ps into the nand gates
-xpsb r sq vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; strong, r is back high within 50 ps
-xnsq sp sq nst vss sg13_lv_nmos w=6u l=0.13u ng=3 ; nand, series pair at twice the width
-xnr nst r vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ; matched to xnsq
-xpsq sp sq vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; 45 fF of latch gates and xnsn
-xpr sp r vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; matched to xpsq
-xnsn sn sp vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; delay tt inv wn=4 (59 ps), 19 fF of latch gates
-xpsn sn sp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; wp = 1.5 wn
+* strobe clocks
+* one chain of inverters from sq gives every clock, so that their order holds at every corner: the blend
+* latches open on l3 and l3b as zb falls, for five gates; the capture latches, on l1 and l1b, open ten gates
+* after zb falls, three after the blend latches have closed, and close two gates after sq falls, so the decoder
+* has half a period less two gates to settle before the blend latches open; no edge rests on a weak device
+xnzb zb z vss vss sg13_lv_nmos w=1u l=0.13u ; delay tt inv wn=1 (70 ps), into sq and the oai
+xpzb zb z vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
+xnsq sq zb vss vss sg13_lv_nmos w=1u l=0.13u ; delay tt inv wn=1 (70 ps), a nand and the chain
+xpsq sq zb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
+xns1 k1 sq vss vss sg13_lv_nmos w=0.5u l=0.13u ; delay tt inv wn=0.5 (71 ps), one gate of the chain
+xps1 k1 sq vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
+xns2 k2 k1 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xns1
+xps2 k2 k1 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xps1
+xns3 k3 k2 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xns1
+xps3 k3 k2 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xps1
+xns4 k4 k3 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xns1
+xps4 k4 k3 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xps1
+xns5 k5 k4 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xns1
+xps5 k5 k4 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xps1
+xns6 k6 k5 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xns1
+xps6 k6 k5 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xps1
+xns7 k7 k6 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xns1
+xps7 k7 k6 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xps1
+xns8 k8 k7 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xns1
+xps8 k8 k7 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xps1
+xnl3a l3 en nl3 vss sg13_lv_nmos w=2u l=0.13u ; oai21: l3 is high while zb and k4 are both low, four gates after sq rises, or while en is low
+xnl3b nl3 zb vss vss sg13_lv_nmos w=2u l=0.13u ; parallel with xnl3c, in series with xnl3a at twice the width
+xnl3c nl3 k4 vss vss sg13_lv_nmos w=2u l=0.13u ; matched to xnl3b
+xpl3a l3 en vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; en low holds the blend latches open
+xpl3b l3 zb pl3 vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; series pair at twice the width, into 6 um of blend latch nmos gates and xnl3
+xpl3c pl3 k4 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; matched to xpl3b
+xnl3 l3b l3 vss vss sg13_lv_nmos w=2u l=0.13u ; delay tt inv wn=2 (64 ps), 9 um of blend latch pmos gates
+xpl3 l3b l3 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; wp = 1.5 wn
+xnl1a l1b sq nl1 vss sg13_lv_nmos w=2u l=0.13u ; nand: l1b is low while sq and k8 are high
+xnl1b nl1 k8 vss vss sg13_lv_nmos w=2u l=0.13u ; stacked with xnl1a at twice the width
+xpl1a l1b sq vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; into 5 um of capture latch pmos and 2 um of feedback nmos gates and xnl1
+xpl1b l1b k8 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xpl1a
+xnl1 l1 l1b vss vss sg13_lv_nmos w=1u l=0.13u ; delay tt inv wn=1 (70 ps), 3.5 um of capture latch nmos and 3 um of feedback pmos gates
+xpl1 l1 l1b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
 
-* open latches while en is low
-xpez z en vdd vdd sg13_lv_pmos w=1u l=0.13u ; holds z and sq high against the sense
-xper r en vdd vdd sg13_lv_pmos w=1u l=0.13u ; holds r high against xnsb
+* code capture
+* the pins carry Gray code, so between neighbouring codes one pin changes and a capture that meets it gives
+* the old code or the new one; each pin has a capture latch, open on l1 and l1b, that feeds back through a
+* small inverter and a transmission gate that closes the loop only while the latch is shut, so that a level
+* caught part-way regenerates and no write fights a keeper; mb drives only the loop and a buffer, so the
+* loop closes within two gates, and q and qn drive the decoder, q6 the blend latch as well
+xgn0 m0 l1 pi0 vss sg13_lv_nmos w=0.5u l=0.13u ; small, the pin sees no more than a gate
+xgp0 m0 l1b pi0 vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
+xgin0 mb0 m0 vss vss sg13_lv_nmos w=0.5u l=0.13u ; delay tt inv wn=0.5 (71 ps), only the loop and xqin0, so the loop closes fast
+xgip0 mb0 m0 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
+xgfn0 mf0 mb0 vss vss sg13_lv_nmos w=0.3u l=0.13u ; feedback inverter, minimum, only holds m0
+xgfp0 mf0 mb0 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; wp = 1.5 wn
+xgfm0 m0 l1b mf0 vss sg13_lv_nmos w=0.3u l=0.13u ; feedback gate, on while l1b is high
+xgfq0 m0 l1 mf0 vdd sg13_lv_pmos w=0.45u l=0.13u ; on while l1 is low
+xqin0 q0 mb0 vss vss sg13_lv_nmos w=0.5u l=0.13u ; delay tt inv wn=0.5 (71 ps), the true Gray bit into the decoder
+xqip0 q0 mb0 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
+xqnn0 qn0 q0 vss vss sg13_lv_nmos w=0.5u l=0.13u ; delay tt inv wn=0.5 (71 ps), its complement
+xqnp0 qn0 q0 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
+xgn1 m1 l1 pi1 vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xgn0
+xgp1 m1 l1b pi1 vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xgp0
+xgin1 mb1 m1 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xgin0
+xgip1 mb1 m1 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xgip0
+xgfn1 mf1 mb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xgfn0
+xgfp1 mf1 mb1 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xgfp0
+xgfm1 m1 l1b mf1 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xgfm0
+xgfq1 m1 l1 mf1 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xgfq0
+xqin1 q1 mb1 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xqin0
+xqip1 q1 mb1 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
+xqnn1 qn1 q1 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xqnn0
+xqnp1 qn1 q1 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
+xgn2 m2 l1 pi2 vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xgn0
+xgp2 m2 l1b pi2 vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xgp0
+xgin2 mb2 m2 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xgin0
+xgip2 mb2 m2 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xgip0
+xgfn2 mf2 mb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xgfn0
+xgfp2 mf2 mb2 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xgfp0
+xgfm2 m2 l1b mf2 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xgfm0
+xgfq2 m2 l1 mf2 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xgfq0
+xqin2 q2 mb2 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xqin0
+xqip2 q2 mb2 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
+xqnn2 qn2 q2 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xqnn0
+xqnp2 qn2 q2 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
+xgn3 m3 l1 pi3 vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xgn0
+xgp3 m3 l1b pi3 vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xgp0
+xgin3 mb3 m3 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xgin0
+xgip3 mb3 m3 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xgip0
+xgfn3 mf3 mb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xgfn0
+xgfp3 mf3 mb3 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xgfp0
+xgfm3 m3 l1b mf3 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xgfm0
+xgfq3 m3 l1 mf3 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xgfq0
+xqin3 q3 mb3 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xqin0
+xqip3 q3 mb3 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
+xqnn3 qn3 q3 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xqnn0
+xqnp3 qn3 q3 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
+xgn4 m4 l1 pi4 vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xgn0
+xgp4 m4 l1b pi4 vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xgp0
+xgin4 mb4 m4 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xgin0
+xgip4 mb4 m4 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xgip0
+xgfn4 mf4 mb4 vss vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xgfn0
+xgfp4 mf4 mb4 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xgfp0
+xgfm4 m4 l1b mf4 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xgfm0
+xgfq4 m4 l1 mf4 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xgfq0
+xqin4 q4 mb4 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xqin0
+xqip4 q4 mb4 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
+xqnn4 qn4 q4 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xqnn0
+xqnp4 qn4 q4 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
+xgn5 m5 l1 pi5 vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xgn0
+xgp5 m5 l1b pi5 vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xgp0
+xgin5 mb5 m5 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xgin0
+xgip5 mb5 m5 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xgip0
+xgfn5 mf5 mb5 vss vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xgfn0
+xgfp5 mf5 mb5 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xgfp0
+xgfm5 m5 l1b mf5 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xgfm0
+xgfq5 m5 l1 mf5 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xgfq0
+xqin5 q5 mb5 vss vss sg13_lv_nmos w=1u l=0.13u ; twice xqin0, 10 um of decoder gates
+xqip5 q5 mb5 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
+xqnn5 qn5 q5 vss vss sg13_lv_nmos w=1u l=0.13u ; twice xqnn0, 10 um of decoder gates
+xqnp5 qn5 q5 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
+xgn6 m6 l1 pi6 vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xgn0
+xgp6 m6 l1b pi6 vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xgp0
+xgin6 mb6 m6 vss vss sg13_lv_nmos w=1u l=0.13u ; twice xgin0, into the gates of q6
+xgip6 mb6 m6 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
+xgfn6 mf6 mb6 vss vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xgfn0
+xgfp6 mf6 mb6 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xgfp0
+xgfm6 m6 l1b mf6 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xgfm0
+xgfq6 m6 l1 mf6 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xgfq0
+xqin6 q6 mb6 vss vss sg13_lv_nmos w=2.5u l=0.13u ; five times xqin0, drives the 50 fF blend latch of bit 6 as the decoder's gates drive 10 fF
+xqip6 q6 mb6 vdd vdd sg13_lv_pmos w=3.75u l=0.13u ng=2 ; wp = 1.5 wn
+xqnn6 qn6 q6 vss vss sg13_lv_nmos w=1u l=0.13u ; twice xqnn0, 10 um of decoder gates
+xqnp6 qn6 q6 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
+
+* gray to binary
+* d6 is q6 and each lower bit the xor of the Gray bits above it, in three levels: d5, e43, e21; then d4, d3 and
+* e210; then d2, d1, d0; each xor is a static aoi22 on true and complement inputs, settled within about 300 ps at
+* ss, against the 800 ps from the slave's opening to the blend latches'
+xx65n1 d5 q6 x65_n1 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; stacks at four times a minimum inverter, to write the 25 fF of c5 as fast as q6 writes c6
+xx65n2 x65_n1 q5 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; stacked with xx65n1
+xx65n3 d5 qn6 x65_n2 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; the pair of complements, as xx65n1
+xx65n4 x65_n2 qn5 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; stacked with xx65n3
+xx65p1 x65_p q6 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; wp = 1.5 wn, one of each pair in series
+xx65p2 x65_p q5 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; parallel with xx65p1
+xx65p3 d5 qn6 x65_p vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; parallel with xx65p4
+xx65p4 d5 qn5 x65_p vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; in series with xx65p1 and xx65p2
+xi65n d5n d5 vss vss sg13_lv_nmos w=0.5u l=0.13u ; complement for the next level
+xi65p d5n d5 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
+xx43n1 e43 q4 x43_n1 vss sg13_lv_nmos w=1u l=0.13u ; xor stack at twice a minimum inverter
+xx43n2 x43_n1 q3 vss vss sg13_lv_nmos w=1u l=0.13u ; stacked with xx43n1
+xx43n3 e43 qn4 x43_n2 vss sg13_lv_nmos w=1u l=0.13u ; the pair of complements, as xx43n1
+xx43n4 x43_n2 qn3 vss vss sg13_lv_nmos w=1u l=0.13u ; stacked with xx43n3
+xx43p1 x43_p q4 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn, one of each pair in series
+xx43p2 x43_p q3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; parallel with xx43p1
+xx43p3 e43 qn4 x43_p vdd sg13_lv_pmos w=1.5u l=0.13u ; parallel with xx43p4
+xx43p4 e43 qn3 x43_p vdd sg13_lv_pmos w=1.5u l=0.13u ; in series with xx43p1 and xx43p2
+xi43n e43n e43 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xi65n
+xi43p e43n e43 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
+xx21n1 e21 q2 x21_n1 vss sg13_lv_nmos w=1u l=0.13u ; matched to xx43n1
+xx21n2 x21_n1 q1 vss vss sg13_lv_nmos w=1u l=0.13u ; stacked with xx21n1
+xx21n3 e21 qn2 x21_n2 vss sg13_lv_nmos w=1u l=0.13u ; the pair of complements, as xx21n1
+xx21n4 x21_n2 qn1 vss vss sg13_lv_nmos w=1u l=0.13u ; stacked with xx21n3
+xx21p1 x21_p q2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn, one of each pair in series
+xx21p2 x21_p q1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; parallel with xx21p1
+xx21p3 e21 qn2 x21_p vdd sg13_lv_pmos w=1.5u l=0.13u ; parallel with xx21p4
+xx21p4 e21 qn1 x21_p vdd sg13_lv_pmos w=1.5u l=0.13u ; in series with xx21p1 and xx21p2
+xi21n e21n e21 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xi65n
+xi21p e21n e21 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
+xx4n1 d4 d5 x4_n1 vss sg13_lv_nmos w=2u l=0.13u ; twice xx43n1, so that d4 writes the 10 fF of c4 as fast as q6 writes c6
+xx4n2 x4_n1 q4 vss vss sg13_lv_nmos w=2u l=0.13u ; stacked with xx4n1
+xx4n3 d4 d5n x4_n2 vss sg13_lv_nmos w=2u l=0.13u ; the pair of complements, as xx4n1
+xx4n4 x4_n2 qn4 vss vss sg13_lv_nmos w=2u l=0.13u ; stacked with xx4n3
+xx4p1 x4_p d5 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; wp = 1.5 wn, one of each pair in series
+xx4p2 x4_p q4 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; parallel with xx4p1
+xx4p3 d4 d5n x4_p vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; parallel with xx4p4
+xx4p4 d4 qn4 x4_p vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; in series with xx4p1 and xx4p2
+xx3n1 d3 d5 x3_n1 vss sg13_lv_nmos w=1u l=0.13u ; matched to xx43n1
+xx3n2 x3_n1 e43 vss vss sg13_lv_nmos w=1u l=0.13u ; stacked with xx3n1
+xx3n3 d3 d5n x3_n2 vss sg13_lv_nmos w=1u l=0.13u ; the pair of complements, as xx3n1
+xx3n4 x3_n2 e43n vss vss sg13_lv_nmos w=1u l=0.13u ; stacked with xx3n3
+xx3p1 x3_p d5 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn, one of each pair in series
+xx3p2 x3_p e43 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; parallel with xx3p1
+xx3p3 d3 d5n x3_p vdd sg13_lv_pmos w=1.5u l=0.13u ; parallel with xx3p4
+xx3p4 d3 e43n x3_p vdd sg13_lv_pmos w=1.5u l=0.13u ; in series with xx3p1 and xx3p2
+xi3n d3n d3 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xi65n
+xi3p d3n d3 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
+xx210n1 e210 e21 x210_n1 vss sg13_lv_nmos w=1u l=0.13u ; matched to xx43n1
+xx210n2 x210_n1 q0 vss vss sg13_lv_nmos w=1u l=0.13u ; stacked with xx210n1
+xx210n3 e210 e21n x210_n2 vss sg13_lv_nmos w=1u l=0.13u ; the pair of complements, as xx210n1
+xx210n4 x210_n2 qn0 vss vss sg13_lv_nmos w=1u l=0.13u ; stacked with xx210n3
+xx210p1 x210_p e21 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn, one of each pair in series
+xx210p2 x210_p q0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; parallel with xx210p1
+xx210p3 e210 e21n x210_p vdd sg13_lv_pmos w=1.5u l=0.13u ; parallel with xx210p4
+xx210p4 e210 qn0 x210_p vdd sg13_lv_pmos w=1.5u l=0.13u ; in series with xx210p1 and xx210p2
+xi210n e210n e210 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xi65n
+xi210p e210n e210 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
+xx2n1 d2 d3 x2_n1 vss sg13_lv_nmos w=2u l=0.13u ; matched to xx4n1
+xx2n2 x2_n1 q2 vss vss sg13_lv_nmos w=2u l=0.13u ; stacked with xx2n1
+xx2n3 d2 d3n x2_n2 vss sg13_lv_nmos w=2u l=0.13u ; the pair of complements, as xx2n1
+xx2n4 x2_n2 qn2 vss vss sg13_lv_nmos w=2u l=0.13u ; stacked with xx2n3
+xx2p1 x2_p d3 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; wp = 1.5 wn, one of each pair in series
+xx2p2 x2_p q2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; parallel with xx2p1
+xx2p3 d2 d3n x2_p vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; parallel with xx2p4
+xx2p4 d2 qn2 x2_p vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; in series with xx2p1 and xx2p2
+xx1n1 d1 d3 x1_n1 vss sg13_lv_nmos w=2u l=0.13u ; matched to xx4n1
+xx1n2 x1_n1 e21 vss vss sg13_lv_nmos w=2u l=0.13u ; stacked with xx1n1
+xx1n3 d1 d3n x1_n2 vss sg13_lv_nmos w=2u l=0.13u ; the pair of complements, as xx1n1
+xx1n4 x1_n2 e21n vss vss sg13_lv_nmos w=2u l=0.13u ; stacked with xx1n3
+xx1p1 x1_p d3 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; wp = 1.5 wn, one of each pair in series
+xx1p2 x1_p e21 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; parallel with xx1p1
+xx1p3 d1 d3n x1_p vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; parallel with xx1p4
+xx1p4 d1 e21n x1_p vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; in series with xx1p1 and xx1p2
+xx0n1 d0 d3 x0_n1 vss sg13_lv_nmos w=2u l=0.13u ; matched to xx4n1
+xx0n2 x0_n1 e210 vss vss sg13_lv_nmos w=2u l=0.13u ; stacked with xx0n1
+xx0n3 d0 d3n x0_n2 vss sg13_lv_nmos w=2u l=0.13u ; the pair of complements, as xx0n1
+xx0n4 x0_n2 e210n vss vss sg13_lv_nmos w=2u l=0.13u ; stacked with xx0n3
+xx0p1 x0_p d3 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; wp = 1.5 wn, one of each pair in series
+xx0p2 x0_p e210 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; parallel with xx0p1
+xx0p3 d0 d3n x0_p vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; parallel with xx0p4
+xx0p4 d0 e210n x0_p vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; in series with xx0p1 and xx0p2
 .ends pi

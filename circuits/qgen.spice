@@ -60,10 +60,10 @@ xp24 ph360 g4 vdd vdd sg13_lv_pmos w=2u l=0.13u ; matched to xp21
 xn24 ph360 g4 vss vss sg13_lv_nmos w=1.35u l=0.13u ; matched to xn21
 
 * dummy phase load
-* a phase's 40 fF as part cap_cmim and part gate, because either alone moves the fourth stage by 4 to 13 ps at ss and ff
-xcdum ph360 vss cap_cmim w=3.2u l=3.2u ; 16 fF
-xndum vss ph360 vss vss sg13_lv_nmos w=1.2u l=1u ; about 12 fF of gate, with xpdum and xcdum a phase's 40 fF, while the detector input stands in for a next stage
-xpdum vdd ph360 vdd vdd sg13_lv_pmos w=1.2u l=1u ; matched to xndum
+* both gates are held in depletion by a channel on the far rail, which keeps the load within 4% of 40 fF at every
+* corner, whereas cap_cmim follows the passive corner and an inverted gate its threshold
+xndum vdd ph360 vdd vss sg13_lv_nmos w=4u l=3.1u ; 21 fF rising and 18 fF falling, with xpdum a phase's 40 fF, while the detector input stands in for a next stage
+xpdum vss ph360 vss vdd sg13_lv_pmos w=3u l=3.2u ; 19 fF rising and 22 fF falling, evens out the edges of xndum
 
 * enable and preset
 xnen enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ; delay tt inv wn=0.5 (71 ps), drives switch gates only

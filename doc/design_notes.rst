@@ -599,6 +599,12 @@ Slow lock at ss
    Long-channel pump references gave ss a ninth of ff's loop gain and 60 ns to lock. A short-channel reference,
    whose current rises faster with the control, locks ss in 24 ns.
 
+Fourth spacing off at ss with bcs passives
+   At ss devices with bcs passives (1.14 V, 125 C) ph270 led the next ph0 by 388 to 390 ps, a spacing error of
+   10.2 to 11.8 ps. The dummy load on ph360 mixed cap_cmim, which follows the passive corner, with inverted
+   gates, which follow the threshold, and the two cancelled only at the locked corners. The dummy is now a pair
+   of gates held in depletion, within 4% of 40 fF at every corner and crossing.
+
 Operating point at ss, 1.14 V, -40 C
    The operating point failed on the detector's stacked nodes, which float while the clock is static. The
    qgen and pi benches set ``rshunt``, as the lane bench already did.
@@ -626,11 +632,38 @@ Set/reset latches stuck at ss and 55%
    All phases sit high at the operating point, and at ss qgen's phases are only about 42% high, too short an
    overlap for 1 um stacks. The stacks are 2 um and the latch pmos 0.3 um.
 
-Open: mixed code at the strobe
-   At ss a code change within about 50 ps of the strobe's closing edge is held mixed for one period, because
-   a rising bit written through the latch gate's nmos alone stays below threshold; the dcc then rings for
-   several codes. The pi rows at ss are in ``signoff/pending``; the code needs a second latch stage that takes
-   it away from the strobe.
+Mixed code at the strobe
+   At ss a binary code that changed within about 50 ps of the strobe's closing edge was held mixed for a
+   period, and at ss devices with 1.14 V the strobe's pulse, a race of a weak pull-down against a nand,
+   stopped altogether. The pins now take Gray code into capture latches that close after sq falls, a decoder
+   turns it into binary, and the blend latches load it half a period later, on clocks from one inverter chain.
+
+Node names of the core reused
+   The first capture latches and delay chain were named g0 and s1 to s5, which are the core's shaped phase 0
+   and DAC nodes, and the output stood still. The new nodes are m, mb, k and l.
+
+Clocked-inverter latches at the operating point
+   With stacked clocked-inverter feedback the operating point failed at ss devices, 1.14 V and -40 C, where
+   gmin and source stepping both stalled. Each latch now feeds back through an inverter and a transmission
+   gate, and source stepping completes there as before.
+
+Resistor-loaded sense with unequal halves
+   The resistor-loaded sense tripped off centre, so sq was high for 1050 ps and low for 550 ps at tt and gave a
+   200 ps runt at ss. A current-mode converter, as in the dcc, now makes z, and sq is high for half a period.
+
+Interlocked strobe clocks too slow
+   Strobe clocks from a cross-coupled nor pair took six gates from sq, so the blend loaded 650 ps after the
+   output's rising crossing at tt and after its falling crossing at ss. The clocks now come from one inverter
+   chain, and the blend latches open one gate after zb falls.
+
+Keepers against gate drivers
+   Code 64 loaded as code 0 at tt, because the keeper of c6 was as strong as the inverter that drives it
+   through the latch gate. The blend latches now hold their level on their own capacitance between loads.
+
+Carries that moved for several codes
+   At ss the step after a carry read 16 to 25 ps with up to 3.2% duty error, because the blend bits landed
+   up to 55 ps apart and the sweep held each code for three periods. The decoder's last gates are sized for
+   their loads, the bits land within 15 ps, and the sweep holds each code for four periods.
 
 Lane with the interpolators
 ---------------------------

@@ -211,24 +211,42 @@ def test_codes_and_enables_of_the_lane_follow_the_supply_of_the_point():
               if line.startswith(("vctle", "vtap", "vthr", "vtr", "vpid", "vpie"))]
     assert len(levels) == 4 + 6 + 5 + 5 + 6 * 7 + 2 * 7 and set(levels) == {0.0, 1.14}
     pid = {line.split()[0]: float(line.split()[-1]) for line in text.splitlines() if line.startswith("vpid")}
-    assert sum(1 << bit for bit in range(7) if pid[f"vpid{bit}"] > 0) == 77
+    assert sum(1 << bit for bit in range(7) if pid[f"vpid{bit}"] > 0) == lane.stimulus.gray(77)
     for source in ("ven en", "vrstb rstb"):
         line = next(line for line in text.splitlines() if line.startswith(source))
         assert line.endswith(" 1.14)")
 
 
-def test_code_steps_move_the_data_code_one_step_every_four_words():
-    steps = lane.code_steps(5, 51e-9, 300e-9)
-    times = [time for time, _ in steps]
-    assert np.allclose(np.diff(times), 4 * 16 * UI)
-    assert [code for _, code in steps][:4] == [3, 4, 5, 6]
-    assert lane.code_steps(1, 0.0, 200e-9)[0][1] == 127
+def test_the_nearest_carry_and_the_side_reached_first():
+    assert lane.nearest_carry(56) == (63, 63)
+    assert lane.nearest_carry(70) == (63, 64)
+    assert lane.nearest_carry(3) == (127, 0)
+    assert lane.nearest_carry(120) == (127, 127)
+
+
+def test_carry_steps_walk_to_the_carry_and_cross_it_every_word():
+    steps = lane.carry_steps(PLACEMENT, 30e-9, 400e-9, 400e-12)
+    codes = [code for _, code in steps]
+    assert codes[0] == 77
+    assert codes[1:6] == [76, 75, 74, 73, 72]
+    assert set(codes[codes.index(64):]) == {63, 64}
+    assert all(after != before for before, after in zip(codes, codes[1:]))
+    times = np.array([time for time, _ in steps[1:]])
+    assert np.all(np.diff(times) > 0.9 * 16 * UI) and np.all(np.diff(times) < 1.1 * 16 * UI)
+
+    # each change comes the delay (and its offset) after a clk rise on the line through the placed code
+    for index, ((time, _), (_, before)) in enumerate(zip(steps[1:], steps)):
+        rise = lane.TX_START + PLACEMENT.sample_phase + 12.5e-12 * (before - 77)
+        delay = (time - rise) % 1.6e-9
+        expected = 400e-12 + lane.CARRY_DELAY_OFFSETS[index % len(lane.CARRY_DELAY_OFFSETS)]
+        assert delay == pytest.approx(expected, abs=1e-15)
 
 
 def test_a_stepped_code_reaches_its_bits_at_each_step():
     steps = [(0.0, 5), (50e-9, 6), (100e-9, 127)]
     text = lane.stimulus.stepped_code("pi_data", steps, 1.2)
-    for bit, levels in ((0, (1, 0, 1)), (1, (0, 1, 1)), (6, (0, 0, 1))):
+    # Gray code: 5 is 0000111, 6 is 0000101 and 127 is 1000000
+    for bit, levels in ((0, (1, 1, 0)), (1, (1, 0, 0)), (6, (0, 0, 1))):
         block = text.split(f"vpid{bit} pid{bit} 0 pwl(")[1].split(")")[0]
         values = np.array([float(word) for word in block.replace("+", " ").split()]).reshape(-1, 2)
         found = np.interp([25e-9, 75e-9, 150e-9], values[:, 0], values[:, 1])

@@ -206,9 +206,12 @@ def test_stimulus_holds_the_first_code_and_steps_the_rest():
     assert "ven en 0 pwl(0 0 5e-09 0" in text
     assert "vendcc en_dcc 0 pwl(0 0 3.5e-08 0" in text
 
-    # 62 to 65 moves every bit, and pi6 only at the change to 64
-    for bit in range(7):
+    # in Gray code 62 to 65 moves pi0 twice and pi6 once, at the change to 64, and holds the rest
+    for bit in (0, 6):
         assert f"vpi{bit} pi{bit} 0 pwl(" in text
+    assert "vpi5 pi5 0 1.2\n" in text
+    for bit in (1, 2, 3, 4):
+        assert f"vpi{bit} pi{bit} 0 0\n" in text
     change = pi_sweep.code_ends(4)[1]
     pi6 = text.split("vpi6 pi6 0 pwl(")[1].split(")")[0].replace("+", " ").split()
     expected = [0.0, 0.0, change, 0.0, change + pi_sweep.CODE_EDGE, 1.2]
@@ -219,6 +222,14 @@ def test_stimulus_keeps_a_bit_that_never_changes_static():
     text = pi_sweep.stimulus(1.14, 0.55, [0, 1, 2, 3])
     assert "vpi6 pi6 0 0\n" in text
     assert "vpi2 pi2 0 0\n" in text
+
+
+def test_neighbouring_codes_differ_in_one_pin():
+    text = pi_sweep.stimulus(1.2, 0.45, pi_sweep.successive(0, pi_sweep.CODES))
+    changes = [len(line.split("pwl(")[1].split()) for line in text.replace("\n+", " ").splitlines()
+               if line.startswith("vpi") and "pwl(" in line]
+    # each change of a pin adds two points to its source, and the 127 changes are shared out one pin at a time
+    assert sum((count - 2) // 4 for count in changes) == pi_sweep.CODES - 1
 
 
 def test_code_changes_are_not_aligned_to_the_bench_clock():
@@ -242,4 +253,4 @@ def test_a_run_of_successive_codes_wraps_from_127_to_0_and_may_hold_one_code():
     stop = pi_sweep.code_ends(1)[-1] + pi_sweep.MARGIN + 0.1e-9
     assert f".tran 5p {stop:g} 0 1.5e-11" in single
     levels = {line.split()[0]: float(line.split()[-1]) for line in single.splitlines() if line.startswith("vpi")}
-    assert sum(1 << bit for bit in range(7) if levels[f"vpi{bit}"] > 0) == 77
+    assert sum(1 << bit for bit in range(7) if levels[f"vpi{bit}"] > 0) == 77 ^ (77 >> 1)
