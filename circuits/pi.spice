@@ -104,40 +104,68 @@ xwl4 lead cb4 s4 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to xwt4
 
 * blend latches
 * each bit takes the decoder's output for five gates after zb falls, half a period after the capture, when the
-* decoder has long settled; the latch gates and storage nodes are scaled alike, and each node holds its level on
-* its own capacitance until the next load a period later
+* decoder has long settled; the latch gates and storage nodes are scaled alike, and a weak inverter and a
+* transmission gate that closes only while the latch is shut hold the level and restore one that a load cut short
 xln0 c0 l3 d0 vss sg13_lv_nmos w=1u l=0.13u ; write time near 20 ps on 10 fF
 xlp0 c0 l3b d0 vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
 xin0 cb0 c0 vss vss sg13_lv_nmos w=0.6u l=0.13u ; drives the two switch gates of bit 0
 xip0 cb0 c0 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; wp = 1.5 wn
+xkp0 cf0 cb0 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; weak inverter from cb0, restores a level that a load cut short
+xkn0 cf0 cb0 vss vss sg13_lv_nmos w=0.3u l=0.5u ; as xkp0
+xfn0 c0 l3b cf0 vss sg13_lv_nmos w=0.3u l=0.13u ; feedback gate, on while l3b is high
+xfp0 c0 l3 cf0 vdd sg13_lv_pmos w=0.45u l=0.13u ; on while l3 is low
 xcs0 c0 vss cap_cmim w=2.2u l=2.2u ; 7 fF, brings c0 to the 10 fF of c4, so every latch has the same time constant
 xln1 c1 l3 d1 vss sg13_lv_nmos w=1u l=0.13u ; matched to xln0
 xlp1 c1 l3b d1 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xlp0
 xin1 cb1 c1 vss vss sg13_lv_nmos w=0.6u l=0.13u ; matched to xin0
 xip1 cb1 c1 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; matched to xip0
+xkp1 cf1 cb1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; matched to xkp0
+xkn1 cf1 cb1 vss vss sg13_lv_nmos w=0.3u l=0.5u ; as xkp1
+xfn1 c1 l3b cf1 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xfn0
+xfp1 c1 l3 cf1 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xfp0
 xcs1 c1 vss cap_cmim w=2.2u l=2.2u ; as xcs0, less the larger switch gate
 xln2 c2 l3 d2 vss sg13_lv_nmos w=1u l=0.13u ; matched to xln0
 xlp2 c2 l3b d2 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xlp0
 xin2 cb2 c2 vss vss sg13_lv_nmos w=0.6u l=0.13u ; matched to xin0
 xip2 cb2 c2 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; matched to xip0
+xkp2 cf2 cb2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; matched to xkp0
+xkn2 cf2 cb2 vss vss sg13_lv_nmos w=0.3u l=0.5u ; as xkp2
+xfn2 c2 l3b cf2 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xfn0
+xfp2 c2 l3 cf2 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xfp0
 xcs2 c2 vss cap_cmim w=2.1u l=2.1u ; as xcs0, less the larger switch gate
 xln3 c3 l3 d3 vss sg13_lv_nmos w=1u l=0.13u ; matched to xln0
 xlp3 c3 l3b d3 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xlp0
 xin3 cb3 c3 vss vss sg13_lv_nmos w=0.6u l=0.13u ; matched to xin0
 xip3 cb3 c3 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; matched to xip0
+xkp3 cf3 cb3 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; matched to xkp0
+xkn3 cf3 cb3 vss vss sg13_lv_nmos w=0.3u l=0.5u ; as xkp3
+xfn3 c3 l3b cf3 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xfn0
+xfp3 c3 l3 cf3 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xfp0
 xcs3 c3 vss cap_cmim w=1.8u l=1.8u ; as xcs0, less the larger switch gate
 xln4 c4 l3 d4 vss sg13_lv_nmos w=1u l=0.13u ; matched to xln0
 xlp4 c4 l3b d4 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xlp0
 xin4 cb4 c4 vss vss sg13_lv_nmos w=1u l=0.13u ; as xin0, with the larger switch gate
 xip4 cb4 c4 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
-xln5 c5 l3 d5 vss sg13_lv_nmos w=2u l=0.13u ; write time near 20 ps on the 25 fF of two tree gates
-xlp5 c5 l3b d5 vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; wp = 1.5 wn
-xin5 cb5 c5 vss vss sg13_lv_nmos w=1.5u l=0.13u ; drives two tree gates as c5 does
-xip5 cb5 c5 vdd vdd sg13_lv_pmos w=2.25u l=0.13u ; wp = 1.5 wn
+xkp4 cf4 cb4 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; matched to xkp0
+xkn4 cf4 cb4 vss vss sg13_lv_nmos w=0.3u l=0.5u ; as xkp4
+xfn4 c4 l3b cf4 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xfn0
+xfp4 c4 l3 cf4 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xfp0
+xln5 c5 l3 d5 vss sg13_lv_nmos w=1.5u l=0.13u ; writes the 25 fF of two tree gates, sized so that c5 lands with c6
+xlp5 c5 l3b d5 vdd sg13_lv_pmos w=2.25u l=0.13u ; wp = 1.5 wn
+xin5 cb5 c5 vss vss sg13_lv_nmos w=1u l=0.13u ; drives two tree gates, sized so that cb5 lands with cb6
+xip5 cb5 c5 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
+xkp5 cf5 cb5 vdd vdd sg13_lv_pmos w=0.6u l=0.5u ; twice xkp0 for the tree gates
+xkn5 cf5 cb5 vss vss sg13_lv_nmos w=0.6u l=0.5u ; as xkp5
+xfn5 c5 l3b cf5 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xfn0
+xfp5 c5 l3 cf5 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xfp0
 xln6 c6 l3 q6 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; write time near 20 ps on the 50 fF of four tree gates
 xlp6 c6 l3b q6 vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; wp = 1.5 wn
-xin6 cb6 c6 vss vss sg13_lv_nmos w=3u l=0.13u ng=2 ; drives four tree gates as c6 does
-xip6 cb6 c6 vdd vdd sg13_lv_pmos w=4.5u l=0.13u ng=3 ; wp = 1.5 wn
+xin6 cb6 c6 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; drives four tree gates, sized so that cb6 lands with cb5
+xip6 cb6 c6 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; wp = 1.5 wn
+xkp6 cf6 cb6 vdd vdd sg13_lv_pmos w=1.2u l=0.5u ; twice xkp5
+xkn6 cf6 cb6 vss vss sg13_lv_nmos w=1.2u l=0.5u ; as xkp6
+xfn6 c6 l3b cf6 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xfn0
+xfp6 c6 l3 cf6 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xfp0
 
 * output sense
 * a current-mode converter, as the dcc's, turns the output into z, high while outp is above outn, with its
@@ -201,86 +229,86 @@ xpl1 l1 l1b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
 * loop closes within two gates, and q and qn drive the decoder, q6 the blend latch as well
 xgn0 m0 l1 pi0 vss sg13_lv_nmos w=0.5u l=0.13u ; small, the pin sees no more than a gate
 xgp0 m0 l1b pi0 vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
-xgin0 mb0 m0 vss vss sg13_lv_nmos w=0.5u l=0.13u ; delay tt inv wn=0.5 (71 ps), only the loop and xqin0, so the loop closes fast
-xgip0 mb0 m0 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
-xgfn0 mf0 mb0 vss vss sg13_lv_nmos w=0.3u l=0.13u ; feedback inverter, minimum, only holds m0
-xgfp0 mf0 mb0 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; wp = 1.5 wn
-xgfm0 m0 l1b mf0 vss sg13_lv_nmos w=0.3u l=0.13u ; feedback gate, on while l1b is high
-xgfq0 m0 l1 mf0 vdd sg13_lv_pmos w=0.45u l=0.13u ; on while l1 is low
+xgin0 mb0 m0 vss vss sg13_lv_nmos w=1u l=0.13u ; delay tt inv wn=1 (70 ps), only the loop and xqin0, so the loop closes fast
+xgip0 mb0 m0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
+xgfn0 mf0 mb0 vss vss sg13_lv_nmos w=1u l=0.13u ; feedback inverter at twice the pin's gate, so a level caught part-way regenerates within about 20 ps
+xgfp0 mf0 mb0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
+xgfm0 m0 l1b mf0 vss sg13_lv_nmos w=1u l=0.13u ; feedback gate, on while l1b is high
+xgfq0 m0 l1 mf0 vdd sg13_lv_pmos w=1.5u l=0.13u ; on while l1 is low
 xqin0 q0 mb0 vss vss sg13_lv_nmos w=0.5u l=0.13u ; delay tt inv wn=0.5 (71 ps), the true Gray bit into the decoder
 xqip0 q0 mb0 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
 xqnn0 qn0 q0 vss vss sg13_lv_nmos w=0.5u l=0.13u ; delay tt inv wn=0.5 (71 ps), its complement
 xqnp0 qn0 q0 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
 xgn1 m1 l1 pi1 vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xgn0
 xgp1 m1 l1b pi1 vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xgp0
-xgin1 mb1 m1 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xgin0
-xgip1 mb1 m1 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xgip0
-xgfn1 mf1 mb1 vss vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xgfn0
-xgfp1 mf1 mb1 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xgfp0
-xgfm1 m1 l1b mf1 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xgfm0
-xgfq1 m1 l1 mf1 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xgfq0
+xgin1 mb1 m1 vss vss sg13_lv_nmos w=1u l=0.13u ; matched to xgin0
+xgip1 mb1 m1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xgip0
+xgfn1 mf1 mb1 vss vss sg13_lv_nmos w=1u l=0.13u ; matched to xgfn0
+xgfp1 mf1 mb1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xgfp0
+xgfm1 m1 l1b mf1 vss sg13_lv_nmos w=1u l=0.13u ; matched to xgfm0
+xgfq1 m1 l1 mf1 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xgfq0
 xqin1 q1 mb1 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xqin0
 xqip1 q1 mb1 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
 xqnn1 qn1 q1 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xqnn0
 xqnp1 qn1 q1 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
 xgn2 m2 l1 pi2 vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xgn0
 xgp2 m2 l1b pi2 vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xgp0
-xgin2 mb2 m2 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xgin0
-xgip2 mb2 m2 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xgip0
-xgfn2 mf2 mb2 vss vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xgfn0
-xgfp2 mf2 mb2 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xgfp0
-xgfm2 m2 l1b mf2 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xgfm0
-xgfq2 m2 l1 mf2 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xgfq0
+xgin2 mb2 m2 vss vss sg13_lv_nmos w=1u l=0.13u ; matched to xgin0
+xgip2 mb2 m2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xgip0
+xgfn2 mf2 mb2 vss vss sg13_lv_nmos w=1u l=0.13u ; matched to xgfn0
+xgfp2 mf2 mb2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xgfp0
+xgfm2 m2 l1b mf2 vss sg13_lv_nmos w=1u l=0.13u ; matched to xgfm0
+xgfq2 m2 l1 mf2 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xgfq0
 xqin2 q2 mb2 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xqin0
 xqip2 q2 mb2 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
 xqnn2 qn2 q2 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xqnn0
 xqnp2 qn2 q2 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
 xgn3 m3 l1 pi3 vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xgn0
 xgp3 m3 l1b pi3 vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xgp0
-xgin3 mb3 m3 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xgin0
-xgip3 mb3 m3 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xgip0
-xgfn3 mf3 mb3 vss vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xgfn0
-xgfp3 mf3 mb3 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xgfp0
-xgfm3 m3 l1b mf3 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xgfm0
-xgfq3 m3 l1 mf3 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xgfq0
+xgin3 mb3 m3 vss vss sg13_lv_nmos w=1u l=0.13u ; matched to xgin0
+xgip3 mb3 m3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xgip0
+xgfn3 mf3 mb3 vss vss sg13_lv_nmos w=1u l=0.13u ; matched to xgfn0
+xgfp3 mf3 mb3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xgfp0
+xgfm3 m3 l1b mf3 vss sg13_lv_nmos w=1u l=0.13u ; matched to xgfm0
+xgfq3 m3 l1 mf3 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xgfq0
 xqin3 q3 mb3 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xqin0
 xqip3 q3 mb3 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
 xqnn3 qn3 q3 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xqnn0
 xqnp3 qn3 q3 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
 xgn4 m4 l1 pi4 vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xgn0
 xgp4 m4 l1b pi4 vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xgp0
-xgin4 mb4 m4 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xgin0
-xgip4 mb4 m4 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xgip0
-xgfn4 mf4 mb4 vss vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xgfn0
-xgfp4 mf4 mb4 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xgfp0
-xgfm4 m4 l1b mf4 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xgfm0
-xgfq4 m4 l1 mf4 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xgfq0
+xgin4 mb4 m4 vss vss sg13_lv_nmos w=1u l=0.13u ; matched to xgin0
+xgip4 mb4 m4 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xgip0
+xgfn4 mf4 mb4 vss vss sg13_lv_nmos w=1u l=0.13u ; matched to xgfn0
+xgfp4 mf4 mb4 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xgfp0
+xgfm4 m4 l1b mf4 vss sg13_lv_nmos w=1u l=0.13u ; matched to xgfm0
+xgfq4 m4 l1 mf4 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xgfq0
 xqin4 q4 mb4 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xqin0
 xqip4 q4 mb4 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
 xqnn4 qn4 q4 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xqnn0
 xqnp4 qn4 q4 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
 xgn5 m5 l1 pi5 vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xgn0
 xgp5 m5 l1b pi5 vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xgp0
-xgin5 mb5 m5 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xgin0
-xgip5 mb5 m5 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xgip0
-xgfn5 mf5 mb5 vss vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xgfn0
-xgfp5 mf5 mb5 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xgfp0
-xgfm5 m5 l1b mf5 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xgfm0
-xgfq5 m5 l1 mf5 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xgfq0
+xgin5 mb5 m5 vss vss sg13_lv_nmos w=1u l=0.13u ; matched to xgin0
+xgip5 mb5 m5 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xgip0
+xgfn5 mf5 mb5 vss vss sg13_lv_nmos w=1u l=0.13u ; matched to xgfn0
+xgfp5 mf5 mb5 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xgfp0
+xgfm5 m5 l1b mf5 vss sg13_lv_nmos w=1u l=0.13u ; matched to xgfm0
+xgfq5 m5 l1 mf5 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xgfq0
 xqin5 q5 mb5 vss vss sg13_lv_nmos w=1u l=0.13u ; twice xqin0, 10 um of decoder gates
 xqip5 q5 mb5 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
 xqnn5 qn5 q5 vss vss sg13_lv_nmos w=1u l=0.13u ; twice xqnn0, 10 um of decoder gates
 xqnp5 qn5 q5 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
 xgn6 m6 l1 pi6 vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xgn0
 xgp6 m6 l1b pi6 vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xgp0
-xgin6 mb6 m6 vss vss sg13_lv_nmos w=1u l=0.13u ; twice xgin0, into the gates of q6
-xgip6 mb6 m6 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
-xgfn6 mf6 mb6 vss vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xgfn0
-xgfp6 mf6 mb6 vdd vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xgfp0
-xgfm6 m6 l1b mf6 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xgfm0
-xgfq6 m6 l1 mf6 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xgfq0
-xqin6 q6 mb6 vss vss sg13_lv_nmos w=2.5u l=0.13u ; five times xqin0, drives the 50 fF blend latch of bit 6 as the decoder's gates drive 10 fF
-xqip6 q6 mb6 vdd vdd sg13_lv_pmos w=3.75u l=0.13u ng=2 ; wp = 1.5 wn
+xgin6 mb6 m6 vss vss sg13_lv_nmos w=2u l=0.13u ; twice xgin0, into the gates of q6
+xgip6 mb6 m6 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; wp = 1.5 wn
+xgfn6 mf6 mb6 vss vss sg13_lv_nmos w=1u l=0.13u ; matched to xgfn0
+xgfp6 mf6 mb6 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xgfp0
+xgfm6 m6 l1b mf6 vss sg13_lv_nmos w=1u l=0.13u ; matched to xgfm0
+xgfq6 m6 l1 mf6 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xgfq0
+xqin6 q6 mb6 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; drives the 50 fF blend latch of bit 6, so that the quadrant bits land together
+xqip6 q6 mb6 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; wp = 1.5 wn
 xqnn6 qn6 q6 vss vss sg13_lv_nmos w=1u l=0.13u ; twice xqnn0, 10 um of decoder gates
 xqnp6 qn6 q6 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
 
@@ -288,14 +316,14 @@ xqnp6 qn6 q6 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
 * d6 is q6 and each lower bit the xor of the Gray bits above it, in three levels: d5, e43, e21; then d4, d3 and
 * e210; then d2, d1, d0; each xor is a static aoi22 on true and complement inputs, settled within about 300 ps at
 * ss, against the 800 ps from the slave's opening to the blend latches'
-xx65n1 d5 q6 x65_n1 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; stacks at four times a minimum inverter, to write the 25 fF of c5 as fast as q6 writes c6
-xx65n2 x65_n1 q5 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; stacked with xx65n1
-xx65n3 d5 qn6 x65_n2 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; the pair of complements, as xx65n1
-xx65n4 x65_n2 qn5 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; stacked with xx65n3
-xx65p1 x65_p q6 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; wp = 1.5 wn, one of each pair in series
-xx65p2 x65_p q5 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; parallel with xx65p1
-xx65p3 d5 qn6 x65_p vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; parallel with xx65p4
-xx65p4 d5 qn5 x65_p vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; in series with xx65p1 and xx65p2
+xx65n1 d5 q6 x65_n1 vss sg13_lv_nmos w=2u l=0.13u ; stacks at twice a minimum inverter, so that c5 lands with c6, which q6 writes
+xx65n2 x65_n1 q5 vss vss sg13_lv_nmos w=2u l=0.13u ; stacked with xx65n1
+xx65n3 d5 qn6 x65_n2 vss sg13_lv_nmos w=2u l=0.13u ; the pair of complements, as xx65n1
+xx65n4 x65_n2 qn5 vss vss sg13_lv_nmos w=2u l=0.13u ; stacked with xx65n3
+xx65p1 x65_p q6 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; wp = 1.5 wn, one of each pair in series
+xx65p2 x65_p q5 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; parallel with xx65p1
+xx65p3 d5 qn6 x65_p vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; parallel with xx65p4
+xx65p4 d5 qn5 x65_p vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; in series with xx65p1 and xx65p2
 xi65n d5n d5 vss vss sg13_lv_nmos w=0.5u l=0.13u ; complement for the next level
 xi65p d5n d5 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
 xx43n1 e43 q4 x43_n1 vss sg13_lv_nmos w=1u l=0.13u ; xor stack at twice a minimum inverter
