@@ -172,7 +172,7 @@ xfp6 c6 l3 cf6 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xfp0
 * crossing at the output's crossing at every corner, so that sq is high for half a period
 xsp da outp stail vss sg13_lv_nmos w=4u l=0.13u ng=2 ; gmid tt nmos l=0.13 gm/id=11.9 (id/w 12.2 uA/um) at the crossing
 xsn db outn stail vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to xsp, loads outn as xsp loads outp
-xst stail ibias vss vss sg13_lv_nmos w=12u l=0.5u ng=24 ; 24 units, 100 uA, so that z slews fast against its 12 fF
+xst stail ibias vss vss sg13_lv_nmos w=12u l=0.5u ng=24 ; 24 units, 100 uA, twice the old sense, so that z follows the output crossing closely
 xpda da da vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; gmid tt pmos l=0.13 gm/id=11 (id/w 8.3 uA/um) at the whole tail
 xpdb db db vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; matched to xpda
 xpmb mb db vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; 1:1 copy of xpdb
@@ -210,15 +210,15 @@ xnl3a l3 en nl3 vss sg13_lv_nmos w=2u l=0.13u ; oai21: l3 is high while zb and k
 xnl3b nl3 zb vss vss sg13_lv_nmos w=2u l=0.13u ; parallel with xnl3c, in series with xnl3a at twice the width
 xnl3c nl3 k4 vss vss sg13_lv_nmos w=2u l=0.13u ; matched to xnl3b
 xpl3a l3 en vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; en low holds the blend latches open
-xpl3b l3 zb pl3 vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; series pair at twice the width, into 6 um of blend latch nmos gates and xnl3
+xpl3b l3 zb pl3 vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; series pair at twice the width, into 14 um of blend latch nmos and feedback pmos gates and xnl3
 xpl3c pl3 k4 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; matched to xpl3b
-xnl3 l3b l3 vss vss sg13_lv_nmos w=2u l=0.13u ; delay tt inv wn=2 (64 ps), 9 um of blend latch pmos gates
+xnl3 l3b l3 vss vss sg13_lv_nmos w=2u l=0.13u ; delay tt inv wn=2 (64 ps), 18 um of blend latch pmos and feedback nmos gates
 xpl3 l3b l3 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; wp = 1.5 wn
 xnl1a l1b sq nl1 vss sg13_lv_nmos w=2u l=0.13u ; nand: l1b is low while sq and k8 are high
 xnl1b nl1 k8 vss vss sg13_lv_nmos w=2u l=0.13u ; stacked with xnl1a at twice the width
-xpl1a l1b sq vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; into 5 um of capture latch pmos and 2 um of feedback nmos gates and xnl1
+xpl1a l1b sq vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; into 5 um of capture latch pmos and 7 um of feedback nmos gates and xnl1
 xpl1b l1b k8 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xpl1a
-xnl1 l1 l1b vss vss sg13_lv_nmos w=1u l=0.13u ; delay tt inv wn=1 (70 ps), 3.5 um of capture latch nmos and 3 um of feedback pmos gates
+xnl1 l1 l1b vss vss sg13_lv_nmos w=1u l=0.13u ; delay tt inv wn=1 (70 ps), 3.5 um of capture latch nmos and 10.5 um of feedback pmos gates
 xpl1 l1 l1b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
 
 * code capture

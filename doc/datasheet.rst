@@ -116,8 +116,9 @@ Ports of rx_lane
      - threshold of both error slicers (+dlev), unsigned, 13 to 16 mV a code up to code 24
    * - pid6..pid0, pie6..pie0
      - in
-     - phase codes of the data and edge interpolators, 128 codes a period (12.5 ps a code), a higher code
-       later; bits 6..5 select the quadrant and bits 4..0 the blend
+     - phase codes of the data and edge interpolators in Gray code, 128 codes a period (12.5 ps a code), a
+       higher code later; a change must move one pin (one code step), and it reaches the slicer clock within
+       the latency given under Code changes
    * - trxe6..0, trxo6..0
      - in
      - offset trim of the even and odd edge slicers, coded as the other trims
@@ -194,9 +195,15 @@ designed on this netlist, outside CI).
 Each interpolator (pi) rebuilds two clocks of 50% duty from the phases' rising edges, filters them into slow
 ramps and blends two neighbouring phases in four nmos pairs on shared rppd loads. pi[6:5] selects the quadrant
 and pi[4:0] steers a current DAC of one fixed unit and five binary bits between the leading and the trailing
-pair, so 128 codes span one period and a higher code is later. The code passes through latches that a strobe,
-taken from the block's own output about 300 ps after its rising crossing, opens once a period; while en is low
-the latches are transparent, so the block starts from any state. A dcc after each interpolator makes the CMOS
+pair, so 128 codes span one period and a higher code is later. The code pins take Gray code, so neighbouring
+codes differ in one pin. A current-mode converter turns the block's own output into a CMOS strobe (sq), and one
+inverter chain from it clocks the code path. Capture latches with regenerative feedback take the pins and close
+two gates after sq falls, so a capture that meets a changing pin gives the old code or the new one. A decoder
+turns the captured Gray code into binary, and half a period later, for five gates after sq rises, the blend
+latches load it, 340 ps (ff) to 570 ps (ss) after the output's rising crossing and at least 200 ps before its
+falling crossing at every corner and crossing (development runs of the pi deck on this netlist). The capture
+latches open again only after the blend latches have closed, and no clock edge depends on a weak device. While
+en is low every latch is open, so the block starts from any state. A dcc after each interpolator makes the CMOS
 clocks: clk and clkb for the data and error slicers, demux and dividers, eclk and eclkb for the edge slicers.
 
 The edge code is the data code plus 32 (400 ps). The edge slicers are the slicer cell on the CTLE outputs with
@@ -206,8 +213,9 @@ leave in the data bits' order: in a capture, qxo0 qxe0 qxo1 qxe1 and so on, each
 bit of the same position (read off lane_long at tt of the CI run of d98e939, where this order and the data's
 latency agree with the sent bits at every pair of equal bits).
 
-The figures below come from the CI run of d98e939 (``.ci/run`` on a clean clone, 2026-12-21), nominal at every
-corner. qgen's bench starts from en with the bench clock at 45% and 55% duty:
+The figures below come from ``signoff sim signoff/abateslicer.toml qgen --corner tt,ss,ff --samples 0`` on
+885ce94 (2026-12-23, nominal; qgen is the same in 1f9b437). qgen's bench starts from en with the bench clock at
+45% and 55% duty:
 
 .. list-table::
    :header-rows: 1
@@ -218,47 +226,112 @@ corner. qgen's bench starts from en with the bench clock at 45% and 55% duty:
      - Largest spacing error, ps
      - Lock from en, ns
    * - tt, 45%
-     - 1593.4
-     - 398.1 / 398.4 / 398.8 / 404.6
-     - 4.60
+     - 1595.0
+     - 398.5 / 398.9 / 399.2 / 403.4
+     - 3.38
      - 13.1
    * - tt, 55%
-     - 1593.9
-     - 398.7 / 398.9 / 398.8 / 403.6
-     - 3.61
+     - 1595.4
+     - 399.1 / 399.3 / 399.2 / 402.4
+     - 2.40
      - 11.7
    * - ss, 45%
-     - 1604.7
-     - 402.3 / 400.9 / 401.1 / 395.8
-     - 4.22
+     - 1605.8
+     - 402.2 / 400.8 / 401.0 / 396.1
+     - 3.90
      - 24.4
    * - ss, 55%
-     - 1605.8
-     - 403.0 / 401.3 / 401.4 / 394.3
-     - 5.75
+     - 1607.0
+     - 402.9 / 401.2 / 401.3 / 394.6
+     - 5.39
      - 24.6
    * - ff, 45%
-     - 1604.9
-     - 399.0 / 401.2 / 402.1 / 397.7
-     - 2.29
+     - 1606.4
+     - 399.8 / 402.0 / 402.9 / 395.4
+     - 4.57
      - 8.3
    * - ff, 55%
-     - 1604.5
-     - 399.8 / 401.7 / 401.6 / 396.9
-     - 3.10
+     - 1606.1
+     - 400.6 / 402.4 / 402.4 / 394.6
+     - 5.41
+     - 11.6
+
+At the crossings of ``make crossed`` (``signoff sim signoff/crossed/abateslicer.toml qgen --corner
+ss_cold,ss_cold_1v26,ff_hot,ss_bcs,ff_wcs --samples 0`` on 885ce94, the target's command at every crossing)
+every spacing stays within 10 ps of a quarter period. Before the dummy load on ph360 became a pair of gates held
+in depletion, ss devices with bcs passives gave 10.2 ps at 45% and 11.8 ps at 55%, and the line did not stay
+within 10 ps before the run's end:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing, input duty
+     - Locked delay, ps
+     - Spacings, ps
+     - Largest spacing error, ps
+     - Lock from en, ns
+   * - ss, 1.14 V, -40 C, 45%
+     - 1592.1
+     - 401.4 / 397.9 / 397.7 / 403.0
+     - 3.02
+     - 22.9
+   * - ss, 1.14 V, -40 C, 55%
+     - 1592.0
+     - 401.5 / 397.7 / 397.9 / 402.9
+     - 2.88
+     - 21.4
+   * - ss, 1.26 V, -40 C, 45%
+     - 1596.7
+     - 401.4 / 399.6 / 399.4 / 399.6
+     - 1.41
+     - 13.2
+   * - ss, 1.26 V, -40 C, 55%
+     - 1596.0
+     - 401.3 / 399.5 / 399.4 / 399.8
+     - 1.27
+     - 13.4
+   * - ff, 1.14 V, 125 C, 45%
+     - 1597.2
+     - 396.2 / 398.5 / 399.7 / 405.7
+     - 5.65
+     - 13.1
+   * - ff, 1.14 V, 125 C, 55%
+     - 1597.3
+     - 397.3 / 399.3 / 399.2 / 404.2
+     - 4.22
      - 10.0
+   * - ss devices, bcs passives, 45%
+     - 1604.6
+     - 402.1 / 400.4 / 400.6 / 397.0
+     - 3.01
+     - 19.6
+   * - ss devices, bcs passives, 55%
+     - 1605.7
+     - 402.8 / 400.8 / 400.9 / 395.5
+     - 4.49
+     - 18.2
+   * - ff devices, wcs passives, 45%
+     - 1606.1
+     - 399.7 / 401.9 / 402.7 / 395.7
+     - 4.34
+     - 9.9
+   * - ff devices, wcs passives, 55%
+     - 1605.5
+     - 400.4 / 402.3 / 402.3 / 395.0
+     - 4.96
+     - 14.8
 
 The interpolator sweep runs the bench clock through qgen, one interpolator and a dcc with 100 fF on each
 slicer clock (estimated, as in the dcc bench) and the other interpolator's input capacitance on the phases.
 qgen and the interpolator start at en and the dcc's loop 30 ns later, once qgen has locked, so the first code
 is settled within 0.2 ps after 75.2 ns at every corner (with the dcc started at en as well it still rang after
-95 ns at ss). Every other code is held for three periods, and the phase of clk's last rise and the duty error
-of the period that ends there are read, at a 15 ps largest step (against 10 ps it moved no step or integral
+95 ns at ss). Every other code is held for four periods, because a change reaches clk up to 2.7 periods after
+it leaves the pins (Code changes), and the phase of clk's last rise and the duty error of the period that ends there are read, at a 15 ps largest step (against 10 ps it moved no step or integral
 error by more than 0.45 ps, and took a quarter less CPU). The pi bench sweeps all 128 codes in one deck, with
 the bench clock at 45% in CI, so the step from 63 to 64 is made like any other. The phase is read at clk and not at the
 interpolator's output, because the dcc's delay follows the interpolator's output swing (571.3 ps at code 0 and
-587.8 ps at code 16, settled at tt). The
-phase of every eighth code after code 0:
+587.8 ps at code 16, settled at tt). The tables come from ``signoff sim signoff/abateslicer.toml pi --corner
+tt,ss,ff`` on 1f9b437 (nominal, 2026-12-23, beside other runs). The phase of every eighth code after code 0:
 
 .. list-table::
    :header-rows: 1
@@ -272,65 +345,65 @@ phase of every eighth code after code 0:
      - 0.0
      - 0.0
    * - 8
-     - 98.4
-     - 107.0
-     - 95.2
+     - 97.0
+     - 104.3
+     - 94.3
    * - 16
-     - 210.9
-     - 213.9
-     - 215.0
+     - 208.1
+     - 211.3
+     - 213.4
    * - 24
-     - 312.8
-     - 310.3
-     - 319.8
+     - 311.2
+     - 308.6
+     - 319.4
    * - 32
-     - 394.8
-     - 397.7
+     - 394.4
+     - 397.2
      - 398.1
    * - 40
-     - 493.6
-     - 504.0
-     - 491.5
+     - 492.1
+     - 502.9
+     - 491.6
    * - 48
-     - 609.2
-     - 612.8
-     - 610.2
+     - 606.0
+     - 614.1
+     - 608.2
    * - 56
-     - 714.8
-     - 712.1
-     - 716.7
+     - 713.6
+     - 709.5
+     - 714.9
    * - 64
-     - 799.9
-     - 799.7
+     - 798.4
      - 800.0
+     - 796.4
    * - 72
-     - 898.5
-     - 906.6
-     - 895.4
+     - 896.1
+     - 904.9
+     - 893.7
    * - 80
-     - 1010.8
-     - 1013.3
-     - 1015.3
+     - 1007.5
+     - 1012.2
+     - 1012.6
    * - 88
-     - 1113.3
-     - 1110.9
-     - 1120.6
+     - 1111.3
+     - 1109.3
+     - 1118.5
    * - 96
-     - 1195.3
-     - 1197.3
-     - 1198.4
+     - 1193.7
+     - 1198.0
+     - 1197.9
    * - 104
-     - 1294.1
-     - 1304.9
-     - 1291.6
+     - 1292.3
+     - 1301.9
+     - 1291.0
    * - 112
-     - 1409.6
-     - 1434.1
-     - 1410.5
+     - 1407.0
+     - 1410.4
+     - 1408.3
    * - 120
-     - 1515.0
-     - 1511.2
-     - 1517.3
+     - 1513.4
+     - 1509.2
+     - 1515.2
 
 .. list-table::
    :header-rows: 1
@@ -340,49 +413,48 @@ phase of every eighth code after code 0:
      - ss
      - ff
    * - Phase of code 0 after the bench clock, ps
-     - 771.0
-     - 997.9
-     - 591.3
+     - 777.9
+     - 1005.1
+     - 598.8
    * - Largest step, ps
-     - 15.2
-     - 36.25
-     - 15.42
+     - 17.68
+     - 15.69
+     - 16.98
    * - Smallest step, ps
-     - 8.609
-     - -13.99
-     - 8.463
+     - 8.71
+     - 6.97
+     - 7.84
    * - Steps that move the clock earlier
      - 0
-     - 1
+     - 0
      - 0
    * - Integral error, ps
-     - 13.17
-     - 26.59
-     - 17.9
+     - 13.36
+     - 9.67
+     - 16.68
    * - Largest duty error at clk, %
-     - 0.2115
-     - 3.185
-     - 0.6409
+     - 0.28
+     - 0.58
+     - 0.28
    * - pi supply current, uA
-     - 386.5
-     - 343.3
-     - 441.1
+     - 580.9
+     - 526.7
+     - 655.2
    * - pi output common mode, V
-     - 0.853 to 0.866
-     - 0.791 to 0.816
+     - 0.852 to 0.864
+     - 0.790 to 0.816
      - 0.907 to 0.917
    * - Smallest pi output swing, mVppd
-     - 492.9
-     - 381.5
-     - 599.8
+     - 486.0
+     - 376.9
+     - 597.5
 
-At ss the code change from 111 to 112 lands within about 50 ps of the strobe's closing edge, and the blend
-holds a mixed code for one period; the dcc rings for several codes after it, which gives the largest and
-smallest steps, the integral error and the duty error of the ss column. Away from that event the ss steps lie
-between 9.9 and 16.6 ps (the interpolator's development sweep of the same netlist, four parts). The pi rows at ss
-are in ``signoff/pending``.
+Every row of the project's own holds at each corner. The largest steps lie half way through each quadrant (16 to
+17, 48 to 49, 80 to 81, 112 to 113, 16.7 to 17.7 ps at tt and ff), where the blend's transfer is steepest; none
+is at a carry.
 
-``make pi-duty55`` runs the same sweep with the bench clock at 55% (on d98e939, outside CI, 2026-12-21):
+``make pi-duty55`` runs the same sweep with the bench clock at 55% (``signoff sim signoff/abateslicer.toml pi
+--corner tt,ss,ff --at duty=0.55``, the target's command, on 1f9b437, outside CI, 2026-12-23):
 
 .. list-table::
    :header-rows: 1
@@ -392,29 +464,30 @@ are in ``signoff/pending``.
      - ss
      - ff
    * - Largest step, ps
-     - 16.07
-     - 44.78
-     - 20.11
+     - 17.87
+     - 15.57
+     - 17.12
    * - Smallest step, ps
-     - 9.02
-     - -16.48
-     - 8.44
+     - 7.43
+     - 9.55
+     - 8.18
    * - Steps that move the clock earlier
      - 0
-     - 1
+     - 0
      - 0
    * - Integral error, ps
-     - 13.69
-     - 20.38
-     - 16.44
+     - 12.90
+     - 11.78
+     - 16.96
    * - Largest duty error at clk, %
-     - 0.52
-     - 3.67
-     - 0.87
+     - 0.32
+     - 0.37
+     - 0.28
 
-At ss the same event falls on the change from 96 to 97. At ff the step from code 10 to 11 is 20.1 ps, over the
-18.75 ps limit, with 0.43% of duty error at that code; its cause is not analysed. The rows are judged at 45% in
-CI, so neither miss gates it; both are in ``signoff/pending``.
+Every row holds at 55% as well. On d98e939 the step from code 10 to 11 at ff was 20.1 ps at 55%; it is
+14.7 ps now. A sweep of codes 8 to 13 on that revision's netlist at ff and 55% in a deck of its own gave 13.1 to
+17.1 ps and did not repeat it, so its cause on that revision is not shown; the code path it ran through is gone.
+
 
 Placing the sample
 ~~~~~~~~~~~~~~~~~~
@@ -495,18 +568,70 @@ crossing, where a few ps move the share by tens of points, and the model's CTLE 
 summer, where the lane's carries two. The cause is not analysed further; the edge samples are not used by the
 logic yet.
 
-Code changes under traffic
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+Code changes
+~~~~~~~~~~~~
 
-``make lane-stepped`` runs lane_long at tt with the data interpolator code two steps below its chosen code
-through the settling, then one step later every four words (51.2 ns) while PRBS7 flows; the bench changes the
-code pins at times that are not aligned to the interpolator's output, and the edge code stays where it was.
-On 7fa3950 (outside CI and signoff, 2026-12-22, at a 40 ps largest step with xmu 0.48 in the lane deck, both
-since dropped) the code went from 54 to 58 in four steps over the 256 counted bits, with 0 bit errors, and the
-narrowest high or low pulse of clk and clkb over those bits was 790.2 ps, so no step left a runt at clkdiv. The
-run took 3.72 CPU s a bit on the machine of that day, beside a lane_long bench. The same run without xmu stopped
-with "timestep too small" at 82.2 ns, before its first step (see the design notes). ``make lane-stepped`` now
-runs at the lanes' 20 ps step, as d98e939's run did, which gave 792.1 ps; it was not run on this revision.
+``make pi-carry`` runs both interpolators on one qgen, each into its own dcc with 100 fF on each clock phase,
+and toggles both codes across a carry while the instant of the change slides 12.5 ps a change against the
+output. Four decks a corner, one for each carry of the data code (31/32, 63/64, 95/96, 127/0) with the edge code
+32 above it, bring every carry to each interpolator, up and down, at every point of one clk period 25 ps apart
+(128 changes a deck, each held four periods). For each change the bench reads every clk rise until the next
+change against the old and the new code's phase, the delay from the last clk rise to the change, and the
+latency to the first clk rise nearer the new phase. It also reads the narrowest high or low pulse of clk and
+eclk and counts rise-to-rise intervals outside half a period to one and a half. The runs are
+``python -m abateslicer.lane pi_carry --corner tt|ss|ff`` (the targets' command) on 1f9b437, 2026-12-23, outside
+CI and signoff, each beside other runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Carry sweep
+     - tt
+     - ss
+     - ff
+   * - Largest distance of a clk rise from the old and the new phase, data / edge, ps
+     - 10.1 / 9.8
+     - 130.7 / 130.7
+     - 12.2 / 12.4
+   * - Where (interpolator, carry, direction, pin delay after a clk rise)
+     - data, 127/0, up, 366 ps
+     - data, 127/0, down, 461 ps
+     - edge, 63/64, up, 580 ps
+   * - Narrowest clk and eclk pulse, ps
+     - 767 / 767
+     - 563 / 563
+     - 760 / 761
+   * - Lost or extra clk edges
+     - 0
+     - 0
+     - 0
+   * - Latency from the pins to the moved clk rise, clk periods
+     - 1.63 to 2.68
+     - 0.64 to 3.71
+     - 1.64 to 3.65
+   * - CPU s (four decks)
+     - 5008
+     - 4895
+     - 5576
+
+At tt and ff every clk rise lies within 12.5 ps of the old or the new code's phase, and the largest distances
+are an overshoot of the second clk rise after a carry beyond the new phase, which settles within three periods.
+At ss it does not hold. Every down step at the 63/64 and 127/0 carries leaves a rise 16.9 to 22.7 ps from both
+phases, and where a down step at a carry, or the up step at 95/96, leaves the pins 415 to 600 ps after a clk
+rise, one rise lies 90 to 131 ps from both. No clk edge is lost at any corner. The cause at ss is not analysed,
+and the item stands in the open items. The latency is the capture (up to a period after the change), the load
+half a period later and the dcc's delay, 1.63 to 2.68 clk periods at tt; at ss and ff a rise that settles slowly
+after a carry reads up to 3.7. The word model of
+the CDR loop must apply each code at this latency, about two clk periods, which is a quarter of a word.
+
+``make lane-stepped STEP_DELAY_PS=366`` runs lane_long at tt and walks the data code a step a word from its
+placed code to the nearest carry, from 30 ns on, then crosses the carry every word, each change 366 ps after a clk
+rise (the worst delay of the tt carry sweep), cycled with 6.25 and 12.5 ps either side, because the bench
+predicts the clk rise on the line of one step a code. On 1f9b437 (outside CI and signoff, 2026-12-23, beside
+the carry sweeps at ss and ff) the code walked from 119 to 127 and crossed the carry from 127 to 0 13 times over
+the 256 counted bits, with 0 bit errors, and the narrowest high or low pulse of clk and clkb over those bits was
+766.4 ps. The run took 3.09 CPU s a bit with 1856 MOS devices. The worst delays at ss (461 ps) were not run in a
+lane.
 
 The lane's own cost alone was measured on an earlier revision of the interpolator with 50 ns of settling (1436
 devices, 40 ps): 2.54 CPU s a bit at tt beside the two block designers' runs, outside CI; lane_long at ss alone
@@ -996,7 +1121,7 @@ side on eight cores. The cause of the first stop is not found; no deck, option o
 Crossed corners
 ~~~~~~~~~~~~~~~
 
-``make crossed`` runs the block benches (ctle, slicer, dcc, retime, taps, blocks), the tap-1 bench and lane_long once
+``make crossed`` runs the block benches (ctle, slicer, dcc, retime, qgen, pi, taps, blocks), the tap-1 bench and lane_long once
 at the crossings of the ranges that the locked corners leave out: ss devices at -40 C at 1.14 and 1.26 V, ff
 devices at 1.14 V and 125 C, ss devices with bcs passives and ff devices with wcs passives at their corners'
 supply and temperature. All runs are nominal (no mismatch) and outside CI, on 2026-12-21: the ctle, slicer,
@@ -1005,10 +1130,60 @@ same cells as now), retime with ``make crossed-retime`` on 2d3cdf7, taps with ``
 and lane_long on a705112 with ``signoff
 sim signoff/crossed/abateslicer.toml lane_long --corner ss_cold,ss_cold_1v26,ff_hot,ss_bcs,ff_wcs --samples 0
 -j 5`` (the target's command with five runs at once). dfe_half is extracted in the tap-1 bench, blocks and
-lane_long. Every row of the project's own holds at every crossing, and the lane carries PRBS7 without an error
-at each. One specification row misses there, marked "miss": the long channel's model margin at ff devices,
+lane_long. Every row of the project's own holds at every crossing but pi_step_max and pi_step_min at ss devices
+and -40 C (below), and the lane carries PRBS7 without an error at each. qgen's crossings are given under Clock
+path. One specification row misses there, marked "miss": the long channel's model margin at ff devices,
 1.14 V and 125 C is 0.140 UI against 0.15, where the earlier crossed run, before the summer, slicer and CTLE changes that mended the other crossings (among them 13% less CTLE gain), gave 0.224;
 rx_ctrl trained the CTLE to code 4 there, and the item stands in the open items.
+
+The interpolator sweep at the crossings (``signoff sim signoff/crossed/abateslicer.toml pi --corner
+ss_cold,ss_bcs,ss_cold_1v26,ff_hot,ff_wcs --samples 0 -j 5`` on 1f9b437, the command of ``make crossed-pi`` with
+five runs at once, 2026-12-23) loads every code at every crossing. At ss devices with bcs passives, where the
+earlier strobe stopped after 8 to 11 code changes, and at ss devices, 1.14 V and -40 C, where it also stopped,
+the code path now loads all 128 codes. At ss devices and -40 C the code after a carry of the blend or of the
+quadrant reads early and the next one late (55 to 56 and 88 to 89 at 1.14 V, 63 to 64 at 1.26 V), with 0.6 to
+0.7% duty error at that code, and pi_step_max and pi_step_min miss there. The item stands in the open items,
+with the resizings tried (design notes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interpolator row (limit)
+     - ss, 1.14 V, -40 C
+     - ss, 1.26 V, -40 C
+     - ff, 1.14 V, 125 C
+     - ss devices, bcs passives
+     - ff devices, wcs passives
+   * - pi_step_max, ps (at most 18.75)
+     - 20.20 (miss)
+     - 21.18 (miss)
+     - 15.97
+     - 16.54
+     - 16.42
+   * - pi_step_min, ps (at least 6.25)
+     - 6.22 (miss)
+     - 5.42 (miss)
+     - 8.61
+     - 8.55
+     - 8.43
+   * - pi_monotonic (at most 0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - pi_inl, ps (at most 25)
+     - 10.38
+     - 13.30
+     - 14.68
+     - 12.52
+     - 11.10
+   * - pi_duty, % (at most 2)
+     - 0.70
+     - 0.60
+     - 0.21
+     - 0.44
+     - 0.27
 
 .. list-table::
    :header-rows: 1

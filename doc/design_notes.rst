@@ -657,13 +657,30 @@ Interlocked strobe clocks too slow
    chain, and the blend latches open one gate after zb falls.
 
 Keepers against gate drivers
-   Code 64 loaded as code 0 at tt, because the keeper of c6 was as strong as the inverter that drives it
-   through the latch gate. The blend latches now hold their level on their own capacitance between loads.
+   Code 64 loaded as code 0 at tt, because the always-on keeper of c6 was as strong as the inverter that drives
+   it through the latch gate. Each keeper now feeds back through a transmission gate that closes only while the
+   latch is shut.
 
 Carries that moved for several codes
    At ss the step after a carry read 16 to 25 ps with up to 3.2% duty error, because the blend bits landed
    up to 55 ps apart and the sweep held each code for three periods. The decoder's last gates are sized for
    their loads, the bits land within 15 ps, and the sweep holds each code for four periods.
+
+Capture loop slowed by the decoder
+   A pin change at the capture left m6 at 0.54 V for 500 ps, and the blend loaded a mixed code that moved a clk
+   edge 85 ps (64 to 63 at tt, 559 ps after a clk rise). mb6 drove q6 and the decoder, so the loop closed on
+   the old level. mb now drives only the loop and one buffer.
+
+Capture caught part-way by a weak loop
+   On 885ce94 the carry sweep at tt moved a clk edge 89 ps at the step from 0 to 127, 521 ps after a clk rise.
+   The minimum-size loop held m6 near 0.65 V for 300 ps, the decoder settled after the blend latches had
+   opened, and c0 was left at 0.8 V. The loop now runs at twice the pin's gate, and the blend keepers restore
+   a level that a load cut short.
+
+Quadrant bits that landed apart
+   At ss devices, 1.14 V and -40 C, c5 fell 37 ps before c6 rose at the carry from 63 to 64, and for that
+   time the lead and trail currents went to pairs a quadrant away; the next step read 26.4 ps. q6, the bit-5
+   latch gate and the cb inverters of bits 5 and 6 are resized, and the step is 19.0 ps there (pending).
 
 Lane with the interpolators
 ---------------------------

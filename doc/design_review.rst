@@ -312,8 +312,7 @@ pending.
      - The project's rows ``pi_step_max``, ``pi_step_min``, ``pi_monotonic``, ``pi_inl`` and ``pi_duty``
        (bench pi, every code at tt, ss and ff with the bench clock at 45%; ``make pi-duty55`` at 55%);
        ``margin_long`` and ``margin_short`` at the interpolator code nearest the eye centre, every corner. The
-       ss rows of pi are pending (the mixed-code event of the design notes). The +/-300 ppm case of the logic
-       bench comes with the CDR loop and is not built.
+       +/-300 ppm case of the logic bench comes with the CDR loop and is not built.
    * - 26
      - A delay line made 20% short at ss starts at 667 to 810 ps at ff, inside the high time of a 55% input,
        and a detector that pairs a line edge with its own launching edge holds it at its stop.
@@ -374,9 +373,11 @@ crossings. A row whose fix is not built yet says so in its last column.
      - Code changes launched on word_clk reach each interpolator at a fixed point of its strobe; within about
        50 ps of the strobe's closing at a corner every step there is held mixed for a period.
      - blocking for the CDR
-     - A second code stage that loads the blend half a period from the strobe.
-     - Not built yet. The pi bench's sliding change time meets it at ss (rows ``pi_step_max``,
-       ``pi_step_min``, ``pi_monotonic``, ``pi_inl`` and ``pi_duty``, pending at ss).
+     - Capture latches that close as the interpolator's own strobe falls, and blend latches that load the
+       decoded code half a period later, clocked from one inverter chain, so the pin timing no longer matters.
+     - The pi bench's change time, which slides 12.5 ps a code along the output period, at tt, ss and ff in CI
+       (rows ``pi_step_max``, ``pi_step_min``, ``pi_monotonic``, ``pi_inl`` and ``pi_duty``) and at 55% in
+       ``make pi-duty55``; ``make pi-carry`` and ``make lane-stepped`` (datasheet, Code changes).
    * - 32
      - The model and the transistors disagree on where the edge slicers sample (55.0, 63.1 and 27.9% of
        transitions early in lane_long against 10.9, 32.8 and 45.3% from the model).
@@ -408,14 +409,17 @@ crossings. A row whose fix is not built yet says so in its last column.
      - qgen's fourth spacing misses its row at ss devices with bcs passives (1.14 V, 125 C), a crossing that no
        bench runs, and ``make crossed`` runs neither qgen nor pi.
      - minor
-     - qgen's fourth stage matched to the others at that crossing; qgen and pi in ``make crossed``.
-     - Not built yet.
+     - qgen's dummy load on ph360 is a pair of gates held in depletion, within 4% of 40 fF at every corner;
+       qgen and pi in ``make crossed``.
+     - ``make crossed-qgen`` and ``make crossed-pi``, recorded in the datasheet (Crossed corners).
    * - 37
      - The interpolator stops loading codes at two crossings of ss devices, because the latch pulse rests on a
        race between a weak pull-down and a nand threshold.
      - blocking for the CDR
-     - A code load that rests on no race of a weak device.
-     - Not built yet.
+     - Clocks of the code path from one chain of full-size gates on the interpolator's own output, with no
+       pulse from a weak device.
+     - ``make crossed-pi`` at ss devices with bcs passives and at ss devices, 1.14 V, -40 C, recorded in the
+       datasheet (Crossed corners).
 
 Review of the planned fixes
 ---------------------------
@@ -436,20 +440,24 @@ The fixes planned for findings 30 to 37 were read by one more reviewer, by readi
        resolves on its own, so a carry can load a code far from both.
      - blocking for the CDR
      - rx_ctrl drives both codes in Gray code, one step a word at most in every mode; each interpolator decodes
-       the captured Gray code before the stage that loads the blend.
-     - Not built yet. Planned: the interpolator's code-change sweep over one clk period at every carry.
+       the captured Gray code before the stage that loads the blend. The interpolator side is built; rx_ctrl's
+       Gray code output comes with the CDR loop.
+     - ``make pi-carry``: both interpolators across every carry with the pin change swept over one clk period
+       in 25 ps steps at tt, ss and ff (datasheet, Code changes). It holds at tt and ff; at ss one clk rise lies
+       90 to 131 ps from both codes at some pin delays, and the item is in ``signoff/pending``.
    * - 39
      - The planned code-stepping run swept the pin delay in steps of one clk period, so every point met the
        strobe at the same place.
      - serious
      - The pin delay swept over one clk period in steps of 25 ps or less across all four carries of both
        interpolators; the stepped lane at the worst delay.
-     - Not built yet.
+     - ``make pi-carry`` and ``make lane-stepped`` at the worst delay found, recorded in the datasheet.
    * - 40
      - The loop's latency is about two words in the lane and one in the model.
      - serious
      - The clock path's latency measured at tt, ss and ff, and the word model applying each code at it.
-     - Not built yet.
+     - The latency from a pin change to the moved clk edge, from ``make pi-carry``, in the datasheet (Clock
+       path). The word model's use of it comes with the CDR loop.
    * - 41
      - A bang-bang loop settles on the median crossing, not the mean.
      - serious
@@ -460,6 +468,7 @@ The fixes planned for findings 30 to 37 were read by one more reviewer, by readi
      - The work orders contradicted the plan (qgen enabled by the sequencer, the sweep holding each code for
        fewer periods, a start-up bench outside CI's budget).
      - minor
-     - The orders reissued; only the sweep's settling is cut, and each code keeps its three periods.
+     - The orders reissued; only the sweep's settling is cut, and each code now keeps four periods, one more
+       than before, for the latency of the second code stage.
      - The sweep's settling and periods in ``abateslicer/pi_sweep.py``; CI's wall and CPU time in the
        datasheet.

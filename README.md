@@ -161,12 +161,13 @@ starts it first, because the routed-logic rows lead the locked limits.
 | `make logic` | the cocotb regression of rx_ctrl around the model, and its reset test |
 | `make flow` | rx_ctrl through ORFS on ihp-sg13g2 and OpenSTA at the slow and fast corners, built anew in `build/flow` |
 | `make range` | lane_long with tt devices at the four crossings of supply and temperature and at 45% and 55% clock duty |
-| `make crossed` | the block benches, the tap-1 bench and lane_long at the crossed process, supply, temperature and passive corners |
+| `make crossed` | the block benches (qgen and pi among them), the tap-1 bench and lane_long at the crossed process, supply, temperature and passive corners |
 | `make retime-mismatch` | the retime bench with 20 mismatch samples at ss and at ff (CI runs them nominal) |
 | `make drift` | lane_long with tt devices trained at one end of the temperature range and run at the other |
 | `make timestep` | lane_long and lane_short with tt devices at 1.14 V and 125 C, at five bench clock duties each |
 | `make pi-duty55` | the interpolator sweep at tt, ss and ff with the bench clock at 55% (CI runs it at 45%) |
-| `make lane-stepped` | lane_long at tt with the data interpolator code one step later every four words while PRBS7 flows |
+| `make pi-carry` | both interpolators stepped across every carry of the code at tt, ss and ff, with the pin change swept over one clk period |
+| `make lane-stepped` | lane_long at tt with the data interpolator code walked to the nearest carry and stepped across it every word while PRBS7 flows |
 | `make power` | the supply power of each block of rx_lane, from the lane_long run at tt of the last `make signoff` |
 | `make plots` | eyes, margin scans and training traces of both channels from the last `make signoff` |
 | `make results LABEL=... LOG=...` | the results table above, from the last `make signoff` and its log |
