@@ -5,7 +5,9 @@
 * the 100 nF coupling capacitors need a looser current tolerance than the default 1 pA, and the operating
 * point needs a path to ground at the demux's dynamic nodes, which float while the clocks are static
 * the default sparse solver: klu's operating point failed at ss (gmin stepping stalled at an esd diode)
-.options abstol=1e-10 rshunt=1e9
+* 100 Mohm shunts, because with 1 Gohm gmin and source stepping both failed at ss once the interpolators had
+* their code latches; they draw about 0.1 mA in all
+.options abstol=1e-10 rshunt=1e8
 
 vdd vdd 0 {vdd}
 

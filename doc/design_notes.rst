@@ -713,6 +713,11 @@ KLU's operating point at ss
    stalled at padp's diodevdd_2kv, the operating point failed and ngspice gave up with "timestep too small". KLU
    had taken a tenth off the ff transient; the lanes are back on the sparse solver, which ran lane_long at ss through.
 
+Lane operating point with the code latches
+   In .ci/run on a clean clone of 90fbf30 lane_long at ss stopped at t = 0: gmin and source stepping both failed
+   at padp's diodevdd_2kv once each interpolator had its capture, decoder and blend latches. With rshunt at
+   100 Mohm instead of 1 Gohm source stepping completes there; the shunts draw about 0.1 mA from the supply.
+
 Sharing and reuse between benches
 ---------------------------------
 

@@ -419,7 +419,8 @@ crossings. A row whose fix is not built yet says so in its last column.
      - Clocks of the code path from one chain of full-size gates on the interpolator's own output, with no
        pulse from a weak device.
      - ``make crossed-pi`` at ss devices with bcs passives and at ss devices, 1.14 V, -40 C, recorded in the
-       datasheet (Crossed corners).
+       datasheet (Crossed corners): every code loads at both. At ss devices and -40 C the step after a carry
+       misses ``pi_step_max`` and ``pi_step_min``, and the item is in ``signoff/pending``.
 
 Review of the planned fixes
 ---------------------------
