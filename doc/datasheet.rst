@@ -1687,8 +1687,10 @@ power is not included.
 Simulation cost
 ---------------
 
-rx_lane holds 1438 MOS devices with dfe_half extracted, 634 more than before the CDR clock path (qgen 82, two
-interpolators of 110, a second dcc of 54, two edge slicers of 44 and two demux4 of 92, and six bias mirrors).
+rx_lane holds 1856 MOS devices with dfe_half extracted. The CDR clock path brought 634 (qgen 82, two
+interpolators of 110, a second dcc of 54, two edge slicers of 44 and two demux4 of 92, and six bias mirrors),
+and the interpolators' code path (capture latches, decoder, gated blend latches and their clocks) 418 more, so
+each interpolator now holds 319.
 The lane transient runs 370 bits (90 ns of settling, 256 counted bits and 12 ns for the last of them to reach
 the logic) at a 20 ps largest step, on ngspice's sparse solver. A 40 ps step, which the CI runs of d98e939 and d3ac8da used,
 lets the trapezoidal rule ring on the ESD diodes' internal nodes until newton stops (design notes): the
@@ -1745,8 +1747,8 @@ needed alike ran once and was copied to the others, and the ORFS build of rx_ctr
 runs and was reused while its inputs' hash held. Since 7fa3950 every bench simulates, trains and builds what it
 reports in its own folder: each lane and blocks bench runs its own block decks at once (pulse responses, taps,
 thresholds, transfer and the interpolator's code 0) and then sweeps only the codes around its samples, the pi
-bench sweeps the 128 codes in one deck of 690 ns (one deck since 7fa3950, at a 15 ps largest step since
-b3cdcb5), and the flow bench builds rx_ctrl anew. Since 8ad94bc the slicer bench's threshold searches halve
+bench sweeps the 128 codes in one deck of 894 ns (one deck since 7fa3950, at a 15 ps largest step since
+b3cdcb5, each code held four periods since 885ce94), and the flow bench builds rx_ctrl anew. Since 8ad94bc the slicer bench's threshold searches halve
 windows that its trim search bounds (16 mV either side of zero for the raw threshold, 4 mV below and above zero
 at the two codes around the flip, 128 mV above and below zero at the two ends of the range), on the 0.125 mV
 grid of the 11 halvings of 256 mV that they replace, and run those 11 halvings where a result touches its
@@ -1813,6 +1815,11 @@ took 399 CPU s against 642 (beside other runs, 2026-12-22). ``.ci/run`` on a cle
      - 13,536
      - 1722
      - 618
+   * - 7325a0c (the interpolators' code latches, 418 more devices, each code of the pi sweep held four periods)
+     - 3038
+     - 14,693
+     - 1860
+     - 1156
 
 The run of d98e939 is within the 200 CPU minutes (168) and 199 s over the 30 minutes aimed for; the run of
 d3ac8da, with nothing else on the machine, took 1729 s and 154 CPU minutes, within both. In the run of
@@ -1839,85 +1846,85 @@ benches took the difference is not known here. Each command bench of 8ad94bc's r
      - CPU, s
      - Wall, s
    * - ``abateslicer/faults/pi_quadrant_swap/run/spec/pi/ff``
-     - 250
-     - 250
+     - 593
+     - 593
    * - ``abateslicer/faults/pi_quadrant_swap/run/spec/pi/ss``
-     - 219
-     - 220
+     - 558
+     - 560
    * - ``abateslicer/faults/pi_quadrant_swap/run/spec/pi/tt``
-     - 225
-     - 226
+     - 566
+     - 567
    * - ``abateslicer/faults/rx_ctrl_tap1_update/run/spec/logic/tt``
-     - 56
+     - 60
      - -
    * - ``abateslicer/faults/summer_tap1_polarity/run/spec/taps/ff``
-     - 15
-     - 14
+     - 16
+     - 16
    * - ``abateslicer/faults/summer_tap1_polarity/run/spec/taps/ss``
      - 12
-     - 14
+     - 13
    * - ``abateslicer/faults/summer_tap1_polarity/run/spec/taps/tt``
      - 12
      - 13
    * - ``abateslicer/spec/blocks/ff``
-     - 576
-     - 307
+     - 727
+     - 385
    * - ``abateslicer/spec/blocks/ss``
-     - 566
-     - 304
+     - 715
+     - 387
    * - ``abateslicer/spec/blocks/tt``
-     - 557
-     - 311
+     - 717
+     - 391
    * - ``abateslicer/spec/flow/tt``
-     - 670
-     - 697
+     - 619
+     - 666
    * - ``abateslicer/spec/lane_long/ff``
-     - 1346
-     - 1456
+     - 1717
+     - 1858
    * - ``abateslicer/spec/lane_long/ss``
-     - 1253
-     - 1371
+     - 1526
+     - 1665
    * - ``abateslicer/spec/lane_long/tt``
-     - 1302
-     - 1416
+     - 1648
+     - 1794
    * - ``abateslicer/spec/lane_short/tt``
-     - 1189
-     - 1338
+     - 1441
+     - 1607
    * - ``abateslicer/spec/logic/tt``
-     - 62
+     - 57
      - -
    * - ``abateslicer/spec/pi/ff``
-     - 252
-     - 253
+     - 591
+     - 595
    * - ``abateslicer/spec/pi/ss``
-     - 238
-     - 240
+     - 542
+     - 542
    * - ``abateslicer/spec/pi/tt``
-     - 243
-     - 248
+     - 567
+     - 616
    * - ``abateslicer/spec/taps/ff``
-     - 16
-     - 16
+     - 14
+     - 14
    * - ``abateslicer/spec/taps/ss``
      - 12
      - 12
    * - ``abateslicer/spec/taps/tt``
-     - 11
-     - 11
+     - 10
+     - 10
    * - ``dfe_half/spec/tap1/ff``
-     - 25
-     - 77
+     - 22
+     - 71
    * - ``dfe_half/spec/tap1/ss``
-     - 25
-     - 80
+     - 22
+     - 71
    * - ``dfe_half/spec/tap1/tt``
-     - 25
-     - 77
+     - 22
+     - 73
    * - everything else: deck benches, their planted faults, unit tests, extraction, signoff
-     - 2015
+     - 1905
      - -
    * - the whole CI run
-     - 11172
+     - 14693
      - -
 
 .. end of bench cost
@@ -1938,26 +1945,16 @@ below is that file at this revision.
    * - ``ctle_dead_zone``
      - the sign-sign statistic of cursor 3 does not scale with its size, so one dead zone separates the channels thinly: at the reset value 2304 the short channel trained to CTLE code 3 at tt before the layout and to code 0 at tt, ss and ff in the CI run of f1000b4 (0, 1 and 0 in that of 1f66f74; the logic bench holds it to at most 3), while 2816 stopped the long channel at code 2 with 0.132 UI of model margin (logic bench, scratch copy); CTLE adaptation needs a statistic that weighs cursor 3 against the main cursor
    * - ``lane_cpu_budget``
-     - lane_long costs 2.54, 2.40 and 2.62 CPU s a bit at tt, ss and ff and lane_short 2.32 at tt over the 370 bits of its transient (938, 889, 969 and 860 CPU s; 10.3 to 11.6 ms a Newton iteration) in .ci/run on a clean clone of 8ad94bc on this machine, with 1438 MOS devices (the CDR clock path added 634) at a 20 ps largest step on the sparse solver, against the 2 planned for 800 devices; at 40 ps the trapezoidal rule rings on the ESD diodes' 0.2 ps nodes until newton stops (design notes), and at ss the clock path's phase settles within 1 ps only after about 88 ns, so the 90 ns of settling stay
+     - lane_long costs 3.17, 2.85 and 3.32 CPU s a bit at tt, ss and ff and lane_short 2.69 at tt over the 370 bits of its transient (12.2 to 14.1 ms a Newton iteration) in .ci/run on a clean clone of 7325a0c on this machine, with 1856 MOS devices (the CDR clock path added 634 and the interpolators' code latches 418) at a 20 ps largest step on the sparse solver, against the 2 planned for 800 devices; at 40 ps the trapezoidal rule rings on the ESD diodes' 0.2 ps nodes until newton stops (design notes), and at ss the clock path's phase settles within 1 ps only after about 88 ns, so the 90 ns of settling stay
    * - ``ci_time``
-     - .ci/run on clean clones on this machine took 1958 s and 11,172 CPU s on 8ad94bc and, an hour later with the same benches, 2370 s and 13,536 CPU s on d1fac44 (each lane a fifth dearer), against the 30 minutes aimed for and the 200 CPU minutes (12,000 CPU s); the project CI's run of b3cdcb5 took 2961 s and 18,200 CPU s, over both, and failed its rows (on a clean clone here its lane_long at ss stopped at t = 0 on KLU's operating point, since dropped); the four lanes take 1188 to 1346 CPU s each and run 1338 to 1456 s, and the planted faults follow the rows, 473 s, most of it the quadrant swap's sweep at three corners
+     - .ci/run on a clean clone of 7325a0c on this machine took 3038 s and 14,693 CPU s, against the 30 minutes aimed for and the 200 CPU minutes (12,000 CPU s); the runs of 8ad94bc and d1fac44 took 1958 and 2370 s and 11,172 and 13,536 CPU s with the same benches as each other, and the project CI's run of b3cdcb5 2961 s and 18,200 CPU s; the interpolators' code latches added 418 MOS devices to each lane (1856 against 1438) and the pi bench holds each code four periods instead of three, so the four lanes take 1441 to 1717 CPU s each and run 1607 to 1858 s, the lane rows 1860 s, and the planted faults follow the rows, 1156 s, most of it the quadrant swap's sweep at three corners
    * - ``word_model_compression``
      - the word model that rx_ctrl trains on is linear, while the summer's main pair compresses 28.9% at the pads' full level (transfer deck at tt, CI run of f1000b4; 36% on the revision of 1f66f74); trained on a word model with that revision's compression (scratch copies of its tt tables in Icarus, three seeds), the long channel stopped at CTLE code 6 with taps 13 and 9 and 0.175 UI of model margin at tt against code 12 and 0.281 UI on the linear model, a trial not repeated on this revision, because the sign-sign CTLE statistic taken at dlev sees cursor 3 compressed while the noise and the taps are not; it waits for a CTLE statistic that weighs cursor 3 against the main cursor (ctle_dead_zone) or a wider linear range in the summer
    * - ``crossed_margin_long_ff_hot``
      - at the crossing of ff devices, 1.14 V and 125 C (make crossed-blocks, outside CI) the long channel's model margin is 0.140 UI against margin_long's 0.15, where the earlier crossed run, before the summer, slicer and CTLE changes that mended the other crossings (among them 13% less CTLE gain), gave 0.224; rx_ctrl trained the CTLE to code 4 with tap 1 at 17, and the transistor lane carries PRBS7 there with 0 errors and a 132.7 mV eye (lane_long at that crossing); the cause of the low trained code is not analysed (see ctle_dead_zone)
-   * - ``abateslicer:spec:pi_step_max``
-     - at ss a code change of the sweep (111 to 112 with the bench clock at 45%) lands within about 50 ps of the strobe's closing edge, a rising code bit written through the latch gate's nmos alone stays below threshold for a period, the blend holds a mixed code and the dcc rings for some codes after it: 36.3 ps at code 112 against 18.75 (pi bench at ss in .ci/run of 8ad94bc, all codes in one deck at a 15 ps largest step, as in the CI run of d98e939); tt 15.3 and ff 15.9 ps; the code latches need a second stage that takes the code away from the strobe
-   * - ``abateslicer:spec:pi_step_min``
-     - the same event at ss: -13.9 ps at code 114 against 6.25 (same run); tt 8.7 and ff 8.0 ps
-   * - ``abateslicer:spec:pi_monotonic``
-     - the same event at ss: one step that moves the clock earlier (code 114, same run); none at tt and ff
-   * - ``abateslicer:spec:pi_inl``
-     - the same event at ss: 26.6 ps against 25 (same run); tt 13.4 and ff 17.7 ps
-   * - ``abateslicer:spec:pi_duty``
-     - the same event at ss: 3.18% at code 113 against 2 (same run); tt 0.32% and ff 0.65%
-   * - ``abateslicer:faults:pi_quadrant_swap``
-     - spec:pi_monotonic already fails at ss without the fault (abateslicer:spec:pi_monotonic), so signoff cannot judge the planted swap of the 90 and 180 degree clocks; the swap, swept at tt in the interpolator's development runs, gave 57 steps that move the clock earlier and stopped the clock at some codes
-   * - ``pi_step_ff_duty55``
-     - with the bench clock at 55% (make pi-duty55 on d98e939, outside CI) the step from code 10 to 11 at ff is 20.1 ps against pi_step_max's 18.75, with 0.43% of duty error at that code, and ss repeats the mixed-code event at the change from 96 to 97 (44.8 and -16.5 ps, 3.67%); tt holds (9.0 to 16.1 ps, 13.7 ps integral error); the cause at ff is not analysed
+   * - ``crossed_pi_cold``
+     - at ss devices and -40 C (make crossed-pi on 1f9b437, outside CI) pi_step_max reads 20.2 ps at 1.14 V (56 to 57, after 6.4 ps at 55 to 56; 19.4 at 88 to 89) and 21.2 ps at 1.26 V (64 to 65, after 5.4 ps at 63 to 64) against 18.75, and pi_step_min 6.22 ps at 1.14 V and 5.42 ps at 1.26 V against 6.25; the code after a carry of the blend or the quadrant reads early and the next late, with 0.6 to 0.7% duty error at that code, which a five-period hold did not remove (development deck at 1.14 V); the quadrant bits landed up to 37 ps apart there, and three recorded resizings (q6; the bit-5 decoder gate and both cb inverters; the bit-5 latch gate) took the step after the 63/64 carry in a development deck from 26.4 to 21.9, 19.2 and 19.0 ps; ss devices with bcs passives, ff at 1.14 V and 125 C and ff devices with wcs passives hold every pi row
+   * - ``pi_carry_ss``
+     - at ss (make pi-carry-ss on 1f9b437, outside CI) both interpolators give one clk rise 90 to 131 ps from the old and the new code's phase where a down step at a carry (0 to 127, 64 to 63, 32 to 31) or the up step from 95 to 96 leaves the pins 415 to 600 ps after a clk rise, and every down step at the 63/64 and 127/0 carries leaves a rise 16.9 to 22.7 ps from both; no edge is lost (narrowest pulse 563 ps); tt gives at most 10.1 ps and ff 12.4 ps; the cause is not analysed, and the two changes to the capture latch that cleared the same kind of event at tt (a buffer off its loop, a loop at twice the pin's gate) are the attempts so far
 
 .. end of open items
