@@ -11,9 +11,8 @@ import numpy as np
 
 from abateslicer import measure, ngspice
 from abateslicer.measure import MeasureError
-from abateslicer.pi_sweep import (BITS, CLOCK_START, CODE_EDGE, CODES, DCC_EN_TIME, EN_TIME, MAX_STEP, PERIOD,
-                                  SETTLING)
-from abateslicer.stimulus import CLOCK_COMMON_MODE, clock, gray, mirror, pwl
+from abateslicer.pi_sweep import BITS, CODE_EDGE, CODES, MAX_STEP, PERIOD, SETTLING, clock_sources
+from abateslicer.stimulus import gray
 
 DECK = "pi_carry"
 WAVEFORMS = "pi_carry.txt"
@@ -89,13 +88,8 @@ def stimulus(vdd, duty, carry):
     if not 0 <= carry < CODES:
         raise ValueError(f"carry {carry} is outside 0 to {CODES - 1}")
     stop = stop_time()
-    ck = clock(CLOCK_START, stop, duty)
     lines = [
-        pwl("vckp", "ckpe", ck).rstrip(),
-        pwl("vckn", "ckne", mirror(ck, CLOCK_COMMON_MODE)).rstrip(),
-        f"ven en 0 pwl(0 0 {EN_TIME:g} 0 {EN_TIME + 50e-12:g} {vdd:g})",
-        f"vendcc en_dcc 0 pwl(0 0 {DCC_EN_TIME:g} 0 {DCC_EN_TIME + 50e-12:g} {vdd:g})",
-        f"vendcce en_dcce 0 pwl(0 0 {DCC_EN_TIME:g} 0 {DCC_EN_TIME + 50e-12:g} {vdd:g})",
+        *clock_sources(vdd, duty, stop, ["en_dcc", "en_dcce"]),
         *[line for prefix, _, offset in INTERPOLATORS.values()
           for line in pin_sources(prefix, toggled(carry + offset), vdd)],
         f".tran 5p {stop:.10g} 0 {MAX_STEP:g}",

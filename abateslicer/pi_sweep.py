@@ -79,17 +79,27 @@ def _code_sources(codes, vdd):
     return lines
 
 
-def stimulus(vdd, duty, codes):
-    """Bench clock, the enables of qgen and pi and of the dcc, the code pins stepping through codes, and the
-    transient."""
-    _check_codes(codes)
-    stop = code_ends(len(codes))[-1] + MARGIN + 0.1e-9
+def clock_sources(vdd, duty, stop, dcc_enables):
+    """The bench clock until stop, qgen's and the interpolators' enable, and each dcc loop's enable once qgen
+    has locked."""
     ck = clock(CLOCK_START, stop, duty)
     lines = [
         pwl("vckp", "ckpe", ck).rstrip(),
         pwl("vckn", "ckne", mirror(ck, CLOCK_COMMON_MODE)).rstrip(),
         f"ven en 0 pwl(0 0 {EN_TIME:g} 0 {EN_TIME + 50e-12:g} {vdd:g})",
-        f"vendcc en_dcc 0 pwl(0 0 {DCC_EN_TIME:g} 0 {DCC_EN_TIME + 50e-12:g} {vdd:g})",
+    ]
+    lines += [f"v{node.replace('_', '')} {node} 0 pwl(0 0 {DCC_EN_TIME:g} 0 {DCC_EN_TIME + 50e-12:g} {vdd:g})"
+              for node in dcc_enables]
+    return lines
+
+
+def stimulus(vdd, duty, codes):
+    """Bench clock, the enables of qgen and pi and of the dcc, the code pins stepping through codes, and the
+    transient."""
+    _check_codes(codes)
+    stop = code_ends(len(codes))[-1] + MARGIN + 0.1e-9
+    lines = [
+        *clock_sources(vdd, duty, stop, ["en_dcc"]),
         *_code_sources(codes, vdd),
         f".tran 5p {stop:g} 0 {MAX_STEP:g}",
     ]
