@@ -580,7 +580,7 @@ change against the old and the new code's phase, the delay from the last clk ris
 latency to the first clk rise nearer the new phase. It also reads the narrowest high or low pulse of clk and
 eclk and counts rise-to-rise intervals outside half a period to one and a half. The runs are
 ``python -m abateslicer.lane pi_carry --corner tt|ss|ff`` (the targets' command) on 1f9b437, 2026-12-23, outside
-CI and signoff, each beside other runs:
+CI and signoff, each beside other runs, all on the schematic:
 
 .. list-table::
    :header-rows: 1
