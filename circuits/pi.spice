@@ -68,104 +68,167 @@ xka270 t270 vss vss rppd w=0.5u l=192u ; matched to xka0
 xrlp vdd outp vss rppd w=1u l=17.7u ; 4.6 kohm, output common mode 0.85 V at 150 uA with the keep-alive
 xrln vdd outn vss rppd w=1u l=17.7u ; matched to xrlp
 
-* quadrant trees
-* the lead current goes to the pair of phase 90 x quadrant and the trail current to the next one
-xql0 la cb5 lead vss sg13_lv_nmos w=4u l=0.13u ng=2 ; 45 mV at 150 uA at ss, small gates for fast latches
-xql1 lb c5 lead vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to xql0
-xqt0 hb cb5 trail vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to xql0
-xqt1 ha c5 trail vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to xql0
-xqa0 t0 cb6 la vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to xql0
-xqa1 t180 c6 la vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to xql0
-xqb0 t90 cb6 lb vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to xql0
-xqb1 t270 c6 lb vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to xql0
-xqh0 t90 cb6 hb vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to xql0
-xqh1 t270 c6 hb vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to xql0
-xqk0 t180 cb6 ha vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to xql0
-xqk1 t0 c6 ha vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to xql0
+* steering
+* the blend is reflected in the odd quadrants, so that at every carry the blend bits stand and only the unit
+* moves: the set bits go to the pair of phase 90 while pi6 is low and to 270 while it is high, the clear bits to
+* 0 while pi5 is low and to 180 while it is high, and the unit to the pair of phase 90 x quadrant; at each carry
+* the branch whose switch turns carries no current, and the unit moves between the two pairs of the step
+xqs0 t90 cc6 bset vss sg13_lv_nmos w=4u l=0.13u ng=2 ; 45 mV at 150 uA at ss, one switch in each bit's path
+xqs1 t270 ct6 bset vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to xqs0
+xqc0 t0 cc5 bclr vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to xqs0
+xqc1 t180 ct5 bclr vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to xqs0
+xds0 t90 ct6 t90 vss sg13_lv_nmos w=2u l=0.13u ; dummy, half of xqs0 with both ends on t90 and the opposite gate, takes back the charge that xqs0's gate puts on t90 at a carry; without the four, the output's falling crossing moved 18 ps at the carry from 31 to 32 at tt (development deck)
+xds1 t270 cc6 t270 vss sg13_lv_nmos w=2u l=0.13u ; as xds0 for xqs1
+xdc0 t0 ct5 t0 vss sg13_lv_nmos w=2u l=0.13u ; as xds0 for xqc0
+xdc1 t180 cc5 t180 vss sg13_lv_nmos w=2u l=0.13u ; as xds0 for xqc1
+xqu0 uq0 cc6 bun vss sg13_lv_nmos w=0.5u l=0.13u ; the unit's 4.17 uA, a few mV across two switches
+xqu1 uq1 ct6 bun vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xqu0
+xqv0 t0 cc5 uq0 vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xqu0
+xqv1 t90 ct5 uq0 vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xqu0
+xqv2 t180 ct5 uq1 vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xqu0
+xqv3 t270 cc5 uq1 vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xqu0
 
-* blend dac: one fixed unit and five binary bits, each bit to the trail pair when set
+* blend dac: one fixed unit and five binary bits, each bit to the set branch when set and to the clear branch
+* when clear; the bits count the blend up in the even quadrants and down in the odd ones
 xnbias ibias ibias vss vss sg13_lv_nmos w=6u l=0.5u ng=12 ; gmid tt nmos l=0.5 gm/id=10.5 (id/w 8.5 uA/um), 50 uA
-xunit lead ibias vss vss sg13_lv_nmos w=0.5u l=0.5u ; one finger of the diode, 4.17 uA
+xunit bun ibias vss vss sg13_lv_nmos w=0.5u l=0.5u ; one finger of the diode, 4.17 uA
 xs0 s0 ibias vss vss sg13_lv_nmos w=0.5u l=0.5u ; 1 unit
 xs1 s1 ibias vss vss sg13_lv_nmos w=1u l=0.5u ng=2 ; 2 units
 xs2 s2 ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=4 ; 4 units
 xs3 s3 ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=8 ; 8 units
 xs4 s4 ibias vss vss sg13_lv_nmos w=8u l=0.5u ng=16 ; 16 units, 67 uA
-xwt0 trail c0 s0 vss sg13_lv_nmos w=0.3u l=0.13u ; minimum
-xwl0 lead cb0 s0 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xwt0
-xwt1 trail c1 s1 vss sg13_lv_nmos w=0.5u l=0.13u ; 2 units
-xwl1 lead cb1 s1 vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xwt1
-xwt2 trail c2 s2 vss sg13_lv_nmos w=1u l=0.13u ; 4 units
-xwl2 lead cb2 s2 vss sg13_lv_nmos w=1u l=0.13u ; matched to xwt2
-xwt3 trail c3 s3 vss sg13_lv_nmos w=2u l=0.13u ; 8 units
-xwl3 lead cb3 s3 vss sg13_lv_nmos w=2u l=0.13u ; matched to xwt3
-xwt4 trail c4 s4 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; 16 units, 20 mV at ss
-xwl4 lead cb4 s4 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to xwt4
+xwt0 bset ct0 s0 vss sg13_lv_nmos w=0.3u l=0.13u ; minimum
+xwl0 bclr cc0 s0 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xwt0
+xwt1 bset ct1 s1 vss sg13_lv_nmos w=0.5u l=0.13u ; 2 units
+xwl1 bclr cc1 s1 vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xwt1
+xwt2 bset ct2 s2 vss sg13_lv_nmos w=1u l=0.13u ; 4 units
+xwl2 bclr cc2 s2 vss sg13_lv_nmos w=1u l=0.13u ; matched to xwt2
+xwt3 bset ct3 s3 vss sg13_lv_nmos w=2u l=0.13u ; 8 units
+xwl3 bclr cc3 s3 vss sg13_lv_nmos w=2u l=0.13u ; matched to xwt3
+xwt4 bset ct4 s4 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; 16 units, 20 mV at ss
+xwl4 bclr cc4 s4 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to xwt4
 
 * blend latches
-* each bit takes the decoder's output for five gates after zb falls, half a period after the capture, when the
-* decoder has long settled; the latch gates and storage nodes are scaled alike, and a weak inverter and a
-* transmission gate that closes only while the latch is shut hold the level and restore one that a load cut short
+* each bit has two latches, c from its level and cb from its complement, which take them for five gates after zb
+* falls, half a period after the capture, when the decoder has long settled: bits 0 to 4 the blend from the
+* decoder, bits 5 and 6 the captured Gray bits that steer; a latch written low falls through its nmos gate on l3
+* and one written high rises through its pmos gate on l3b an inverter later, so every bit starts to move on the
+* same edge; each latch drives, through an inverter, the switch of the other side, so the switch that turns on
+* follows the latch that falls and the one that turns off the latch that rises, and no current source is left
+* without a path; a weak inverter and a transmission gate that closes only while the latch is shut hold each
+* level and restore one that a load cut short
 xln0 c0 l3 d0 vss sg13_lv_nmos w=1u l=0.13u ; write time near 20 ps on 10 fF
 xlp0 c0 l3b d0 vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
-xin0 cb0 c0 vss vss sg13_lv_nmos w=0.6u l=0.13u ; drives the two switch gates of bit 0
-xip0 cb0 c0 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; wp = 1.5 wn
-xkp0 cf0 cb0 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; weak inverter from cb0, restores a level that a load cut short
-xkn0 cf0 cb0 vss vss sg13_lv_nmos w=0.3u l=0.5u ; as xkp0
+xon0 cc0 c0 vss vss sg13_lv_nmos w=0.6u l=0.13u ; into one 0.3 um switch gate
+xop0 cc0 c0 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; wp = 1.5 wn
+xkp0 cf0 cc0 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; weak inverter from the driver's output, restores a level that a load cut short
+xkn0 cf0 cc0 vss vss sg13_lv_nmos w=0.3u l=0.5u ; as xkp0
 xfn0 c0 l3b cf0 vss sg13_lv_nmos w=0.3u l=0.13u ; feedback gate, on while l3b is high
 xfp0 c0 l3 cf0 vdd sg13_lv_pmos w=0.45u l=0.13u ; on while l3 is low
-xcs0 c0 vss cap_cmim w=2.2u l=2.2u ; 7 fF, brings c0 to the 10 fF of c4, so every latch has the same time constant
+xlnb0 cb0 l3 dn0 vss sg13_lv_nmos w=1u l=0.13u ; matched to xln0
+xlpb0 cb0 l3b dn0 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xlp0
+xobn0 ct0 cb0 vss vss sg13_lv_nmos w=0.6u l=0.13u ; into one 0.3 um switch gate
+xobp0 ct0 cb0 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; wp = 1.5 wn
+xkpb0 cbf0 ct0 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; matched to xkp0
+xknb0 cbf0 ct0 vss vss sg13_lv_nmos w=0.3u l=0.5u ; matched to xkn0
+xfnb0 cb0 l3b cbf0 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xfn0
+xfpb0 cb0 l3 cbf0 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xfp0
 xln1 c1 l3 d1 vss sg13_lv_nmos w=1u l=0.13u ; matched to xln0
 xlp1 c1 l3b d1 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xlp0
-xin1 cb1 c1 vss vss sg13_lv_nmos w=0.6u l=0.13u ; matched to xin0
-xip1 cb1 c1 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; matched to xip0
-xkp1 cf1 cb1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; matched to xkp0
-xkn1 cf1 cb1 vss vss sg13_lv_nmos w=0.3u l=0.5u ; as xkp1
+xon1 cc1 c1 vss vss sg13_lv_nmos w=0.6u l=0.13u ; into one 0.5 um switch gate
+xop1 cc1 c1 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; wp = 1.5 wn
+xkp1 cf1 cc1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; matched to xkp0
+xkn1 cf1 cc1 vss vss sg13_lv_nmos w=0.3u l=0.5u ; matched to xkn0
 xfn1 c1 l3b cf1 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xfn0
 xfp1 c1 l3 cf1 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xfp0
-xcs1 c1 vss cap_cmim w=2.2u l=2.2u ; as xcs0, less the larger switch gate
+xlnb1 cb1 l3 dn1 vss sg13_lv_nmos w=1u l=0.13u ; matched to xln0
+xlpb1 cb1 l3b dn1 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xlp0
+xobn1 ct1 cb1 vss vss sg13_lv_nmos w=0.6u l=0.13u ; into one 0.5 um switch gate
+xobp1 ct1 cb1 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; wp = 1.5 wn
+xkpb1 cbf1 ct1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; matched to xkp0
+xknb1 cbf1 ct1 vss vss sg13_lv_nmos w=0.3u l=0.5u ; matched to xkn0
+xfnb1 cb1 l3b cbf1 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xfn0
+xfpb1 cb1 l3 cbf1 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xfp0
 xln2 c2 l3 d2 vss sg13_lv_nmos w=1u l=0.13u ; matched to xln0
 xlp2 c2 l3b d2 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xlp0
-xin2 cb2 c2 vss vss sg13_lv_nmos w=0.6u l=0.13u ; matched to xin0
-xip2 cb2 c2 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; matched to xip0
-xkp2 cf2 cb2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; matched to xkp0
-xkn2 cf2 cb2 vss vss sg13_lv_nmos w=0.3u l=0.5u ; as xkp2
+xon2 cc2 c2 vss vss sg13_lv_nmos w=0.6u l=0.13u ; into one 1 um switch gate
+xop2 cc2 c2 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; wp = 1.5 wn
+xkp2 cf2 cc2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; matched to xkp0
+xkn2 cf2 cc2 vss vss sg13_lv_nmos w=0.3u l=0.5u ; matched to xkn0
 xfn2 c2 l3b cf2 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xfn0
 xfp2 c2 l3 cf2 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xfp0
-xcs2 c2 vss cap_cmim w=2.1u l=2.1u ; as xcs0, less the larger switch gate
-xln3 c3 l3 d3 vss sg13_lv_nmos w=1u l=0.13u ; matched to xln0
-xlp3 c3 l3b d3 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xlp0
-xin3 cb3 c3 vss vss sg13_lv_nmos w=0.6u l=0.13u ; matched to xin0
-xip3 cb3 c3 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; matched to xip0
-xkp3 cf3 cb3 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; matched to xkp0
-xkn3 cf3 cb3 vss vss sg13_lv_nmos w=0.3u l=0.5u ; as xkp3
+xlnb2 cb2 l3 dn2 vss sg13_lv_nmos w=1u l=0.13u ; matched to xln0
+xlpb2 cb2 l3b dn2 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xlp0
+xobn2 ct2 cb2 vss vss sg13_lv_nmos w=0.6u l=0.13u ; into one 1 um switch gate
+xobp2 ct2 cb2 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; wp = 1.5 wn
+xkpb2 cbf2 ct2 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; matched to xkp0
+xknb2 cbf2 ct2 vss vss sg13_lv_nmos w=0.3u l=0.5u ; matched to xkn0
+xfnb2 cb2 l3b cbf2 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xfn0
+xfpb2 cb2 l3 cbf2 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xfp0
+xln3 c3 l3 e43 vss sg13_lv_nmos w=1u l=0.13u ; matched to xln0
+xlp3 c3 l3b e43 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xlp0
+xon3 cc3 c3 vss vss sg13_lv_nmos w=0.6u l=0.13u ; into one 2 um switch gate
+xop3 cc3 c3 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; wp = 1.5 wn
+xkp3 cf3 cc3 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; matched to xkp0
+xkn3 cf3 cc3 vss vss sg13_lv_nmos w=0.3u l=0.5u ; matched to xkn0
 xfn3 c3 l3b cf3 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xfn0
 xfp3 c3 l3 cf3 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xfp0
-xcs3 c3 vss cap_cmim w=1.8u l=1.8u ; as xcs0, less the larger switch gate
-xln4 c4 l3 d4 vss sg13_lv_nmos w=1u l=0.13u ; matched to xln0
-xlp4 c4 l3b d4 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xlp0
-xin4 cb4 c4 vss vss sg13_lv_nmos w=1u l=0.13u ; as xin0, with the larger switch gate
-xip4 cb4 c4 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
-xkp4 cf4 cb4 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; matched to xkp0
-xkn4 cf4 cb4 vss vss sg13_lv_nmos w=0.3u l=0.5u ; as xkp4
+xlnb3 cb3 l3 e43n vss sg13_lv_nmos w=1u l=0.13u ; matched to xln0
+xlpb3 cb3 l3b e43n vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xlp0
+xobn3 ct3 cb3 vss vss sg13_lv_nmos w=0.6u l=0.13u ; into one 2 um switch gate
+xobp3 ct3 cb3 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; wp = 1.5 wn
+xkpb3 cbf3 ct3 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; matched to xkp0
+xknb3 cbf3 ct3 vss vss sg13_lv_nmos w=0.3u l=0.5u ; matched to xkn0
+xfnb3 cb3 l3b cbf3 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xfn0
+xfpb3 cb3 l3 cbf3 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xfp0
+xln4 c4 l3 q4 vss sg13_lv_nmos w=1u l=0.13u ; matched to xln0
+xlp4 c4 l3b q4 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xlp0
+xon4 cc4 c4 vss vss sg13_lv_nmos w=1u l=0.13u ; into one 4 um switch gate
+xop4 cc4 c4 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
+xkp4 cf4 cc4 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; matched to xkp0
+xkn4 cf4 cc4 vss vss sg13_lv_nmos w=0.3u l=0.5u ; matched to xkn0
 xfn4 c4 l3b cf4 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xfn0
 xfp4 c4 l3 cf4 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xfp0
-xln5 c5 l3 d5 vss sg13_lv_nmos w=1.5u l=0.13u ; writes the 25 fF of two tree gates, sized so that c5 lands with c6
-xlp5 c5 l3b d5 vdd sg13_lv_pmos w=2.25u l=0.13u ; wp = 1.5 wn
-xin5 cb5 c5 vss vss sg13_lv_nmos w=1u l=0.13u ; drives two tree gates, sized so that cb5 lands with cb6
-xip5 cb5 c5 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
-xkp5 cf5 cb5 vdd vdd sg13_lv_pmos w=0.6u l=0.5u ; twice xkp0 for the tree gates
-xkn5 cf5 cb5 vss vss sg13_lv_nmos w=0.6u l=0.5u ; as xkp5
+xlnb4 cb4 l3 qn4 vss sg13_lv_nmos w=1u l=0.13u ; matched to xln0
+xlpb4 cb4 l3b qn4 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xlp0
+xobn4 ct4 cb4 vss vss sg13_lv_nmos w=1u l=0.13u ; into one 4 um switch gate
+xobp4 ct4 cb4 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
+xkpb4 cbf4 ct4 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; matched to xkp0
+xknb4 cbf4 ct4 vss vss sg13_lv_nmos w=0.3u l=0.5u ; matched to xkn0
+xfnb4 cb4 l3b cbf4 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xfn0
+xfpb4 cb4 l3 cbf4 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xfp0
+xln5 c5 l3 q5 vss sg13_lv_nmos w=1u l=0.13u ; matched to xln0
+xlp5 c5 l3b q5 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xlp0
+xon5 cc5 c5 vss vss sg13_lv_nmos w=1u l=0.13u ; into one 4 um steering switch and one or two unit switches
+xop5 cc5 c5 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
+xkp5 cf5 cc5 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; matched to xkp0
+xkn5 cf5 cc5 vss vss sg13_lv_nmos w=0.3u l=0.5u ; matched to xkn0
 xfn5 c5 l3b cf5 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xfn0
 xfp5 c5 l3 cf5 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xfp0
-xln6 c6 l3 q6 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; write time near 20 ps on the 50 fF of four tree gates
-xlp6 c6 l3b q6 vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; wp = 1.5 wn
-xin6 cb6 c6 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; drives four tree gates, sized so that cb6 lands with cb5
-xip6 cb6 c6 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; wp = 1.5 wn
-xkp6 cf6 cb6 vdd vdd sg13_lv_pmos w=1.2u l=0.5u ; twice xkp5
-xkn6 cf6 cb6 vss vss sg13_lv_nmos w=1.2u l=0.5u ; as xkp6
+xlnb5 cb5 l3 qn5 vss sg13_lv_nmos w=1u l=0.13u ; matched to xln0
+xlpb5 cb5 l3b qn5 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xlp0
+xobn5 ct5 cb5 vss vss sg13_lv_nmos w=1u l=0.13u ; into one 4 um steering switch and one or two unit switches
+xobp5 ct5 cb5 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
+xkpb5 cbf5 ct5 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; matched to xkp0
+xknb5 cbf5 ct5 vss vss sg13_lv_nmos w=0.3u l=0.5u ; matched to xkn0
+xfnb5 cb5 l3b cbf5 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xfn0
+xfpb5 cb5 l3 cbf5 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xfp0
+xln6 c6 l3 q6 vss sg13_lv_nmos w=1u l=0.13u ; matched to xln0
+xlp6 c6 l3b q6 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xlp0
+xon6 cc6 c6 vss vss sg13_lv_nmos w=1u l=0.13u ; into one 4 um steering switch and one unit switch
+xop6 cc6 c6 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
+xkp6 cf6 cc6 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; matched to xkp0
+xkn6 cf6 cc6 vss vss sg13_lv_nmos w=0.3u l=0.5u ; matched to xkn0
 xfn6 c6 l3b cf6 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xfn0
 xfp6 c6 l3 cf6 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xfp0
+xlnb6 cb6 l3 qn6 vss sg13_lv_nmos w=1u l=0.13u ; matched to xln0
+xlpb6 cb6 l3b qn6 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xlp0
+xobn6 ct6 cb6 vss vss sg13_lv_nmos w=1u l=0.13u ; into one 4 um steering switch and one unit switch
+xobp6 ct6 cb6 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
+xkpb6 cbf6 ct6 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ; matched to xkp0
+xknb6 cbf6 ct6 vss vss sg13_lv_nmos w=0.3u l=0.5u ; matched to xkn0
+xfnb6 cb6 l3b cbf6 vss sg13_lv_nmos w=0.3u l=0.13u ; matched to xfn0
+xfpb6 cb6 l3 cbf6 vdd sg13_lv_pmos w=0.45u l=0.13u ; matched to xfp0
 
 * output sense
 * a current-mode converter, as the dcc's, turns the output into z, high while outp is above outn, with its
@@ -210,9 +273,9 @@ xnl3a l3 en nl3 vss sg13_lv_nmos w=2u l=0.13u ; oai21: l3 is high while zb and k
 xnl3b nl3 zb vss vss sg13_lv_nmos w=2u l=0.13u ; parallel with xnl3c, in series with xnl3a at twice the width
 xnl3c nl3 k4 vss vss sg13_lv_nmos w=2u l=0.13u ; matched to xnl3b
 xpl3a l3 en vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; en low holds the blend latches open
-xpl3b l3 zb pl3 vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; series pair at twice the width, into 14 um of blend latch nmos and feedback pmos gates and xnl3
+xpl3b l3 zb pl3 vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; series pair at twice the width, into 14 um of blend latch nmos gates, 9.5 um of feedback pmos gates and xnl3
 xpl3c pl3 k4 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; matched to xpl3b
-xnl3 l3b l3 vss vss sg13_lv_nmos w=2u l=0.13u ; delay tt inv wn=2 (64 ps), 18 um of blend latch pmos and feedback nmos gates
+xnl3 l3b l3 vss vss sg13_lv_nmos w=2u l=0.13u ; delay tt inv wn=2 (64 ps), 21 um of blend latch pmos and 4.2 um of feedback nmos gates
 xpl3 l3b l3 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; wp = 1.5 wn
 xnl1a l1b sq nl1 vss sg13_lv_nmos w=2u l=0.13u ; nand: l1b is low while sq and k8 are high
 xnl1b nl1 k8 vss vss sg13_lv_nmos w=2u l=0.13u ; stacked with xnl1a at twice the width
@@ -226,7 +289,8 @@ xpl1 l1 l1b vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
 * the old code or the new one; each pin has a capture latch, open on l1 and l1b, that feeds back through a
 * small inverter and a transmission gate that closes the loop only while the latch is shut, so that a level
 * caught part-way regenerates and no write fights a keeper; mb drives only the loop and a buffer, so the
-* loop closes within two gates, and q and qn drive the decoder, q6 the blend latch as well
+* loop closes within two gates; q and qn of bits 0 to 4 drive the decoder, q4 and qn4 bit 4's blend latch as well,
+* and q and qn of bits 5 and 6 the blend latches of the steering bits alone
 xgn0 m0 l1 pi0 vss sg13_lv_nmos w=0.5u l=0.13u ; small, the pin sees no more than a gate
 xgp0 m0 l1b pi0 vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
 xgin0 mb0 m0 vss vss sg13_lv_nmos w=1u l=0.13u ; delay tt inv wn=1 (70 ps), only the loop and xqin0, so the loop closes fast
@@ -283,10 +347,10 @@ xgfn4 mf4 mb4 vss vss sg13_lv_nmos w=1u l=0.13u ; matched to xgfn0
 xgfp4 mf4 mb4 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xgfp0
 xgfm4 m4 l1b mf4 vss sg13_lv_nmos w=1u l=0.13u ; matched to xgfm0
 xgfq4 m4 l1 mf4 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xgfq0
-xqin4 q4 mb4 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xqin0
-xqip4 q4 mb4 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
-xqnn4 qn4 q4 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xqnn0
-xqnp4 qn4 q4 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
+xqin4 q4 mb4 vss vss sg13_lv_nmos w=1u l=0.13u ; twice xqin0, into the e43 xor and the blend latch of bit 4
+xqip4 q4 mb4 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
+xqnn4 qn4 q4 vss vss sg13_lv_nmos w=1u l=0.13u ; twice xqnn0, into the e43 xor and the complement side of bit 4's blend latch
+xqnp4 qn4 q4 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
 xgn5 m5 l1 pi5 vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xgn0
 xgp5 m5 l1b pi5 vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xgp0
 xgin5 mb5 m5 vss vss sg13_lv_nmos w=1u l=0.13u ; matched to xgin0
@@ -295,48 +359,39 @@ xgfn5 mf5 mb5 vss vss sg13_lv_nmos w=1u l=0.13u ; matched to xgfn0
 xgfp5 mf5 mb5 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xgfp0
 xgfm5 m5 l1b mf5 vss sg13_lv_nmos w=1u l=0.13u ; matched to xgfm0
 xgfq5 m5 l1 mf5 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xgfq0
-xqin5 q5 mb5 vss vss sg13_lv_nmos w=1u l=0.13u ; twice xqin0, 10 um of decoder gates
+xqin5 q5 mb5 vss vss sg13_lv_nmos w=1u l=0.13u ; twice xqin0, writes bit 5's blend latch through a 1 um gate
 xqip5 q5 mb5 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
-xqnn5 qn5 q5 vss vss sg13_lv_nmos w=1u l=0.13u ; twice xqnn0, 10 um of decoder gates
+xqnn5 qn5 q5 vss vss sg13_lv_nmos w=1u l=0.13u ; as xqin5, the complement side
 xqnp5 qn5 q5 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
 xgn6 m6 l1 pi6 vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xgn0
 xgp6 m6 l1b pi6 vdd sg13_lv_pmos w=0.75u l=0.13u ; matched to xgp0
-xgin6 mb6 m6 vss vss sg13_lv_nmos w=2u l=0.13u ; twice xgin0, into the gates of q6
-xgip6 mb6 m6 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; wp = 1.5 wn
+xgin6 mb6 m6 vss vss sg13_lv_nmos w=1u l=0.13u ; matched to xgin0
+xgip6 mb6 m6 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
 xgfn6 mf6 mb6 vss vss sg13_lv_nmos w=1u l=0.13u ; matched to xgfn0
 xgfp6 mf6 mb6 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xgfp0
 xgfm6 m6 l1b mf6 vss sg13_lv_nmos w=1u l=0.13u ; matched to xgfm0
 xgfq6 m6 l1 mf6 vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xgfq0
-xqin6 q6 mb6 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; drives the 50 fF blend latch of bit 6, so that the quadrant bits land together
-xqip6 q6 mb6 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3 ; wp = 1.5 wn
-xqnn6 qn6 q6 vss vss sg13_lv_nmos w=1u l=0.13u ; twice xqnn0, 10 um of decoder gates
+xqin6 q6 mb6 vss vss sg13_lv_nmos w=1u l=0.13u ; matched to xqin5
+xqip6 q6 mb6 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
+xqnn6 qn6 q6 vss vss sg13_lv_nmos w=1u l=0.13u ; matched to xqnn5
 xqnp6 qn6 q6 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
 
 * gray to binary
-* d6 is q6 and each lower bit the xor of the Gray bits above it, in three levels: d5, e43, e21; then d4, d3 and
-* e210; then d2, d1, d0; each xor is a static aoi22 on true and complement inputs, settled within about 300 ps at
-* ss, against the 800 ps from the slave's opening to the blend latches'
-xx65n1 d5 q6 x65_n1 vss sg13_lv_nmos w=2u l=0.13u ; stacks at twice a minimum inverter, so that c5 lands with c6, which q6 writes
-xx65n2 x65_n1 q5 vss vss sg13_lv_nmos w=2u l=0.13u ; stacked with xx65n1
-xx65n3 d5 qn6 x65_n2 vss sg13_lv_nmos w=2u l=0.13u ; the pair of complements, as xx65n1
-xx65n4 x65_n2 qn5 vss vss sg13_lv_nmos w=2u l=0.13u ; stacked with xx65n3
-xx65p1 x65_p q6 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; wp = 1.5 wn, one of each pair in series
-xx65p2 x65_p q5 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; parallel with xx65p1
-xx65p3 d5 qn6 x65_p vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; parallel with xx65p4
-xx65p4 d5 qn5 x65_p vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; in series with xx65p1 and xx65p2
-xi65n d5n d5 vss vss sg13_lv_nmos w=0.5u l=0.13u ; complement for the next level
-xi65p d5n d5 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
-xx43n1 e43 q4 x43_n1 vss sg13_lv_nmos w=1u l=0.13u ; xor stack at twice a minimum inverter
-xx43n2 x43_n1 q3 vss vss sg13_lv_nmos w=1u l=0.13u ; stacked with xx43n1
-xx43n3 e43 qn4 x43_n2 vss sg13_lv_nmos w=1u l=0.13u ; the pair of complements, as xx43n1
-xx43n4 x43_n2 qn3 vss vss sg13_lv_nmos w=1u l=0.13u ; stacked with xx43n3
-xx43p1 x43_p q4 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn, one of each pair in series
-xx43p2 x43_p q3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; parallel with xx43p1
-xx43p3 e43 qn4 x43_p vdd sg13_lv_pmos w=1.5u l=0.13u ; parallel with xx43p4
-xx43p4 e43 qn3 x43_p vdd sg13_lv_pmos w=1.5u l=0.13u ; in series with xx43p1 and xx43p2
-xi43n e43n e43 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xi65n
-xi43p e43n e43 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
-xx21n1 e21 q2 x21_n1 vss sg13_lv_nmos w=1u l=0.13u ; matched to xx43n1
+* the blend bits are the binary of pi4 to pi0 alone, which counts down in the odd quadrants: d4 is q4, d3 the xor
+* e43 of q4 and q3, and each lower bit the xor of e43 and the Gray bits below it, in two levels: e43, e21; then
+* d2, d1 and d0 with e210 on the way; each xor is a static aoi22 on true and complement inputs, settled within
+* about 300 ps at ss, against the 800 ps from the capture latches' opening to the blend latches'
+xx43n1 e43 q4 x43_n1 vss sg13_lv_nmos w=2u l=0.13u ; stacks at four times a minimum inverter, into three xors of the next level and the blend latch of bit 3
+xx43n2 x43_n1 q3 vss vss sg13_lv_nmos w=2u l=0.13u ; stacked with xx43n1
+xx43n3 e43 qn4 x43_n2 vss sg13_lv_nmos w=2u l=0.13u ; the pair of complements, as xx43n1
+xx43n4 x43_n2 qn3 vss vss sg13_lv_nmos w=2u l=0.13u ; stacked with xx43n3
+xx43p1 x43_p q4 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; wp = 1.5 wn, one of each pair in series
+xx43p2 x43_p q3 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; parallel with xx43p1
+xx43p3 e43 qn4 x43_p vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; parallel with xx43p4
+xx43p4 e43 qn3 x43_p vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; in series with xx43p1 and xx43p2
+xi43n e43n e43 vss vss sg13_lv_nmos w=1u l=0.13u ; complement for the next level, into three xors
+xi43p e43n e43 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
+xx21n1 e21 q2 x21_n1 vss sg13_lv_nmos w=1u l=0.13u ; xor stack at twice a minimum inverter, into two xors
 xx21n2 x21_n1 q1 vss vss sg13_lv_nmos w=1u l=0.13u ; stacked with xx21n1
 xx21n3 e21 qn2 x21_n2 vss sg13_lv_nmos w=1u l=0.13u ; the pair of complements, as xx21n1
 xx21n4 x21_n2 qn1 vss vss sg13_lv_nmos w=1u l=0.13u ; stacked with xx21n3
@@ -344,27 +399,9 @@ xx21p1 x21_p q2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn, one of each p
 xx21p2 x21_p q1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; parallel with xx21p1
 xx21p3 e21 qn2 x21_p vdd sg13_lv_pmos w=1.5u l=0.13u ; parallel with xx21p4
 xx21p4 e21 qn1 x21_p vdd sg13_lv_pmos w=1.5u l=0.13u ; in series with xx21p1 and xx21p2
-xi21n e21n e21 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xi65n
+xi21n e21n e21 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xi43n at half the width, into one xor
 xi21p e21n e21 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
-xx4n1 d4 d5 x4_n1 vss sg13_lv_nmos w=2u l=0.13u ; twice xx43n1, so that d4 writes the 10 fF of c4 as fast as q6 writes c6
-xx4n2 x4_n1 q4 vss vss sg13_lv_nmos w=2u l=0.13u ; stacked with xx4n1
-xx4n3 d4 d5n x4_n2 vss sg13_lv_nmos w=2u l=0.13u ; the pair of complements, as xx4n1
-xx4n4 x4_n2 qn4 vss vss sg13_lv_nmos w=2u l=0.13u ; stacked with xx4n3
-xx4p1 x4_p d5 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; wp = 1.5 wn, one of each pair in series
-xx4p2 x4_p q4 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; parallel with xx4p1
-xx4p3 d4 d5n x4_p vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; parallel with xx4p4
-xx4p4 d4 qn4 x4_p vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; in series with xx4p1 and xx4p2
-xx3n1 d3 d5 x3_n1 vss sg13_lv_nmos w=1u l=0.13u ; matched to xx43n1
-xx3n2 x3_n1 e43 vss vss sg13_lv_nmos w=1u l=0.13u ; stacked with xx3n1
-xx3n3 d3 d5n x3_n2 vss sg13_lv_nmos w=1u l=0.13u ; the pair of complements, as xx3n1
-xx3n4 x3_n2 e43n vss vss sg13_lv_nmos w=1u l=0.13u ; stacked with xx3n3
-xx3p1 x3_p d5 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn, one of each pair in series
-xx3p2 x3_p e43 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; parallel with xx3p1
-xx3p3 d3 d5n x3_p vdd sg13_lv_pmos w=1.5u l=0.13u ; parallel with xx3p4
-xx3p4 d3 e43n x3_p vdd sg13_lv_pmos w=1.5u l=0.13u ; in series with xx3p1 and xx3p2
-xi3n d3n d3 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xi65n
-xi3p d3n d3 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
-xx210n1 e210 e21 x210_n1 vss sg13_lv_nmos w=1u l=0.13u ; matched to xx43n1
+xx210n1 e210 e21 x210_n1 vss sg13_lv_nmos w=1u l=0.13u ; matched to xx21n1
 xx210n2 x210_n1 q0 vss vss sg13_lv_nmos w=1u l=0.13u ; stacked with xx210n1
 xx210n3 e210 e21n x210_n2 vss sg13_lv_nmos w=1u l=0.13u ; the pair of complements, as xx210n1
 xx210n4 x210_n2 qn0 vss vss sg13_lv_nmos w=1u l=0.13u ; stacked with xx210n3
@@ -372,30 +409,36 @@ xx210p1 x210_p e21 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn, one of eac
 xx210p2 x210_p q0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; parallel with xx210p1
 xx210p3 e210 e21n x210_p vdd sg13_lv_pmos w=1.5u l=0.13u ; parallel with xx210p4
 xx210p4 e210 qn0 x210_p vdd sg13_lv_pmos w=1.5u l=0.13u ; in series with xx210p1 and xx210p2
-xi210n e210n e210 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xi65n
+xi210n e210n e210 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xi43n at half the width, into one xor
 xi210p e210n e210 vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
-xx2n1 d2 d3 x2_n1 vss sg13_lv_nmos w=2u l=0.13u ; matched to xx4n1
+xx2n1 d2 e43 x2_n1 vss sg13_lv_nmos w=2u l=0.13u ; twice xx21n1, writes its blend latch through a 1 um gate as q4 does
 xx2n2 x2_n1 q2 vss vss sg13_lv_nmos w=2u l=0.13u ; stacked with xx2n1
-xx2n3 d2 d3n x2_n2 vss sg13_lv_nmos w=2u l=0.13u ; the pair of complements, as xx2n1
+xx2n3 d2 e43n x2_n2 vss sg13_lv_nmos w=2u l=0.13u ; the pair of complements, as xx2n1
 xx2n4 x2_n2 qn2 vss vss sg13_lv_nmos w=2u l=0.13u ; stacked with xx2n3
-xx2p1 x2_p d3 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; wp = 1.5 wn, one of each pair in series
+xx2p1 x2_p e43 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; wp = 1.5 wn, one of each pair in series
 xx2p2 x2_p q2 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; parallel with xx2p1
-xx2p3 d2 d3n x2_p vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; parallel with xx2p4
+xx2p3 d2 e43n x2_p vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; parallel with xx2p4
 xx2p4 d2 qn2 x2_p vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; in series with xx2p1 and xx2p2
-xx1n1 d1 d3 x1_n1 vss sg13_lv_nmos w=2u l=0.13u ; matched to xx4n1
+xx1n1 d1 e43 x1_n1 vss sg13_lv_nmos w=2u l=0.13u ; matched to xx2n1
 xx1n2 x1_n1 e21 vss vss sg13_lv_nmos w=2u l=0.13u ; stacked with xx1n1
-xx1n3 d1 d3n x1_n2 vss sg13_lv_nmos w=2u l=0.13u ; the pair of complements, as xx1n1
+xx1n3 d1 e43n x1_n2 vss sg13_lv_nmos w=2u l=0.13u ; the pair of complements, as xx1n1
 xx1n4 x1_n2 e21n vss vss sg13_lv_nmos w=2u l=0.13u ; stacked with xx1n3
-xx1p1 x1_p d3 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; wp = 1.5 wn, one of each pair in series
+xx1p1 x1_p e43 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; wp = 1.5 wn, one of each pair in series
 xx1p2 x1_p e21 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; parallel with xx1p1
-xx1p3 d1 d3n x1_p vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; parallel with xx1p4
+xx1p3 d1 e43n x1_p vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; parallel with xx1p4
 xx1p4 d1 e21n x1_p vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; in series with xx1p1 and xx1p2
-xx0n1 d0 d3 x0_n1 vss sg13_lv_nmos w=2u l=0.13u ; matched to xx4n1
+xx0n1 d0 e43 x0_n1 vss sg13_lv_nmos w=2u l=0.13u ; matched to xx2n1
 xx0n2 x0_n1 e210 vss vss sg13_lv_nmos w=2u l=0.13u ; stacked with xx0n1
-xx0n3 d0 d3n x0_n2 vss sg13_lv_nmos w=2u l=0.13u ; the pair of complements, as xx0n1
+xx0n3 d0 e43n x0_n2 vss sg13_lv_nmos w=2u l=0.13u ; the pair of complements, as xx0n1
 xx0n4 x0_n2 e210n vss vss sg13_lv_nmos w=2u l=0.13u ; stacked with xx0n3
-xx0p1 x0_p d3 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; wp = 1.5 wn, one of each pair in series
+xx0p1 x0_p e43 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; wp = 1.5 wn, one of each pair in series
 xx0p2 x0_p e210 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; parallel with xx0p1
-xx0p3 d0 d3n x0_p vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; parallel with xx0p4
+xx0p3 d0 e43n x0_p vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; parallel with xx0p4
 xx0p4 d0 e210n x0_p vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; in series with xx0p1 and xx0p2
+xdn0 dn0 d0 vss vss sg13_lv_nmos w=1u l=0.13u ; delay tt inv wn=1 (70 ps), the complement side of bit 0's blend latch
+xdp0 dn0 d0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
+xdn1 dn1 d1 vss vss sg13_lv_nmos w=1u l=0.13u ; matched to xdn0
+xdp1 dn1 d1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
+xdn2 dn2 d2 vss vss sg13_lv_nmos w=1u l=0.13u ; matched to xdn0
+xdp2 dn2 d2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
 .ends pi

@@ -194,17 +194,26 @@ designed on this netlist, outside CI).
 
 Each interpolator (pi) rebuilds two clocks of 50% duty from the phases' rising edges, filters them into slow
 ramps and blends two neighbouring phases in four nmos pairs on shared rppd loads. pi[6:5] selects the quadrant
-and pi[4:0] steers a current DAC of one fixed unit and five binary bits between the leading and the trailing
-pair, so 128 codes span one period and a higher code is later. The code pins take Gray code, so neighbouring
-codes differ in one pin. A current-mode converter turns the block's own output into a CMOS strobe (sq), and one
-inverter chain from it clocks the code path. Capture latches with regenerative feedback take the pins and close
-two gates after sq falls, so a capture that meets a changing pin gives the old code or the new one. A decoder
-turns the captured Gray code into binary, and half a period later, for five gates after sq rises, the blend
-latches load it, 340 ps (ff) to 570 ps (ss) after the output's rising crossing and at least 200 ps before its
-falling crossing at every corner and crossing (development runs of the pi deck on this netlist). The capture
-latches open again only after the blend latches have closed, and no clock edge depends on a weak device. While
-en is low every latch is open, so the block starts from any state. A dcc after each interpolator makes the CMOS
-clocks: clk and clkb for the data and error slicers, demux and dividers, eclk and eclkb for the edge slicers.
+and a current DAC of one fixed unit and five binary bits blends the two pairs of the quadrant, so 128 codes span
+one period and a higher code is later. The code pins take Gray code, so neighbouring codes differ in one pin.
+The blend bits are the binary of pi[4:0] alone, which counts up in the even quadrants and down in the odd ones;
+the set bits go to the pair of 90 degrees while pi6 is low and 270 while it is high, the clear bits to 0 while
+pi5 is low and 180 while it is high, and the unit to the pair of the quadrant. At a carry of the quadrant only
+pi5 or pi6 changes, the branch that it switches carries no current, and only the unit moves, between the two
+pairs of that step; a dummy switch on each pair's tail, on the opposite gate, takes back the charge that the
+steering switch's gate puts there. A current-mode converter turns the block's own output into a CMOS strobe
+(sq), and one inverter chain from it clocks the code path. Capture latches with regenerative feedback take the
+pins and close two gates after sq falls, so a capture that meets a changing pin gives the old code or the new
+one. A decoder turns the captured pi[4:0] into the blend bits, and half a period later, for five gates after sq
+rises, the blend latches load it. Each bit has a latch for its level and one for its complement; the one written
+low moves first, and each drives the switch of the other side through an inverter, so a bit's current reaches
+its new branch before it leaves the old one and every bit starts on the same edge. The load comes 352 ps (ff) to
+608 ps (ss) after the output's rising crossing and at least 205 ps before its falling crossing at every corner
+and crossing (development runs of the pi deck on this netlist at the step from 47 to 48, 2026-12-23). The
+capture latches open again only after the blend latches have closed, and no clock edge depends on a weak device.
+While en is low every latch is open, so the block starts from any state. A dcc after each interpolator makes the
+CMOS clocks: clk and clkb for the data and error slicers, demux and dividers, eclk and eclkb for the edge
+slicers.
 
 The edge code is the data code plus 32 (400 ps). The edge slicers are the slicer cell on the CTLE outputs with
 the threshold at zero; qxe samples the crossing after each even bit on eclk and qxo the crossing after each odd

@@ -682,6 +682,29 @@ Quadrant bits that landed apart
    time the lead and trail currents went to pairs a quadrant away; the next step read 26.4 ps. q6, the bit-5
    latch gate and the cb inverters of bits 5 and 6 are resized, and the step is 19.0 ps there (pending).
 
+Carries that moved a clk rise at ss
+   The carry sweep at ss on 1f9b437 left one clk rise 90 to 131 ps off where a down step at a carry met the pins
+   415 to 600 ps after a clk rise, and every down step at 63/64 and 127/0 left one 17 to 23 ps off: at each
+   carry every blend bit and both quadrant trees switched at once. The blend now counts down in the odd
+   quadrants, so at a carry only the unit and a branch without current move.
+
+Current source left without a path
+   A 0 was written through the nmos gate on l3 and a 1 through the pmos gate on l3b an inverter later, and each
+   clear switch took its gate from an inverter of the set switch's, so a bit leaving the set branch had no path
+   for about 70 ps: with the reflected blend at ss devices, 1.14 V and -40 C, s4 fell from 0.17 to 0.01 V at the
+   step from 47 to 48, which read 24.3 ps. Each bit now has a latch for its level and one for its complement,
+   each driving the other side's switch through an inverter, so the new branch closes before the old one opens.
+
+Cross-coupled blend latches at the operating point
+   Blend latches built as always-closed cross-coupled pairs, written through nmos gates from both sides, left
+   the pi deck at ss devices, 1.14 V and -40 C without an operating point (gmin and source stepping failed).
+   Each side is a latch of its own whose feedback closes only while it is shut, as the capture latches are.
+
+Steering switch charge at a carry
+   With the reflected blend the output's falling crossing still moved 18 ps at the carry from 31 to 32 at tt,
+   from the gate charge of the 4 um steering switches on the pair tails; at 1 um it moved 10.5 ps. A dummy of
+   half the width on each tail, on the opposite gate, takes it back, and the crossing moves 1.5 ps.
+
 Lane with the interpolators
 ---------------------------
 
