@@ -77,10 +77,10 @@ xqs0 t90 cc6 bset vss sg13_lv_nmos w=4u l=0.13u ng=2 ; 45 mV at 150 uA at ss, on
 xqs1 t270 ct6 bset vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to xqs0
 xqc0 t0 cc5 bclr vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to xqs0
 xqc1 t180 ct5 bclr vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to xqs0
-xds0 t90 ct6 t90 vss sg13_lv_nmos w=2u l=0.13u ; dummy, half of xqs0 with both ends on t90 and the opposite gate, takes back the charge that xqs0's gate puts on t90 at a carry; without the four, the output's falling crossing moved 18 ps at the carry from 31 to 32 at tt (development deck)
-xds1 t270 cc6 t270 vss sg13_lv_nmos w=2u l=0.13u ; as xds0 for xqs1
-xdc0 t0 ct5 t0 vss sg13_lv_nmos w=2u l=0.13u ; as xds0 for xqc0
-xdc1 t180 cc5 t180 vss sg13_lv_nmos w=2u l=0.13u ; as xds0 for xqc1
+xds0 t90 ct6 cap_cmim w=1.25u l=1.25u ; 2.3 fF from the opposite gate, takes back the charge that xqs0's gate puts on t90 at a carry; without the four the output's falling crossing moved 18.6, 26 and 9 ps at the carry from 31 to 32 at tt, ss and ff, with them 0, 1.7 and 0.7 ps (development decks); dummy switches of half the width left ss devices with bcs passives without an operating point
+xds1 t270 cc6 cap_cmim w=1.25u l=1.25u ; as xds0 for xqs1
+xdc0 t0 ct5 cap_cmim w=1.25u l=1.25u ; as xds0 for xqc0
+xdc1 t180 cc5 cap_cmim w=1.25u l=1.25u ; as xds0 for xqc1
 xqu0 uq0 cc6 bun vss sg13_lv_nmos w=0.5u l=0.13u ; the unit's 4.17 uA, a few mV across two switches
 xqu1 uq1 ct6 bun vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xqu0
 xqv0 t0 cc5 uq0 vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xqu0

@@ -200,7 +200,7 @@ The blend bits are the binary of pi[4:0] alone, which counts up in the even quad
 the set bits go to the pair of 90 degrees while pi6 is low and 270 while it is high, the clear bits to 0 while
 pi5 is low and 180 while it is high, and the unit to the pair of the quadrant. At a carry of the quadrant only
 pi5 or pi6 changes, the branch that it switches carries no current, and only the unit moves, between the two
-pairs of that step; a dummy switch on each pair's tail, on the opposite gate, takes back the charge that the
+pairs of that step; a small capacitor from the opposite gate to each pair's tail takes back the charge that the
 steering switch's gate puts there. A current-mode converter turns the block's own output into a CMOS strobe
 (sq), and one inverter chain from it clocks the code path. Capture latches with regenerative feedback take the
 pins and close two gates after sq falls, so a capture that meets a changing pin gives the old code or the new
@@ -209,11 +209,11 @@ rises, the blend latches load it. Each bit has a latch for its level and one for
 low moves first, and each drives the switch of the other side through an inverter, so a bit's current reaches
 its new branch before it leaves the old one and every bit starts on the same edge. The load comes 352 ps (ff) to
 608 ps (ss) after the output's rising crossing and at least 205 ps before its falling crossing at every corner
-and crossing (development runs of the pi deck on this netlist at the step from 47 to 48, 2026-12-23). The
-capture latches open again only after the blend latches have closed, and no clock edge depends on a weak device.
-While en is low every latch is open, so the block starts from any state. A dcc after each interpolator makes the
-CMOS clocks: clk and clkb for the data and error slicers, demux and dividers, eclk and eclkb for the edge
-slicers.
+and crossing (development runs of the pi deck at the step from 47 to 48 on 47f334f, which differs from this
+netlist only in those four capacitors, 2026-12-23). The capture latches open again only after the blend latches
+have closed, and no clock edge depends on a weak device. While en is low every latch is open, so the block
+starts from any state. A dcc after each interpolator makes the CMOS clocks: clk and clkb for the data and error
+slicers, demux and dividers, eclk and eclkb for the edge slicers.
 
 The edge code is the data code plus 32 (400 ps). The edge slicers are the slicer cell on the CTLE outputs with
 the threshold at zero; qxe samples the crossing after each even bit on eclk and qxo the crossing after each odd
@@ -463,7 +463,7 @@ Every row of the project's own holds at each corner. The largest steps lie half 
 is at a carry.
 
 ``make pi-duty55`` runs the same sweep with the bench clock at 55% (``signoff sim signoff/abateslicer.toml pi
---corner tt,ss,ff --at duty=0.55``, the target's command, on 1f9b437, outside CI, 2026-12-23):
+--corner tt,ss,ff --at duty=0.55``, the target's command, on 47f334f, outside CI, 2026-12-23):
 
 .. list-table::
    :header-rows: 1
@@ -473,29 +473,30 @@ is at a carry.
      - ss
      - ff
    * - Largest step, ps
-     - 17.87
-     - 15.57
-     - 17.12
+     - 15.32
+     - 15.61
+     - 17.46
    * - Smallest step, ps
-     - 7.43
-     - 9.55
-     - 8.18
+     - 8.19
+     - 9.01
+     - 7.81
    * - Steps that move the clock earlier
      - 0
      - 0
      - 0
    * - Integral error, ps
-     - 12.90
-     - 11.78
-     - 16.96
+     - 13.58
+     - 14.15
+     - 16.63
    * - Largest duty error at clk, %
      - 0.32
      - 0.37
-     - 0.28
+     - 0.32
 
-Every row holds at 55% as well. On d98e939 the step from code 10 to 11 at ff was 20.1 ps at 55%; it is
-14.7 ps now. A sweep of codes 8 to 13 on that revision's netlist at ff and 55% in a deck of its own gave 13.1 to
-17.1 ps and did not repeat it, so its cause on that revision is not shown; the code path it ran through is gone.
+Every row holds at 55% as well. On d98e939 the step from code 10 to 11 at ff was 20.1 ps at 55%; on 47f334f it
+is 14.8 ps (13.9 at tt and ss). A sweep of codes 8 to 13 on that revision's netlist at ff and 55% in a deck of
+its own gave 13.1 to 17.1 ps and did not repeat it, so its cause on that revision is not shown; the code path it
+ran through is gone.
 
 
 Placing the sample

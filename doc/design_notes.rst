@@ -701,9 +701,14 @@ Cross-coupled blend latches at the operating point
    Each side is a latch of its own whose feedback closes only while it is shut, as the capture latches are.
 
 Steering switch charge at a carry
-   With the reflected blend the output's falling crossing still moved 18 ps at the carry from 31 to 32 at tt,
-   from the gate charge of the 4 um steering switches on the pair tails; at 1 um it moved 10.5 ps. A dummy of
-   half the width on each tail, on the opposite gate, takes it back, and the crossing moves 1.5 ps.
+   With the reflected blend the output's falling crossing still moved 18.6 ps at the carry from 31 to 32 at tt,
+   from the gate charge of the 4 um steering switches on the pair tails; at 1 um it moved 10.5 ps. A 2.3 fF
+   capacitor from the opposite gate to each tail takes it back: 0, 1.7 and 0.7 ps at tt, ss and ff.
+
+Dummy switches at the operating point
+   Dummy switches of half the width with both ends on the tail took the charge back as well, but left the pi deck
+   at ss devices with bcs passives without an operating point (make crossed-pi on 47f334f); without them it
+   converged. The capacitors replace them.
 
 Lane with the interpolators
 ---------------------------

@@ -375,6 +375,8 @@ crossings. A row whose fix is not built yet says so in its last column.
      - blocking for the CDR
      - Capture latches that close as the interpolator's own strobe falls, and blend latches that load the
        decoded code half a period later, clocked from one inverter chain, so the pin timing no longer matters.
+       The blend counts down in the odd quadrants, so at a carry only the unit moves, and each bit's new switch
+       closes before its old one opens.
      - The pi bench's change time, which slides 12.5 ps a code along the output period, at tt, ss and ff in CI
        (rows ``pi_step_max``, ``pi_step_min``, ``pi_monotonic``, ``pi_inl`` and ``pi_duty``) and at 55% in
        ``make pi-duty55``; ``make pi-carry`` and ``make lane-stepped`` (datasheet, Code changes).
@@ -441,8 +443,9 @@ The fixes planned for findings 30 to 37 were read by one more reviewer, by readi
        resolves on its own, so a carry can load a code far from both.
      - blocking for the CDR
      - rx_ctrl drives both codes in Gray code, one step a word at most in every mode; each interpolator decodes
-       the captured Gray code before the stage that loads the blend. The interpolator side is built; rx_ctrl's
-       Gray code output comes with the CDR loop.
+       the captured Gray code before the stage that loads the blend, and its blend counts down in the odd
+       quadrants, so that a carry changes one steering bit and moves only the unit. The interpolator side is
+       built; rx_ctrl's Gray code output comes with the CDR loop.
      - ``make pi-carry``: both interpolators across every carry with the pin change swept over one clk period
        in 25 ps steps at tt, ss and ff (datasheet, Code changes). It holds at tt and ff; at ss one clk rise lies
        90 to 131 ps from both codes at some pin delays, and the item is in ``signoff/pending``.
