@@ -463,7 +463,7 @@ Every row of the project's own holds at each corner. The largest steps lie half 
 is at a carry.
 
 ``make pi-duty55`` runs the same sweep with the bench clock at 55% (``signoff sim signoff/abateslicer.toml pi
---corner tt,ss,ff --at duty=0.55``, the target's command, on 47f334f, outside CI, 2026-12-23):
+--corner tt,ss,ff --at duty=0.55``, the target's command, on 30a7da8, outside CI, 2026-12-23):
 
 .. list-table::
    :header-rows: 1
@@ -474,27 +474,27 @@ is at a carry.
      - ff
    * - Largest step, ps
      - 15.32
-     - 15.61
-     - 17.46
+     - 15.60
+     - 17.52
    * - Smallest step, ps
-     - 8.19
-     - 9.01
-     - 7.81
+     - 8.17
+     - 8.98
+     - 7.78
    * - Steps that move the clock earlier
      - 0
      - 0
      - 0
    * - Integral error, ps
-     - 13.58
-     - 14.15
-     - 16.63
+     - 13.53
+     - 14.09
+     - 16.53
    * - Largest duty error at clk, %
      - 0.32
      - 0.37
-     - 0.32
+     - 0.33
 
-Every row holds at 55% as well. On d98e939 the step from code 10 to 11 at ff was 20.1 ps at 55%; on 47f334f it
-is 14.8 ps (13.9 at tt and ss). A sweep of codes 8 to 13 on that revision's netlist at ff and 55% in a deck of
+Every row holds at 55% as well. On d98e939 the step from code 10 to 11 at ff was 20.1 ps at 55%; on 30a7da8 it
+is 14.5 ps (13.9 at tt and ss). A sweep of codes 8 to 13 on that revision's netlist at ff and 55% in a deck of
 its own gave 13.1 to 17.1 ps and did not repeat it, so its cause on that revision is not shown; the code path it
 ran through is gone.
 
@@ -589,7 +589,7 @@ output. Four decks a corner, one for each carry of the data code (31/32, 63/64, 
 change against the old and the new code's phase, the delay from the last clk rise to the change, and the
 latency to the first clk rise nearer the new phase. It also reads the narrowest high or low pulse of clk and
 eclk and counts rise-to-rise intervals outside half a period to one and a half. The runs are
-``python -m abateslicer.lane pi_carry --corner tt|ss|ff`` (the targets' command) on 1f9b437, 2026-12-23, outside
+``python -m abateslicer.lane pi_carry --corner tt|ss|ff`` (the targets' command) on 30a7da8, 2026-12-23, outside
 CI and signoff, each beside other runs, all on the schematic:
 
 .. list-table::
@@ -600,39 +600,36 @@ CI and signoff, each beside other runs, all on the schematic:
      - ss
      - ff
    * - Largest distance of a clk rise from the old and the new phase, data / edge, ps
-     - 10.1 / 9.8
-     - 130.7 / 130.7
-     - 12.2 / 12.4
+     - 2.67 / 2.59
+     - 1.81 / 1.81
+     - 3.42 / 3.41
    * - Where (interpolator, carry, direction, pin delay after a clk rise)
-     - data, 127/0, up, 366 ps
-     - data, 127/0, down, 461 ps
-     - edge, 63/64, up, 580 ps
+     - data, 31/32, down, 121 ps
+     - data, 127/0, down, 318 ps
+     - data, 95/96, up, 570 ps
    * - Narrowest clk and eclk pulse, ps
-     - 767 / 767
-     - 563 / 563
-     - 760 / 761
+     - 790.0 / 790.2
+     - 783.9 / 783.9
+     - 787.7 / 788.0
    * - Lost or extra clk edges
      - 0
      - 0
      - 0
    * - Latency from the pins to the moved clk rise, clk periods
-     - 1.63 to 2.68
-     - 0.64 to 3.71
-     - 1.64 to 3.65
+     - 1.62 to 2.68
+     - 1.62 to 2.68
+     - 1.64 to 2.67
    * - CPU s (four decks)
-     - 5008
-     - 4895
-     - 5576
+     - 7219
+     - 6675
+     - 7419
 
-At tt and ff every clk rise lies within 12.5 ps of the old or the new code's phase, and the largest distances
-are an overshoot of the second clk rise after a carry beyond the new phase, which settles within three periods.
-At ss it does not hold. Every down step at the 63/64 and 127/0 carries leaves a rise 16.9 to 22.7 ps from both
-phases, and where a down step at a carry, or the up step at 95/96, leaves the pins 415 to 600 ps after a clk
-rise, one rise lies 90 to 131 ps from both. No clk edge is lost at any corner. The cause at ss is not analysed,
-and the item stands in the open items. The latency is the capture (up to a period after the change), the load
-half a period later and the dcc's delay, 1.63 to 2.68 clk periods at tt; at ss and ff a rise that settles slowly
-after a carry reads up to 3.7. The word model of
-the CDR loop must apply each code at this latency, about two clk periods, which is a quarter of a word.
+Every clk rise lies within 3.5 ps of the old or the new code's phase at every corner, a quarter of a step, and
+no clk edge is lost. On 1f9b437, where every blend bit and both quadrant trees switched at a carry, ss gave one
+rise 90 to 131 ps off at some pin delays and 16.9 to 22.7 ps after every down step at 63/64 and 127/0 (design
+notes). The latency is the capture (up to a period after the change), the load half a period later and the
+dcc's delay, 1.62 to 2.68 clk periods at every corner. The word model of the CDR loop must apply each code at
+this latency, about two clk periods, which is a quarter of a word.
 
 ``make lane-stepped STEP_DELAY_PS=366`` runs lane_long at tt and walks the data code a step a word from its
 placed code to the nearest carry, from 30 ns on, then crosses the carry every word, each change 366 ps after a clk
@@ -1147,13 +1144,14 @@ path. One specification row misses there, marked "miss": the long channel's mode
 rx_ctrl trained the CTLE to code 4 there, and the item stands in the open items.
 
 The interpolator sweep at the crossings (``signoff sim signoff/crossed/abateslicer.toml pi --corner
-ss_cold,ss_bcs,ss_cold_1v26,ff_hot,ff_wcs --samples 0 -j 5`` on 1f9b437, the command of ``make crossed-pi`` with
-five runs at once, 2026-12-23) loads every code at every crossing. At ss devices with bcs passives, where the
-earlier strobe stopped after 8 to 11 code changes, and at ss devices, 1.14 V and -40 C, where it also stopped,
-the code path now loads all 128 codes. At ss devices and -40 C the code after a carry of the blend or of the
-quadrant reads early and the next one late (55 to 56 and 88 to 89 at 1.14 V, 63 to 64 at 1.26 V), with 0.6 to
-0.7% duty error at that code, and pi_step_max and pi_step_min miss there. The item stands in the open items,
-with the resizings tried (design notes).
+ss_cold,ss_cold_1v26,ff_hot,ss_bcs,ff_wcs --samples 0 -j 4`` on 30a7da8, the command of ``make crossed-pi`` with
+four runs at once, 2026-12-23) loads every code at every crossing. At ss devices and -40 C the code after a
+carry into bit 3 of the blend reads early and the next one late (55 to 56 and 56 to 57 at 1.14 V, with 0.81%
+duty error at code 56), and pi_step_max and pi_step_min miss at 1.14 V, pi_step_min at 1.26 V. There the
+interpolator output's rising crossing steps evenly, 11.5 to 12.5 ps over codes 52 to 60, but its duty moves
+about 3.5 ps a code (0.4 ps at tt), and the dcc's delay after it alternates by up to 10 ps from code to code
+(development deck of 47f334f). The item stands in the open items, with
+the changes tried (design notes).
 
 .. list-table::
    :header-rows: 1
@@ -1165,17 +1163,17 @@ with the resizings tried (design notes).
      - ss devices, bcs passives
      - ff devices, wcs passives
    * - pi_step_max, ps (at most 18.75)
-     - 20.20 (miss)
-     - 21.18 (miss)
-     - 15.97
-     - 16.54
-     - 16.42
+     - 22.12 (miss)
+     - 18.31
+     - 15.17
+     - 16.35
+     - 15.12
    * - pi_step_min, ps (at least 6.25)
-     - 6.22 (miss)
-     - 5.42 (miss)
-     - 8.61
-     - 8.55
-     - 8.43
+     - 4.52 (miss)
+     - 6.11 (miss)
+     - 8.09
+     - 8.37
+     - 7.94
    * - pi_monotonic (at most 0)
      - 0
      - 0
@@ -1183,17 +1181,17 @@ with the resizings tried (design notes).
      - 0
      - 0
    * - pi_inl, ps (at most 25)
-     - 10.38
-     - 13.30
-     - 14.68
-     - 12.52
-     - 11.10
+     - 12.56
+     - 13.42
+     - 15.76
+     - 14.54
+     - 11.12
    * - pi_duty, % (at most 2)
-     - 0.70
-     - 0.60
+     - 0.81
+     - 0.52
      - 0.21
-     - 0.44
-     - 0.27
+     - 0.37
+     - 0.29
 
 .. list-table::
    :header-rows: 1
@@ -1697,10 +1695,10 @@ power is not included.
 Simulation cost
 ---------------
 
-rx_lane holds 1856 MOS devices with dfe_half extracted. The CDR clock path brought 634 (qgen 82, two
+rx_lane holds 1920 MOS devices with dfe_half extracted. The CDR clock path brought 634 (qgen 82, two
 interpolators of 110, a second dcc of 54, two edge slicers of 44 and two demux4 of 92, and six bias mirrors),
-and the interpolators' code path (capture latches, decoder, gated blend latches and their clocks) 418 more, so
-each interpolator now holds 319.
+and the interpolators' code path (capture latches, decoder, blend latches for both sides of each bit and their
+clocks) 482 more, so each interpolator now holds 351.
 The lane transient runs 370 bits (90 ns of settling, 256 counted bits and 12 ns for the last of them to reach
 the logic) at a 20 ps largest step, on ngspice's sparse solver. A 40 ps step, which the CI runs of d98e939 and d3ac8da used,
 lets the trapezoidal rule ring on the ESD diodes' internal nodes until newton stops (design notes): the

@@ -710,6 +710,12 @@ Dummy switches at the operating point
    at ss devices with bcs passives without an operating point (make crossed-pi on 47f334f); without them it
    converged. The capacitors replace them.
 
+Open: steps at ss devices and -40 C
+   On 30a7da8 the step after a carry into bit 3 reads 4.5 ps and the next 22.1 ps at ss devices, 1.14 V and
+   -40 C. In a deck of 47f334f there the output's rising crossing stepped 11.5 to 12.5 ps over codes 52 to 60,
+   its duty moved about 3.5 ps a code, and the dcc's delay after it alternated by up to 10 ps from code to code.
+   The half-period latches rise in 228 ps and fall in 104 ps there, the likely source of the duty slope; not tried.
+
 Lane with the interpolators
 ---------------------------
 

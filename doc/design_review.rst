@@ -422,7 +422,7 @@ crossings. A row whose fix is not built yet says so in its last column.
        pulse from a weak device.
      - ``make crossed-pi`` at ss devices with bcs passives and at ss devices, 1.14 V, -40 C, recorded in the
        datasheet (Crossed corners): every code loads at both. At ss devices and -40 C the step after a carry
-       misses ``pi_step_max`` and ``pi_step_min``, and the item is in ``signoff/pending``.
+       into bit 3 misses ``pi_step_max`` and ``pi_step_min``, and the item is in ``signoff/pending``.
 
 Review of the planned fixes
 ---------------------------
@@ -447,8 +447,8 @@ The fixes planned for findings 30 to 37 were read by one more reviewer, by readi
        quadrants, so that a carry changes one steering bit and moves only the unit. The interpolator side is
        built; rx_ctrl's Gray code output comes with the CDR loop.
      - ``make pi-carry``: both interpolators across every carry with the pin change swept over one clk period
-       in 25 ps steps at tt, ss and ff (datasheet, Code changes). It holds at tt and ff; at ss one clk rise lies
-       90 to 131 ps from both codes at some pin delays, and the item is in ``signoff/pending``.
+       in 25 ps steps at tt, ss and ff (datasheet, Code changes). Every clk rise lies within 3.5 ps of the old
+       or the new code's phase at all three corners, with no lost edge.
    * - 39
      - The planned code-stepping run swept the pin delay in steps of one clk period, so every point met the
        strobe at the same place.
