@@ -631,14 +631,14 @@ notes). The latency is the capture (up to a period after the change), the load h
 dcc's delay, 1.62 to 2.68 clk periods at every corner. The word model of the CDR loop must apply each code at
 this latency, about two clk periods, which is a quarter of a word.
 
-``make lane-stepped STEP_DELAY_PS=366`` runs lane_long at tt and walks the data code a step a word from its
-placed code to the nearest carry, from 30 ns on, then crosses the carry every word, each change 366 ps after a clk
-rise (the worst delay of the tt carry sweep), cycled with 6.25 and 12.5 ps either side, because the bench
-predicts the clk rise on the line of one step a code. On 1f9b437 (outside CI and signoff, 2026-12-23, beside
-the carry sweeps at ss and ff) the code walked from 119 to 127 and crossed the carry from 127 to 0 13 times over
-the 256 counted bits, with 0 bit errors, and the narrowest high or low pulse of clk and clkb over those bits was
-766.4 ps. The run took 3.09 CPU s a bit with 1856 MOS devices. The worst delays at ss (461 ps) were not run in a
-lane.
+``make lane-stepped STEP_DELAY_PS=121`` runs lane_long at tt and walks the data code a step a word from its
+placed code to the nearest carry, from 30 ns on, then crosses the carry every word, each change 121 ps after a
+clk rise (the worst delay of the tt carry sweep), cycled with 6.25 and 12.5 ps either side, because the bench
+predicts the clk rise on the line of one step a code. On 30a7da8 (outside CI and signoff, 2026-12-23, beside the
+55% sweep, the carry sweep at ff and .ci/run for parts of its run) the code walked from 119 to 127 and crossed
+the carry from 127 to 0 13 times over the 256 counted bits, with 0 bit errors, and the narrowest high or low
+pulse of clk and clkb over those bits was 783.2 ps. The run took 3.26 CPU s a bit with 1920 MOS devices. The
+worst delays at ss and ff (318 and 570 ps) were not run in a lane.
 
 The lane's own cost alone was measured on an earlier revision of the interpolator with 50 ns of settling (1436
 devices, 40 ps): 2.54 CPU s a bit at tt beside the two block designers' runs, outside CI; lane_long at ss alone
