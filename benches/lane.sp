@@ -5,9 +5,10 @@
 * the 100 nF coupling capacitors need a looser current tolerance than the default 1 pA, and the operating
 * point needs a path to ground at the demux's dynamic nodes, which float while the clocks are static
 * the default sparse solver: klu's operating point failed at ss (gmin stepping stalled at an esd diode)
-* 100 Mohm shunts, because with 1 Gohm gmin and source stepping both failed at ss once the interpolators had
-* their code latches; they draw about 0.1 mA in all
-.options abstol=1e-10 rshunt=1e8
+* 10 Mohm shunts, because gmin and source stepping both failed at ss with 1 Gohm once the interpolators had
+* their code latches, and with 100 Mohm once each blend bit had latches for both sides; their current is part
+* of the supply current that the energy row reads
+.options abstol=1e-10 rshunt=1e7
 
 vdd vdd 0 {vdd}
 

@@ -340,7 +340,7 @@ error by more than 0.45 ps, and took a quarter less CPU). The pi bench sweeps al
 the bench clock at 45% in CI, so the step from 63 to 64 is made like any other. The phase is read at clk and not at the
 interpolator's output, because the dcc's delay follows the interpolator's output swing (571.3 ps at code 0 and
 587.8 ps at code 16, settled at tt). The tables come from ``signoff sim signoff/abateslicer.toml pi --corner
-tt,ss,ff`` on 1f9b437 (nominal, 2026-12-23, beside other runs). The phase of every eighth code after code 0:
+tt,ss,ff`` in .ci/run on a clean clone of 46c17cd (nominal, 2026-12-23). The phase of every eighth code after code 0:
 
 .. list-table::
    :header-rows: 1
@@ -354,65 +354,65 @@ tt,ss,ff`` on 1f9b437 (nominal, 2026-12-23, beside other runs). The phase of eve
      - 0.0
      - 0.0
    * - 8
-     - 97.0
-     - 104.3
-     - 94.3
+     - 99.7
+     - 106.8
+     - 96.1
    * - 16
-     - 208.1
-     - 211.3
-     - 213.4
+     - 211.8
+     - 213.3
+     - 217.4
    * - 24
-     - 311.2
-     - 308.6
-     - 319.4
+     - 313.9
+     - 312.9
+     - 322.6
    * - 32
-     - 394.4
-     - 397.2
-     - 398.1
+     - 397.4
+     - 397.8
+     - 401.3
    * - 40
-     - 492.1
-     - 502.9
-     - 491.6
+     - 497.4
+     - 505.1
+     - 496.1
    * - 48
-     - 606.0
-     - 614.1
-     - 608.2
+     - 612.8
+     - 616.6
+     - 617.2
    * - 56
-     - 713.6
-     - 709.5
+     - 718.4
      - 714.9
+     - 722.4
    * - 64
-     - 798.4
-     - 800.0
-     - 796.4
+     - 801.0
+     - 800.2
+     - 801.4
    * - 72
-     - 896.1
-     - 904.9
-     - 893.7
+     - 899.0
+     - 906.9
+     - 895.8
    * - 80
-     - 1007.5
-     - 1012.2
-     - 1012.6
+     - 1011.9
+     - 1013.4
+     - 1017.2
    * - 88
-     - 1111.3
-     - 1109.3
-     - 1118.5
+     - 1114.2
+     - 1113.0
+     - 1122.0
    * - 96
-     - 1193.7
+     - 1197.4
      - 1198.0
-     - 1197.9
+     - 1201.2
    * - 104
-     - 1292.3
-     - 1301.9
-     - 1291.0
+     - 1297.4
+     - 1305.6
+     - 1296.0
    * - 112
-     - 1407.0
-     - 1410.4
-     - 1408.3
+     - 1413.0
+     - 1413.9
+     - 1417.0
    * - 120
-     - 1513.4
-     - 1509.2
+     - 1517.5
      - 1515.2
+     - 1522.3
 
 .. list-table::
    :header-rows: 1
@@ -422,45 +422,44 @@ tt,ss,ff`` on 1f9b437 (nominal, 2026-12-23, beside other runs). The phase of eve
      - ss
      - ff
    * - Phase of code 0 after the bench clock, ps
-     - 777.9
-     - 1005.1
-     - 598.8
+     - 776.6
+     - 1000.8
+     - 598.1
    * - Largest step, ps
-     - 17.68
-     - 15.69
-     - 16.98
+     - 15.54
+     - 15.47
+     - 16.15
    * - Smallest step, ps
-     - 8.71
-     - 6.97
-     - 7.84
+     - 7.77
+     - 9.20
+     - 7.37
    * - Steps that move the clock earlier
      - 0
      - 0
      - 0
    * - Integral error, ps
-     - 13.36
-     - 9.67
-     - 16.68
+     - 14.07
+     - 11.46
+     - 16.49
    * - Largest duty error at clk, %
-     - 0.28
-     - 0.58
-     - 0.28
+     - 0.30
+     - 0.35
+     - 0.31
    * - pi supply current, uA
-     - 580.9
-     - 526.7
-     - 655.2
+     - 597.3
+     - 542.7
+     - 673.3
    * - pi output common mode, V
-     - 0.852 to 0.864
-     - 0.790 to 0.816
-     - 0.907 to 0.917
+     - 0.849 to 0.857
+     - 0.785 to 0.799
+     - 0.904 to 0.911
    * - Smallest pi output swing, mVppd
-     - 486.0
-     - 376.9
-     - 597.5
+     - 491.6
+     - 381.8
+     - 599.6
 
-Every row of the project's own holds at each corner. The largest steps lie half way through each quadrant (16 to
-17, 48 to 49, 80 to 81, 112 to 113, 16.7 to 17.7 ps at tt and ff), where the blend's transfer is steepest; none
-is at a carry.
+Every row of the project's own holds at each corner. The largest steps are 15.5 ps at tt (107 to 108), 15.5 ps
+at ss (112 to 113) and 16.2 ps at ff (77 to 78), none at a carry of the quadrant.
 
 ``make pi-duty55`` runs the same sweep with the bench clock at 55% (``signoff sim signoff/abateslicer.toml pi
 --corner tt,ss,ff --at duty=0.55``, the target's command, on 30a7da8, outside CI, 2026-12-23):

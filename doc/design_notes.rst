@@ -752,6 +752,12 @@ Lane operating point with the code latches
    at padp's diodevdd_2kv once each interpolator had its capture, decoder and blend latches. With rshunt at
    100 Mohm instead of 1 Gohm source stepping completes there; the shunts draw about 0.1 mA from the supply.
 
+Lane operating point with latches for both sides
+   In .ci/run on a clean clone of 46c17cd lane_long at ss stopped at t = 0: gmin and source stepping failed,
+   at xlane.clk, once each blend bit had latches for both sides. With rshunt at 10 Mohm the operating point
+   completes at tt, ss and ff and on the short channel (that run's lane decks, cut to 0.2 ns); the shunts add
+   their current to the supply, which the energy row includes.
+
 Sharing and reuse between benches
 ---------------------------------
 
