@@ -223,7 +223,7 @@ bit of the same position (read off lane_long at tt of the CI run of d98e939, whe
 latency agree with the sent bits at every pair of equal bits).
 
 The figures below come from ``signoff sim signoff/abateslicer.toml qgen --corner tt,ss,ff --samples 0`` on
-885ce94 (2026-12-23, nominal; qgen is the same in 1f9b437). qgen's bench starts from en with the bench clock at
+885ce94 (2026-12-23, nominal; qgen is unchanged since). qgen's bench starts from en with the bench clock at
 45% and 55% duty:
 
 .. list-table::
