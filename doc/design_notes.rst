@@ -758,6 +758,11 @@ Lane operating point with latches for both sides
    completes at tt, ss and ff and on the short channel (that run's lane decks, cut to 0.2 ns); the shunts add
    their current to the supply, which the energy row includes.
 
+Open: lane transient at ss with 10 Mohm shunts
+   In .ci/run on a clean clone of e457117 lane_long at ss stopped at 192.6 ns with "timestep too small" (the node
+   named is a static trim source's branch); lane_long at tt and ff and lane_short carried PRBS7 with 0 errors,
+   and tt read 9.40 pJ/bit against 9.20 with 100 Mohm. Not analysed; this branch is not on main.
+
 Sharing and reuse between benches
 ---------------------------------
 
