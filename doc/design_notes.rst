@@ -761,7 +761,9 @@ Lane operating point with latches for both sides
 Open: lane transient at ss with 10 Mohm shunts
    In .ci/run on a clean clone of e457117 lane_long at ss stopped at 192.6 ns with "timestep too small" (the node
    named is a static trim source's branch); lane_long at tt and ff and lane_short carried PRBS7 with 0 errors,
-   and tt read 9.40 pJ/bit against 9.20 with 100 Mohm. Not analysed; this branch is not on main.
+   and tt read 9.40 pJ/bit against 9.20 with 100 Mohm. That ss deck ran through all 307.4 ns at a 10 ps largest
+   step, and without the tail capacitors it ran through at 100 Mohm and 20 ps (ngspice alone, bits not read).
+   Not analysed further; this branch is not on main.
 
 Sharing and reuse between benches
 ---------------------------------
