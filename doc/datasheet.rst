@@ -1699,7 +1699,8 @@ interpolators of 110, a second dcc of 54, two edge slicers of 44 and two demux4 
 and the interpolators' code path (capture latches, decoder, blend latches for both sides of each bit and their
 clocks) 482 more, so each interpolator now holds 351.
 The lane transient runs 370 bits (90 ns of settling, 256 counted bits and 12 ns for the last of them to reach
-the logic) at a 20 ps largest step, on ngspice's sparse solver. A 40 ps step, which the CI runs of d98e939 and d3ac8da used,
+the logic) at a 15 ps largest step, on ngspice's sparse solver: up to e457117 it took 20 ps, at which lane_long at
+ss stopped once the interpolators had their tail capacitors (design notes). A 40 ps step, which the CI runs of d98e939 and d3ac8da used,
 lets the trapezoidal rule ring on the ESD diodes' internal nodes until newton stops (design notes): the
 code-stepping lane stopped at 82.2 ns, and with that ringing damped by xmu 0.48 lane_long at ff stopped at
 228.6 ns in the CI run of 4f444b6. On lane_long at tt of 10c38ca, before the clock path, 40 ps had moved no

@@ -758,12 +758,16 @@ Lane operating point with latches for both sides
    completes at tt, ss and ff and on the short channel (that run's lane decks, cut to 0.2 ns); the shunts add
    their current to the supply, which the energy row includes.
 
-Open: lane transient at ss with 10 Mohm shunts
+Lane transient at ss with the tail capacitors
    In .ci/run on a clean clone of e457117 lane_long at ss stopped at 192.6 ns with "timestep too small" (the node
-   named is a static trim source's branch); lane_long at tt and ff and lane_short carried PRBS7 with 0 errors,
-   and tt read 9.40 pJ/bit against 9.20 with 100 Mohm. That ss deck ran through all 307.4 ns at a 10 ps largest
-   step, and without the tail capacitors it ran through at 100 Mohm and 20 ps (ngspice alone, bits not read).
-   Not analysed further; this branch is not on main.
+   named is a static trim source's branch); that deck in ngspice alone stopped at the same instant, with itl4 at
+   40 too, after 9.0 Newton iterations a time point. Each cap_cmim has a 55 mohm series resistor, so each of the
+   interpolators' tail capacitors, driven by an inverter's edge, makes a node of about 0.1 fs on which the
+   trapezoidal rule rings: with ideal 2.3 fF capacitors in their place (a diagnostic deck, not the design) it ran
+   through at 3.9 iterations a point. The lanes take a 15 ps largest step, the pi sweep's, at which that ss deck
+   ran through at 3.75 iterations a point (1112 CPU s for its transient against 922 with the ideal capacitors).
+   Gear at 20 ps ran it through too (1018 CPU s), but a method other than the pi sweep's would move the clock
+   path's delay against the phases that place the lane's samples (xmu 0.45 had moved it 8.5 ps).
 
 Sharing and reuse between benches
 ---------------------------------
