@@ -340,7 +340,8 @@ error by more than 0.45 ps, and took a quarter less CPU). The pi bench sweeps al
 the bench clock at 45% in CI, so the step from 63 to 64 is made like any other. The phase is read at clk and not at the
 interpolator's output, because the dcc's delay follows the interpolator's output swing (571.3 ps at code 0 and
 587.8 ps at code 16, settled at tt). The tables come from ``signoff sim signoff/abateslicer.toml pi --corner
-tt,ss,ff`` in .ci/run on a clean clone of 46c17cd (nominal, 2026-12-23). The phase of every eighth code after code 0:
+tt,ss,ff`` in .ci/run on a clean clone of 46c17cd (nominal, 2026-12-23); .ci/run on a clean clone of 6f9b1ef,
+with the same interpolator, gave the same step, integral and duty figures to 0.01 ps and 0.01%. The phase of every eighth code after code 0:
 
 .. list-table::
    :header-rows: 1
@@ -636,8 +637,10 @@ clk rise (the worst delay of the tt carry sweep), cycled with 6.25 and 12.5 ps e
 predicts the clk rise on the line of one step a code. On 30a7da8 (outside CI and signoff, 2026-12-23, beside the
 55% sweep, the carry sweep at ff and .ci/run for parts of its run) the code walked from 119 to 127 and crossed
 the carry from 127 to 0 13 times over the 256 counted bits, with 0 bit errors, and the narrowest high or low
-pulse of clk and clkb over those bits was 783.2 ps. The run took 3.26 CPU s a bit with 1920 MOS devices. The
-worst delays at ss and ff (318 and 570 ps) were not run in a lane.
+pulse of clk and clkb over those bits was 783.2 ps. The run took 3.26 CPU s a bit with 1920 MOS devices. On
+6f9b1ef's tree with the lanes at a 15 ps largest step (outside CI, 2026-12-23, beside signoff sim of lane_long at
+ss and, for its last minutes, .ci/run) it walked and crossed the same way, 13 crossings, 0 bit errors, narrowest
+pulse 784.6 ps, at 3.62 CPU s a bit. The worst delays at ss and ff (318 and 570 ps) were not run in a lane.
 
 The lane's own cost alone was measured on an earlier revision of the interpolator with 50 ns of settling (1436
 devices, 40 ps): 2.54 CPU s a bit at tt beside the two block designers' runs, outside CI; lane_long at ss alone
@@ -1646,7 +1649,9 @@ The lane draws 11.05 mW at tt with the clock path, 8.84 pJ/bit over 800 ps a bit
 channel, trained codes; transistors, dfe_half extracted). The split by block comes from ``make power``, which
 runs the lane deck of that run again on the same stimulus with a zero-volt source in each block's supply and
 averages each over the 256 counted bits. The blocks add up to the whole supply less the 50 uA reference
-current.
+current. In .ci/run on a clean clone of 6f9b1ef the energy row read 9.40 pJ/bit at tt (9.20 in that of 7325a0c):
+the interpolators' code path for the reflected blend and the lane deck's 10 Mohm shunts (design notes), whose
+current the supply carries, came in since; ``make power`` has not been run on that revision.
 
 .. list-table::
    :header-rows: 1
@@ -1745,6 +1750,11 @@ for the training, 106 for the placement and about 815 for the transient of 19,77
      - 2.59
      - 2.90
      - 2.21
+   * - CI run of 6f9b1ef (1920 devices, 15 ps, 10 Mohm shunts)
+     - 3.06
+     - 2.97
+     - 3.27
+     - 2.75
 
 In the CI run of d98e939 the lanes took 43.1, 37.2, 46.0 and 46.0 time points and 192, 157, 219 and 201 Newton
 iterations a bit, and 11.9, 12.6, 11.2 and 10.6 ms an iteration. The lane alone is given with the
@@ -1854,85 +1864,85 @@ benches took the difference is not known here. Each command bench of 8ad94bc's r
      - CPU, s
      - Wall, s
    * - ``abateslicer/faults/pi_quadrant_swap/run/spec/pi/ff``
-     - 593
-     - 593
+     - 542
+     - 542
    * - ``abateslicer/faults/pi_quadrant_swap/run/spec/pi/ss``
-     - 558
-     - 560
+     - 494
+     - 495
    * - ``abateslicer/faults/pi_quadrant_swap/run/spec/pi/tt``
-     - 566
-     - 567
+     - 518
+     - 519
    * - ``abateslicer/faults/rx_ctrl_tap1_update/run/spec/logic/tt``
-     - 60
+     - 54
      - -
    * - ``abateslicer/faults/summer_tap1_polarity/run/spec/taps/ff``
-     - 16
-     - 16
+     - 14
+     - 14
    * - ``abateslicer/faults/summer_tap1_polarity/run/spec/taps/ss``
+     - 11
      - 12
-     - 13
    * - ``abateslicer/faults/summer_tap1_polarity/run/spec/taps/tt``
+     - 11
      - 12
-     - 13
    * - ``abateslicer/spec/blocks/ff``
-     - 727
-     - 385
+     - 728
+     - 386
    * - ``abateslicer/spec/blocks/ss``
-     - 715
-     - 387
+     - 714
+     - 377
    * - ``abateslicer/spec/blocks/tt``
-     - 717
-     - 391
+     - 718
+     - 382
    * - ``abateslicer/spec/flow/tt``
-     - 619
-     - 666
+     - 607
+     - 661
    * - ``abateslicer/spec/lane_long/ff``
-     - 1717
-     - 1858
+     - 1740
+     - 1867
    * - ``abateslicer/spec/lane_long/ss``
-     - 1526
-     - 1665
+     - 1614
+     - 1740
    * - ``abateslicer/spec/lane_long/tt``
-     - 1648
-     - 1794
+     - 1647
+     - 1781
    * - ``abateslicer/spec/lane_short/tt``
-     - 1441
-     - 1607
+     - 1501
+     - 1656
    * - ``abateslicer/spec/logic/tt``
-     - 57
+     - 55
      - -
    * - ``abateslicer/spec/pi/ff``
-     - 591
-     - 595
+     - 569
+     - 575
    * - ``abateslicer/spec/pi/ss``
-     - 542
-     - 542
+     - 532
+     - 536
    * - ``abateslicer/spec/pi/tt``
-     - 567
-     - 616
+     - 550
+     - 613
    * - ``abateslicer/spec/taps/ff``
-     - 14
-     - 14
+     - 12
+     - 12
    * - ``abateslicer/spec/taps/ss``
-     - 12
-     - 12
+     - 10
+     - 10
    * - ``abateslicer/spec/taps/tt``
-     - 10
-     - 10
+     - 9
+     - 9
    * - ``dfe_half/spec/tap1/ff``
-     - 22
-     - 71
+     - 26
+     - 79
    * - ``dfe_half/spec/tap1/ss``
-     - 22
-     - 71
+     - 25
+     - 76
    * - ``dfe_half/spec/tap1/tt``
-     - 22
-     - 73
+     - 25
+     - 77
    * - everything else: deck benches, their planted faults, unit tests, extraction, signoff
-     - 1905
+     - 1804
      - -
    * - the whole CI run
-     - 14693
+     - 14531
      - -
 
 .. end of bench cost
@@ -1953,16 +1963,14 @@ below is that file at this revision.
    * - ``ctle_dead_zone``
      - the sign-sign statistic of cursor 3 does not scale with its size, so one dead zone separates the channels thinly: at the reset value 2304 the short channel trained to CTLE code 3 at tt before the layout and to code 0 at tt, ss and ff in the CI run of f1000b4 (0, 1 and 0 in that of 1f66f74; the logic bench holds it to at most 3), while 2816 stopped the long channel at code 2 with 0.132 UI of model margin (logic bench, scratch copy); CTLE adaptation needs a statistic that weighs cursor 3 against the main cursor
    * - ``lane_cpu_budget``
-     - lane_long costs 3.17, 2.85 and 3.32 CPU s a bit at tt, ss and ff and lane_short 2.69 at tt over the 370 bits of its transient (12.2 to 14.1 ms a Newton iteration) in .ci/run on a clean clone of 7325a0c on this machine, with 1856 MOS devices (the CDR clock path added 634 and the interpolators' code latches 418) at a 20 ps largest step on the sparse solver, against the 2 planned for 800 devices; at 40 ps the trapezoidal rule rings on the ESD diodes' 0.2 ps nodes until newton stops (design notes), and at ss the clock path's phase settles within 1 ps only after about 88 ns, so the 90 ns of settling stay
+     - lane_long costs 3.06, 2.97 and 3.27 CPU s a bit at tt, ss and ff and lane_short 2.75 at tt over the 370 bits of its transient (10.8 to 12.2 ms a Newton iteration) in .ci/run on a clean clone of 6f9b1ef on this machine, with 1920 MOS devices (the CDR clock path added 634 and the interpolators' code path 482) at a 15 ps largest step on the sparse solver, against the 2 planned for 800 devices; at 40 ps the trapezoidal rule rings on the ESD diodes' 0.2 ps nodes until newton stops, and at 20 ps lane_long at ss stopped on the interpolators' tail capacitors (design notes); at ss the clock path's phase settles within 1 ps only after about 88 ns, so the 90 ns of settling stay
    * - ``ci_time``
-     - .ci/run on a clean clone of 7325a0c on this machine took 3038 s and 14,693 CPU s, against the 30 minutes aimed for and the 200 CPU minutes (12,000 CPU s); the runs of 8ad94bc and d1fac44 took 1958 and 2370 s and 11,172 and 13,536 CPU s with the same benches as each other, and the project CI's run of b3cdcb5 2961 s and 18,200 CPU s; the interpolators' code latches added 418 MOS devices to each lane (1856 against 1438) and the pi bench holds each code four periods instead of three, so the four lanes take 1441 to 1717 CPU s each and run 1607 to 1858 s, the lane rows 1860 s, and the planted faults follow the rows, 1156 s, most of it the quadrant swap's sweep at three corners
+     - .ci/run on a clean clone of 6f9b1ef on this machine took 2939 s and 14,531 CPU s, against the 30 minutes aimed for and the 200 CPU minutes (12,000 CPU s); that of 7325a0c took 3038 s and 14,693 CPU s, those of 8ad94bc and d1fac44 1958 and 2370 s and 11,172 and 13,536 CPU s, and the project CI's run of b3cdcb5 2961 s and 18,200 CPU s; each lane holds 1920 MOS devices (1438 before the interpolators' code path) and runs at a 15 ps largest step, and the pi bench holds each code four periods, so the four lanes take 1501 to 1740 CPU s each and run 1656 to 1867 s, the lane rows 1870 s, and the planted faults follow the rows, 1040 s, most of it the quadrant swap's sweep at three corners
    * - ``word_model_compression``
      - the word model that rx_ctrl trains on is linear, while the summer's main pair compresses 28.9% at the pads' full level (transfer deck at tt, CI run of f1000b4; 36% on the revision of 1f66f74); trained on a word model with that revision's compression (scratch copies of its tt tables in Icarus, three seeds), the long channel stopped at CTLE code 6 with taps 13 and 9 and 0.175 UI of model margin at tt against code 12 and 0.281 UI on the linear model, a trial not repeated on this revision, because the sign-sign CTLE statistic taken at dlev sees cursor 3 compressed while the noise and the taps are not; it waits for a CTLE statistic that weighs cursor 3 against the main cursor (ctle_dead_zone) or a wider linear range in the summer
    * - ``crossed_margin_long_ff_hot``
      - at the crossing of ff devices, 1.14 V and 125 C (make crossed-blocks, outside CI) the long channel's model margin is 0.140 UI against margin_long's 0.15, where the earlier crossed run, before the summer, slicer and CTLE changes that mended the other crossings (among them 13% less CTLE gain), gave 0.224; rx_ctrl trained the CTLE to code 4 with tap 1 at 17, and the transistor lane carries PRBS7 there with 0 errors and a 132.7 mV eye (lane_long at that crossing); the cause of the low trained code is not analysed (see ctle_dead_zone)
    * - ``crossed_pi_cold``
-     - at ss devices and -40 C (make crossed-pi on 1f9b437, outside CI) pi_step_max reads 20.2 ps at 1.14 V (56 to 57, after 6.4 ps at 55 to 56; 19.4 at 88 to 89) and 21.2 ps at 1.26 V (64 to 65, after 5.4 ps at 63 to 64) against 18.75, and pi_step_min 6.22 ps at 1.14 V and 5.42 ps at 1.26 V against 6.25; the code after a carry of the blend or the quadrant reads early and the next late, with 0.6 to 0.7% duty error at that code, which a five-period hold did not remove (development deck at 1.14 V); the quadrant bits landed up to 37 ps apart there, and three recorded resizings (q6; the bit-5 decoder gate and both cb inverters; the bit-5 latch gate) took the step after the 63/64 carry in a development deck from 26.4 to 21.9, 19.2 and 19.0 ps; ss devices with bcs passives, ff at 1.14 V and 125 C and ff devices with wcs passives hold every pi row
-   * - ``pi_carry_ss``
-     - at ss (make pi-carry-ss on 1f9b437, outside CI) both interpolators give one clk rise 90 to 131 ps from the old and the new code's phase where a down step at a carry (0 to 127, 64 to 63, 32 to 31) or the up step from 95 to 96 leaves the pins 415 to 600 ps after a clk rise, and every down step at the 63/64 and 127/0 carries leaves a rise 16.9 to 22.7 ps from both; no edge is lost (narrowest pulse 563 ps); tt gives at most 10.1 ps and ff 12.4 ps; the cause is not analysed, and the two changes to the capture latch that cleared the same kind of event at tt (a buffer off its loop, a loop at twice the pin's gate) are the attempts so far
+     - at ss devices and -40 C (make crossed-pi's command with four runs at once on 30a7da8, outside CI) pi_step_max reads 22.12 ps at 1.14 V (56 to 57, after 4.52 ps at 55 to 56) against 18.75 and pi_step_min 4.52 ps there and 6.11 ps at 1.26 V (93 to 94) against 6.25; the output's rising crossing steps evenly there, but its duty moves about 3.5 ps a code and the dcc's delay after it alternates by up to 10 ps from code to code (development deck of 47f334f), and the half-period latches rise in 228 ps and fall in 104 ps there, the likely source of the duty slope, not yet tried; four recorded attempts: three resizings of the quadrant bits' path on 1f9b437 (from 26.4 to 21.9, 19.2 and 19.0 ps after the 63/64 carry in a development deck; 20.20 and 6.22 ps at 1.14 V, 21.18 and 5.42 ps at 1.26 V in make crossed-pi), then the reflected blend with latches for both sides of each bit on 30a7da8; ss devices with bcs passives, ff at 1.14 V and 125 C and ff devices with wcs passives hold every pi row
 
 .. end of open items

@@ -765,7 +765,8 @@ Lane transient at ss with the tail capacitors
    interpolators' tail capacitors, driven by an inverter's edge, makes a node of about 0.1 fs on which the
    trapezoidal rule rings: with ideal 2.3 fF capacitors in their place (a diagnostic deck, not the design) it ran
    through at 3.9 iterations a point. The lanes take a 15 ps largest step, the pi sweep's, at which that ss deck
-   ran through at 3.75 iterations a point (1112 CPU s for its transient against 922 with the ideal capacitors).
+   ran through at 3.75 iterations a point (1112 CPU s for its transient against 922 with the ideal capacitors),
+   and signoff sim of lane_long at ss on 6f9b1ef's tree carried PRBS7 with 0 errors and a 228.0 mV eye.
    Gear at 20 ps ran it through too (1018 CPU s), but a method other than the pi sweep's would move the clock
    path's delay against the phases that place the lane's samples (xmu 0.45 had moved it 8.5 ps).
 
