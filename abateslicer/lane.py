@@ -42,8 +42,9 @@ CARRY_DELAY_OFFSETS = (0.0, -6.25e-12, 6.25e-12, -12.5e-12, 12.5e-12)
 # each esd diode's series resistance and junction capacitance make a node of about 0.2 ps, and each cap_cmim's
 # 55 mohm series resistance one of about 0.1 fs, on which the trapezoidal rule rings until newton stops: at 40 ps
 # on the diodes, and at 20 ps lane_long at ss stopped once the interpolators' tail capacitors came; 15 ps, the
-# pi sweep's step, ran that deck through
-MAX_STEP = 15e-12
+# pi sweep's step, ran that deck through; the lane takes the sweep's step, so that the clock path's delay in the
+# lane is integrated as in the phases that place its samples
+MAX_STEP = pi_sweep.MAX_STEP
 # the last counted bit reaches the logic within a word_clk half period and one capture after the counted UIs
 TAIL = 12e-9
 EN_TIME = 6e-9

@@ -740,7 +740,8 @@ Timestep too small in the code-stepping lane
    (about 27 fF) make a 0.2 ps node, on which the trapezoidal rule rings, losing only 2 to 4% a step at 40 ps,
    until newton stops on it. xmu 0.48 damped it and carried that deck past 95 ns, but lane_long at ff stopped
    the same way at 228.6 ns in the CI run of 4f444b6 (xmu 0.45 moved the clock path's settled delay by 8.5 ps,
-   gear needed 46% more time points). The lanes are back at 20 ps, where that ff deck ran to the end.
+   gear needed 46% more time points). The lanes went back to 20 ps, where that ff deck ran to the end (15 ps
+   since 6f9b1ef, see Lane transient at ss with the tail capacitors).
 
 KLU's operating point at ss
    With ``.options klu`` lane_long at ss stopped at t = 0 in .ci/run on a clean clone of b3cdcb5: gmin stepping
