@@ -1864,85 +1864,85 @@ benches took the difference is not known here. Each command bench of 8ad94bc's r
      - CPU, s
      - Wall, s
    * - ``abateslicer/faults/pi_quadrant_swap/run/spec/pi/ff``
-     - 542
-     - 542
+     - 630
+     - 629
    * - ``abateslicer/faults/pi_quadrant_swap/run/spec/pi/ss``
-     - 494
-     - 495
+     - 534
+     - 535
    * - ``abateslicer/faults/pi_quadrant_swap/run/spec/pi/tt``
-     - 518
-     - 519
+     - 566
+     - 568
    * - ``abateslicer/faults/rx_ctrl_tap1_update/run/spec/logic/tt``
-     - 54
+     - 67
      - -
    * - ``abateslicer/faults/summer_tap1_polarity/run/spec/taps/ff``
-     - 14
-     - 14
+     - 16
+     - 16
    * - ``abateslicer/faults/summer_tap1_polarity/run/spec/taps/ss``
-     - 11
      - 12
+     - 13
    * - ``abateslicer/faults/summer_tap1_polarity/run/spec/taps/tt``
-     - 11
-     - 12
+     - 14
+     - 16
    * - ``abateslicer/spec/blocks/ff``
-     - 728
-     - 386
+     - 778
+     - 416
    * - ``abateslicer/spec/blocks/ss``
-     - 714
-     - 377
+     - 757
+     - 411
    * - ``abateslicer/spec/blocks/tt``
-     - 718
-     - 382
+     - 753
+     - 412
    * - ``abateslicer/spec/flow/tt``
-     - 607
-     - 661
+     - 580
+     - 645
    * - ``abateslicer/spec/lane_long/ff``
-     - 1740
-     - 1867
+     - 2062
+     - 2198
    * - ``abateslicer/spec/lane_long/ss``
-     - 1614
-     - 1740
+     - 1867
+     - 2007
    * - ``abateslicer/spec/lane_long/tt``
-     - 1647
-     - 1781
+     - 1936
+     - 2079
    * - ``abateslicer/spec/lane_short/tt``
-     - 1501
-     - 1656
+     - 1725
+     - 1896
    * - ``abateslicer/spec/logic/tt``
-     - 55
+     - 60
      - -
    * - ``abateslicer/spec/pi/ff``
-     - 569
-     - 575
+     - 682
+     - 685
    * - ``abateslicer/spec/pi/ss``
-     - 532
-     - 536
+     - 677
+     - 680
    * - ``abateslicer/spec/pi/tt``
-     - 550
-     - 613
+     - 662
+     - 726
    * - ``abateslicer/spec/taps/ff``
-     - 12
-     - 12
+     - 13
+     - 13
    * - ``abateslicer/spec/taps/ss``
-     - 10
+     - 11
      - 10
    * - ``abateslicer/spec/taps/tt``
-     - 9
-     - 9
+     - 12
+     - 12
    * - ``dfe_half/spec/tap1/ff``
-     - 26
-     - 79
+     - 23
+     - 73
    * - ``dfe_half/spec/tap1/ss``
-     - 25
-     - 76
+     - 22
+     - 67
    * - ``dfe_half/spec/tap1/tt``
-     - 25
-     - 77
+     - 22
+     - 69
    * - everything else: deck benches, their planted faults, unit tests, extraction, signoff
-     - 1804
+     - 1924
      - -
    * - the whole CI run
-     - 14531
+     - 16402
      - -
 
 .. end of bench cost
@@ -1963,9 +1963,9 @@ below is that file at this revision.
    * - ``ctle_dead_zone``
      - the sign-sign statistic of cursor 3 does not scale with its size, so one dead zone separates the channels thinly: at the reset value 2304 the short channel trained to CTLE code 3 at tt before the layout and to code 0 at tt, ss and ff in the CI run of f1000b4 (0, 1 and 0 in that of 1f66f74; the logic bench holds it to at most 3), while 2816 stopped the long channel at code 2 with 0.132 UI of model margin (logic bench, scratch copy); CTLE adaptation needs a statistic that weighs cursor 3 against the main cursor
    * - ``lane_cpu_budget``
-     - lane_long costs 3.06, 2.97 and 3.27 CPU s a bit at tt, ss and ff and lane_short 2.75 at tt over the 370 bits of its transient (10.8 to 12.2 ms a Newton iteration) in .ci/run on a clean clone of 6f9b1ef on this machine, with 1920 MOS devices (the CDR clock path added 634 and the interpolators' code path 482) at a 15 ps largest step on the sparse solver, against the 2 planned for 800 devices; at 40 ps the trapezoidal rule rings on the ESD diodes' 0.2 ps nodes until newton stops, and at 20 ps lane_long at ss stopped on the interpolators' tail capacitors (design notes); at ss the clock path's phase settles within 1 ps only after about 88 ns, so the 90 ns of settling stay
+     - lane_long costs 3.06, 2.97 and 3.27 CPU s a bit at tt, ss and ff and lane_short 2.75 at tt over the 370 bits of its transient (10.8 to 12.2 ms a Newton iteration) in .ci/run on a clean clone of 6f9b1ef on this machine (3.84, 3.68, 4.16 and 3.36 in that of 32b6492, the same Newton iterations a bit at 13.2 to 15.2 ms each), with 1920 MOS devices (the CDR clock path added 634 and the interpolators' code path 482) at a 15 ps largest step on the sparse solver, against the 2 planned for 800 devices; at 40 ps the trapezoidal rule rings on the ESD diodes' 0.2 ps nodes until newton stops, and at 20 ps lane_long at ss stopped on the interpolators' tail capacitors (design notes); at ss the clock path's phase settles within 1 ps only after about 88 ns, so the 90 ns of settling stay
    * - ``ci_time``
-     - .ci/run on a clean clone of 6f9b1ef on this machine took 2939 s and 14,531 CPU s, against the 30 minutes aimed for and the 200 CPU minutes (12,000 CPU s); that of 7325a0c took 3038 s and 14,693 CPU s, those of 8ad94bc and d1fac44 1958 and 2370 s and 11,172 and 13,536 CPU s, and the project CI's run of b3cdcb5 2961 s and 18,200 CPU s; each lane holds 1920 MOS devices (1438 before the interpolators' code path) and runs at a 15 ps largest step, and the pi bench holds each code four periods, so the four lanes take 1501 to 1740 CPU s each and run 1656 to 1867 s, the lane rows 1870 s, and the planted faults follow the rows, 1040 s, most of it the quadrant swap's sweep at three corners
+     - .ci/run on a clean clone of 6f9b1ef on this machine took 2939 s and 14,531 CPU s, and that of 32b6492, with the same decks and Newton iterations but about a quarter more CPU time an iteration, 3389 s and 16,402 CPU s, against the 30 minutes aimed for and the 200 CPU minutes (12,000 CPU s); that of 7325a0c took 3038 s and 14,693 CPU s, those of 8ad94bc and d1fac44 1958 and 2370 s and 11,172 and 13,536 CPU s, and the project CI's run of b3cdcb5 2961 s and 18,200 CPU s; each lane holds 1920 MOS devices (1438 before the interpolators' code path) and runs at a 15 ps largest step, and the pi bench holds each code four periods, so the four lanes take 1501 to 1740 CPU s each and run 1656 to 1867 s, the lane rows 1870 s, and the planted faults follow the rows, 1040 s, most of it the quadrant swap's sweep at three corners
    * - ``word_model_compression``
      - the word model that rx_ctrl trains on is linear, while the summer's main pair compresses 28.9% at the pads' full level (transfer deck at tt, CI run of f1000b4; 36% on the revision of 1f66f74); trained on a word model with that revision's compression (scratch copies of its tt tables in Icarus, three seeds), the long channel stopped at CTLE code 6 with taps 13 and 9 and 0.175 UI of model margin at tt against code 12 and 0.281 UI on the linear model, a trial not repeated on this revision, because the sign-sign CTLE statistic taken at dlev sees cursor 3 compressed while the noise and the taps are not; it waits for a CTLE statistic that weighs cursor 3 against the main cursor (ctle_dead_zone) or a wider linear range in the summer
    * - ``crossed_margin_long_ff_hot``
