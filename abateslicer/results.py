@@ -44,6 +44,8 @@ KIND = {
 ROW_KIND = {name: "schematic" for name in ("summer_headroom", "summer_tail_saturation", "summer_pair_saturation",
                                            "summer_dac_saturation")}
 ROW_KIND["model_eye_agreement"] = ROW_KIND["model_eye_agreement_short"] = "model against transistors"
+# lane_long judges margin_long on the model that it fits to its own block decks
+ROW_KIND["margin_long"] = KIND["blocks"]
 
 
 def rows(config, path=None):

@@ -111,7 +111,7 @@ Findings of the first review
        timing margin.
      - serious
      - Top code designed for 8 dB at ss; a horizontal budget from peak-distortion analysis.
-     - ``margin_long`` (bench blocks) and ``ctle_peaking_top`` (bench ctle).
+     - ``margin_long`` (bench lane_long) and ``ctle_peaking_top`` (bench ctle).
    * - 14
      - Driving cursor 3 to zero pins the CTLE at its top code on the short channel too.
      - minor
@@ -159,7 +159,7 @@ Cases of the second reading
      - serious
      - The model applies the 2% limit of the duty error as the full spacing error between even and odd
        samples (0.04 UI), until the dcc mismatch run gives a larger worst.
-     - ``margin_long`` and ``margin_short`` (bench blocks); ``tests/test_model.py`` checks that the margin loses
+     - ``margin_long`` (bench lane_long) and ``margin_short`` (bench blocks); ``tests/test_model.py`` checks that the margin loses
        exactly the spacing error.
    * - 3
      - Nothing fixes the timing of the demux outputs against word_clk, so the logic's flops could sample while q
@@ -201,7 +201,8 @@ Review of the first lane
        farthest from both edges of that eye, and the margin is that distance less Q times the jitter and the
        duty spacing. The lane samples there.
      - ``tests/test_model.py`` on an asymmetric triangular pulse whose fixed-code edges are known;
-       ``margin_long`` and ``margin_short`` on the codes that rx_ctrl trains on the model (bench blocks).
+       ``margin_long`` and ``margin_short`` on the codes that rx_ctrl trains on the model (benches lane_long and
+       blocks).
    * - 18
      - The error slicers' threshold reached 159 mV at code 31 at tt (118 at ss), under the main cursor of
        either channel, so dlev pinned at 31 and SS-LMS got no information.
