@@ -79,10 +79,13 @@ class Context:
     @classmethod
     def from_arguments(cls, arguments):
         if os.environ.get("SIGNOFF_HEADER"):
-            environment = {name: os.environ.get(f"SIGNOFF_{name.upper()}") for name in ("vdd", "temp", "duty")}
+            environment = {name: os.environ.get(f"SIGNOFF_{name.upper()}") for name in ("vdd", "temp", "duty", "duty_in")}
+
+            # the lanes take the bench clock's duty as duty (--at), the locked rows of the dcc bench as duty_in
+            duty = environment["duty"] or environment["duty_in"] or BENCH_DUTY
             return cls(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                       os.environ["SIGNOFF_NETLIST"], environment["vdd"], environment["temp"],
-                       environment["duty"] or BENCH_DUTY, f"{arguments.bench} {os.environ['SIGNOFF_CORNER']}")
+                       os.environ["SIGNOFF_NETLIST"], environment["vdd"], environment["temp"], duty,
+                       f"{arguments.bench} {os.environ['SIGNOFF_CORNER']}")
         name = [arguments.bench, arguments.corner]
         if arguments.vdd is not None:
             name.append(f"{arguments.vdd:g}v")
@@ -122,7 +125,7 @@ class Context:
     def setup(self, channel=None):
         """The includes of every deck: models, cells from the netlist, the rest from circuits/, channel."""
         sources = self.netlists()
-        lines = [self.header.read_text(), self.cells.read_text()]
+        lines = [supply_only(self.header.read_text()), self.cells.read_text()]
         lines += [(ROOT / "circuits" / f"{name}.spice").read_text()
                   for name, source in sources.items() if source == "circuits"]
         if channel:
@@ -157,6 +160,22 @@ def header_at(corner, vdd=None, temp=None):
             line = f".param vdd={vdd:g}"
         lines.append(line)
     return "\n".join(lines) + "\n"
+
+
+def supply_only(header):
+    """A model header without the parameters of signoff's points other than the supply.
+
+    The decks read only {vdd}, and take the bench clock's duty from the script. In the dcc deck a .param after
+    the supply's (signoff writes duty_in there) left rx_lane without supply current at its operating point.
+    """
+    def parameter(line):
+        words = line.lower().split()
+        return words[1].split("=")[0] if len(words) > 1 and words[0] == ".param" else None
+
+    lines = header.splitlines()
+    if [parameter(line) for line in lines].count("vdd") != 1:
+        raise ValueError("the header has no supply parameter, or more than one")
+    return "\n".join(line for line in lines if parameter(line) in (None, "vdd")) + "\n"
 
 
 def retemper(header, temp):

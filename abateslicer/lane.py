@@ -1,15 +1,15 @@
-"""Lane script: the benches blocks, taps, tap1, pi, lane_long and lane_short at one corner.
+"""Lane script: the benches blocks, taps, tap1, pi, dcc, lane_long and lane_short at one corner.
 
-    python -m abateslicer.lane blocks|taps|tap1|pi|pi_carry|lane_long|lane_short [--corner tt] [--cells FILE]
+    python -m abateslicer.lane blocks|taps|tap1|pi|pi_carry|dcc|lane_long|lane_short [--corner tt] [--cells FILE]
         [--vdd 1.14] [--temp 125] [--duty 0.55] [--train-temp -40] [--step-delay-ps 400]
 
-Under signoff the corner, header and cell netlist come from $SIGNOFF_*, and the supply, temperature, bench
-clock duty and training temperature from $SIGNOFF_VDD, $SIGNOFF_TEMP, $SIGNOFF_DUTY and $SIGNOFF_TRAIN_TEMP
-(`--at`); outside it, from the options, the locked corner and the project's circuits (or --cells). A lane
-bench characterises the blocks, fits the model and trains rx_ctrl (abateslicer.characterise), and then runs
-the transistor lane with the trained codes and the interpolator codes that place its sample; with a training
-temperature it takes both from the blocks and the training at that temperature and runs the lane at its own.
-Each stage writes a line to stderr as it starts and ends, and the figures go to stdout.
+Under signoff the corner, header and cell netlist come from $SIGNOFF_*, and the supply, temperature, bench clock
+duty and training temperature from $SIGNOFF_VDD, $SIGNOFF_TEMP, $SIGNOFF_DUTY (or $SIGNOFF_DUTY_IN) and
+$SIGNOFF_TRAIN_TEMP (`--at`); outside it, from the options, the locked corner and the project's circuits (or
+--cells). A lane bench characterises the blocks, fits the model and trains rx_ctrl (abateslicer.characterise),
+and then runs the transistor lane with the trained codes and the interpolator codes that place its sample; with
+a training temperature it takes both from the blocks and the training at that temperature and runs the lane at
+its own. Each stage writes a line to stderr as it starts and ends, and the figures go to stdout.
 """
 
 import argparse
@@ -20,8 +20,8 @@ from pathlib import Path
 
 import numpy as np
 
-from abateslicer import (blocks, characterise, latch_figures, measure, model, netlist, ngspice, pi_carry, pi_sweep,
-                         prbs, stimulus, wordmodel)
+from abateslicer import (blocks, characterise, dcc_start, latch_figures, measure, model, netlist, ngspice, pi_carry,
+                         pi_sweep, prbs, stimulus, wordmodel)
 from abateslicer.context import BENCH_DUTY, Context, Figures, cpu_s
 from abateslicer.ngspice import SimulationError
 from abateslicer.placement import FIRST_RISE, TX_START
@@ -411,7 +411,7 @@ def pad_offset(t, pad, pad_pulse, bits_sent, start, stop):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="abateslicer.lane")
-    parser.add_argument("bench", choices=["blocks", "taps", "tap1", "pi", "pi_carry", "lane_long", "lane_short"])
+    parser.add_argument("bench", choices=["blocks", "taps", "tap1", "pi", "pi_carry", "dcc", "lane_long", "lane_short"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--cells", nargs="+", help="netlists of the cells in place of circuits/, extractions among them")
     parser.add_argument("--cases", help="folder that gets a copy of the cursor tables (blocks only)")
@@ -441,6 +441,8 @@ def main(argv=None):
             pi_sweep.bench(context, figures)
         elif arguments.bench == "pi_carry":
             pi_carry.bench(context, figures)
+        elif arguments.bench == "dcc":
+            dcc_start.bench(context, figures)
         elif arguments.bench == "blocks":
             characterise.characterise(context, figures, ["long", "short"], arguments.cases)
         else:

@@ -79,14 +79,14 @@ def _code_sources(codes, vdd):
     return lines
 
 
-def clock_sources(vdd, duty, stop, dcc_enables):
+def clock_sources(vdd, duty, stop, dcc_enables, en_time=EN_TIME):
     """The bench clock until stop, qgen's and the interpolators' enable, and each dcc loop's enable once qgen
     has locked."""
     ck = clock(CLOCK_START, stop, duty)
     lines = [
         pwl("vckp", "ckpe", ck).rstrip(),
         pwl("vckn", "ckne", mirror(ck, CLOCK_COMMON_MODE)).rstrip(),
-        f"ven en 0 pwl(0 0 {EN_TIME:g} 0 {EN_TIME + 50e-12:g} {vdd:g})",
+        f"ven en 0 pwl(0 0 {en_time:g} 0 {en_time + 50e-12:g} {vdd:g})",
     ]
     lines += [f"v{node.replace('_', '')} {node} 0 pwl(0 0 {DCC_EN_TIME:g} 0 {DCC_EN_TIME + 50e-12:g} {vdd:g})"
               for node in dcc_enables]

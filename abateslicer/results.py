@@ -32,7 +32,7 @@ KIND = {
     "taps": "schematic",
     "ctle": "schematic",
     "slicer": "schematic",
-    "dcc": "schematic",
+    "dcc": "transistors, dfe_half extracted",
     "retime": "schematic",
     "qgen": "schematic",
     "pi": "schematic",

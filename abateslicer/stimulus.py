@@ -103,16 +103,22 @@ def stepped_code(name, steps, vdd, edge=50e-12):
     return "\n".join(lines) + "\n"
 
 
-def code_sources(codes, vdd, stepped=()):
-    """Static CMOS levels on every code port of rx_lane, except the codes named in stepped."""
+def code_sources(codes, vdd, stepped=(), supply=None):
+    """Static CMOS levels on every code port of rx_lane, except the codes named in stepped; with supply, a one
+    follows that node through a 0 V source, so the pins ramp with the supply."""
+
+    def source(port, level):
+        if supply is not None:
+            return f"v{port} {port} {supply if level else 0} 0"
+        return f"v{port} {port} 0 {vdd * level:g}"
+
     lines = []
     for name, width in WIDTHS.items():
         if name in stepped:
             continue
         for bit, level in enumerate(pin_levels(name, codes[name])):
-            port = PORTS[name].format(bit)
-            lines.append(f"v{port} {port} 0 {vdd * level:g}")
+            lines.append(source(PORTS[name].format(bit), level))
     for name, port in TRIMS.items():
         for bit, level in enumerate(sign_magnitude(codes[name])):
-            lines.append(f"v{port.format(bit)} {port.format(bit)} 0 {vdd * level:g}")
+            lines.append(source(port.format(bit), level))
     return "\n".join(lines) + "\n"

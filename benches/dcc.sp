@@ -1,49 +1,37 @@
-* dcc: duty-cycle loop from a static bench clock, input duty set by duty_in
+* dcc: the clock path of rx_lane from en, with the data path at rest
+.include setup.spice
+.include stimulus.spice
 
-.param duty_in=0.5
-.param period=1.6n
-.param edge=100p
-.param clock_start=1n
-.param en_time=5n
-.param stop=65n
+* no operating point: the supply and the reference current ramp from zero in the stimulus, because the operating
+* point of rx_lane whole failed at ss; klu, whose operating point had failed in the lane, then gave the sparse
+* solver's clk edges to 1e-6 ps at a tenth less cpu (tt, 45%)
+.options klu
 
-* supplies, bias cell on its own rail so that the dcc current reads alone
-vdd vdd 0 {vdd}
-vddb vddb 0 {vdd}
-iref vddb iref 50u
-xbias iref ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib_dcc ib_x1 ib_x2 ib_x3 ib_x4 ib_x5 ib_x6 vddb 0 bias
-rb0 ib0 0 1k
-rb1 ib1 0 1k
-rb2 ib2 0 1k
-rb3 ib3 0 1k
-rb4 ib4 0 1k
-rb5 ib5 0 1k
-rb6 ib6 0 1k
-
-* bench clock, 800 mVppd around 0.8 V, 50 ohm a side, static low until clock_start
-vckp ckpe 0 pulse(0.6 1.0 {clock_start-edge/2} {edge} {edge} {duty_in*period-edge} {period})
-vckn ckne 0 pulse(1.0 0.6 {clock_start-edge/2} {edge} {edge} {duty_in*period-edge} {period})
+* bench clock, 50 ohm a side
 rckp ckpe ckp 50
 rckn ckne ckn 50
 
-ven en 0 pwl(0 0 {en_time} 0 {en_time+50p} {vdd})
+* pads left to the termination, so the lane carries every clock load of its own
+xlane padp padn ckp ckn iref cal en rstb ctle3 ctle2 ctle1 ctle0
++ tap1_5 tap1_4 tap1_3 tap1_2 tap1_1 tap1_0 tap2_4 tap2_3 tap2_2 tap2_1 tap2_0
++ trde6 trde5 trde4 trde3 trde2 trde1 trde0 trdo6 trdo5 trdo4 trdo3 trdo2 trdo1 trdo0
++ tree6 tree5 tree4 tree3 tree2 tree1 tree0 treo6 treo5 treo4 treo3 treo2 treo1 treo0
++ thr4 thr3 thr2 thr1 thr0
++ pid6 pid5 pid4 pid3 pid2 pid1 pid0 pie6 pie5 pie4 pie3 pie2 pie1 pie0
++ trxe6 trxe5 trxe4 trxe3 trxe2 trxe1 trxe0 trxo6 trxo5 trxo4 trxo3 trxo2 trxo1 trxo0
++ qde0 qde1 qde2 qde3 qdo0 qdo1 qdo2 qdo3 qee0 qee1 qee2 qee3 qeo0 qeo1 qeo2 qeo3
++ qxe0 qxe1 qxe2 qxe3 qxo0 qxo1 qxo2 qxo3 word_clk vdd 0 rx_lane
 
-xdcc ckp ckn clk clkb en ib_dcc vdd 0 dcc
-
-* estimated slicer clock load a phase: two strongarm clocks, demux latches, dividers, 60 fF of wire
-cclk clk 0 100f
-cclkb clkb 0 100f
-
-.tran 5p {stop} 0 10p
+* the logic's clock tree on word_clk (estimated, as in the lane bench)
+cq_word word_clk 0 40f
 
 .control
 set num_threads=1
 set numdgt=15
+save xlane.clk xlane.clkb xlane.eclk xlane.eclkb en xlane.xqgen.vc xlane.xdcc.vc xlane.xdcce.vc
+run
 set wr_singlescale
 set wr_vecnames
-run
-let ck = v(ckp) - v(ckn)
-let supply = -i(vdd)
-wrdata dcc.txt v(clk) v(clkb) v(en) ck supply
+wrdata dcc.txt v(xlane.clk) v(xlane.clkb) v(xlane.eclk) v(xlane.eclkb) v(en) v(xlane.xqgen.vc) v(xlane.xdcc.vc) v(xlane.xdcce.vc)
 .endc
 .end

@@ -3,12 +3,12 @@ import argparse
 import pytest
 
 from abateslicer import context as bench_context
-from abateslicer.context import Context, header_at, retemper
+from abateslicer.context import Context, header_at, retemper, supply_only
 
 
 def test_a_drawn_block_in_the_netlist_replaces_its_schematic(tmp_path):
     header = tmp_path / "header.spice"
-    header.write_text("* models\n")
+    header.write_text("* models\n.param vdd=1.2\n")
     cells = tmp_path / "cells.spice"
     cells.write_text(".subckt slicer a b\n.ends slicer\n.SUBCKT dfe_half a b\nc1 a b 1f\n.ends dfe_half\n")
     context = Context("tt", tmp_path, header, cells)
@@ -22,7 +22,7 @@ def test_a_drawn_block_in_the_netlist_replaces_its_schematic(tmp_path):
 
 def test_the_schematic_levels_come_from_circuits_when_nothing_is_drawn(tmp_path):
     header = tmp_path / "header.spice"
-    header.write_text("* models\n")
+    header.write_text("* models\n.param vdd=1.2\n")
     cells = tmp_path / "cells.spice"
     cells.write_text(".subckt summer a b\n.ends summer\n")
     context = Context("tt", tmp_path, header, cells)
@@ -51,6 +51,10 @@ def test_the_context_takes_supply_temperature_and_duty_from_signoff(monkeypatch,
     monkeypatch.setenv("SIGNOFF_VDD", "1.14")
     context = Context.from_arguments(argparse.Namespace(bench="blocks"))
     assert (context.vdd, context.duty) == (1.14, bench_context.BENCH_DUTY)
+
+    # the dcc bench's rows give the duty as duty_in
+    monkeypatch.setenv("SIGNOFF_DUTY_IN", "0.55")
+    assert Context.from_arguments(argparse.Namespace(bench="dcc")).duty == 0.55
     locked = Context("ss", tmp_path, "header.spice", "cells.spice")
     assert (locked.vdd, locked.temp) == (1.14, 125.0)
     with pytest.raises(ValueError):
@@ -95,3 +99,12 @@ def test_each_stage_writes_a_line_as_it_starts_and_ends(capsys):
     assert lines[1].startswith("lane_long tt: block decks done in ") and lines[1].endswith(" CPU s")
     assert lines[2] == "lane_long tt: training started"
     assert lines[3].startswith("lane_long tt: training stopped after ")
+
+
+def test_the_decks_take_the_supply_alone_from_the_header():
+    header = "* tt\n.lib models mos_tt\n.option seed=3\n.temp 25\n.param vdd=1.2\n.param duty_in=0.45\n"
+    assert supply_only(header) == "* tt\n.lib models mos_tt\n.option seed=3\n.temp 25\n.param vdd=1.2\n"
+    assert supply_only(".param duty=0.55\n" + HEADER) == HEADER
+    for header in ("* tt\n.param duty_in=0.45\n", HEADER + ".param vdd=1.14\n"):
+        with pytest.raises(ValueError):
+            supply_only(header)
