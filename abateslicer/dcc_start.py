@@ -34,7 +34,7 @@ def deck_stimulus(vdd, duty):
     lines = [
         f"vdd vdd 0 pwl(0 0 {RAMP:g} {vdd:g})",
         f"iref vdd iref pwl(0 0 {RAMP:g} 50u)",
-        *pi_sweep.clock_sources(vdd, duty, STOP, [], EN_TIME),
+        *pi_sweep.clock_sources(vdd, duty, STOP, EN_TIME),
         f"vrstb rstb 0 pwl(0 0 {EN_TIME:g} 0 {EN_TIME + 50e-12:g} {vdd:g})",
         "vcal cal 0 0",
         stimulus.code_sources(CODES, vdd, supply="vdd").rstrip(),

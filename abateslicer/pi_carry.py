@@ -83,13 +83,12 @@ def pin_sources(prefix, codes, vdd):
 
 
 def stimulus(vdd, duty, carry):
-    """Bench clock, the enables of qgen and both interpolators and of each dcc, both codes toggling across
-    carry and carry + 32, and the transient."""
+    """Bench clock, en, both codes toggling across carry and carry + 32, and the transient."""
     if not 0 <= carry < CODES:
         raise ValueError(f"carry {carry} is outside 0 to {CODES - 1}")
     stop = stop_time()
     lines = [
-        *clock_sources(vdd, duty, stop, ["en_dcc", "en_dcce"]),
+        *clock_sources(vdd, duty, stop),
         *[line for prefix, _, offset in INTERPOLATORS.values()
           for line in pin_sources(prefix, toggled(carry + offset), vdd)],
         f".tran 5p {stop:.10g} 0 {MAX_STEP:g}",

@@ -25,10 +25,6 @@ EN_TIME = 5e-9
 CODE_EDGE = 50e-12
 STOPPED = 0.5
 
-# qgen locks within 25 ns of en at every corner; the dcc's loop starts after that, on a steady interpolator
-# output, and settles within 0.2 ps in 40 ns, where with both started at en it still rang past 95 ns at ss
-DCC_EN_TIME = EN_TIME + 30e-9
-
 # the first code is held while qgen locks and then dcc settles, and the first change comes 0.6 ns after a bench
 # clock rise; the output moves a step a code, so the changes meet every point of the output period
 SETTLING = 75.2e-9
@@ -79,27 +75,22 @@ def _code_sources(codes, vdd):
     return lines
 
 
-def clock_sources(vdd, duty, stop, dcc_enables, en_time=EN_TIME):
-    """The bench clock until stop, qgen's and the interpolators' enable, and each dcc loop's enable once qgen
-    has locked."""
+def clock_sources(vdd, duty, stop, en_time=EN_TIME):
+    """The bench clock until stop, and the enable of qgen, the interpolators and the dcc."""
     ck = clock(CLOCK_START, stop, duty)
-    lines = [
+    return [
         pwl("vckp", "ckpe", ck).rstrip(),
         pwl("vckn", "ckne", mirror(ck, CLOCK_COMMON_MODE)).rstrip(),
         f"ven en 0 pwl(0 0 {en_time:g} 0 {en_time + 50e-12:g} {vdd:g})",
     ]
-    lines += [f"v{node.replace('_', '')} {node} 0 pwl(0 0 {DCC_EN_TIME:g} 0 {DCC_EN_TIME + 50e-12:g} {vdd:g})"
-              for node in dcc_enables]
-    return lines
 
 
 def stimulus(vdd, duty, codes):
-    """Bench clock, the enables of qgen and pi and of the dcc, the code pins stepping through codes, and the
-    transient."""
+    """Bench clock, en, the code pins stepping through codes, and the transient."""
     _check_codes(codes)
     stop = code_ends(len(codes))[-1] + MARGIN + 0.1e-9
     lines = [
-        *clock_sources(vdd, duty, stop, ["en_dcc"]),
+        *clock_sources(vdd, duty, stop),
         *_code_sources(codes, vdd),
         f".tran 5p {stop:g} 0 {MAX_STEP:g}",
     ]

@@ -24,8 +24,7 @@ rckn ckne ckn 50
 
 xqgen ckp ckn ph0 ph90 ph180 ph270 en ib_qgen vdd 0 qgen
 xpi ph0 ph90 ph180 ph270 pi6 pi5 pi4 pi3 pi2 pi1 pi0 en outp outn ib_pi vddpi 0 pi
-* the dcc's loop has an enable of its own
-xdcc outp outn clk clkb en_dcc ib_dcc vdd 0 dcc
+xdcc outp outn clk clkb en ib_dcc vdd 0 dcc
 
 * estimated wire, 10 fF on each net between blocks
 cw_ph0 ph0 0 10f

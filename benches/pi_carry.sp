@@ -21,12 +21,12 @@ rn6 ib_n6 0 1k
 rckp ckpe ckp 50
 rckn ckne ckn 50
 
-* clock path as in rx_lane, each dcc with its own loop enable
+* clock path as in rx_lane
 xqgen ckp ckn ph0 ph90 ph180 ph270 en ib_qgen vdd 0 qgen
 xpid ph0 ph90 ph180 ph270 pid6 pid5 pid4 pid3 pid2 pid1 pid0 en pidp pidn ib_pid vdd 0 pi
 xpie ph0 ph90 ph180 ph270 pie6 pie5 pie4 pie3 pie2 pie1 pie0 en piep pien ib_pie vdd 0 pi
-xdcc pidp pidn clk clkb en_dcc ib_dcc vdd 0 dcc
-xdcce piep pien eclk eclkb en_dcce ib_dcce vdd 0 dcc
+xdcc pidp pidn clk clkb en ib_dcc vdd 0 dcc
+xdcce piep pien eclk eclkb en ib_dcce vdd 0 dcc
 
 * estimated wire, 10 fF on each net between blocks
 cw_ph0 ph0 0 10f

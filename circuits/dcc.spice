@@ -60,17 +60,43 @@ xpd1n bn cn vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 ; matched to xpd1p
 xnd2n clkb bn vss vss sg13_lv_nmos w=10u l=0.13u ng=5 ; matched to xnd2p
 xpd2n clkb bn vdd vdd sg13_lv_pmos w=15u l=0.13u ng=8 ; matched to xpd2p
 
-* enable inverter
-xnen enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ; delay tt inv wn=0.5 (71 ps), drives switch gates only
+* loop start
+* the loop starts on the second clk rise after en, because until qgen has locked the interpolator's output is
+* held or far from 50%, and an integrator running then ends at its rail; en low clears both flops
+xnen enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ; delay tt inv wn=0.5 (71 ps), drives the clears only
 xpen enb en vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
+xpm1d m1p en vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; delay tt inv wn=0.3 (71 ps), stacked at twice the width
+xpm1c m1 clk m1p vdd sg13_lv_pmos w=0.9u l=0.13u ; stacked at twice the width
+xnm1c m1 clkb m1n vss sg13_lv_nmos w=0.6u l=0.13u ; stacked at twice the width
+xnm1d m1n en vss vss sg13_lv_nmos w=0.6u l=0.13u ; stacked at twice the width
+xps1d s1p m1 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; as xpm1d
+xps1c s1 clkb s1p vdd sg13_lv_pmos w=0.9u l=0.13u ; as xpm1c, clkb where the master has clk, so clk and clkb carry equal gates
+xns1c s1 clk s1n vss sg13_lv_nmos w=0.6u l=0.13u ; as xnm1c
+xns1d s1n m1 vss vss sg13_lv_nmos w=0.6u l=0.13u ; as xnm1d
+xpr1 m1 en vdd vdd sg13_lv_pmos w=1u l=0.13u ; clears the master while en is low, with or without a clock
+xnr1 s1 enb vss vss sg13_lv_nmos w=1u l=0.13u ; clears the slave, strong against its stacked 0.9 um pull-up
+xpm2d m2p s1 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; as xpm1d
+xpm2c m2 clk m2p vdd sg13_lv_pmos w=0.9u l=0.13u ; as xpm1c
+xnm2c m2 clkb m2n vss sg13_lv_nmos w=0.6u l=0.13u ; as xnm1c
+xnm2d m2n s1 vss vss sg13_lv_nmos w=0.6u l=0.13u ; as xnm1d
+xps2d s2p m2 vdd vdd sg13_lv_pmos w=0.9u l=0.13u ; as xpm1d
+xps2c s2 clkb s2p vdd sg13_lv_pmos w=0.9u l=0.13u ; as xps1c
+xns2c s2 clk s2n vss sg13_lv_nmos w=0.6u l=0.13u ; as xnm1c
+xns2d s2n m2 vss vss sg13_lv_nmos w=0.6u l=0.13u ; as xnm1d
+xpr2 m2 en vdd vdd sg13_lv_pmos w=1u l=0.13u ; as xpr1
+xnr2 s2 enb vss vss sg13_lv_nmos w=1u l=0.13u ; as xnr1
+xnrb runb s2 vss vss sg13_lv_nmos w=1u l=0.13u ; delay tt inv wn=1 (70 ps)
+xprb runb s2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
+xnrn run runb vss vss sg13_lv_nmos w=2u l=0.13u ; delay tt inv wn=2 (64 ps), 28 um of switch gates
+xprn run runb vdd vdd sg13_lv_pmos w=3u l=0.13u ; wp = 1.5 wn
 
 * duty detector
 xrdp clk dp vss rppd w=0.5u l=34u ; 17.8 kohm, with xcdp and the ota gate 7.1 ns at tt (6.0 ns ff, 8.5 ns ss)
 xrdn clkb dn vss rppd w=0.5u l=34u ; matched to xrdp
 xcdp dp vss cap_cmim w=12u l=12u ; 216 fF
 xcdn dn vss cap_cmim w=12u l=12u ; matched to xcdp
-xneqd dp enb dn vss sg13_lv_nmos w=16u l=0.13u ng=4 ; equalizer near vdd/2, wide because the static clock drives it through 36 kohm
-xpeqd dp en dn vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; pmos half of the equalizer
+xneqd dp runb dn vss sg13_lv_nmos w=16u l=0.13u ng=4 ; equalizer near vdd/2, wide because the static clock drives it through 36 kohm
+xpeqd dp run dn vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; pmos half of the equalizer
 
 * integrator and preset
 xpip oa dp osp vdd sg13_lv_pmos w=88u l=0.5u ng=8 ; gmid tt pmos l=0.5 gm/id=25 (id/w 0.11 uA/um), deep weak inversion for tail headroom at vdd/2
@@ -81,8 +107,8 @@ xnlb vc oa vss vss sg13_lv_nmos w=1.33u l=2u ; matched to xnla
 xrz vc vz vss rppd w=0.5u l=12u ; 6.4 kohm, the stabilizing zero
 xcint vz vref cap_cmim w=30u l=30u ; 1.35 pF on vref, so that vref moving with the ota current is common to the steering pair
 xcrip vc vref cap_cmim w=7u l=7u ; 74 fF, takes the clock ripple off vc
-xpeqz vz en vref vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; empties xcint while en is low
-xneqz vz enb vref vss sg13_lv_nmos w=8u l=0.13u ng=2 ; nmos half of the reset switch
-xpeqc vc en vref vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; holds vc at vref, zero correction, while en is low
-xneqc vc enb vref vss sg13_lv_nmos w=4u l=0.13u ng=2 ; nmos half of the preset switch
+xpeqz vz run vref vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; empties xcint until the loop starts
+xneqz vz runb vref vss sg13_lv_nmos w=8u l=0.13u ng=2 ; nmos half of the reset switch
+xpeqc vc run vref vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; holds vc at vref, zero correction, until the loop starts
+xneqc vc runb vref vss sg13_lv_nmos w=4u l=0.13u ng=2 ; nmos half of the preset switch
 .ends dcc

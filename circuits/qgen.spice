@@ -66,9 +66,16 @@ xndum vdd ph360 vdd vss sg13_lv_nmos w=4u l=3.1u ; 21 fF rising and 18 fF fallin
 xpdum vss ph360 vss vdd sg13_lv_pmos w=3u l=3.2u ; 19 fF rising and 22 fF falling, evens out the edges of xndum
 
 * enable and preset
+* while en is low vc is held at 0.61 vdd, a delay short of the period at every corner and crossing (1.46 ns at ss
+* and 1.44 ns at ss cold, 0.74 ns at ff), which spares the line the flat top of its curve: from vdd to 0.8 V the
+* delay moves only from 1.25 to 1.36 ns at ss
 xnen enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ; delay tt inv wn=0.5 (71 ps), drives switch gates only
 xpen enb en vdd vdd sg13_lv_pmos w=0.75u l=0.13u ; wp = 1.5 wn
-xpset vc en vdd vdd sg13_lv_pmos w=2u l=0.13u ; holds vc at vdd, the shortest delay, while en is low
+xrpu vdd vpre vss rppd w=0.5u l=36u ; 19.3 kohm
+xrpd vpre npre vss rppd w=0.5u l=56u ; 30.1 kohm, with xrpu and xnpre 0.61 vdd
+xnpre npre enb vss vss sg13_lv_nmos w=1u l=0.13u ; cuts the divider's 24 uA while en is high
+xpset vc en vpre vdd sg13_lv_pmos w=2u l=0.13u ; holds vc at vpre while en is low
+xnset vc enb vpre vss sg13_lv_nmos w=1u l=0.13u ; nmos half of the preset switch
 
 * start on the first ph0 edge after en
 * the detector then pairs each line edge with the ph0 edge one period after the edge that launched it, so a

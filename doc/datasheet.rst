@@ -96,8 +96,9 @@ Ports of rx_lane
      - high opens the CTLE's series input switches and ties its gates to vcm (offset calibration)
    * - en
      - in
-     - high runs qgen's delay-locked line and both duty-cycle loops; low holds the line at its shortest delay
-       and presets the loops' detectors and integrators
+     - high runs qgen's delay-locked line, and each duty-cycle loop from the second rise of its own clock; low
+       holds the line's control at 0.61 vdd, a delay short of one period, and presets the loops' detectors and
+       integrators
    * - rstb
      - in
      - low holds the dividers and word_clk low
@@ -186,11 +187,13 @@ qgen buffers the bench clock and drives a delay-locked line of four current-star
 buffered clock and ph90, ph180 and ph270 are the outputs of the first three stages; the fourth stage's output
 goes to a phase-frequency detector with a dummy load equal to a phase output's. The detector compares rising
 edges only, so the bench clock's duty does not enter the phases, and it drives a charge pump onto the
-stages' control. While en is low the control holds the shortest delay (1.23 ns at ss, below the 1.6 ns
-period); after en the detector ignores the first input edge and pairs each line edge with the input edge one
-period after the edge that launched it, so a line that starts short at ff is not read as late. The longest
-delay reaches 1.9 ns at ff (both ends from sweeps of the control on the line alone, made while qgen was
-designed on this netlist, outside CI).
+stages' control. While en is low the control is held at 0.61 vdd by a divider, where the line's delay lies
+short of the 1.6 ns period at every corner and crossing: 1.46 ns at ss, 1.03 ns at tt, 0.74 ns at ff and 1.44 ns
+at ss devices and -40 C. Near vdd the delay hardly moves with the control (1.25 ns at vdd and 1.36 ns at 0.8 V at
+ss), so a line preset there spent most of its lock crossing that part of its curve. After en the detector
+ignores the first input edge and pairs each line edge with the input edge one period after the edge that
+launched it, so a line that starts short at ff is not read as late. The delay reaches 1.9 ns at ff (sweeps of
+the control on the line alone, outside CI, the last on this netlist on 2026-12-24).
 
 Each interpolator (pi) rebuilds two clocks of 50% duty from the phases' rising edges, filters them into slow
 ramps and blends two neighbouring phases in four nmos pairs on shared rppd loads. pi[6:5] selects the quadrant
@@ -213,7 +216,9 @@ and crossing (development runs of the pi deck at the step from 47 to 48 on 47f33
 netlist only in those four capacitors, 2026-12-23). The capture latches open again only after the blend latches
 have closed, and no clock edge depends on a weak device. While en is low every latch is open, so the block
 starts from any state. A dcc after each interpolator makes the CMOS clocks: clk and clkb for the data and error
-slicers, demux and dividers, eclk and eclkb for the edge slicers.
+slicers, demux and dividers, eclk and eclkb for the edge slicers. Each dcc starts its loop on the second rise of
+its own clock after en, through two flip-flops that en low clears, and holds its detector and integrator preset
+until then, because until qgen has locked the interpolator's output is held or far from 50%.
 
 The edge code is the data code plus 32 (400 ps). The edge slicers are the slicer cell on the CTLE outputs with
 the threshold at zero; qxe samples the crossing after each even bit on eclk and qxo the crossing after each odd
@@ -331,10 +336,8 @@ within 10 ps before the run's end:
      - 14.8
 
 The interpolator sweep runs the bench clock through qgen, one interpolator and a dcc with 100 fF on each
-slicer clock (estimated, as in the dcc bench) and the other interpolator's input capacitance on the phases.
-qgen and the interpolator start at en and the dcc's loop 30 ns later, once qgen has locked, so the first code
-is settled within 0.2 ps after 75.2 ns at every corner (with the dcc started at en as well it still rang after
-95 ns at ss). Every other code is held for four periods, because a change reaches clk up to 2.7 periods after
+slicer clock (estimated) and the other interpolator's input capacitance on the phases. qgen, the interpolator
+and the dcc start at en, as in rx_lane, and the first code is held for 75.2 ns. Every other code is held for four periods, because a change reaches clk up to 2.7 periods after
 it leaves the pins (Code changes), and the phase of clk's last rise and the duty error of the period that ends there are read, at a 15 ps largest step (against 10 ps it moved no step or integral
 error by more than 0.45 ps, and took a quarter less CPU). The pi bench sweeps all 128 codes in one deck, with
 the bench clock at 45% in CI, so the step from 63 to 64 is made like any other. The phase is read at clk and not at the

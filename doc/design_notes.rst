@@ -144,6 +144,19 @@ Thin headroom and a slow detector
    OTA gate then slowed the detector to 12.4 ns at ss, and its capacitor was reduced to bring the time
    constant back to 6 to 8.5 ns.
 
+Loop that wound up while qgen locked
+   Through rx_lane's clock path from en (bench dcc on cea530e) clk settled 48.3 to 52.8 ns after en at tt, 36.6
+   to 40.6 ns at ff and not within 60 ns at ss. en started qgen, both interpolators and both loops together, and
+   until qgen had locked the interpolator's output was held or far from 50% (at ss it ran only 20 to 28 ns after
+   en), so each integrator ran to its rail and came back at its slew rate. Each loop now starts on the second
+   rise of its own clk after en. Started so, the loop at ss still settled only 35 to 36 ns after en, because
+   qgen's line, preset at vdd, crossed the flat top of its delay curve for 20 ns; qgen now presets 0.61 vdd.
+
+Whole lane without an operating point
+   The dcc bench on rx_lane whole failed its operating point at ss (gmin and source stepping, then the transient
+   operating point at padp), where a development copy had passed only through the transient operating point. It
+   starts from a ramp of vdd and iref with no operating point, and raises en 38 ns later, once the bias has settled.
+
 CTLE
 ----
 
@@ -723,6 +736,8 @@ Lane unpowered by a header parameter
    The first code-stepping lane drew 50 uA and no clock ran, because ``signoff sim --at step_codes=1`` writes
    ``.param step_codes=1.0`` into the models header, which alone left the operating point unpowered (the same
    12 ns deck with and without it). ``make lane-stepped`` passes the stepping to the script, outside signoff.
+   The dcc bench met the same with the ``.param duty_in`` of its rows: 50 uA and clk at 0.32 V at tt. The lane
+   script's decks now take only the supply's parameter from the header.
 
 Clock that starts after en
    The first lane with qgen and the interpolator printed a duty error of 50% and a settling time equal to the

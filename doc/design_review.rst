@@ -63,9 +63,10 @@ Findings of the first review
      - A slow passive duty detector saturates from a static start, recovers in 135 to 230 ns and leaves 3.4% of
        error.
      - serious
-     - Type-1 loop: a 5 to 10 ns detector into a PMOS-input integrating OTA, equalized while en is low.
-     - Bench dcc from a static start at 45% and 55% (``dcc_settling``, ``duty_error_corners``); the lane bench
-       prints ``dcc_settling_ns`` from en.
+     - Type-1 loop: a 5 to 10 ns detector into a PMOS-input integrating OTA, held preset until its own clock's
+       second rise after en.
+     - Bench dcc, rx_lane's clock path from en at 45% and 55% (``dcc_settling``, ``dcc_settling_lane``,
+       ``duty_error_corners``); the lane bench prints ``dcc_settling_ns`` from en.
    * - 7
      - A 6-bit signed trim sized at ss covers only 33 mV at ff.
      - serious
@@ -405,8 +406,8 @@ crossings. A row whose fix is not built yet says so in its last column.
      - serious
      - No store and no reuse: each bench simulates, trains and builds what it reports, in its own folder. The
        flow bench builds rx_ctrl in its own folder in every run, and the lock's order starts it first. The
-       interpolator sweep enables the dcc's loop once qgen has locked and settles 75.2 ns instead of 129.6 ns,
-       and the pi bench sweeps every code in one deck.
+       interpolator sweep settles 75.2 ns instead of 129.6 ns, with the dcc's loop starting only once qgen has
+       locked, and the pi bench sweeps every code in one deck.
      - CI's wall and CPU time and the CPU of each bench, in the datasheet's section Simulation cost.
    * - 36
      - qgen's fourth spacing misses its row at ss devices with bcs passives (1.14 V, 125 C), a crossing that no
@@ -424,6 +425,12 @@ crossings. A row whose fix is not built yet says so in its last column.
      - ``make crossed-pi`` at ss devices with bcs passives and at ss devices, 1.14 V, -40 C, recorded in the
        datasheet (Crossed corners): every code loads at both. At ss devices and -40 C the step after a carry
        into bit 3 misses ``pi_step_max`` and ``pi_step_min``, and the item is in ``signoff/pending``.
+   * - -
+     - One en started qgen and both dcc loops; each integrator wound up while qgen locked, and clk settled 48 to
+       53 ns after en at tt.
+     - serious
+     - Each loop starts on its clk's second rise; qgen presets 0.61 vdd.
+     - ``dcc_settling_lane`` (bench dcc).
 
 Review of the planned fixes
 ---------------------------

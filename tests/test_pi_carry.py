@@ -75,8 +75,7 @@ def test_both_codes_toggle_across_their_carries_one_pin_a_change(carry):
 
     stop = pi_carry.stop_time()
     assert f".tran 5p {stop:.10g} 0 1.5e-11" in text
-    assert "vendcc en_dcc 0 pwl(0 0 3.5e-08 0" in text
-    assert "vendcce en_dcce 0 pwl(0 0 3.5e-08 0" in text
+    assert "ven en 0 pwl(0 0 5e-09 0" in text and "en_dcc" not in text
 
 
 def test_carries_bring_every_carry_to_each_interpolator():

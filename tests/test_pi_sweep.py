@@ -204,7 +204,7 @@ def test_stimulus_holds_the_first_code_and_steps_the_rest():
     stop = pi_sweep.code_ends(4)[-1] + pi_sweep.MARGIN + 0.1e-9
     assert f".tran 5p {stop:g} 0 15p" in text.replace("1.5e-11", "15p")
     assert "ven en 0 pwl(0 0 5e-09 0" in text
-    assert "vendcc en_dcc 0 pwl(0 0 3.5e-08 0" in text
+    assert "en_dcc" not in text
 
     # in Gray code 62 to 65 moves pi0 twice and pi6 once, at the change to 64, and holds the rest
     for bit in (0, 6):
