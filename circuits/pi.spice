@@ -11,24 +11,51 @@ xci180 ph180 vss cap_cmim w=2u l=2u ; matched to xci0
 xci270 ph270 vss cap_cmim w=2u l=2u ; matched to xci0
 
 * half-period clocks from rising edges
-* each latch is set by one phase while the phase before it is still high and reset the same way half a period
-* later, so its edges come from rising edges only and the input duty drops out
-xsa0 a0 ph0 sa0 vss sg13_lv_nmos w=2u l=0.13u ; flips the latch within the 200 ps that the phases overlap at ss
-xea0 sa0 ph270 vss vss sg13_lv_nmos w=2u l=0.13u ; matched to xsa0
+* each latch is set by a pulse three gates long on one phase's rising edge and reset the same way half a period
+* later, so its edges come from rising edges only and the input duty drops out; a set held by the phase before it
+* needs that phase high for over a quarter period, which qgen's phases miss under mismatch at 55% input
+xsa0 a0 ph0 sa0 vss sg13_lv_nmos w=2u l=0.13u ; flips the latch within the 200 ps that the pulse lasts at least
+xea0 sa0 e0 vss vss sg13_lv_nmos w=2u l=0.13u ; matched to xsa0
 xsb0 b0 ph180 sb0 vss sg13_lv_nmos w=2u l=0.13u ; matched to xsa0
-xeb0 sb0 ph90 vss vss sg13_lv_nmos w=2u l=0.13u ; matched to xsa0
+xeb0 sb0 e180 vss vss sg13_lv_nmos w=2u l=0.13u ; matched to xsa0
 xna0 a0 b0 vss vss sg13_lv_nmos w=0.5u l=0.13u ; delay tt inv wn=0.5 (71 ps), drives one shaping network
 xpa0 a0 b0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; minimum, weak against the stack
 xnb0 b0 a0 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xna0
 xpb0 b0 a0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; matched to xpa0
 xsa90 a90 ph90 sa90 vss sg13_lv_nmos w=2u l=0.13u ; matched to xsa0
-xea90 sa90 ph0 vss vss sg13_lv_nmos w=2u l=0.13u ; matched to xsa0
+xea90 sa90 e90 vss vss sg13_lv_nmos w=2u l=0.13u ; matched to xsa0
 xsb90 b90 ph270 sb90 vss sg13_lv_nmos w=2u l=0.13u ; matched to xsa0
-xeb90 sb90 ph180 vss vss sg13_lv_nmos w=2u l=0.13u ; matched to xsa0
+xeb90 sb90 e270 vss vss sg13_lv_nmos w=2u l=0.13u ; matched to xsa0
 xna90 a90 b90 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xna0
 xpa90 a90 b90 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; matched to xpa0
 xnb90 b90 a90 vss vss sg13_lv_nmos w=0.5u l=0.13u ; matched to xna0
 xpb90 b90 a90 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; matched to xpa0
+
+* set pulses: the complement of each phase three gates late
+xnd0a d0a ph0 vss vss sg13_lv_nmos w=1u l=0.13u ; the 2 um enable gate that the phase drove before, in load
+xpd0a d0a ph0 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; wp = 1.5 wn
+xnd0b d0b d0a vss vss sg13_lv_nmos w=0.3u l=0.5u ; long, so the pulse lasts 306 ps at tt, 437 ps at ss and 226 ps at ff
+xpd0b d0b d0a vdd vdd sg13_lv_pmos w=0.45u l=0.5u ; wp = 1.5 wn
+xne0 e0 d0b vss vss sg13_lv_nmos w=0.3u l=0.5u ; as xnd0b
+xpe0 e0 d0b vdd vdd sg13_lv_pmos w=0.45u l=0.5u ; as xpd0b
+xnd90a d90a ph90 vss vss sg13_lv_nmos w=1u l=0.13u ; matched to xnd0a
+xpd90a d90a ph90 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xpd0a
+xnd90b d90b d90a vss vss sg13_lv_nmos w=0.3u l=0.5u ; matched to xnd0b
+xpd90b d90b d90a vdd vdd sg13_lv_pmos w=0.45u l=0.5u ; matched to xpd0b
+xne90 e90 d90b vss vss sg13_lv_nmos w=0.3u l=0.5u ; matched to xne0
+xpe90 e90 d90b vdd vdd sg13_lv_pmos w=0.45u l=0.5u ; matched to xpe0
+xnd180a d180a ph180 vss vss sg13_lv_nmos w=1u l=0.13u ; matched to xnd0a
+xpd180a d180a ph180 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xpd0a
+xnd180b d180b d180a vss vss sg13_lv_nmos w=0.3u l=0.5u ; matched to xnd0b
+xpd180b d180b d180a vdd vdd sg13_lv_pmos w=0.45u l=0.5u ; matched to xpd0b
+xne180 e180 d180b vss vss sg13_lv_nmos w=0.3u l=0.5u ; matched to xne0
+xpe180 e180 d180b vdd vdd sg13_lv_pmos w=0.45u l=0.5u ; matched to xpe0
+xnd270a d270a ph270 vss vss sg13_lv_nmos w=1u l=0.13u ; matched to xnd0a
+xpd270a d270a ph270 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ; matched to xpd0a
+xnd270b d270b d270a vss vss sg13_lv_nmos w=0.3u l=0.5u ; matched to xnd0b
+xpd270b d270b d270a vdd vdd sg13_lv_pmos w=0.45u l=0.5u ; matched to xpd0b
+xne270 e270 d270b vss vss sg13_lv_nmos w=0.3u l=0.5u ; matched to xne0
+xpe270 e270 d270b vdd vdd sg13_lv_pmos w=0.45u l=0.5u ; matched to xpe0
 
 * edge shaping
 * each clock is filtered to a near-triangle of about 90 mV a side around 0.72 vdd, slow against the 400 ps

@@ -195,8 +195,10 @@ ignores the first input edge and pairs each line edge with the input edge one pe
 launched it, so a line that starts short at ff is not read as late. The delay reaches 1.9 ns at ff (sweeps of
 the control on the line alone, outside CI, the last on this netlist on 2026-12-24).
 
-Each interpolator (pi) rebuilds two clocks of 50% duty from the phases' rising edges, filters them into slow
-ramps and blends two neighbouring phases in four nmos pairs on shared rppd loads. pi[6:5] selects the quadrant
+Each interpolator (pi) rebuilds two clocks of 50% duty from the phases' rising edges, each half-period latch set
+by a pulse three gates long on one phase's rising edge, so the phases' own high time, which follows the bench
+clock's duty (43% at tt with 55% in), does not enter them. It filters the two clocks into slow ramps and blends
+two neighbouring phases in four nmos pairs on shared rppd loads. pi[6:5] selects the quadrant
 and a current DAC of one fixed unit and five binary bits blends the two pairs of the quadrant, so 128 codes span
 one period and a higher code is later. The code pins take Gray code, so neighbouring codes differ in one pin.
 The blend bits are the binary of pi[4:0] alone, which counts up in the even quadrants and down in the odd ones;
@@ -213,7 +215,7 @@ low moves first, and each drives the switch of the other side through an inverte
 its new branch before it leaves the old one and every bit starts on the same edge. The load comes 352 ps (ff) to
 608 ps (ss) after the output's rising crossing and at least 205 ps before its falling crossing at every corner
 and crossing (development runs of the pi deck at the step from 47 to 48 on 47f334f, which differs from this
-netlist only in those four capacitors, 2026-12-23). The capture latches open again only after the blend latches
+netlist in those four capacitors and the half-period latches' set, 2026-12-23). The capture latches open again only after the blend latches
 have closed, and no clock edge depends on a weak device. While en is low every latch is open, so the block
 starts from any state. A dcc after each interpolator makes the CMOS clocks: clk and clkb for the data and error
 slicers, demux and dividers, eclk and eclkb for the edge slicers. Each dcc starts its loop on the second rise of

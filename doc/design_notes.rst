@@ -729,6 +729,13 @@ Open: steps at ss devices and -40 C
    its duty moved about 3.5 ps a code, and the dcc's delay after it alternated by up to 10 ps from code to code.
    The half-period latches rise in 228 ps and fall in 104 ps there, the likely source of the duty slope; not tried.
 
+Half-period latch that never set under mismatch
+   In 2 of the 20 mismatch samples at tt with the bench clock at 55% (bench dcc on 693659a) clk never ran. qgen's
+   phases carry the inverted bench duty, 43% high there, and lose 11 to 14 ps of it a stage, but 26 to 64 ps in
+   those samples, so ph270 was high for only 526 and 414 ps, and the latch set by ph0 while ph270 was still high
+   never flipped (the second sample did the same on the circuits of cea530e). Each latch is now set by a pulse
+   three gates long on its phase's rising edge, and both samples start.
+
 Lane with the interpolators
 ---------------------------
 
