@@ -104,7 +104,10 @@ def front_end_transfer(context, figures):
     return summer
 
 
-TAP1_RUN = 30e-9
+# the dcc's loop starts on the second clk rise after en and takes up to about 10 ns to correct the 45% bench
+# clock, and an unsettled clk edge moves the odd slicer's kickback into the loop's window; ten edges after that
+TAP1_FIRST = EN_TIME + 14e-9
+TAP1_RUN = TAP1_FIRST + 18e-9
 THRESHOLD_CODES = (0, 8, 16, 24, 31)
 TRIM_CODE = 32
 
@@ -169,7 +172,7 @@ def tap1_loop(context):
     t, odd = table["time"], table["odd"]
     loops = []
     for rise in measure.crossings(t, table["v(clk)"], vdd / 2, "rise"):
-        if rise < 12e-9 or rise + 1.5e-9 > t[-1]:
+        if rise < TAP1_FIRST or rise + 1.5e-9 > t[-1]:
             continue
         # settled value well after the odd slicer's kickback; settling judged up to the odd sampling edge
         start, final = np.interp([rise, rise + 1.5e-9], t, odd)
