@@ -230,8 +230,7 @@ bit of the same position (read off lane_long at tt of the CI run of d98e939, whe
 latency agree with the sent bits at every pair of equal bits).
 
 The figures below come from ``signoff sim signoff/abateslicer.toml qgen --corner tt,ss,ff --samples 0`` on
-885ce94 (2026-12-23, nominal; qgen is unchanged since). qgen's bench starts from en with the bench clock at
-45% and 55% duty:
+693659a (2026-12-24, nominal). qgen's bench starts from en with the bench clock at 45% and 55% duty:
 
 .. list-table::
    :header-rows: 1
@@ -243,37 +242,37 @@ The figures below come from ``signoff sim signoff/abateslicer.toml qgen --corner
      - Lock from en, ns
    * - tt, 45%
      - 1595.0
-     - 398.5 / 398.9 / 399.2 / 403.4
+     - 398.6 / 398.9 / 399.2 / 403.4
      - 3.38
-     - 13.1
+     - 8.3
    * - tt, 55%
      - 1595.4
      - 399.1 / 399.3 / 399.2 / 402.4
      - 2.40
-     - 11.7
+     - 8.5
    * - ss, 45%
-     - 1605.8
+     - 1605.9
      - 402.2 / 400.8 / 401.0 / 396.1
      - 3.90
-     - 24.4
+     - 10.0
    * - ss, 55%
      - 1607.0
-     - 402.9 / 401.2 / 401.3 / 394.6
+     - 402.9 / 401.2 / 401.2 / 394.6
      - 5.39
-     - 24.6
+     - 10.2
    * - ff, 45%
      - 1606.4
-     - 399.8 / 402.0 / 402.9 / 395.4
-     - 4.57
-     - 8.3
+     - 399.7 / 402.0 / 402.9 / 395.4
+     - 4.56
+     - 5.1
    * - ff, 55%
      - 1606.1
      - 400.6 / 402.4 / 402.4 / 394.6
-     - 5.41
-     - 11.6
+     - 5.40
+     - 10.0
 
 At the crossings of ``make crossed`` (``signoff sim signoff/crossed/abateslicer.toml qgen --corner
-ss_cold,ss_cold_1v26,ff_hot,ss_bcs,ff_wcs --samples 0`` on 885ce94, the target's command at every crossing)
+ss_cold,ss_cold_1v26,ff_hot,ss_bcs,ff_wcs --samples 0`` on 693659a, the target's command at every crossing)
 every spacing stays within 10 ps of a quarter period. Before the dummy load on ph360 became a pair of gates held
 in depletion, ss devices with bcs passives gave 10.2 ps at 45% and 11.8 ps at 55%, and the line did not stay
 within 10 ps before the run's end:
@@ -289,53 +288,53 @@ within 10 ps before the run's end:
    * - ss, 1.14 V, -40 C, 45%
      - 1592.1
      - 401.4 / 397.9 / 397.7 / 403.0
-     - 3.02
-     - 22.9
+     - 3.01
+     - 11.7
    * - ss, 1.14 V, -40 C, 55%
      - 1592.0
      - 401.5 / 397.7 / 397.9 / 402.9
-     - 2.88
-     - 21.4
+     - 2.87
+     - 10.2
    * - ss, 1.26 V, -40 C, 45%
      - 1596.7
      - 401.4 / 399.6 / 399.4 / 399.6
      - 1.41
-     - 13.2
+     - 10.0
    * - ss, 1.26 V, -40 C, 55%
      - 1596.0
      - 401.3 / 399.5 / 399.4 / 399.8
      - 1.27
-     - 13.4
+     - 8.6
    * - ff, 1.14 V, 125 C, 45%
      - 1597.2
-     - 396.2 / 398.5 / 399.7 / 405.7
-     - 5.65
-     - 13.1
+     - 396.2 / 398.5 / 399.7 / 405.6
+     - 5.64
+     - 9.9
    * - ff, 1.14 V, 125 C, 55%
      - 1597.3
      - 397.3 / 399.3 / 399.2 / 404.2
-     - 4.22
-     - 10.0
+     - 4.21
+     - 6.8
    * - ss devices, bcs passives, 45%
      - 1604.6
      - 402.1 / 400.4 / 400.6 / 397.0
      - 3.01
-     - 19.6
+     - 8.4
    * - ss devices, bcs passives, 55%
      - 1605.7
      - 402.8 / 400.8 / 400.9 / 395.5
      - 4.49
-     - 18.2
+     - 8.6
    * - ff devices, wcs passives, 45%
      - 1606.1
      - 399.7 / 401.9 / 402.7 / 395.7
      - 4.34
-     - 9.9
+     - 6.7
    * - ff devices, wcs passives, 55%
      - 1605.5
      - 400.4 / 402.3 / 402.3 / 395.0
      - 4.96
-     - 14.8
+     - 6.8
 
 The interpolator sweep runs the bench clock through qgen, one interpolator and a dcc with 100 fF on each
 slicer clock (estimated) and the other interpolator's input capacitance on the phases. qgen, the interpolator

@@ -425,7 +425,7 @@ crossings. A row whose fix is not built yet says so in its last column.
      - ``make crossed-pi`` at ss devices with bcs passives and at ss devices, 1.14 V, -40 C, recorded in the
        datasheet (Crossed corners): every code loads at both. At ss devices and -40 C the step after a carry
        into bit 3 misses ``pi_step_max`` and ``pi_step_min``, and the item is in ``signoff/pending``.
-   * - -
+   * - \-
      - One en started qgen and both dcc loops; each integrator wound up while qgen locked, and clk settled 48 to
        53 ns after en at tt.
      - serious
