@@ -139,18 +139,27 @@ def bench_costs(runs):
 
 
 def cost_table(runs, log):
-    """The CPU and wall time of every command bench's run, and what the rest of the CI run took."""
+    """The CPU and wall time of each command bench's runs, a row a bench folder, and what the rest of the CI run
+    took."""
     costs = bench_costs(runs)
     if not costs:
         raise SystemExit(f"no command bench under {runs} printed its CPU time")
     total = ci_cpu(log)
-    out = [COST_BEGIN, "", ".. list-table::", "   :header-rows: 1", "", "   * - Run", "     - CPU, s",
-           "     - Wall, s"]
-    for run, (cpu, wall) in costs.items():
-        out += [f"   * - ``{run}``", f"     - {cpu:.0f}", f"     - {wall:.0f}" if wall == wall else "     - -"]
+    benches = {}
+    for run, cost in costs.items():
+        benches.setdefault(run.rpartition("/")[0], []).append(cost)
+    out = [COST_BEGIN, "", ".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Runs",
+           "     - CPU, s", "     - CPU a run, s", "     - Longest wall a run, s"]
+    for bench, found in benches.items():
+        cpu = [c for c, _ in found]
+        walls = [w for _, w in found if w == w]
+        spread = f"{min(cpu):.0f}" if len(cpu) == 1 else f"{min(cpu):.0f} to {max(cpu):.0f}"
+        out += [f"   * - ``{bench}``", f"     - {len(found)}", f"     - {sum(cpu):.0f}", f"     - {spread}",
+                f"     - {max(walls):.0f}" if walls else "     - -"]
     listed = sum(cpu for cpu, _ in costs.values())
     out += ["   * - everything else: deck benches, their planted faults, unit tests, extraction, signoff",
-            f"     - {total - listed:.0f}", "     - -", "   * - the whole CI run", f"     - {total}", "     - -"]
+            "     - -", f"     - {total - listed:.0f}", "     - -", "     - -",
+            "   * - the whole CI run", "     - -", f"     - {total}", "     - -", "     - -"]
     return "\n".join(out + ["", COST_END])
 
 

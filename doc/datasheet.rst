@@ -467,7 +467,8 @@ Every row of the project's own holds at each corner. The largest steps are 15.5 
 at ss (112 to 113) and 16.2 ps at ff (77 to 78), none at a carry of the quadrant.
 
 ``make pi-duty55`` runs the same sweep with the bench clock at 55% (``signoff sim signoff/abateslicer.toml pi
---corner tt,ss,ff --at duty=0.55``, the target's command, on 30a7da8, outside CI, 2026-12-23):
+--corner tt,ss,ff --at duty=0.55 -j 3``, the target's command with three runs at once, on 45998ea, outside CI,
+2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -477,28 +478,28 @@ at ss (112 to 113) and 16.2 ps at ff (77 to 78), none at a carry of the quadrant
      - ss
      - ff
    * - Largest step, ps
-     - 15.32
-     - 15.60
-     - 17.52
+     - 15.17
+     - 15.21
+     - 16.39
    * - Smallest step, ps
-     - 8.17
-     - 8.98
-     - 7.78
+     - 7.99
+     - 9.00
+     - 6.94
    * - Steps that move the clock earlier
      - 0
      - 0
      - 0
    * - Integral error, ps
-     - 13.53
-     - 14.09
-     - 16.53
+     - 12.71
+     - 10.78
+     - 17.01
    * - Largest duty error at clk, %
-     - 0.32
-     - 0.37
-     - 0.33
+     - 0.28
+     - 0.38
+     - 0.27
 
-Every row holds at 55% as well. On d98e939 the step from code 10 to 11 at ff was 20.1 ps at 55%; on 30a7da8 it
-is 14.5 ps (13.9 at tt and ss). A sweep of codes 8 to 13 on that revision's netlist at ff and 55% in a deck of
+Every row holds at 55% as well. On d98e939 the step from code 10 to 11 at ff was 20.1 ps at 55%; on 45998ea it
+is 14.7 ps (13.9 at tt, 14.2 at ss). A sweep of codes 8 to 13 on that revision's netlist at ff and 55% in a deck of
 its own gave 13.1 to 17.1 ps and did not repeat it, so its cause on that revision is not shown; the code path it
 ran through is gone.
 
@@ -1150,10 +1151,10 @@ path. One specification row misses there, marked "miss": the long channel's mode
 rx_ctrl trained the CTLE to code 4 there, and the item stands in the open items.
 
 The interpolator sweep at the crossings (``signoff sim signoff/crossed/abateslicer.toml pi --corner
-ss_cold,ss_cold_1v26,ff_hot,ss_bcs,ff_wcs --samples 0 -j 4`` on 30a7da8, the command of ``make crossed-pi`` with
-four runs at once, 2026-12-23) loads every code at every crossing. At ss devices and -40 C the code after a
-carry into bit 3 of the blend reads early and the next one late (55 to 56 and 56 to 57 at 1.14 V, with 0.81%
-duty error at code 56), and pi_step_max and pi_step_min miss at 1.14 V, pi_step_min at 1.26 V. There the
+ss_cold,ss_cold_1v26,ff_hot,ss_bcs,ff_wcs --samples 0 -j 5`` on 45998ea, the command of ``make crossed-pi`` with
+five runs at once, 2026-12-24) loads every code at every crossing. At ss devices and -40 C the code after a
+carry into bit 3 of the blend reads early and the next one late (55 to 56 and 56 to 57 at 1.14 V, with 0.80%
+duty error at code 56), and pi_step_max and pi_step_min miss at 1.14 V, pi_step_min at 1.26 V (93 to 94). There the
 interpolator output's rising crossing steps evenly, 11.5 to 12.5 ps over codes 52 to 60, but its duty moves
 about 3.5 ps a code (0.4 ps at tt), and the dcc's delay after it alternates by up to 10 ps from code to code
 (development deck of 47f334f). The item stands in the open items, with
@@ -1169,17 +1170,17 @@ the changes tried (design notes).
      - ss devices, bcs passives
      - ff devices, wcs passives
    * - pi_step_max, ps (at most 18.75)
-     - 22.12 (miss)
-     - 18.31
-     - 15.17
-     - 16.35
+     - 21.66 (miss)
+     - 18.25
      - 15.12
+     - 16.14
+     - 15.49
    * - pi_step_min, ps (at least 6.25)
-     - 4.52 (miss)
-     - 6.11 (miss)
-     - 8.09
+     - 4.85 (miss)
+     - 6.21 (miss)
+     - 7.92
      - 8.37
-     - 7.94
+     - 7.84
    * - pi_monotonic (at most 0)
      - 0
      - 0
@@ -1187,17 +1188,17 @@ the changes tried (design notes).
      - 0
      - 0
    * - pi_inl, ps (at most 25)
-     - 12.56
-     - 13.42
-     - 15.76
-     - 14.54
-     - 11.12
+     - 12.04
+     - 12.57
+     - 15.46
+     - 13.76
+     - 11.09
    * - pi_duty, % (at most 2)
-     - 0.81
-     - 0.52
-     - 0.21
+     - 0.80
+     - 0.53
+     - 0.20
      - 0.37
-     - 0.29
+     - 0.30
 
 .. list-table::
    :header-rows: 1
@@ -1703,10 +1704,12 @@ power is not included.
 Simulation cost
 ---------------
 
-rx_lane holds 1920 MOS devices with dfe_half extracted. The CDR clock path brought 634 (qgen 82, two
+rx_lane holds 2018 MOS devices with dfe_half extracted. The CDR clock path brought 634 (qgen 82, two
 interpolators of 110, a second dcc of 54, two edge slicers of 44 and two demux4 of 92, and six bias mirrors),
-and the interpolators' code path (capture latches, decoder, blend latches for both sides of each bit and their
-clocks) 482 more, so each interpolator now holds 351.
+the interpolators' code path (capture latches, decoder, blend latches for both sides of each bit and their
+clocks) 482 more, and the start of each dcc's loop on its own clock (24 each), the half-period latches' set
+pulses (24 an interpolator) and qgen's preset (2) 98 more, so each interpolator now holds 375, each dcc 78
+and qgen 84.
 The lane transient runs 370 bits (90 ns of settling, 256 counted bits and 12 ns for the last of them to reach
 the logic) at a 15 ps largest step, on ngspice's sparse solver: up to e457117 it took 20 ps, at which lane_long at
 ss stopped once the interpolators had their tail capacitors (design notes). A 40 ps step, which the CI runs of d98e939 and d3ac8da used,

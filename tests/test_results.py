@@ -48,7 +48,20 @@ def test_bench_costs_come_from_each_command_log_that_prints_them(tmp_path):
     log = tmp_path / "ci.log"
     log.write_text("ci: wall time 1900 s\nci: cpu time 9000 s (8000 s user, 1000 s system)\n")
     text = results.cost_table(tmp_path, log)
-    assert "``abateslicer/spec/lane_long/tt``" in text and "     - 6214" in text and "     - 9000" in text
+    assert "``abateslicer/spec/lane_long``" in text and "     - 6214" in text and "     - 9000" in text
+    assert "     - 2375\n     - 2375\n     - 1983" in text
     log.write_text("ci: wall time 1900 s\n")
     with pytest.raises(SystemExit):
         results.cost_table(tmp_path, log)
+
+
+def test_cost_table_gives_a_row_a_bench_folder(tmp_path):
+    for run, cpu in {"abateslicer/spec/dcc/tt_duty_in_0.45": 380, "abateslicer/spec/dcc/ss_duty_in_0.55": 393}.items():
+        folder = tmp_path / run
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(f"cpu_s = {cpu}\nwall_s = {cpu + 1}\n")
+    log = tmp_path / "ci.log"
+    log.write_text("ci: cpu time 1000 s (900 s user, 100 s system)\n")
+    text = results.cost_table(tmp_path, log)
+    assert "``abateslicer/spec/dcc``\n     - 2\n     - 773\n     - 380 to 393\n     - 394" in text
+    assert "     - 227\n" in text and "tt_duty_in" not in text
