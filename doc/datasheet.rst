@@ -344,8 +344,8 @@ error by more than 0.45 ps, and took a quarter less CPU). The pi bench sweeps al
 the bench clock at 45% in CI, so the step from 63 to 64 is made like any other. The phase is read at clk and not at the
 interpolator's output, because the dcc's delay follows the interpolator's output swing (571.3 ps at code 0 and
 587.8 ps at code 16, settled at tt). The tables come from ``signoff sim signoff/abateslicer.toml pi --corner
-tt,ss,ff`` in .ci/run on a clean clone of 46c17cd (nominal, 2026-12-23); .ci/run on a clean clone of 6f9b1ef,
-with the same interpolator, gave the same step, integral and duty figures to 0.01 ps and 0.01%. The phase of every eighth code after code 0:
+tt,ss,ff`` in .ci/run on a clean clone of b2e5e42 (nominal, 2026-12-24). The phase of every eighth code after
+code 0:
 
 .. list-table::
    :header-rows: 1
@@ -359,65 +359,65 @@ with the same interpolator, gave the same step, integral and duty figures to 0.0
      - 0.0
      - 0.0
    * - 8
-     - 99.7
-     - 106.8
-     - 96.1
+     - 100.0
+     - 107.5
+     - 96.3
    * - 16
-     - 211.8
-     - 213.3
-     - 217.4
+     - 212.1
+     - 214.6
+     - 217.9
    * - 24
-     - 313.9
-     - 312.9
-     - 322.6
+     - 314.7
+     - 314.6
+     - 323.1
    * - 32
-     - 397.4
-     - 397.8
-     - 401.3
+     - 398.4
+     - 399.4
+     - 402.2
    * - 40
-     - 497.4
-     - 505.1
-     - 496.1
+     - 498.0
+     - 506.8
+     - 496.7
    * - 48
-     - 612.8
-     - 616.6
-     - 617.2
+     - 612.9
+     - 615.0
+     - 617.1
    * - 56
-     - 718.4
-     - 714.9
-     - 722.4
+     - 718.8
+     - 715.4
+     - 722.2
    * - 64
-     - 801.0
-     - 800.2
+     - 800.8
+     - 800.6
      - 801.4
    * - 72
-     - 899.0
-     - 906.9
-     - 895.8
+     - 899.3
+     - 907.5
+     - 896.5
    * - 80
-     - 1011.9
-     - 1013.4
-     - 1017.2
+     - 1012.3
+     - 1014.6
+     - 1017.9
    * - 88
-     - 1114.2
-     - 1113.0
-     - 1122.0
+     - 1114.7
+     - 1114.6
+     - 1122.7
    * - 96
-     - 1197.4
-     - 1198.0
-     - 1201.2
+     - 1198.3
+     - 1199.2
+     - 1201.9
    * - 104
-     - 1297.4
-     - 1305.6
-     - 1296.0
+     - 1298.1
+     - 1306.3
+     - 1296.8
    * - 112
-     - 1413.0
-     - 1413.9
-     - 1417.0
+     - 1412.8
+     - 1414.0
+     - 1417.1
    * - 120
-     - 1517.5
-     - 1515.2
-     - 1522.3
+     - 1517.3
+     - 1514.7
+     - 1522.6
 
 .. list-table::
    :header-rows: 1
@@ -427,44 +427,44 @@ with the same interpolator, gave the same step, integral and duty figures to 0.0
      - ss
      - ff
    * - Phase of code 0 after the bench clock, ps
-     - 776.6
-     - 1000.8
-     - 598.1
+     - 782.0
+     - 1007.4
+     - 602.6
    * - Largest step, ps
-     - 15.54
-     - 15.47
-     - 16.15
+     - 15.37
+     - 15.51
+     - 16.52
    * - Smallest step, ps
-     - 7.77
-     - 9.20
-     - 7.37
+     - 8.15
+     - 9.19
+     - 7.46
    * - Steps that move the clock earlier
      - 0
      - 0
      - 0
    * - Integral error, ps
-     - 14.07
-     - 11.46
-     - 16.49
+     - 13.49
+     - 10.87
+     - 16.31
    * - Largest duty error at clk, %
+     - 0.26
+     - 0.40
      - 0.30
-     - 0.35
-     - 0.31
    * - pi supply current, uA
-     - 597.3
-     - 542.7
-     - 673.3
+     - 650.3
+     - 591.2
+     - 733.5
    * - pi output common mode, V
      - 0.849 to 0.857
      - 0.785 to 0.799
      - 0.904 to 0.911
    * - Smallest pi output swing, mVppd
-     - 491.6
-     - 381.8
-     - 599.6
+     - 490.1
+     - 384.5
+     - 594.4
 
-Every row of the project's own holds at each corner. The largest steps are 15.5 ps at tt (107 to 108), 15.5 ps
-at ss (112 to 113) and 16.2 ps at ff (77 to 78), none at a carry of the quadrant.
+Every row of the project's own holds at each corner. The largest steps are 15.4 ps at tt (43 to 44), 15.5 ps
+at ss (48 to 49) and 16.5 ps at ff (13 to 14), none at a carry of the quadrant.
 
 ``make pi-duty55`` runs the same sweep with the bench clock at 55% (``signoff sim signoff/abateslicer.toml pi
 --corner tt,ss,ff --at duty=0.55 -j 3``, the target's command with three runs at once, on 45998ea, outside CI,
@@ -503,6 +503,82 @@ is 14.7 ps (13.9 at tt, 14.2 at ss). A sweep of codes 8 to 13 on that revision's
 its own gave 13.1 to 17.1 ps and did not repeat it, so its cause on that revision is not shown; the code path it
 ran through is gone.
 
+
+Duty-cycle loops from en
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The dcc bench (``.venv/bin/python -m abateslicer.lane dcc``, read by the rows duty_error, duty_error_corners,
+dcc_settling and dcc_settling_lane) runs rx_lane whole, dfe_half extracted, with the data path at rest: the pads
+sit at the termination and every code but the interpolators' is 0. vdd and iref ramp from zero over 2 ns with no
+operating point, the bench clock (625 MHz, 800 mVppd around 0.8 V, 50 ohm a side, 100 ps edges) runs from
+1 ns, en and rstb rise 38 ns after the ramp, once vdd and iref have settled, and the code pins follow vdd, with
+data code 0 and edge code 32. The deck runs 60 ns after en at a 15 ps largest step. Each clk rise gives the duty
+error of the period that it ends, from the crossings of clk and clkb at vdd/2, and a stopped clock counts 50%;
+the settling is the time from en until every later period stays within 2% of 50%, and the duty error is the
+mean over the last 20 ns. The same is read of eclk and eclkb. Nominal figures of .ci/run on a clean clone of
+b2e5e42 (2026-12-24):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, bench clock
+     - clk duty error, %
+     - clk settling from en, ns
+     - eclk duty error, %
+     - eclk settling from en, ns
+   * - tt, 45%
+     - 0.089
+     - 13.6
+     - 0.032
+     - 13.7
+   * - tt, 50%
+     - 0.086
+     - 13.6
+     - 0.022
+     - 13.7
+   * - tt, 55%
+     - 0.062
+     - 13.6
+     - 0.022
+     - 13.8
+   * - ss, 45%
+     - 0.125
+     - 20.8
+     - 0.075
+     - 21.1
+   * - ss, 50%
+     - 0.104
+     - 22.5
+     - 0.067
+     - 22.3
+   * - ss, 55%
+     - 0.107
+     - 22.8
+     - 0.066
+     - 23.2
+   * - ff, 45%
+     - 0.053
+     - 13.8
+     - 0.036
+     - 14.0
+   * - ff, 50%
+     - 0.073
+     - 23.7
+     - 0.031
+     - 18.6
+   * - ff, 55%
+     - 0.076
+     - 24.4
+     - 0.038
+     - 24.1
+
+Over the 20 mismatch samples at tt at each of 45% and 55% (duty_error), the worst clk duty error is 0.294%
+(sample 16 at 45%) and the longest clk settling 24.7 ns (sample 6 at 55%); eclk's worst is 0.947% and its
+longest 24.8 ns. Each loop starts on the second rise of its own clock after en (Clock path), so the settling is
+qgen's lock and the interpolator's start (qgen's table above) and then the loop's own few periods. At a 25 ps
+largest step the deck took a quarter less CPU time but read 27.9 ns of settling and 0.163% at ss and 45%
+against 20.8 ns and 0.125% at 15 ps (signoff sim of dcc at tt and ss on 45998ea and on a copy at 25 ps, side by
+side, outside CI, 2026-12-24), so the bench keeps 15 ps.
 
 Placing the sample
 ~~~~~~~~~~~~~~~~~~
@@ -1138,13 +1214,16 @@ Crossed corners
 ``make crossed`` runs the block benches (ctle, slicer, dcc, retime, qgen, pi, taps, blocks), the tap-1 bench and lane_long once
 at the crossings of the ranges that the locked corners leave out: ss devices at -40 C at 1.14 and 1.26 V, ff
 devices at 1.14 V and 125 C, ss devices with bcs passives and ff devices with wcs passives at their corners'
-supply and temperature. All runs are nominal (no mismatch) and outside CI, on 2026-12-21: the ctle, slicer,
-dcc, blocks and tap-1 benches on the design of 92335eb (``make crossed-ctle`` and the others, which run the
-same cells as now), retime with ``make crossed-retime`` on 2d3cdf7, taps with ``make crossed-taps`` on f1000b4,
+supply and temperature. All runs are nominal (no mismatch) and outside CI, on 2026-12-21 unless named: the
+ctle, slicer, blocks and tap-1 benches on the design of 92335eb (``make crossed-ctle`` and the others, which run
+the same cells as now), dcc on 45998ea (``signoff sim signoff/crossed/abateslicer.toml dcc --corner
+ss_cold,ss_cold_1v26,ff_hot,ss_bcs,ff_wcs --samples 0 -j 8``, the command of ``make crossed-dcc`` with eight
+runs at once, 2026-12-24, rx_lane's clock path from en as in the dcc bench), retime with ``make
+crossed-retime`` on 2d3cdf7, taps with ``make crossed-taps`` on f1000b4,
 and lane_long on a705112 with ``signoff
 sim signoff/crossed/abateslicer.toml lane_long --corner ss_cold,ss_cold_1v26,ff_hot,ss_bcs,ff_wcs --samples 0
--j 5`` (the target's command with five runs at once). dfe_half is extracted in the tap-1 bench, blocks and
-lane_long. Every row of the project's own holds at every crossing but pi_step_max and pi_step_min at ss devices
+-j 5`` (the target's command with five runs at once). dfe_half is extracted in the tap-1 bench, dcc, blocks
+and lane_long. Every row of the project's own holds at every crossing but pi_step_max and pi_step_min at ss devices
 and -40 C (below), and the lane carries PRBS7 without an error at each. qgen's crossings are given under Clock
 path. One specification row misses there, marked "miss": the long channel's model margin at ff devices,
 1.14 V and 125 C is 0.140 UI against 0.15, where the earlier crossed run, before the summer, slicer and CTLE changes that mended the other crossings (among them 13% less CTLE gain), gave 0.224;
@@ -1240,17 +1319,17 @@ the changes tried (design notes).
      - 49.5
      - 59.4
    * - duty_error_corners, % (at most 2, worst of 45, 50, 55% in)
-     - 0.0323
-     - 0.03
-     - 0.027
-     - 0.0311
-     - 0.0217
+     - 0.101
+     - 0.0979
+     - 0.102
+     - 0.12
+     - 0.0642
    * - dcc_settling, ns (at most 40, worst of 45 and 55% in)
-     - 10.3
-     - 11.9
-     - 7.49
-     - 8.65
-     - 9.69
+     - 21.9
+     - 20.6
+     - 14.3
+     - 19.9
+     - 16.5
    * - tap1_loop, ps (at most 650, dfe_half extracted)
      - 433.6
      - 364.8
@@ -1762,6 +1841,11 @@ for the training, 106 for the placement and about 815 for the transient of 19,77
      - 2.97
      - 3.27
      - 2.75
+   * - CI run of b2e5e42 (2018 devices, 15 ps)
+     - 5.27
+     - 4.89
+     - 5.71
+     - 4.69
 
 In the CI run of d98e939 the lanes took 43.1, 37.2, 46.0 and 46.0 time points and 192, 157, 219 and 201 Newton
 iterations a bit, and 11.9, 12.6, 11.2 and 10.6 ms an iteration. The lane alone is given with the
@@ -1845,6 +1929,11 @@ took 399 CPU s against 642 (beside other runs, 2026-12-22). ``.ci/run`` on a cle
      - 14,693
      - 1860
      - 1156
+   * - b2e5e42 (the dcc bench on rx_lane whole from a supply ramp, 49 runs; 2018 devices)
+     - 8069
+     - 49,619
+     - 5860
+     - 2182
 
 The run of d98e939 is within the 200 CPU minutes (168) and 199 s over the 30 minutes aimed for; the run of
 d3ac8da, with nothing else on the machine, took 1729 s and 154 CPU minutes, within both. In the run of
@@ -1860,96 +1949,100 @@ over both, with each lane a fifth dearer (1410 to 1588 CPU s), so the budget hol
 good hour (pending as ``ci_time``). In the run of 8ad94bc the lanes ran from the start beside the flow, blocks
 and pi benches and took 1338 to 1456 s each, of which 1052 to 1161 s were the transient; the planted faults ran
 after the rows. The project CI's run of b3cdcb5 spent 18,200 CPU s on nearly the same benches; which of its
-benches took the difference is not known here. Each command bench of 8ad94bc's run printed its own cost:
+benches took the difference is not known here.
+
+The run of b2e5e42 took 8069 s and 827 CPU minutes, over CI's limit of 120 minutes as well as both aims
+(pending as ``ci_time``); the run of 45998ea, with the same benches, had taken 6420 s and 40,916 CPU s. The dcc
+bench runs rx_lane whole for 100 ns at a 15 ps largest step, 49 times (the 40 mismatch samples of duty_error,
+and 45, 50 and 55% at each corner), and took 22,324 CPU s, 45% of the run. The lanes took 18.3 to 20.5 ms a
+Newton iteration against 10.8 to 12.2 in the run of 6f9b1ef with 5% fewer devices, beside the dcc bench's
+runs. The planted faults ran after the rows for 2182 s, the detector swap's nine runs of the dcc bench two at a
+time. Each command bench of the run of b2e5e42 printed its own cost:
 
 .. bench cost: generated by make results from the run's command logs, do not edit
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
+   * - Bench
+     - Runs
      - CPU, s
-     - Wall, s
-   * - ``abateslicer/faults/pi_quadrant_swap/run/spec/pi/ff``
-     - 630
-     - 629
-   * - ``abateslicer/faults/pi_quadrant_swap/run/spec/pi/ss``
-     - 534
-     - 535
-   * - ``abateslicer/faults/pi_quadrant_swap/run/spec/pi/tt``
-     - 566
-     - 568
-   * - ``abateslicer/faults/rx_ctrl_tap1_update/run/spec/logic/tt``
-     - 67
+     - CPU a run, s
+     - Longest wall a run, s
+   * - ``abateslicer/faults/dcc_detector_swap/run/spec/dcc``
+     - 9
+     - 3878
+     - 400 to 484
+     - 483
+   * - ``abateslicer/faults/pi_quadrant_swap/run/spec/pi``
+     - 3
+     - 2785
+     - 895 to 951
+     - 951
+   * - ``abateslicer/faults/rx_ctrl_tap1_update/run/spec/logic``
+     - 1
+     - 89
+     - 89
      - -
-   * - ``abateslicer/faults/summer_tap1_polarity/run/spec/taps/ff``
-     - 16
-     - 16
-   * - ``abateslicer/faults/summer_tap1_polarity/run/spec/taps/ss``
-     - 12
-     - 13
-   * - ``abateslicer/faults/summer_tap1_polarity/run/spec/taps/tt``
-     - 14
-     - 16
-   * - ``abateslicer/spec/blocks/ff``
-     - 778
-     - 416
-   * - ``abateslicer/spec/blocks/ss``
-     - 757
-     - 411
-   * - ``abateslicer/spec/blocks/tt``
-     - 753
-     - 412
-   * - ``abateslicer/spec/flow/tt``
-     - 580
-     - 645
-   * - ``abateslicer/spec/lane_long/ff``
-     - 2062
-     - 2198
-   * - ``abateslicer/spec/lane_long/ss``
-     - 1867
-     - 2007
-   * - ``abateslicer/spec/lane_long/tt``
-     - 1936
-     - 2079
-   * - ``abateslicer/spec/lane_short/tt``
-     - 1725
-     - 1896
-   * - ``abateslicer/spec/logic/tt``
-     - 60
-     - -
-   * - ``abateslicer/spec/pi/ff``
-     - 682
-     - 685
-   * - ``abateslicer/spec/pi/ss``
-     - 677
-     - 680
-   * - ``abateslicer/spec/pi/tt``
-     - 662
-     - 726
-   * - ``abateslicer/spec/taps/ff``
-     - 13
-     - 13
-   * - ``abateslicer/spec/taps/ss``
-     - 11
-     - 10
-   * - ``abateslicer/spec/taps/tt``
-     - 12
-     - 12
-   * - ``dfe_half/spec/tap1/ff``
+   * - ``abateslicer/faults/summer_tap1_polarity/run/spec/taps``
+     - 3
+     - 57
+     - 16 to 23
      - 23
-     - 73
-   * - ``dfe_half/spec/tap1/ss``
-     - 22
-     - 67
-   * - ``dfe_half/spec/tap1/tt``
-     - 22
-     - 69
+   * - ``abateslicer/spec/blocks``
+     - 3
+     - 3073
+     - 1003 to 1043
+     - 487
+   * - ``abateslicer/spec/dcc``
+     - 49
+     - 22324
+     - 402 to 528
+     - 759
+   * - ``abateslicer/spec/flow``
+     - 1
+     - 909
+     - 909
+     - 810
+   * - ``abateslicer/spec/lane_long``
+     - 3
+     - 8441
+     - 2661 to 2992
+     - 2852
+   * - ``abateslicer/spec/lane_short``
+     - 1
+     - 2542
+     - 2542
+     - 2463
+   * - ``abateslicer/spec/logic``
+     - 1
+     - 71
+     - 71
+     - -
+   * - ``abateslicer/spec/pi``
+     - 3
+     - 3148
+     - 997 to 1114
+     - 1160
+   * - ``abateslicer/spec/taps``
+     - 3
+     - 52
+     - 14 to 21
+     - 21
+   * - ``dfe_half/spec/tap1``
+     - 3
+     - 139
+     - 45 to 48
+     - 151
    * - everything else: deck benches, their planted faults, unit tests, extraction, signoff
-     - 1924
+     - -
+     - 2109
+     - -
      - -
    * - the whole CI run
-     - 16402
+     - -
+     - 49619
+     - -
      - -
 
 .. end of bench cost
@@ -1970,19 +2063,19 @@ below is that file at this revision.
    * - ``ctle_dead_zone``
      - the sign-sign statistic of cursor 3 does not scale with its size, so one dead zone separates the channels thinly: at the reset value 2304 the short channel trained to CTLE code 3 at tt before the layout and to code 0 at tt, ss and ff in the CI run of f1000b4 (0, 1 and 0 in that of 1f66f74; the logic bench holds it to at most 3), while 2816 stopped the long channel at code 2 with 0.132 UI of model margin (logic bench, scratch copy); CTLE adaptation needs a statistic that weighs cursor 3 against the main cursor
    * - ``lane_cpu_budget``
-     - lane_long costs 3.06, 2.97 and 3.27 CPU s a bit at tt, ss and ff and lane_short 2.75 at tt over the 370 bits of its transient (10.8 to 12.2 ms a Newton iteration) in .ci/run on a clean clone of 6f9b1ef on this machine (3.84, 3.68, 4.16 and 3.36 in that of 32b6492, the same Newton iterations a bit at 13.2 to 15.2 ms each), with 1920 MOS devices (the CDR clock path added 634 and the interpolators' code path 482) at a 15 ps largest step on the sparse solver, against the 2 planned for 800 devices; at 40 ps the trapezoidal rule rings on the ESD diodes' 0.2 ps nodes until newton stops, and at 20 ps lane_long at ss stopped on the interpolators' tail capacitors (design notes); at ss the clock path's phase settles within 1 ps only after about 88 ns, so the 90 ns of settling stay
+     - lane_long costs 5.27, 4.89 and 5.71 CPU s a bit at tt, ss and ff and lane_short 4.69 at tt over the 370 bits of its transient (244 to 278 Newton iterations a bit at 18.3 to 20.5 ms each) in .ci/run on a clean clone of b2e5e42 on this machine, with 2018 MOS devices, against 3.06, 2.97, 3.27 and 2.75 (10.8 to 12.2 ms an iteration) with 1920 in that of 6f9b1ef, and the 2 planned for 800 devices; the lanes run at a 15 ps largest step on the sparse solver: at 40 ps the trapezoidal rule rings on the ESD diodes' 0.2 ps nodes until newton stops, and at 20 ps lane_long at ss stopped on the interpolators' tail capacitors (design notes); at ss the clock path's phase settles within 1 ps only after about 88 ns, so the 90 ns of settling stay
    * - ``ci_time``
-     - .ci/run on a clean clone of 6f9b1ef on this machine took 2939 s and 14,531 CPU s, and that of 32b6492, with the same decks and Newton iterations but about a quarter more CPU time an iteration, 3389 s and 16,402 CPU s, against the 30 minutes aimed for and the 200 CPU minutes (12,000 CPU s); that of 7325a0c took 3038 s and 14,693 CPU s, those of 8ad94bc and d1fac44 1958 and 2370 s and 11,172 and 13,536 CPU s, and the project CI's run of b3cdcb5 2961 s and 18,200 CPU s; each lane holds 1920 MOS devices (1438 before the interpolators' code path) and runs at a 15 ps largest step, and the pi bench holds each code four periods, so the four lanes take 1501 to 1740 CPU s each and run 1656 to 1867 s, the lane rows 1870 s, and the planted faults follow the rows, 1040 s, most of it the quadrant swap's sweep at three corners
+     - .ci/run on a clean clone of b2e5e42 on this machine took 8069 s and 49,619 CPU s, over CI's limit of 120 minutes as well as the 30 minutes aimed for and the 200 CPU minutes (12,000 CPU s); that of 45998ea, with the same benches, 6420 s and 40,916 CPU s, and that of 32b6492, before the dcc bench ran rx_lane whole, 3389 s and 16,402 CPU s; in the run of b2e5e42 the dcc bench (rx_lane whole from a supply ramp, 100 ns at a 15 ps largest step) ran 49 times, 40 of them the mismatch samples of duty_error, for 22,324 CPU s, the four lanes (2018 MOS devices each) 2542 to 2992 CPU s each, the pi bench 997 to 1114 a corner, the rows 5860 s in all, and the planted faults 2182 s after them, where the detector swap's 9 runs of the dcc bench ran two at a time for 36 minutes; a 25 ps step took a quarter off the dcc bench but moved its ss settling from 20.8 to 27.9 ns (datasheet, Duty-cycle loops from en)
    * - ``word_model_compression``
      - the word model that rx_ctrl trains on is linear, while the summer's main pair compresses 28.9% at the pads' full level (transfer deck at tt, CI run of f1000b4; 36% on the revision of 1f66f74); trained on a word model with that revision's compression (scratch copies of its tt tables in Icarus, three seeds), the long channel stopped at CTLE code 6 with taps 13 and 9 and 0.175 UI of model margin at tt against code 12 and 0.281 UI on the linear model, a trial not repeated on this revision, because the sign-sign CTLE statistic taken at dlev sees cursor 3 compressed while the noise and the taps are not; it waits for a CTLE statistic that weighs cursor 3 against the main cursor (ctle_dead_zone) or a wider linear range in the summer
    * - ``crossed_margin_long_ff_hot``
      - at the crossing of ff devices, 1.14 V and 125 C (make crossed-blocks, outside CI) the long channel's model margin is 0.140 UI against margin_long's 0.15, where the earlier crossed run, before the summer, slicer and CTLE changes that mended the other crossings (among them 13% less CTLE gain), gave 0.224; rx_ctrl trained the CTLE to code 4 with tap 1 at 17, and the transistor lane carries PRBS7 there with 0 errors and a 132.7 mV eye (lane_long at that crossing); the cause of the low trained code is not analysed (see ctle_dead_zone)
    * - ``crossed_pi_cold``
-     - at ss devices and -40 C (make crossed-pi's command with four runs at once on 30a7da8, outside CI) pi_step_max reads 22.12 ps at 1.14 V (56 to 57, after 4.52 ps at 55 to 56) against 18.75 and pi_step_min 4.52 ps there and 6.11 ps at 1.26 V (93 to 94) against 6.25; the output's rising crossing steps evenly there, but its duty moves about 3.5 ps a code and the dcc's delay after it alternates by up to 10 ps from code to code (development deck of 47f334f), and the half-period latches rise in 228 ps and fall in 104 ps there, the likely source of the duty slope, not yet tried; four recorded attempts: three resizings of the quadrant bits' path on 1f9b437 (from 26.4 to 21.9, 19.2 and 19.0 ps after the 63/64 carry in a development deck; 20.20 and 6.22 ps at 1.14 V, 21.18 and 5.42 ps at 1.26 V in make crossed-pi), then the reflected blend with latches for both sides of each bit on 30a7da8; ss devices with bcs passives, ff at 1.14 V and 125 C and ff devices with wcs passives hold every pi row
+     - at ss devices and -40 C (make crossed-pi's command with five runs at once on 45998ea, outside CI) pi_step_max reads 21.66 ps at 1.14 V (56 to 57, after 4.85 ps at 55 to 56) against 18.75 and pi_step_min 4.85 ps there and 6.21 ps at 1.26 V (93 to 94) against 6.25 (22.12, 4.52 and 6.11 ps on 30a7da8, before the half-period latches were set by a pulse); the output's rising crossing steps evenly there, but its duty moves about 3.5 ps a code and the dcc's delay after it alternates by up to 10 ps from code to code (development deck of 47f334f), and the half-period latches rise in 228 ps and fall in 104 ps there, the likely source of the duty slope, not yet tried; four recorded attempts: three resizings of the quadrant bits' path on 1f9b437 (from 26.4 to 21.9, 19.2 and 19.0 ps after the 63/64 carry in a development deck; 20.20 and 6.22 ps at 1.14 V, 21.18 and 5.42 ps at 1.26 V in make crossed-pi), then the reflected blend with latches for both sides of each bit on 30a7da8; ss devices with bcs passives, ff at 1.14 V and 125 C and ff devices with wcs passives hold every pi row
    * - ``margin_centre_long``
      - the row of the project's own on the long channel's model margin at the eye centre (at least 0.25 UI at tt, ss and ff) is not built; .ci/run on a clean clone of 6f9b1ef printed 0.274, 0.234 and 0.215 UI at tt, ss and ff (lane_long, model on blocks with dfe_half extracted), short of 0.25 at ss and ff, because the sign-sign CTLE adaptation stops below the long channel's best code (ctle_dead_zone)
    * - ``startup_en_low``
-     - with en low qgen holds its shortest delay and the interpolators give no clk, so the lane cannot leave reset under rx_ctrl, whose sequencer raises en only on word_clk edges (design review, Review of the interpolated clock path); qgen and both interpolators run from en, the lanes raise en from the bench, and the start-up bench with its row of the project's own (word_clk edges with en low at tt, ss and ff) is not built
+     - with en low qgen holds its control at 0.61 vdd and the interpolators give no clk, so the lane cannot leave reset under rx_ctrl, whose sequencer raises en only on word_clk edges (design review, Review of the interpolated clock path); qgen and both interpolators run from en, the lanes raise en from the bench, and the start-up bench with its row of the project's own (word_clk edges with en low at tt, ss and ff) is not built
    * - ``edge_crossing_model``
      - the model's edge response comes from a CTLE output loaded by one summer, where the lane's carries two summers, two edge slicers and their wiring: .ci/run on a clean clone of 6f9b1ef gave an edge early share of 61.2% at tt, ss and ff in lane_long (61.2403% at each corner, not analysed) against 14.1, 26.6 and 42.2% from the model, and 27.7% against 0.0% in lane_short; the rows of the project's own on the median zero crossing and on the lane's share within the model's one step either side are not built
    * - ``edge_bit_order``
