@@ -230,7 +230,7 @@ bit of the same position (read off lane_long at tt of the CI run of d98e939, whe
 latency agree with the sent bits at every pair of equal bits).
 
 The figures below come from ``signoff sim signoff/abateslicer.toml qgen --corner tt,ss,ff --samples 0`` on
-693659a (2026-12-24, nominal). qgen's bench starts from en with the bench clock at 45% and 55% duty:
+693659a (2026-12-24, nominal, schematic). qgen's bench starts from en with the bench clock at 45% and 55% duty:
 
 .. list-table::
    :header-rows: 1
@@ -344,7 +344,7 @@ error by more than 0.45 ps, and took a quarter less CPU). The pi bench sweeps al
 the bench clock at 45% in CI, so the step from 63 to 64 is made like any other. The phase is read at clk and not at the
 interpolator's output, because the dcc's delay follows the interpolator's output swing (571.3 ps at code 0 and
 587.8 ps at code 16, settled at tt). The tables come from ``signoff sim signoff/abateslicer.toml pi --corner
-tt,ss,ff`` in .ci/run on a clean clone of b2e5e42 (nominal, 2026-12-24). The phase of every eighth code after
+tt,ss,ff`` in .ci/run on a clean clone of b2e5e42 (nominal, schematic, 2026-12-24). The phase of every eighth code after
 code 0:
 
 .. list-table::
@@ -468,7 +468,7 @@ at ss (48 to 49) and 16.5 ps at ff (13 to 14), none at a carry of the quadrant.
 
 ``make pi-duty55`` runs the same sweep with the bench clock at 55% (``signoff sim signoff/abateslicer.toml pi
 --corner tt,ss,ff --at duty=0.55 -j 3``, the target's command with three runs at once, on 45998ea, outside CI,
-2026-12-24):
+2026-12-24, schematic):
 
 .. list-table::
    :header-rows: 1
@@ -499,8 +499,8 @@ at ss (48 to 49) and 16.5 ps at ff (13 to 14), none at a carry of the quadrant.
      - 0.27
 
 Every row holds at 55% as well. On d98e939 the step from code 10 to 11 at ff was 20.1 ps at 55%; on 45998ea it
-is 14.7 ps (13.9 at tt, 14.2 at ss). A sweep of codes 8 to 13 on that revision's netlist at ff and 55% in a deck of
-its own gave 13.1 to 17.1 ps and did not repeat it, so its cause on that revision is not shown; the code path it
+is 14.7 ps (13.9 at tt, 14.2 at ss). A sweep of codes 8 to 13 on d98e939's netlist at ff and 55% in a deck of
+its own gave 13.1 to 17.1 ps and did not repeat it, so its cause on d98e939 is not shown; the code path it
 ran through is gone.
 
 
@@ -1231,7 +1231,7 @@ rx_ctrl trained the CTLE to code 4 there, and the item stands in the open items.
 
 The interpolator sweep at the crossings (``signoff sim signoff/crossed/abateslicer.toml pi --corner
 ss_cold,ss_cold_1v26,ff_hot,ss_bcs,ff_wcs --samples 0 -j 5`` on 45998ea, the command of ``make crossed-pi`` with
-five runs at once, 2026-12-24) loads every code at every crossing. At ss devices and -40 C the code after a
+five runs at once, 2026-12-24, schematic) loads every code at every crossing. At ss devices and -40 C the code after a
 carry into bit 3 of the blend reads early and the next one late (55 to 56 and 56 to 57 at 1.14 V, with 0.80%
 duty error at code 56), and pi_step_max and pi_step_min miss at 1.14 V, pi_step_min at 1.26 V (93 to 94). There the
 interpolator output's rising crossing steps evenly, 11.5 to 12.5 ps over codes 52 to 60, but its duty moves
