@@ -2073,14 +2073,16 @@ below is that file at this revision.
    * - ``crossed_pi_cold``
      - at ss devices and -40 C (make crossed-pi's command with five runs at once on 45998ea, outside CI) pi_step_max reads 21.66 ps at 1.14 V (56 to 57, after 4.85 ps at 55 to 56) against 18.75 and pi_step_min 4.85 ps there and 6.21 ps at 1.26 V (93 to 94) against 6.25 (22.12, 4.52 and 6.11 ps on 30a7da8, before the half-period latches were set by a pulse); the output's rising crossing steps evenly there, but its duty moves about 3.5 ps a code and the dcc's delay after it alternates by up to 10 ps from code to code (development deck of 47f334f), and the half-period latches rise in 228 ps and fall in 104 ps there, the likely source of the duty slope, not yet tried; four recorded attempts: three resizings of the quadrant bits' path on 1f9b437 (from 26.4 to 21.9, 19.2 and 19.0 ps after the 63/64 carry in a development deck; 20.20 and 6.22 ps at 1.14 V, 21.18 and 5.42 ps at 1.26 V in make crossed-pi), then the reflected blend with latches for both sides of each bit on 30a7da8; ss devices with bcs passives, ff at 1.14 V and 125 C and ff devices with wcs passives hold every pi row
    * - ``margin_centre_long``
-     - the row of the project's own on the long channel's model margin at the eye centre (at least 0.25 UI at tt, ss and ff) is not built; .ci/run on a clean clone of 6f9b1ef printed 0.274, 0.234 and 0.215 UI at tt, ss and ff (lane_long, model on blocks with dfe_half extracted), short of 0.25 at ss and ff, because the sign-sign CTLE adaptation stops below the long channel's best code (ctle_dead_zone)
+     - the row of the project's own on the long channel's model margin at the eye centre (at least 0.25 UI at tt, ss and ff) is not built; .ci/run on a clean clone of b2e5e42 printed 0.274, 0.234 and 0.215 UI (the same as that of 6f9b1ef) at tt, ss and ff (lane_long, model on blocks with dfe_half extracted), short of 0.25 at ss and ff, because the sign-sign CTLE adaptation stops below the long channel's best code (ctle_dead_zone)
    * - ``startup_en_low``
      - with en low qgen holds its control at 0.61 vdd and the interpolators give no clk, so the lane cannot leave reset under rx_ctrl, whose sequencer raises en only on word_clk edges (design review, Review of the interpolated clock path); qgen and both interpolators run from en, the lanes raise en from the bench, and the start-up bench with its row of the project's own (word_clk edges with en low at tt, ss and ff) is not built
    * - ``edge_crossing_model``
-     - the model's edge response comes from a CTLE output loaded by one summer, where the lane's carries two summers, two edge slicers and their wiring: .ci/run on a clean clone of 6f9b1ef gave an edge early share of 61.2% at tt, ss and ff in lane_long (61.2403% at each corner, not analysed) against 14.1, 26.6 and 42.2% from the model, and 27.7% against 0.0% in lane_short; the rows of the project's own on the median zero crossing and on the lane's share within the model's one step either side are not built
+     - the model's edge response comes from a CTLE output loaded by one summer, where the lane's carries two summers, two edge slicers and their wiring: .ci/run on a clean clone of b2e5e42 gave an edge early share of 44.2, 61.2 and 32.6% at tt, ss and ff in lane_long against 10.9, 34.4 and 45.3% from the model, and 30.2% against 0.0% in lane_short (61.2% at every corner in that of 6f9b1ef, not analysed); the rows of the project's own on the median zero crossing and on the lane's share within the model's one step either side are not built
    * - ``edge_bit_order``
-     - the lane script reads the edge bits in whichever of two orders agrees best with the sent bits, so a swapped edge demux wiring or bit order would still pass; reading the datasheet's order alone, with a row of the project's own on the agreement between equal bits (100% in both lanes of .ci/run on a clean clone of 6f9b1ef, in the best order), and the edge demux's setup and hold row are not built
+     - the lane script reads the edge bits in whichever of two orders agrees best with the sent bits, so a swapped edge demux wiring or bit order would still pass; reading the datasheet's order alone, with a row of the project's own on the agreement between equal bits (100% in every lane of .ci/run on a clean clone of b2e5e42, in the best order), and the edge demux's setup and hold row are not built
    * - ``cdr_loop``
      - the CDR loop in rx_ctrl is not built: rx_cdr, its registers and lock status, the sequencer's CDR states, the word model's stepped phase at the clock path's latency, the logic bench's lock, +/-300 ppm, frequency step, hold and fail cases, the planted swap of early and late votes, the lanes in CDR mode and the jitter tolerance plot; every lane runs at a seeded bench clock phase with its codes placed from the corner's sweep
+   * - ``model_row_fault``
+     - the plan's circuit slip that fails a row of the model printed by the blocks bench (margin_short), without rerunning a lane, is not built; the specification asks that one circuit fault move a row of the model, and summer_tap1_polarity is judged on tap1_polarity alone (taps bench), while its patch's statement that margin_long falls to 0 UI with it is judged by no sign-off item
 
 .. end of open items
