@@ -1,6 +1,6 @@
 """Phase and duty error of interpolator codes, from the bench clock through qgen, pi and dcc.
 
-The pi bench sweeps every code; the blocks bench and the lanes sweep the codes around their samples
+The pi bench sweeps every code, in two decks side by side; the blocks bench and the lanes sweep the codes around their samples
 (abateslicer.placement). Each runs its decks in its own folder.
 """
 
@@ -183,9 +183,8 @@ def output_figures(folder, count):
     return current, min(commons), max(commons), min(swings)
 
 
-# runs of successive codes, each a deck of its own, side by side; the pi bench sweeps every code in one deck, so
-# that every step between neighbouring codes is made, and the benches that place a sample sweep only the codes
-# around it (abateslicer.placement)
+# runs of successive codes, each a deck of its own, side by side; the pi bench sweeps every code in two halves,
+# and the benches that place a sample sweep only the codes around it (abateslicer.placement)
 
 def submit(context, pool, runs):
     """Start a deck for each list of successive codes in runs; returns (codes, job) of each."""
@@ -210,17 +209,58 @@ def collect(jobs, vdd):
     return delays, duties, folders
 
 
+# the pi bench sweeps the codes in two decks side by side, each from four codes before its first measured code:
+# the first code of a deck is held through the settling and read 0.9 ps from its reading inside the sweep, and
+# the next three up to 0.2 ps, while from the fifth on a deck's readings kept one offset to 0.01 ps (tt, 45%,
+# codes 64 to 127 against the one-deck sweep of .ci/run on b2e5e42); each deck's readings carry an offset of
+# their own (0.9 ps there), so the second half is aligned on the first at the code that both measure, and every
+# step between neighbouring codes, the one from 127 to 0 included, is made within one deck
+LEAD_CODES = 4
+HALVES = ((0, 65), (64, 65))
+
+
+def half_runs():
+    """The codes of each deck of the pi bench: LEAD_CODES codes, then those that it measures."""
+    return [successive(first - LEAD_CODES, LEAD_CODES + count) for first, count in HALVES]
+
+
+def spliced(first, second):
+    """One phase table (ps) of every code from the measured codes of the two halves, {code: phase} each, the
+    second shifted onto the first at the code where they meet; and how far the second half's reading of code 0,
+    a period on, lies from the first half's (the splice's closure, ps)."""
+    meet = HALVES[1][0]
+    offset = first[meet] - second[meet]
+    table = dict(first)
+    for code, phase in second.items():
+        table.setdefault(code, phase + offset)
+    later = [phase for code, phase in second.items() if code == 0]
+    if len(later) != 1 or sorted(table) != list(range(CODES)):
+        raise ValueError("the halves do not measure every code once and code 0 again")
+    return [table[code] for code in range(CODES)], later[0] + offset - first[0] - PERIOD_PS
+
+
 def bench(context, printed):
-    """The pi bench: every code in one deck, the sweep's figures, and its code table in the bench's folder."""
-    with context.stages.stage("interpolator sweep"), ThreadPoolExecutor(1) as pool:
-        delays, duties, folders = collect(submit(context, pool, [successive(0, CODES)]), context.vdd)
-    phase_ps = unwrapped([1e12 * delays[code] for code in range(CODES)])
+    """The pi bench: every code in two decks, the sweep's figures, and its code table in the bench's folder."""
+    runs = half_runs()
+    with context.stages.stage("interpolator sweep"), ThreadPoolExecutor(len(runs)) as pool:
+        jobs = submit(context, pool, runs)
+        folders = [(codes, job.result()[0]) for codes, job in jobs]
+    halves, duties = [], {}
+    for codes, folder in folders:
+        run_phases, run_duties = phases(folder, context.vdd, len(codes))
+        measured = list(zip(codes, run_phases, run_duties))[LEAD_CODES:]
+        halves.append({code: phase for code, phase, _ in measured})
+        for code, _, duty in measured:
+            duties.setdefault(code, float(duty))
+    table, closure_ps = spliced(*halves)
+    phase_ps = unwrapped(table)
     duty_pct = np.array([duties[code] for code in range(CODES)])
     lines = ["code phase_ps duty_error_pct"]
     lines += [f"{code} {phase:.2f} {duty:.4f}" for code, (phase, duty) in enumerate(zip(phase_ps, duty_pct))]
     (context.folder / "pi_phases.txt").write_text("\n".join(lines) + "\n")
     for name, value in figures(phase_ps, duty_pct).items():
         printed[name] = value
+    printed["splice_closure_ps"] = closure_ps
     outputs = [output_figures(folder, len(codes)) for codes, folder in folders]
     printed["supply_ua"] = 1e6 * float(np.mean([current for current, *_ in outputs]))
     printed["output_cm_min_v"] = min(low for _, low, _, _ in outputs)

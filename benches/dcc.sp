@@ -2,9 +2,10 @@
 .include setup.spice
 .include stimulus.spice
 
-* no operating point: the supply and the reference current ramp from zero in the stimulus, because the operating
-* point of rx_lane whole failed at ss; klu, whose operating point had failed in the lane, then gave the sparse
-* solver's clk edges to 1e-6 ps at a tenth less cpu (tt, 45%)
+* run twice: the ramp, with no operating point (the supply and the reference current ramp from zero, because the
+* operating point of rx_lane whole failed at ss), keeps its last points and writes every node to state.raw; the
+* run from en holds every node at that state for its operating point (.ic) and saves only the clocks (.save in
+* its stimulus); klu then gave the sparse solver's clk edges to 1e-6 ps at a tenth less cpu (tt, 45%)
 .options klu
 
 * bench clock, 50 ohm a side
@@ -28,10 +29,11 @@ cq_word word_clk 0 40f
 .control
 set num_threads=1
 set numdgt=15
-save xlane.clk xlane.clkb xlane.eclk xlane.eclkb en xlane.xqgen.vc xlane.xdcc.vc xlane.xdcce.vc
 run
 set wr_singlescale
 set wr_vecnames
 wrdata dcc.txt v(xlane.clk) v(xlane.clkb) v(xlane.eclk) v(xlane.eclkb) v(en) v(xlane.xqgen.vc) v(xlane.xdcc.vc) v(xlane.xdcce.vc)
+set filetype=ascii
+write state.raw
 .endc
 .end

@@ -340,8 +340,12 @@ The interpolator sweep runs the bench clock through qgen, one interpolator and a
 slicer clock (estimated) and the other interpolator's input capacitance on the phases. qgen, the interpolator
 and the dcc start at en, as in rx_lane, and the first code is held for 75.2 ns. Every other code is held for four periods, because a change reaches clk up to 2.7 periods after
 it leaves the pins (Code changes), and the phase of clk's last rise and the duty error of the period that ends there are read, at a 15 ps largest step (against 10 ps it moved no step or integral
-error by more than 0.45 ps, and took a quarter less CPU). The pi bench sweeps all 128 codes in one deck, with
-the bench clock at 45% in CI, so the step from 63 to 64 is made like any other. The phase is read at clk and not at the
+error by more than 0.45 ps, and took a quarter less CPU). The pi bench sweeps all 128 codes in two decks side by
+side, with the bench clock at 45% in CI: one reads codes 0 to 64, the other 64 to 127 and 0 again, each after four
+lead-in codes (124 to 127, and 60 to 63), because a deck's first code, held through the settling, reads up to
+1.3 ps from its reading inside the sweep. The second deck's readings are shifted onto the first's at code 64,
+so every step, 63 to 64 and 127 to 0 among them, is made inside one deck; the bench prints as
+``splice_closure_ps`` how far the second deck's code 0 then lies from the first's, a period later. The phase is read at clk and not at the
 interpolator's output, because the dcc's delay follows the interpolator's output swing (571.3 ps at code 0 and
 587.8 ps at code 16, settled at tt). The tables come from ``signoff sim signoff/abateslicer.toml pi --corner
 tt,ss,ff`` in .ci/run on a clean clone of b2e5e42 (nominal, schematic, 2026-12-24). The phase of every eighth code after
@@ -512,10 +516,12 @@ dcc_settling and dcc_settling_lane) runs rx_lane whole, dfe_half extracted, with
 sit at the termination and every code but the interpolators' is 0. vdd and iref ramp from zero over 2 ns with no
 operating point, the bench clock (625 MHz, 800 mVppd around 0.8 V, 50 ohm a side, 100 ps edges) runs from
 1 ns, en and rstb rise 38 ns after the ramp, once vdd and iref have settled, and the code pins follow vdd, with
-data code 0 and edge code 32. The deck runs 60 ns after en at a 15 ps largest step. Each clk rise gives the duty
+data code 0 and edge code 32. The ramp runs, with en low, to 1 ns before en at a 100 ps largest step; a second
+run of the same deck takes every node's voltage at that instant as its initial condition (.ic, which holds each
+node there for the operating point) and runs from there to 50 ns after en at a 15 ps largest step. Each clk rise gives the duty
 error of the period that it ends, from the crossings of clk and clkb at vdd/2, and a stopped clock counts 50%;
 the settling is the time from en until every later period stays within 2% of 50%, and the duty error is the
-mean over the last 20 ns. The same is read of eclk and eclkb. Nominal figures of .ci/run on a clean clone of
+mean over the last 10 ns. The same is read of eclk and eclkb. Nominal figures of .ci/run on a clean clone of
 b2e5e42 (2026-12-24):
 
 .. list-table::

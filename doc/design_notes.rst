@@ -806,3 +806,18 @@ Carry hidden between sweep parts
    made. The pi bench sweeps every code in one deck; at tt the carry leaves 0.29% of duty error at code 65,
    the largest of the sweep, against 0.21% at code 6 before.
 
+
+CI past its limit on the dcc bench
+   The project CI stopped .ci/run on b2e5e42 at its 7200 s; on this machine it took 8069 s. The dcc bench ran
+   rx_lane whole for 100 ns at a 15 ps largest step 49 times (22,324 CPU s), and the detector swap's nine reruns
+   went two at a time, 36 minutes after the rows. The ramp now runs to 1 ns before en at 100 ps and the run from en
+   takes every node's voltage from its end (.ic), over 10 ns of settled duty: 245 against 407 CPU s at tt, 45%,
+   with the settling and duty error of that run to 0.001 points at tt, 45% and ss, 55% (signoff sim dcc).
+
+Sweep halves that meet on a measured code
+   The one-deck sweep of 894 ns made the quadrant swap's three reruns the longest part of the planted faults. The
+   pi bench now sweeps two decks of 69 codes side by side; each leads in with four codes, because a deck's first
+   code reads 0.9 ps off, and both read code 64, where the second is aligned on the first, so every step,
+   63 to 64 and 127 to 0 among them, is made inside a deck. At tt (signoff sim pi) it took 488 s against 1114;
+   every step but those into and out of code 0, which the one deck read at the end of its settling, moved
+   0.08 ps at most, and the halves closed on code 0 a period on within 0.10 ps.

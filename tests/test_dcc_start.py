@@ -144,31 +144,105 @@ def test_en_that_never_rises_fails(tmp_path):
 
 # stimulus
 
-def test_the_stimulus_ramps_the_supply_and_raises_both_enables_together_at_the_bench_duty():
-    text = dcc_start.deck_stimulus(1.14, 0.55)
+def clock_points(text):
     block = text.split("vckp ckpe 0 pwl(")[1].split(")")[0]
-    values = np.array([float(word) for word in block.replace("+", " ").split()]).reshape(-1, 2)
+    return np.array([float(word) for word in block.replace("+", " ").split()]).reshape(-1, 2)
+
+
+def test_the_ramp_raises_the_supply_from_zero_and_keeps_en_and_rstb_low_to_its_end():
+    text = dcc_start.ramp_stimulus(1.14, 0.55)
+    values = clock_points(text)
     rises = measure.crossings(values[:, 0], values[:, 1], 0.8, "rise")
     falls = measure.crossings(values[:, 0], values[:, 1], 0.8, "fall")
     assert np.mean(falls[:8] - rises[:8]) == pytest.approx(0.55 * PERIOD, abs=1e-13)
-    assert dcc_start.STOP - rises[-1] <= PERIOD + 1e-12
     assert f"vdd vdd 0 pwl(0 0 {dcc_start.RAMP:g} 1.14)" in text
     assert f"iref vdd iref pwl(0 0 {dcc_start.RAMP:g} 50u)" in text
     for source in ("ven en", "vrstb rstb"):
         line = next(line for line in text.splitlines() if line.startswith(source))
         assert line == f"{source} 0 pwl(0 0 {dcc_start.EN_TIME:g} 0 {dcc_start.EN_TIME + 50e-12:g} 1.14)"
-    assert dcc_start.EN_TIME >= dcc_start.RAMP + 38e-9
-    assert f".tran 5p {dcc_start.STOP:g} 0 1.5e-11 uic" in text
+    assert dcc_start.EN_TIME >= dcc_start.RAMP + 38e-9 and dcc_start.HANDOFF < dcc_start.EN_TIME
+    assert f".tran 5p {dcc_start.HANDOFF:g} {dcc_start.HANDOFF - dcc_start.KEPT:g} 1e-10 uic" in text
+    assert ".ic " not in text
+
+
+@pytest.mark.parametrize("duty", [0.45, 0.55])
+def test_the_run_from_en_continues_the_bench_clock_from_the_handoff_where_it_is_low(duty):
+    state = {"xlane.clk": 0.01, "xlane.xqgen.vc": 0.7353}
+    text = dcc_start.continued_stimulus(1.2, duty, state)
+    values = clock_points(text)
+    whole = np.array(stimulus.clock(1e-9, dcc_start.STOP, duty))
+    later = np.linspace(0.0, dcc_start.STOP - dcc_start.HANDOFF, 5001)
+    assert np.interp(later, values[:, 0], values[:, 1]) == pytest.approx(
+        np.interp(later + dcc_start.HANDOFF, whole[:, 0], whole[:, 1]), abs=1e-9)
+    near = np.linspace(dcc_start.HANDOFF - 0.2e-9, dcc_start.HANDOFF + 0.2e-9, 41)
+    assert np.all(np.interp(near, whole[:, 0], whole[:, 1]) == pytest.approx(0.6))
+    en = dcc_start.EN_TIME - dcc_start.HANDOFF
+    for source in ("ven en", "vrstb rstb"):
+        line = next(line for line in text.splitlines() if line.startswith(source))
+        assert line == f"{source} 0 pwl(0 0 {en:g} 0 {en + 50e-12:g} 1.2)"
+    assert "vdd vdd 0 1.2" in text and "iref vdd iref 50u" in text
+    assert ".ic v(xlane.clk)=0.01" in text and ".ic v(xlane.xqgen.vc)=0.7353" in text
+    assert f".tran 5p {dcc_start.STOP - dcc_start.HANDOFF:g} 0 1.5e-11\n" in text
+    assert dcc_start.STOP == pytest.approx(dcc_start.EN_TIME + 50e-9)
 
 
 def test_the_data_code_is_zero_and_the_edge_code_half_a_ui_later_each_one_on_the_supply():
-    found = {}
-    for line in dcc_start.deck_stimulus(1.2, 0.45).splitlines():
-        words = line.split()
-        if len(words) == 4 and words[0].startswith(("vpid", "vpie", "vtr", "vctle", "vtap", "vthr")):
-            assert words[3] == "0" and words[2] in ("vdd", "0")
-            found[words[0]] = words[2] == "vdd"
-    data = sum(1 << bit for bit in range(7) if found[f"vpid{bit}"])
-    edge = sum(1 << bit for bit in range(7) if found[f"vpie{bit}"])
-    assert (data, edge) == (stimulus.gray(0), stimulus.gray(32))
-    assert len(found) == 4 + 6 + 5 + 5 + 6 * 7 + 2 * 7 and sum(found.values()) == 2
+    for text in (dcc_start.ramp_stimulus(1.2, 0.45), dcc_start.continued_stimulus(1.2, 0.45, {"en": 0.0})):
+        found = {}
+        for line in text.splitlines():
+            words = line.split()
+            if len(words) == 4 and words[0].startswith(("vpid", "vpie", "vtr", "vctle", "vtap", "vthr")):
+                assert words[3] == "0" and words[2] in ("vdd", "0")
+                found[words[0]] = words[2] == "vdd"
+        data = sum(1 << bit for bit in range(7) if found[f"vpid{bit}"])
+        edge = sum(1 << bit for bit in range(7) if found[f"vpie{bit}"])
+        assert (data, edge) == (stimulus.gray(0), stimulus.gray(32))
+        assert len(found) == 4 + 6 + 5 + 5 + 6 * 7 + 2 * 7 and sum(found.values()) == 2
+
+
+# the state handed from the ramp to the run from en
+
+RAW = """Title: * dcc
+Date: Thu Dec 24 20:42:01  2026
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(xlane.clk)\tvoltage
+\t2\tv(n.xlane.xm1.nsg13_lv_nmos#gp)\tvoltage
+\t3\ti(vdd)\tcurrent
+\t4\tv(xlane.xqgen.vc)\tvoltage
+Values:
+ 0\t3.898e-08
+\t0.5
+\t0.6
+\t-1e-3
+\t0.7
+ 1\t3.9e-08
+\t0.0123
+\t0.9
+\t-2e-3
+\t0.7353
+"""
+
+
+def test_the_state_is_every_circuit_node_at_the_last_point(tmp_path):
+    path = tmp_path / dcc_start.STATE
+    path.write_text(RAW)
+    assert dcc_start.node_voltages(path) == {"xlane.clk": 0.0123, "xlane.xqgen.vc": 0.7353}
+
+
+def test_a_missing_state_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        dcc_start.node_voltages(tmp_path / dcc_start.STATE)
+
+
+@pytest.mark.parametrize("text", [RAW.replace("No. Points: 2", "No. Points: 3"), RAW.split("Values:")[0],
+                                  "garbage\n", RAW.replace("\t0.7353\n", "")])
+def test_a_garbled_state_fails(tmp_path, text):
+    path = tmp_path / dcc_start.STATE
+    path.write_text(text)
+    with pytest.raises(ngspice.SimulationError):
+        dcc_start.node_voltages(path)

@@ -254,3 +254,49 @@ def test_a_run_of_successive_codes_wraps_from_127_to_0_and_may_hold_one_code():
     assert f".tran 5p {stop:g} 0 1.5e-11" in single
     levels = {line.split()[0]: float(line.split()[-1]) for line in single.splitlines() if line.startswith("vpi")}
     assert sum(1 << bit for bit in range(7) if levels[f"vpi{bit}"] > 0) == 77 ^ (77 >> 1)
+
+
+# the two halves of the pi bench
+
+def half_readings(offset_ps, bow_ps=0.0):
+    """Readings of each half's measured codes, as phases() unwraps them: the second half carries offset_ps, and
+    bow_ps bends the true phase of every code."""
+    readings = []
+    for codes in pi_sweep.half_runs():
+        unwrapped = np.unwrap(np.mod(300.0 + STEP_PS * np.array(codes), PERIOD_PS), period=PERIOD_PS)
+        true = unwrapped + bow_ps * np.sin(2 * np.pi * np.array(codes) / pi_sweep.CODES)
+        readings.append(dict(zip(codes[pi_sweep.LEAD_CODES:], true[pi_sweep.LEAD_CODES:])))
+    readings[1] = {code: phase + offset_ps for code, phase in readings[1].items()}
+    return readings
+
+
+def test_each_half_leads_with_four_codes_and_both_measure_every_code_and_meet_at_64():
+    first, second = pi_sweep.half_runs()
+    assert first[:pi_sweep.LEAD_CODES] == [124, 125, 126, 127] and first[pi_sweep.LEAD_CODES:] == list(range(65))
+    assert second[:pi_sweep.LEAD_CODES] == [60, 61, 62, 63]
+    assert second[pi_sweep.LEAD_CODES:] == list(range(64, 128)) + [0]
+
+
+@pytest.mark.parametrize("offset_ps", [0.9, -37.0, PERIOD_PS])
+def test_the_second_half_is_shifted_onto_the_first_at_the_code_both_measure(offset_ps):
+    bow = 3.0
+    table, closure = pi_sweep.spliced(*half_readings(offset_ps, bow))
+    truth, _ = pi_sweep.spliced(*half_readings(0.0, bow))
+    assert np.asarray(table) == pytest.approx(np.asarray(truth), abs=1e-9)
+    assert closure == pytest.approx(0.0, abs=1e-9)
+    values = pi_sweep.figures(pi_sweep.unwrapped(table), no_duty())
+    assert values["monotonic_violations"] == 0 and values["inl_ps"] == pytest.approx(bow, rel=0.01)
+
+
+def test_a_half_that_drifts_shows_in_the_closure():
+    first, second = half_readings(0.0)
+    second = {code: phase + (0.5 if code == 0 else 0.0) for code, phase in second.items()}
+    _, closure = pi_sweep.spliced(first, second)
+    assert closure == pytest.approx(0.5)
+
+
+def test_halves_that_miss_a_code_fail():
+    first, second = half_readings(0.0)
+    del second[100]
+    with pytest.raises(ValueError):
+        pi_sweep.spliced(first, second)
