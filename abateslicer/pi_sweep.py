@@ -1,6 +1,6 @@
 """Phase and duty error of interpolator codes, from the bench clock through qgen, pi and dcc.
 
-The pi bench sweeps every code, in two decks side by side; the blocks bench and the lanes sweep the codes around their samples
+The pi bench sweeps every code, in three decks side by side; the blocks bench and the lanes sweep the codes around their samples
 (abateslicer.placement). Each runs its decks in its own folder.
 """
 
@@ -183,7 +183,7 @@ def output_figures(folder, count):
     return current, min(commons), max(commons), min(swings)
 
 
-# runs of successive codes, each a deck of its own, side by side; the pi bench sweeps every code in two halves,
+# runs of successive codes, each a deck of its own, side by side; the pi bench sweeps every code in three parts,
 # and the benches that place a sample sweep only the codes around it (abateslicer.placement)
 
 def submit(context, pool, runs):
@@ -209,50 +209,53 @@ def collect(jobs, vdd):
     return delays, duties, folders
 
 
-# the pi bench sweeps the codes in two decks side by side, each from four codes before its first measured code:
+# the pi bench sweeps the codes in three decks side by side, each from four codes before its first measured code:
 # the first code of a deck is held through the settling and read 0.9 ps from its reading inside the sweep, and
 # the next three up to 0.2 ps, while from the fifth on a deck's readings kept one offset to 0.01 ps (tt, 45%,
 # codes 64 to 127 against the one-deck sweep of .ci/run on b2e5e42); each deck's readings carry an offset of
-# their own (0.9 ps there), so the second half is aligned on the first at the code that both measure, and every
+# their own (0.9 ps there), so each deck is aligned on the one before at the code that both measure, and every
 # step between neighbouring codes, the one from 127 to 0 included, is made within one deck
 LEAD_CODES = 4
-HALVES = ((0, 65), (64, 65))
+PARTS = ((0, 44), (43, 44), (86, 43))
 
 
-def half_runs():
+def part_runs():
     """The codes of each deck of the pi bench: LEAD_CODES codes, then those that it measures."""
-    return [successive(first - LEAD_CODES, LEAD_CODES + count) for first, count in HALVES]
+    return [successive(first - LEAD_CODES, LEAD_CODES + count) for first, count in PARTS]
 
 
-def spliced(first, second):
-    """One phase table (ps) of every code from the measured codes of the two halves, {code: phase} each, the
-    second shifted onto the first at the code where they meet; and how far the second half's reading of code 0,
-    a period on, lies from the first half's (the splice's closure, ps)."""
-    meet = HALVES[1][0]
-    offset = first[meet] - second[meet]
-    table = dict(first)
-    for code, phase in second.items():
-        table.setdefault(code, phase + offset)
-    later = [phase for code, phase in second.items() if code == 0]
-    if len(later) != 1 or sorted(table) != list(range(CODES)):
-        raise ValueError("the halves do not measure every code once and code 0 again")
-    return [table[code] for code in range(CODES)], later[0] + offset - first[0] - PERIOD_PS
+def spliced(parts):
+    """One phase table (ps) of every code from the measured codes of the parts, {code: phase} each, every part
+    shifted onto the one before at the code where they meet; and how far the last part's reading of code 0, a
+    period on, lies from the first part's (the splice's closure, ps)."""
+    table = dict(parts[0])
+    offset = 0.0
+    for (first, _), part in zip(PARTS[1:], parts[1:]):
+        if first not in part or first not in table:
+            raise ValueError(f"the parts do not both read code {first}")
+        offset = table[first] - part[first]
+        for code, phase in part.items():
+            if code != 0:
+                table.setdefault(code, phase + offset)
+    if sorted(table) != list(range(CODES)) or 0 not in parts[-1]:
+        raise ValueError("the parts do not measure every code once and code 0 again")
+    return [table[code] for code in range(CODES)], parts[-1][0] + offset - table[0] - PERIOD_PS
 
 
 def bench(context, printed):
-    """The pi bench: every code in two decks, the sweep's figures, and its code table in the bench's folder."""
-    runs = half_runs()
+    """The pi bench: every code in three decks, the sweep's figures, and its code table in the bench's folder."""
+    runs = part_runs()
     with context.stages.stage("interpolator sweep"), ThreadPoolExecutor(len(runs)) as pool:
         jobs = submit(context, pool, runs)
         folders = [(codes, job.result()[0]) for codes, job in jobs]
-    halves, duties = [], {}
+    parts, duties = [], {}
     for codes, folder in folders:
         run_phases, run_duties = phases(folder, context.vdd, len(codes))
         measured = list(zip(codes, run_phases, run_duties))[LEAD_CODES:]
-        halves.append({code: phase for code, phase, _ in measured})
+        parts.append({code: phase for code, phase, _ in measured})
         for code, _, duty in measured:
             duties.setdefault(code, float(duty))
-    table, closure_ps = spliced(*halves)
+    table, closure_ps = spliced(parts)
     phase_ps = unwrapped(table)
     duty_pct = np.array([duties[code] for code in range(CODES)])
     lines = ["code phase_ps duty_error_pct"]

@@ -814,10 +814,11 @@ CI past its limit on the dcc bench
    takes every node's voltage from its end (.ic), over 10 ns of settled duty: 245 against 407 CPU s at tt, 45%,
    with the settling and duty error of that run to 0.001 points at tt, 45% and ss, 55% (signoff sim dcc).
 
-Sweep halves that meet on a measured code
+Sweep parts that meet on a measured code
    The one-deck sweep of 894 ns made the quadrant swap's three reruns the longest part of the planted faults. The
-   pi bench now sweeps two decks of 69 codes side by side; each leads in with four codes, because a deck's first
-   code reads 0.9 ps off, and both read code 64, where the second is aligned on the first, so every step,
-   63 to 64 and 127 to 0 among them, is made inside a deck. At tt (signoff sim pi) it took 488 s against 1114;
-   every step but those into and out of code 0, which the one deck read at the end of its settling, moved
-   0.08 ps at most, and the halves closed on code 0 a period on within 0.10 ps.
+   pi bench sweeps side by side decks that each lead in with four codes, because a deck's first code reads 0.9 ps
+   off, and meet on a code that both read, where each is aligned on the one before, so every step is made inside
+   a deck. In two decks at tt (signoff sim pi) it took 488 s against 1114; every step but those into and out of
+   code 0, which the one deck read at the end of its settling, moved 0.08 ps at most, and the halves closed on
+   code 0 a period on within 0.10 ps. In .ci/run on 24a5380 the two-deck runs started last of the rows and ended
+   them, so the bench now takes three decks of 382 ns.

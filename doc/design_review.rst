@@ -407,8 +407,8 @@ crossings. A row whose fix is not built yet says so in its last column.
      - No store and no reuse: each bench simulates, trains and builds what it reports, in its own folder. The
        flow bench builds rx_ctrl in its own folder in every run, and the lock's order starts it first. The
        interpolator sweep settles 75.2 ns instead of 129.6 ns, with the dcc's loop starting only once qgen has
-       locked, and the pi bench sweeps every code in two decks that each lead in with four codes and both read
-       code 64.
+       locked, and the pi bench sweeps every code in three decks that each lead in with four codes and meet on a
+       code that both read.
      - CI's wall and CPU time and the CPU of each bench, in the datasheet's section Simulation cost.
    * - 36
      - qgen's fourth spacing misses its row at ss devices with bcs passives (1.14 V, 125 C), a crossing that no

@@ -256,47 +256,48 @@ def test_a_run_of_successive_codes_wraps_from_127_to_0_and_may_hold_one_code():
     assert sum(1 << bit for bit in range(7) if levels[f"vpi{bit}"] > 0) == 77 ^ (77 >> 1)
 
 
-# the two halves of the pi bench
+# the three parts of the pi bench
 
-def half_readings(offset_ps, bow_ps=0.0):
-    """Readings of each half's measured codes, as phases() unwraps them: the second half carries offset_ps, and
+def part_readings(offsets_ps, bow_ps=0.0):
+    """Readings of each part's measured codes, as phases() unwraps them: part k carries offsets_ps[k], and
     bow_ps bends the true phase of every code."""
     readings = []
-    for codes in pi_sweep.half_runs():
+    for codes, offset in zip(pi_sweep.part_runs(), offsets_ps):
         unwrapped = np.unwrap(np.mod(300.0 + STEP_PS * np.array(codes), PERIOD_PS), period=PERIOD_PS)
-        true = unwrapped + bow_ps * np.sin(2 * np.pi * np.array(codes) / pi_sweep.CODES)
+        true = unwrapped + bow_ps * np.sin(2 * np.pi * np.array(codes) / pi_sweep.CODES) + offset
         readings.append(dict(zip(codes[pi_sweep.LEAD_CODES:], true[pi_sweep.LEAD_CODES:])))
-    readings[1] = {code: phase + offset_ps for code, phase in readings[1].items()}
     return readings
 
 
-def test_each_half_leads_with_four_codes_and_both_measure_every_code_and_meet_at_64():
-    first, second = pi_sweep.half_runs()
-    assert first[:pi_sweep.LEAD_CODES] == [124, 125, 126, 127] and first[pi_sweep.LEAD_CODES:] == list(range(65))
-    assert second[:pi_sweep.LEAD_CODES] == [60, 61, 62, 63]
-    assert second[pi_sweep.LEAD_CODES:] == list(range(64, 128)) + [0]
+def test_each_part_leads_with_four_codes_and_the_parts_measure_every_code_and_meet():
+    first, second, third = pi_sweep.part_runs()
+    assert first[:pi_sweep.LEAD_CODES] == [124, 125, 126, 127] and first[pi_sweep.LEAD_CODES:] == list(range(44))
+    assert second[:pi_sweep.LEAD_CODES] == [39, 40, 41, 42] and second[pi_sweep.LEAD_CODES:] == list(range(43, 87))
+    assert third[:pi_sweep.LEAD_CODES] == [82, 83, 84, 85]
+    assert third[pi_sweep.LEAD_CODES:] == list(range(86, 128)) + [0]
 
 
-@pytest.mark.parametrize("offset_ps", [0.9, -37.0, PERIOD_PS])
-def test_the_second_half_is_shifted_onto_the_first_at_the_code_both_measure(offset_ps):
+@pytest.mark.parametrize("offsets_ps", [(0.0, 0.9, -0.4), (5.0, -37.0, PERIOD_PS), (0.0, PERIOD_PS, -PERIOD_PS)])
+def test_each_part_is_shifted_onto_the_one_before_at_the_code_both_measure(offsets_ps):
     bow = 3.0
-    table, closure = pi_sweep.spliced(*half_readings(offset_ps, bow))
-    truth, _ = pi_sweep.spliced(*half_readings(0.0, bow))
-    assert np.asarray(table) == pytest.approx(np.asarray(truth), abs=1e-9)
+    table, closure = pi_sweep.spliced(part_readings(offsets_ps, bow))
+    truth, _ = pi_sweep.spliced(part_readings((0.0, 0.0, 0.0), bow))
+    assert np.asarray(table) - table[0] == pytest.approx(np.asarray(truth) - truth[0], abs=1e-9)
     assert closure == pytest.approx(0.0, abs=1e-9)
     values = pi_sweep.figures(pi_sweep.unwrapped(table), no_duty())
     assert values["monotonic_violations"] == 0 and values["inl_ps"] == pytest.approx(bow, rel=0.01)
 
 
-def test_a_half_that_drifts_shows_in_the_closure():
-    first, second = half_readings(0.0)
-    second = {code: phase + (0.5 if code == 0 else 0.0) for code, phase in second.items()}
-    _, closure = pi_sweep.spliced(first, second)
+def test_a_part_that_drifts_shows_in_the_closure():
+    parts = part_readings((0.0, 0.0, 0.0))
+    parts[2][0] += 0.5
+    _, closure = pi_sweep.spliced(parts)
     assert closure == pytest.approx(0.5)
 
 
-def test_halves_that_miss_a_code_fail():
-    first, second = half_readings(0.0)
-    del second[100]
+@pytest.mark.parametrize("part, code", [(2, 100), (1, 43), (2, 0)])
+def test_parts_that_miss_a_code_fail(part, code):
+    parts = part_readings((0.0, 0.0, 0.0))
+    del parts[part][code]
     with pytest.raises(ValueError):
-        pi_sweep.spliced(first, second)
+        pi_sweep.spliced(parts)
