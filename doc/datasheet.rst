@@ -340,15 +340,17 @@ The interpolator sweep runs the bench clock through qgen, one interpolator and a
 slicer clock (estimated) and the other interpolator's input capacitance on the phases. qgen, the interpolator
 and the dcc start at en, as in rx_lane, and the first code is held for 75.2 ns. Every other code is held for four periods, because a change reaches clk up to 2.7 periods after
 it leaves the pins (Code changes), and the phase of clk's last rise and the duty error of the period that ends there are read, at a 15 ps largest step (against 10 ps it moved no step or integral
-error by more than 0.45 ps, and took a quarter less CPU). The pi bench sweeps all 128 codes in two decks side by
-side, with the bench clock at 45% in CI: one reads codes 0 to 64, the other 64 to 127 and 0 again, each after four
-lead-in codes (124 to 127, and 60 to 63), because a deck's first code, held through the settling, reads up to
-1.3 ps from its reading inside the sweep. The second deck's readings are shifted onto the first's at code 64,
-so every step, 63 to 64 and 127 to 0 among them, is made inside one deck; the bench prints as
-``splice_closure_ps`` how far the second deck's code 0 then lies from the first's, a period later. The phase is read at clk and not at the
+error by more than 0.45 ps, and took a quarter less CPU). The pi bench sweeps all 128 codes in three decks side by
+side, with the bench clock at 45% in CI: they read codes 0 to 43, 43 to 86, and 86 to 127 and 0 again, each after
+four lead-in codes (124 to 127, 39 to 42 and 82 to 85), because a deck's first code, held through the settling,
+reads up to 1.3 ps from its reading inside the sweep. Each deck's readings are shifted onto the one before at
+the code that both read, so every step, 127 to 0 among them, is made inside one deck; the bench prints as
+``splice_closure_ps`` how far the last deck's code 0 then lies from the first's, a period later. The phase is read at clk and not at the
 interpolator's output, because the dcc's delay follows the interpolator's output swing (571.3 ps at code 0 and
 587.8 ps at code 16, settled at tt). The tables come from ``signoff sim signoff/abateslicer.toml pi --corner
-tt,ss,ff`` in .ci/run on a clean clone of b2e5e42 (nominal, schematic, 2026-12-24). The phase of every eighth code after
+tt,ss,ff -j 3`` on adcff28's tree, the three-deck sweep (nominal, schematic, outside CI, beside the quadrant swap's
+tt run, 2026-12-24); the two-deck sweep of .ci/run on a clean clone of 24a5380 gave the same steps to 0.01 ps
+and integral errors to 0.02 ps. The phase of every eighth code after
 code 0:
 
 .. list-table::
@@ -363,65 +365,65 @@ code 0:
      - 0.0
      - 0.0
    * - 8
-     - 100.0
-     - 107.5
-     - 96.3
+     - 98.8
+     - 107.1
+     - 94.9
    * - 16
-     - 212.1
-     - 214.6
-     - 217.9
+     - 210.9
+     - 214.2
+     - 216.5
    * - 24
-     - 314.7
-     - 314.6
-     - 323.1
+     - 313.5
+     - 314.2
+     - 321.7
    * - 32
-     - 398.4
-     - 399.4
-     - 402.2
+     - 397.2
+     - 399.0
+     - 400.8
    * - 40
-     - 498.0
-     - 506.8
-     - 496.7
+     - 496.8
+     - 506.4
+     - 495.3
    * - 48
-     - 612.9
-     - 615.0
-     - 617.1
+     - 611.6
+     - 614.6
+     - 615.7
    * - 56
-     - 718.8
-     - 715.4
-     - 722.2
+     - 717.5
+     - 715.0
+     - 720.8
    * - 64
-     - 800.8
-     - 800.6
-     - 801.4
+     - 799.5
+     - 800.2
+     - 800.0
    * - 72
-     - 899.3
-     - 907.5
-     - 896.5
+     - 898.0
+     - 907.1
+     - 895.1
    * - 80
-     - 1012.3
-     - 1014.6
-     - 1017.9
+     - 1011.1
+     - 1014.3
+     - 1016.5
    * - 88
-     - 1114.7
-     - 1114.6
-     - 1122.7
+     - 1113.4
+     - 1114.2
+     - 1121.3
    * - 96
-     - 1198.3
-     - 1199.2
-     - 1201.9
+     - 1197.1
+     - 1198.9
+     - 1200.5
    * - 104
-     - 1298.1
-     - 1306.3
      - 1296.8
+     - 1306.0
+     - 1295.5
    * - 112
-     - 1412.8
-     - 1414.0
-     - 1417.1
+     - 1411.5
+     - 1413.6
+     - 1415.7
    * - 120
-     - 1517.3
-     - 1514.7
-     - 1522.6
+     - 1516.0
+     - 1514.3
+     - 1521.2
 
 .. list-table::
    :header-rows: 1
@@ -431,11 +433,11 @@ code 0:
      - ss
      - ff
    * - Phase of code 0 after the bench clock, ps
-     - 782.0
-     - 1007.4
-     - 602.6
+     - 783.2
+     - 1007.7
+     - 604.0
    * - Largest step, ps
-     - 15.37
+     - 15.29
      - 15.51
      - 16.52
    * - Smallest step, ps
@@ -448,16 +450,16 @@ code 0:
      - 0
    * - Integral error, ps
      - 13.49
-     - 10.87
-     - 16.31
+     - 10.90
+     - 16.34
    * - Largest duty error at clk, %
      - 0.26
      - 0.40
      - 0.30
    * - pi supply current, uA
-     - 650.3
-     - 591.2
-     - 733.5
+     - 650.2
+     - 591.0
+     - 733.3
    * - pi output common mode, V
      - 0.849 to 0.857
      - 0.785 to 0.799
@@ -465,14 +467,15 @@ code 0:
    * - Smallest pi output swing, mVppd
      - 490.1
      - 384.5
-     - 594.4
+     - 594.3
 
-Every row of the project's own holds at each corner. The largest steps are 15.4 ps at tt (43 to 44), 15.5 ps
-at ss (48 to 49) and 16.5 ps at ff (13 to 14), none at a carry of the quadrant.
+Every row of the project's own holds at each corner. The largest steps are 15.3 ps at tt (39 to 40), 15.5 ps
+at ss (48 to 49) and 16.5 ps at ff (13 to 14), none at a carry of the quadrant. The three decks close on code 0
+within 0.02, 0.11 and 0.28 ps at tt, ss and ff (``splice_closure_ps``).
 
 ``make pi-duty55`` runs the same sweep with the bench clock at 55% (``signoff sim signoff/abateslicer.toml pi
---corner tt,ss,ff --at duty=0.55 -j 3``, the target's command with three runs at once, on 45998ea, outside CI,
-2026-12-24, schematic):
+--corner tt,ss,ff --at duty=0.55 -j 3``, the target's command with three runs at once, on 45998ea, the one-deck
+sweep, outside CI, 2026-12-24, schematic):
 
 .. list-table::
    :header-rows: 1
@@ -522,7 +525,7 @@ node there for the operating point) and runs from there to 50 ns after en at a 1
 error of the period that it ends, from the crossings of clk and clkb at vdd/2, and a stopped clock counts 50%;
 the settling is the time from en until every later period stays within 2% of 50%, and the duty error is the
 mean over the last 10 ns. The same is read of eclk and eclkb. Nominal figures of .ci/run on a clean clone of
-b2e5e42 (2026-12-24):
+24a5380 (2026-12-24):
 
 .. list-table::
    :header-rows: 1
@@ -533,58 +536,64 @@ b2e5e42 (2026-12-24):
      - eclk duty error, %
      - eclk settling from en, ns
    * - tt, 45%
-     - 0.089
+     - 0.093
      - 13.6
-     - 0.032
+     - 0.026
      - 13.7
    * - tt, 50%
-     - 0.086
+     - 0.092
      - 13.6
-     - 0.022
+     - 0.014
      - 13.7
    * - tt, 55%
-     - 0.062
+     - 0.068
      - 13.6
-     - 0.022
+     - 0.015
      - 13.8
    * - ss, 45%
-     - 0.125
-     - 20.8
-     - 0.075
+     - 0.167
+     - 28.2
+     - 0.105
      - 21.1
    * - ss, 50%
-     - 0.104
-     - 22.5
-     - 0.067
-     - 22.3
+     - 0.135
+     - 21.5
+     - 0.126
+     - 21.9
    * - ss, 55%
-     - 0.107
+     - 0.080
      - 22.8
-     - 0.066
+     - 0.119
      - 23.2
    * - ff, 45%
-     - 0.053
+     - 0.048
      - 13.8
-     - 0.036
+     - 0.042
      - 14.0
    * - ff, 50%
-     - 0.073
+     - 0.079
      - 23.7
-     - 0.031
+     - 0.034
      - 18.6
    * - ff, 55%
-     - 0.076
+     - 0.072
      - 24.4
-     - 0.038
+     - 0.058
      - 24.1
 
-Over the 20 mismatch samples at tt at each of 45% and 55% (duty_error), the worst clk duty error is 0.294%
-(sample 16 at 45%) and the longest clk settling 24.7 ns (sample 6 at 55%); eclk's worst is 0.947% and its
-longest 24.8 ns. Each loop starts on the second rise of its own clock after en (Clock path), so the settling is
-qgen's lock and the interpolator's start (qgen's table above) and then the loop's own few periods. At a 25 ps
-largest step the deck took a quarter less CPU time but read 27.9 ns of settling and 0.163% at ss and 45%
-against 20.8 ns and 0.125% at 15 ps (signoff sim of dcc at tt and ss on 45998ea and on a copy at 25 ps, side by
-side, outside CI, 2026-12-24), so the bench keeps 15 ps.
+Over the 20 mismatch samples at tt at each of 45% and 55% (duty_error), the worst clk duty error is 0.293%
+(sample 16 at 45%) and the longest clk settling 24.7 ns (sample 6 at 55%); eclk's worst is 1.41% (sample 6 at
+55%) and its longest 24.8 ns. Each loop starts on the second rise of its own clock after en (Clock path), so the
+settling is qgen's lock and the interpolator's start (qgen's table above) and then the loop's own few periods.
+At ss and 45% the loop overshoots: clk's duty error falls to 0.1 to 0.5% 23 ns after en and comes back to 1.6
+to 2.3% near 26 to 28 ns, so its settling reads 20.8 ns where that overshoot stays under 2% and 28.2 ns where it
+does not. The one-run deck from the ramp at 15 ps read 20.8 ns (.ci/run on b2e5e42), the ramp at 100 ps handed to
+the run from en 28.2 ns (.ci/run on 24a5380), and the one-run deck at 25 ps 27.9 ns (signoff sim on a copy of
+45998ea); the two CI runs' clk duty error differed before it too (9.5 against 7.5% 16 ns after en), although
+qgen's and both dcc's controls at 40 ns had differed by 0.2 mV at most in the ramp at 100 ps against 15 ps (tt,
+45%, outside CI). Over the same 10 ns from 40 ns after en, the handed-over run read the one-run deck's duty error
+and settling at tt and ff to 0.001 points and 0.1 ns, and at ss 0.167, 0.135 and 0.080% against 0.129, 0.075
+and 0.080%, and 28.2, 21.5 and 22.8 ns against 20.8, 22.5 and 22.8 ns (45, 50 and 55%).
 
 Placing the sample
 ~~~~~~~~~~~~~~~~~~
@@ -1862,8 +1871,9 @@ needed alike ran once and was copied to the others, and the ORFS build of rx_ctr
 runs and was reused while its inputs' hash held. Since 7fa3950 every bench simulates, trains and builds what it
 reports in its own folder: each lane and blocks bench runs its own block decks at once (pulse responses, taps,
 thresholds, transfer and the interpolator's code 0) and then sweeps only the codes around its samples, the pi
-bench sweeps the 128 codes in one deck of 894 ns (one deck since 7fa3950, at a 15 ps largest step since
-b3cdcb5, each code held four periods since 885ce94), and the flow bench builds rx_ctrl anew. Since 8ad94bc the slicer bench's threshold searches halve
+bench sweeps the 128 codes in three decks of 382 ns side by side (one deck of 894 ns from 7fa3950 to
+b2e5e42, two decks in 24a5380, three since adcff28; at a 15 ps largest step since b3cdcb5, each code held four
+periods since 885ce94), and the flow bench builds rx_ctrl anew. Since 8ad94bc the slicer bench's threshold searches halve
 windows that its trim search bounds (16 mV either side of zero for the raw threshold, 4 mV below and above zero
 at the two codes around the flip, 128 mV above and below zero at the two ends of the range), on the 0.125 mV
 grid of the 11 halvings of 256 mV that they replace, and run those 11 halvings where a result touches its
@@ -1940,6 +1950,12 @@ took 399 CPU s against 642 (beside other runs, 2026-12-22). ``.ci/run`` on a cle
      - 49,619
      - 5860
      - 2182
+   * - 24a5380 (the dcc bench's ramp at 100 ps handed to the run from en, 10 ns of settled duty; the pi sweep in
+       two decks)
+     - 6392
+     - 42,400
+     - 4554
+     - 1815
 
 The run of d98e939 is within the 200 CPU minutes (168) and 199 s over the 30 minutes aimed for; the run of
 d3ac8da, with nothing else on the machine, took 1729 s and 154 CPU minutes, within both. In the run of
@@ -1963,7 +1979,18 @@ bench runs rx_lane whole for 100 ns at a 15 ps largest step, 49 times (the 40 mi
 and 45, 50 and 55% at each corner), and took 22,324 CPU s, 45% of the run. The lanes took 18.3 to 20.5 ms a
 Newton iteration against 10.8 to 12.2 in the run of 6f9b1ef with 5% fewer devices, beside the dcc bench's
 runs. The planted faults ran after the rows for 2182 s, the detector swap's nine runs of the dcc bench two at a
-time. Each command bench of the run of b2e5e42 printed its own cost:
+time. The project CI stopped its run of b2e5e42 at its 7200 s.
+
+The run of 24a5380 took 6392 s and 707 CPU minutes, within CI's limit of 120 minutes on this machine but over
+both aims (pending as ``ci_time``). The dcc bench's 49 runs took 14,811 CPU s (268 to 338 each, against 402 to
+528): the ramp, 49 to 76 CPU s of each, runs with en low to 1 ns before en at a 100 ps largest step, and the run from
+en covers 50 ns at 15 ps. The pi bench's two decks side by side took 1155 to 1309 CPU s a corner, but its runs
+started last of the rows, at 3420 to 3730 s, and ended them at 4554 s, 350 s after every other run; on the
+tree after that run it sweeps three decks of 382 ns, which signoff sim ran at tt, ss and ff in 621 to 642 s
+with three runs at once (outside CI). The planted faults ran after the rows for 1815 s, the detector swap's nine
+runs of the dcc bench (331 to 411 CPU s each) two at a time, beside the quadrant swap's three sweeps.
+
+Each command bench of the run of 24a5380 printed its own cost:
 
 .. bench cost: generated by make results from the run's command logs, do not edit
 
@@ -1977,77 +2004,77 @@ time. Each command bench of the run of b2e5e42 printed its own cost:
      - Longest wall a run, s
    * - ``abateslicer/faults/dcc_detector_swap/run/spec/dcc``
      - 9
-     - 3878
-     - 400 to 484
-     - 483
+     - 3209
+     - 331 to 411
+     - 411
    * - ``abateslicer/faults/pi_quadrant_swap/run/spec/pi``
      - 3
-     - 2785
-     - 895 to 951
-     - 951
+     - 4043
+     - 1316 to 1365
+     - 713
    * - ``abateslicer/faults/rx_ctrl_tap1_update/run/spec/logic``
      - 1
-     - 89
-     - 89
+     - 87
+     - 87
      - -
    * - ``abateslicer/faults/summer_tap1_polarity/run/spec/taps``
      - 3
-     - 57
-     - 16 to 23
-     - 23
+     - 58
+     - 18 to 21
+     - 29
    * - ``abateslicer/spec/blocks``
      - 3
-     - 3073
-     - 1003 to 1043
-     - 487
+     - 3265
+     - 1060 to 1110
+     - 595
    * - ``abateslicer/spec/dcc``
      - 49
-     - 22324
-     - 402 to 528
-     - 759
+     - 14811
+     - 268 to 338
+     - 681
    * - ``abateslicer/spec/flow``
      - 1
-     - 909
-     - 909
-     - 810
+     - 799
+     - 799
+     - 724
    * - ``abateslicer/spec/lane_long``
      - 3
-     - 8441
-     - 2661 to 2992
-     - 2852
+     - 7766
+     - 2448 to 2771
+     - 2659
    * - ``abateslicer/spec/lane_short``
      - 1
-     - 2542
-     - 2542
-     - 2463
+     - 2365
+     - 2365
+     - 2306
    * - ``abateslicer/spec/logic``
      - 1
-     - 71
-     - 71
+     - 80
+     - 80
      - -
    * - ``abateslicer/spec/pi``
      - 3
-     - 3148
-     - 997 to 1114
-     - 1160
+     - 3708
+     - 1155 to 1309
+     - 946
    * - ``abateslicer/spec/taps``
      - 3
-     - 52
-     - 14 to 21
-     - 21
+     - 48
+     - 14 to 18
+     - 24
    * - ``dfe_half/spec/tap1``
      - 3
-     - 139
-     - 45 to 48
-     - 151
+     - 122
+     - 40 to 41
+     - 129
    * - everything else: deck benches, their planted faults, unit tests, extraction, signoff
      - -
-     - 2109
+     - 2039
      - -
      - -
    * - the whole CI run
      - -
-     - 49619
+     - 42400
      - -
      - -
 
@@ -2069,9 +2096,9 @@ below is that file at this revision.
    * - ``ctle_dead_zone``
      - the sign-sign statistic of cursor 3 does not scale with its size, so one dead zone separates the channels thinly: at the reset value 2304 the short channel trained to CTLE code 3 at tt before the layout and to code 0 at tt, ss and ff in the CI run of f1000b4 (0, 1 and 0 in that of 1f66f74; the logic bench holds it to at most 3), while 2816 stopped the long channel at code 2 with 0.132 UI of model margin (logic bench, scratch copy); CTLE adaptation needs a statistic that weighs cursor 3 against the main cursor
    * - ``lane_cpu_budget``
-     - lane_long costs 5.27, 4.89 and 5.71 CPU s a bit at tt, ss and ff and lane_short 4.69 at tt over the 370 bits of its transient (244 to 278 Newton iterations a bit at 18.3 to 20.5 ms each) in .ci/run on a clean clone of b2e5e42 on this machine, with 2018 MOS devices, against 3.06, 2.97, 3.27 and 2.75 (10.8 to 12.2 ms an iteration) with 1920 in that of 6f9b1ef, and the 2 planned for 800 devices; the lanes run at a 15 ps largest step on the sparse solver: at 40 ps the trapezoidal rule rings on the ESD diodes' 0.2 ps nodes until newton stops, and at 20 ps lane_long at ss stopped on the interpolators' tail capacitors (design notes); at ss the clock path's phase settles within 1 ps only after about 88 ns, so the 90 ns of settling stay
+     - lane_long costs 4.91, 4.62 and 5.41 CPU s a bit at tt, ss and ff and lane_short 4.51 at tt over the 370 bits of its transient (244 to 278 Newton iterations a bit at 17.6 to 19.4 ms each) in .ci/run on a clean clone of 24a5380 on this machine (5.27, 4.89, 5.71 and 4.69 at 18.3 to 20.5 ms in that of b2e5e42), with 2018 MOS devices, against 3.06, 2.97, 3.27 and 2.75 (10.8 to 12.2 ms an iteration) with 1920 in that of 6f9b1ef, and the 2 planned for 800 devices; the lanes run at a 15 ps largest step on the sparse solver: at 40 ps the trapezoidal rule rings on the ESD diodes' 0.2 ps nodes until newton stops, and at 20 ps lane_long at ss stopped on the interpolators' tail capacitors (design notes); at ss the clock path's phase settles within 1 ps only after about 88 ns, so the 90 ns of settling stay
    * - ``ci_time``
-     - .ci/run on a clean clone of b2e5e42 on this machine took 8069 s and 49,619 CPU s, over CI's limit of 120 minutes as well as the 30 minutes aimed for and the 200 CPU minutes (12,000 CPU s); that of 45998ea, with the same benches, 6420 s and 40,916 CPU s, and that of 32b6492, before the dcc bench ran rx_lane whole, 3389 s and 16,402 CPU s; in the run of b2e5e42 the dcc bench (rx_lane whole from a supply ramp, 100 ns at a 15 ps largest step) ran 49 times, 40 of them the mismatch samples of duty_error, for 22,324 CPU s, the four lanes (2018 MOS devices each) 2542 to 2992 CPU s each, the pi bench 997 to 1114 a corner, the rows 5860 s in all, and the planted faults 2182 s after them, where the detector swap's 9 runs of the dcc bench ran two at a time for 36 minutes; a 25 ps step took a quarter off the dcc bench but moved its ss settling from 20.8 to 27.9 ns (datasheet, Duty-cycle loops from en)
+     - .ci/run on a clean clone of 24a5380 on this machine took 6392 s and 42,400 CPU s, within CI's limit of 120 minutes but over the 30 minutes aimed for and the 200 CPU minutes (12,000 CPU s); the project CI stopped that of b2e5e42 at its 7200 s, and on this machine it had taken 8069 s and 49,619 CPU s; in the run of 24a5380 the rows took 4554 s, the dcc bench's 49 runs (rx_lane whole, a ramp at a 100 ps largest step and 50 ns from en at 15 ps) 14,811 CPU s, 268 to 338 each, the four lanes 2365 to 2771 CPU s each, the pi bench (two decks side by side) 1155 to 1309 a corner, and the planted faults 1815 s after them, where the detector swap's nine runs of the dcc bench (331 to 411 CPU s each) went two at a time; the pi bench in three decks, on the tree after that run, has not run in .ci/run here; what is left is the CI-cost work of the design review's findings 44 to 49 and 51 (datasheet, Simulation cost)
    * - ``word_model_compression``
      - the word model that rx_ctrl trains on is linear, while the summer's main pair compresses 28.9% at the pads' full level (transfer deck at tt, CI run of f1000b4; 36% on the revision of 1f66f74); trained on a word model with that revision's compression (scratch copies of its tt tables in Icarus, three seeds), the long channel stopped at CTLE code 6 with taps 13 and 9 and 0.175 UI of model margin at tt against code 12 and 0.281 UI on the linear model, a trial not repeated on this revision, because the sign-sign CTLE statistic taken at dlev sees cursor 3 compressed while the noise and the taps are not; it waits for a CTLE statistic that weighs cursor 3 against the main cursor (ctle_dead_zone) or a wider linear range in the summer
    * - ``crossed_margin_long_ff_hot``
@@ -2079,13 +2106,13 @@ below is that file at this revision.
    * - ``crossed_pi_cold``
      - at ss devices and -40 C (make crossed-pi's command with five runs at once on 45998ea, outside CI) pi_step_max reads 21.66 ps at 1.14 V (56 to 57, after 4.85 ps at 55 to 56) against 18.75 and pi_step_min 4.85 ps there and 6.21 ps at 1.26 V (93 to 94) against 6.25 (22.12, 4.52 and 6.11 ps on 30a7da8, before the half-period latches were set by a pulse); the output's rising crossing steps evenly there, but its duty moves about 3.5 ps a code and the dcc's delay after it alternates by up to 10 ps from code to code (development deck of 47f334f), and the half-period latches rise in 228 ps and fall in 104 ps there, the likely source of the duty slope, not yet tried; four recorded attempts: three resizings of the quadrant bits' path on 1f9b437 (from 26.4 to 21.9, 19.2 and 19.0 ps after the 63/64 carry in a development deck; 20.20 and 6.22 ps at 1.14 V, 21.18 and 5.42 ps at 1.26 V in make crossed-pi), then the reflected blend with latches for both sides of each bit on 30a7da8; ss devices with bcs passives, ff at 1.14 V and 125 C and ff devices with wcs passives hold every pi row
    * - ``margin_centre_long``
-     - the row of the project's own on the long channel's model margin at the eye centre (at least 0.25 UI at tt, ss and ff) is not built; .ci/run on a clean clone of b2e5e42 printed 0.274, 0.234 and 0.215 UI (the same as that of 6f9b1ef) at tt, ss and ff (lane_long, model on blocks with dfe_half extracted), short of 0.25 at ss and ff, because the sign-sign CTLE adaptation stops below the long channel's best code (ctle_dead_zone)
+     - the row of the project's own on the long channel's model margin at the eye centre (at least 0.25 UI at tt, ss and ff) is not built; .ci/run on a clean clone of b2e5e42 and of 24a5380 printed 0.274, 0.234 and 0.215 UI (the same as that of 6f9b1ef) at tt, ss and ff (lane_long, model on blocks with dfe_half extracted), short of 0.25 at ss and ff, because the sign-sign CTLE adaptation stops below the long channel's best code (ctle_dead_zone)
    * - ``startup_en_low``
      - with en low qgen holds its control at 0.61 vdd and the interpolators give no clk, so the lane cannot leave reset under rx_ctrl, whose sequencer raises en only on word_clk edges (design review, Review of the interpolated clock path); qgen and both interpolators run from en, the lanes raise en from the bench, and the start-up bench with its row of the project's own (word_clk edges with en low at tt, ss and ff) is not built
    * - ``edge_crossing_model``
-     - the model's edge response comes from a CTLE output loaded by one summer, where the lane's carries two summers, two edge slicers and their wiring: .ci/run on a clean clone of b2e5e42 gave an edge early share of 44.2, 61.2 and 32.6% at tt, ss and ff in lane_long against 10.9, 34.4 and 45.3% from the model, and 30.2% against 0.0% in lane_short (61.2% at every corner in that of 6f9b1ef, not analysed); the rows of the project's own on the median zero crossing and on the lane's share within the model's one step either side are not built
+     - the model's edge response comes from a CTLE output loaded by one summer, where the lane's carries two summers, two edge slicers and their wiring: .ci/run on a clean clone of b2e5e42 and of 24a5380 gave an edge early share of 44.2, 61.2 and 32.6% at tt, ss and ff in lane_long against 10.9, 34.4 and 45.3% from the model, and 30.2% against 0.0% in lane_short (61.2% at every corner in that of 6f9b1ef, not analysed); the rows of the project's own on the median zero crossing and on the lane's share within the model's one step either side are not built
    * - ``edge_bit_order``
-     - the lane script reads the edge bits in whichever of two orders agrees best with the sent bits, so a swapped edge demux wiring or bit order would still pass; reading the datasheet's order alone, with a row of the project's own on the agreement between equal bits (100% in every lane of .ci/run on a clean clone of b2e5e42, in the best order), and the edge demux's setup and hold row are not built
+     - the lane script reads the edge bits in whichever of two orders agrees best with the sent bits, so a swapped edge demux wiring or bit order would still pass; reading the datasheet's order alone, with a row of the project's own on the agreement between equal bits (100% in every lane of .ci/run on a clean clone of b2e5e42 and of 24a5380, in the best order), and the edge demux's setup and hold row are not built
    * - ``cdr_loop``
      - the CDR loop in rx_ctrl is not built: rx_cdr, its registers and lock status, the sequencer's CDR states, the word model's stepped phase at the clock path's latency, the logic bench's lock, +/-300 ppm, frequency step, hold and fail cases, the planted swap of early and late votes, the lanes in CDR mode and the jitter tolerance plot; every lane runs at a seeded bench clock phase with its codes placed from the corner's sweep
    * - ``model_row_fault``
