@@ -98,7 +98,9 @@ Ports of rx_lane
      - in
      - high runs qgen's delay-locked line, and each duty-cycle loop from the second rise of its own clock; low
        holds the line's control at 0.61 vdd, a delay short of one period, and presets the loops' detectors and
-       integrators
+       integrators. en must stay low from power-up until vdd and iref have been steady for at least 38 ns. Held
+       high through power-up, or raised sooner, en can leave qgen unlocked with no clk until it is taken low and
+       raised again (Duty-cycle loops from en)
    * - rstb
      - in
      - low holds the dividers and word_clk low
@@ -114,7 +116,8 @@ Ports of rx_lane
        (1 lowers the threshold), bits 5..0 the magnitude
    * - thr4..thr0
      - in
-     - threshold of both error slicers (+dlev), unsigned, 13 to 16 mV a code up to code 24
+     - threshold of both error slicers (+dlev), unsigned, 16 to 20 mV a code up to code 16, falling to about
+       10 mV a code from 24 to 31 (Error threshold)
    * - pid6..pid0, pie6..pie0
      - in
      - phase codes of the data and edge interpolators in Gray code, 128 codes a period (12.5 ps a code), a
@@ -594,6 +597,13 @@ qgen's and both dcc's controls at 40 ns had differed by 0.2 mV at most in the ra
 45%, outside CI). Over the same 10 ns from 40 ns after en, the handed-over run read the one-run deck's duty error
 and settling at tt and ff to 0.001 points and 0.1 ns, and at ss 0.167, 0.135 and 0.080% against 0.129, 0.075
 and 0.080%, and 28.2, 21.5 and 22.8 ns against 20.8, 22.5 and 22.8 ns (45, 50 and 55%).
+
+This start sets the wait that the port table gives for en, 38 ns of steady vdd and iref. In each of the 49 runs
+of that CI run, qgen's control left its preset and locked: its means over 5 ns windows in the last 20 ns agree
+within 0.2 mV, at 0.54 to 0.56 V at tt, 0.64 V at ss and 0.50 V at ff (read afterwards from the waveforms that
+each run writes). No bench of the project raises en sooner after the ramp, or holds it high through power-up. Held high,
+qgen's control starts near 0 V on its loop capacitor, and since the line's stage currents and both pump currents
+are set from it, neither the line nor the pump can run.
 
 Placing the sample
 ~~~~~~~~~~~~~~~~~~
@@ -1117,6 +1127,45 @@ named above (``python -m abateslicer.plots``).
 .. figure:: img/training_short_tt.png
 
    The same on the short channel's model.
+
+Error threshold
+~~~~~~~~~~~~~~~
+
+The blocks bench ramps the error slicer's differential input slowly around the summer's output common mode, with
+the trims at 0, and takes the threshold at each of five thr codes as the input at the first decision of one
+(bench threshold, the slicer cell of circuits/). dlev is the threshold at the thr code less that at code 0,
+interpolated between these codes. Figures of .ci/run on a clean clone of 24a5380 (2026-12-24, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - thr code
+     - tt, mV
+     - ss, mV
+     - ff, mV
+   * - 0
+     - -0.5
+     - -0.8
+     - 0.2
+   * - 8
+     - 146.2
+     - 134.7
+     - 160.4
+   * - 16
+     - 288.0
+     - 264.7
+     - 313.0
+   * - 24
+     - 401.5
+     - 375.0
+     - 431.2
+   * - 31
+     - 472.2
+     - 443.0
+     - 502.0
+
+The step is 16.3 to 20.0 mV a code up to code 16 over the three corners, 13.8 to 14.8 mV from 16 to 24 and 9.7
+to 10.1 mV from 24 to 31.
 
 Operation over the range
 ------------------------

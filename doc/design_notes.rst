@@ -220,8 +220,8 @@ Clock to Q of 410 ps at ss
 
 Threshold legs
    The threshold comes from 31 units of 0.39/0.13 um legs from midn to the tail, gated by thr4..thr0, with an
-   off dummy of 31 units on midp. Code 31 gives 406, 432 and 464 mV at ss, tt and ff, 13 to 16 mV a code up to
-   code 24 and about 10 mV above it. At code 31 it rises 2 mV for each mV that the input common mode falls.
+   off dummy of 31 units on midp. At code 31 it rises 2 mV for each mV that the input common mode falls. The
+   datasheet gives the threshold at each corner (Error threshold).
 
 Mirrored threshold current out of range
    A fixed current sunk from outn, as a mirror of ibias gives, set twice the threshold at ss that it set at ff,
