@@ -599,11 +599,11 @@ and settling at tt and ff to 0.001 points and 0.1 ns, and at ss 0.167, 0.135 and
 and 0.080%, and 28.2, 21.5 and 22.8 ns against 20.8, 22.5 and 22.8 ns (45, 50 and 55%).
 
 This start sets the wait that the port table gives for en, 38 ns of steady vdd and iref. In each of the 49 runs
-of that CI run, qgen's control left its preset and locked: its means over 5 ns windows in the last 20 ns agree
-within 0.2 mV, at 0.54 to 0.56 V at tt, 0.64 V at ss and 0.50 V at ff (read afterwards from the waveforms that
-each run writes). No bench of the project raises en sooner after the ramp, or holds it high through power-up. Held high,
-qgen's control starts near 0 V on its loop capacitor, and since the line's stage currents and both pump currents
-are set from it, neither the line nor the pump can run.
+of that CI run, and of .ci/run on a clean clone of 6ed58e9, qgen's control left its preset and locked: its means
+over 5 ns windows in the last 20 ns agree within 0.2 mV, at 0.54 to 0.56 V at tt, 0.64 V at ss and 0.50 V at ff
+(read afterwards from the waveforms that each run writes). No bench of the project raises en sooner after the
+ramp, or holds it high through power-up. Held high, qgen's control starts near 0 V on its loop capacitor, and
+since the line's stage currents and both pump currents are set from it, neither the line nor the pump can run.
 
 Placing the sample
 ~~~~~~~~~~~~~~~~~~
@@ -1134,7 +1134,8 @@ Error threshold
 The blocks bench ramps the error slicer's differential input slowly around the summer's output common mode, with
 the trims at 0, and takes the threshold at each of five thr codes as the input at the first decision of one
 (bench threshold, the slicer cell of circuits/). dlev is the threshold at the thr code less that at code 0,
-interpolated between these codes. Figures of .ci/run on a clean clone of 24a5380 (2026-12-24, schematic):
+interpolated between these codes. Figures of .ci/run on a clean clone of 24a5380 (2026-12-24, schematic), which
+that of 6ed58e9 (2026-12-25) read to the digit:
 
 .. list-table::
    :header-rows: 1
@@ -2177,7 +2178,7 @@ below is that file at this revision.
    * - ``model_row_fault``
      - the plan's circuit slip that fails a row of the model printed by the blocks bench (margin_short), without rerunning a lane, is not built; the specification asks that one circuit fault move a row of the model, and summer_tap1_polarity is judged on tap1_polarity alone (taps bench), while its patch's statement that margin_long falls to 0 UI with it is judged by no sign-off item
    * - ``lane_ramp_start``
-     - the lanes start from an operating point with 10 Mohm shunts on every node (lane bench) and their pin sources at full vdd from t = 0, where the design review's findings 43, 50 and 52 (Review of the finished interpolator) ask for a start from the supply ramp with every pin source ramped, the coupling capacitors' dc set and en and rstb released once vdd and iref have settled, run by lane_long at tt, ss, ff and every crossing; that review found the lane's operating point failing at ss devices, 1.14 V and -40 C; of the benches only dcc starts from the ramp, and qgen locked in each of its 49 runs in .ci/run on a clean clone of 24a5380
+     - the lanes start from an operating point at full supply with 10 Mohm shunts on every node (lane bench), where the design review's findings 43, 50 and 52 (Review of the finished interpolator) ask for a start from the supply ramp with every pin source ramped, the coupling capacitors' dc set and en and rstb released once vdd and iref have settled, run by lane_long at tt, ss, ff and every crossing; that review found the lane's operating point failing at ss devices, 1.14 V and -40 C; of the benches only dcc starts from the ramp, and qgen locked in each of its 49 runs in .ci/run on a clean clone of 24a5380 and of 6ed58e9
    * - ``quadrant_short_bench``
      - the planted quadrant swap still reruns the pi bench's whole sweep at tt, ss and ff (three decks side by side, 1075 to 1139 CPU s a corner in .ci/run on a clean clone of 6ed58e9); the short bench that steps every code across the four quadrant carries of both interpolators, with its row of the project's own that the swap fails, is not built (design review, Review of the finished interpolator, finding 45)
    * - ``thr_headroom_short``
